@@ -1,0 +1,39 @@
+# tsense and multat
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := tsense_bias tsense_ptat
+
+.PHONY: all sensor netlists layout benches tool-test extract extract-test test clean
+
+all: sensor
+
+sensor: netlists layout
+
+netlists: $(CELLS:%=build/spice/%.spice)
+
+build/spice/%.spice: spice/render.tcl spice/sizes.tcl
+	tclsh spice/render.tcl build/spice $*
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+# one Magic run folder per cell
+build/gds/%.gds: layout/tsense.tcl spice/sizes.tcl
+	mkdir -p build/mag/$* build/gds
+	cd build/mag/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/tsense.tcl $* ../../gds > magic.log 2>&1
+	grep -q "^magic drc $*: 0$$" build/mag/$*/magic.log || { tail -20 build/mag/$*/magic.log; rm -f $@; exit 1; }
+
+benches: netlists layout
+	signoff sim signoff/tsense.toml bias --corner tt
+	signoff sim signoff/tsense.toml ptat --corner tt
+
+tool-test:
+	tclsh tests/all.tcl
+
+extract:
+	bin/multat extract spec/tsense.spec
+
+test: netlists layout tool-test
+	signoff run signoff/tsense.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+# Shared setup of the tool tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+foreach part {spec table ngspice device_table extract} {
+    source [file join $root tool $part.tcl]
+}
+source [file join $root tests tool feedback.tcl]
+
+# Raw spec dicts, edited per test and checked with spec::check
+proc base_spec {{name spec/tsense.spec}} {
+    set channel [open [file join $::root $name]]
+    set text [read $channel]
+    close $channel
+    return [spec::parse $text]
+}
+
+proc edited {changes {removals {}}} {
+    set spec [base_spec]
+    foreach {path value} $changes {
+        dict set spec {*}$path $value
+    }
+    foreach path $removals {
+        dict unset spec {*}$path
+    }
+    return $spec
+}
+
+# "ok" or the error message of spec::check
+proc verdict {spec} {
+    if {[catch {spec::check $spec} message]} {
+        return $message
+    }
+    return ok
+}
+
+proc scratch {name} {
+    set folder [file join $::root build extract test $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Message of a failing script, or "no error"
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}

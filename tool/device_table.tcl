@@ -1,0 +1,136 @@
+# Weak-inversion device model read back from an extracted table
+
+package require Tcl 8.6
+package provide multat::device_table 0.1
+
+namespace eval device_table {
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+    variable columns {temp_c vsb_v ic id_a vgs_v eta m ispec_a vth_v}
+}
+
+proc device_table::fail {message} {
+    return -code error -errorcode {MULTAT TABLE} $message
+}
+
+proc device_table::thermal_voltage {temp_c} {
+    variable boltzmann
+    variable charge
+    return [expr {$boltzmann * ($temp_c + 273.15) / $charge}]
+}
+
+proc device_table::load {path} {
+    variable columns
+    set table [table::read $path]
+    if {[dict get $table columns] ne $columns} {
+        fail "$path: columns '[dict get $table columns]', expected '$columns'"
+    }
+    set points {}
+    foreach row [dict get $table rows] {
+        lassign $row temp vsb
+        dict lappend points [list $temp $vsb] $row
+    }
+    set temps [lsort -real -unique [table::column $table temp_c]]
+    set vsbs [lsort -real -unique [table::column $table vsb_v]]
+    set ics [lsort -real -unique [table::column $table ic]]
+    foreach temp $temps {
+        foreach vsb $vsbs {
+            if {![dict exists $points [list $temp $vsb]] ||
+                [llength [dict get $points [list $temp $vsb]]] != [llength $ics]} {
+                fail "$path: the grid misses rows at $temp C, vsb $vsb V"
+            }
+        }
+    }
+    return [dict create path $path temps $temps vsbs $vsbs ics $ics points $points]
+}
+
+# Lower grid index and weight of x on a rising grid
+proc device_table::bracket {grid x what} {
+    if {$x < [lindex $grid 0] - 1e-9 || $x > [lindex $grid end] + 1e-9} {
+        fail "$what $x is outside the table ([lindex $grid 0] to [lindex $grid end])"
+    }
+    if {[llength $grid] == 1} {
+        return {0 0.0}
+    }
+    set low [lsearch -sorted -real -bisect $grid $x]
+    set low [expr {min(max($low, 0), [llength $grid] - 2)}]
+    set x0 [lindex $grid $low]
+    set x1 [lindex $grid [expr {$low + 1}]]
+    return [list $low [expr {($x - $x0) / ($x1 - $x0)}]]
+}
+
+# Points {ic id vgs eta m ispec vth} at any temperature and source-bulk
+# voltage inside the grid, bilinear in temperature and vsb (currents in log)
+proc device_table::at {table temp vsb} {
+    lassign [bracket [dict get $table temps] $temp temperature] ti tw
+    lassign [bracket [dict get $table vsbs] $vsb "source-bulk voltage"] vi vw
+    set temps [dict get $table temps]
+    set vsbs [dict get $table vsbs]
+    set corners {}
+    foreach {dt weight_t} [list 0 [expr {1 - $tw}] 1 $tw] {
+        foreach {dv weight_v} [list 0 [expr {1 - $vw}] 1 $vw] {
+            set weight [expr {$weight_t * $weight_v}]
+            if {$weight == 0} {
+                continue
+            }
+            set key [list [lindex $temps [expr {$ti + $dt}]] [lindex $vsbs [expr {$vi + $dv}]]]
+            lappend corners $weight [dict get $table points $key]
+        }
+    }
+    set result {}
+    set count [llength [dict get $table ics]]
+    for {set index 0} {$index < $count} {incr index} {
+        set sums {0 0 0 0 0 0}
+        set ic ""
+        foreach {weight rows} $corners {
+            lassign [lindex $rows $index] - - ic id vgs eta m ispec vth
+            set values [list [expr {log($id)}] $vgs $eta $m [expr {log($ispec)}] $vth]
+            set next {}
+            foreach sum $sums value $values {
+                lappend next [expr {$sum + $weight * $value}]
+            }
+            set sums $next
+        }
+        lassign $sums log_id vgs eta m log_ispec vth
+        lappend result [list $ic [expr {exp($log_id)}] $vgs $eta $m [expr {exp($log_ispec)}] $vth]
+    }
+    return $result
+}
+
+proc device_table::nearest {points vgs} {
+    set best ""
+    foreach point $points {
+        set distance [expr {abs([lindex $point 2] - $vgs)}]
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance $point]
+        }
+    }
+    return [lindex $best 1]
+}
+
+# Drain current at a gate-source voltage (magnitude), from the point nearest in Vgs
+proc device_table::current {table temp vsb vgs} {
+    lassign [nearest [at $table $temp $vsb] $vgs] ic id gate eta
+    return [expr {$id * exp(($vgs - $gate) / ($eta * [thermal_voltage $temp]))}]
+}
+
+# Current after the source rises by step at fixed gate and bulk
+proc device_table::raised {table temp vsb vgs step} {
+    lassign [nearest [at $table $temp $vsb] $vgs] - - - - m
+    set base [current $table $temp $vsb $vgs]
+    return [expr {$base * exp(-$step / ($m * [thermal_voltage $temp]))}]
+}
+
+# Gate-source voltage at an inversion coefficient, linear in ln IC between
+# the table's coefficients
+proc device_table::gate {table temp vsb ic} {
+    set points [at $table $temp $vsb]
+    set logs {}
+    foreach value [dict get $table ics] {
+        lappend logs [expr {log($value)}]
+    }
+    lassign [bracket $logs [expr {log($ic)}] "ln IC"] low weight
+    set first [lindex $points $low]
+    set second [lindex $points [expr {min($low + 1, [llength $points] - 1)}]]
+    return [expr {(1 - $weight) * [lindex $first 2] + $weight * [lindex $second 2]}]
+}

@@ -1,0 +1,671 @@
+# multat extract: device, resistor and buffer tables from ngspice sweeps
+
+package require Tcl 8.6
+package require math::linearalgebra
+package provide multat::extract 0.1
+
+namespace eval extract {
+    variable models {
+        nfet sky130_fd_pr__nfet_g5v0d10v5
+        pfet sky130_fd_pr__pfet_g5v0d10v5
+        xhigh_po sky130_fd_pr__res_xhigh_po_0p35
+    }
+    variable resistor_width_um 0.35
+    variable resistor_volts 0.1
+    variable resistor_tnom 25.0
+    variable res_sections {nominal tt high hh low ll}
+
+    # gate sweep, source step for m, and the slope step for eta (V)
+    variable gate_stop 2.0
+    variable gate_step 0.005
+    variable source_step 0.01
+    variable slope_step 0.01
+    variable buffer_step 0.001
+
+    # gmin leakage sits near 1 pA, so weaker currents are not used
+    variable current_floor 1e-11
+
+    # gm/Id at IC = 1 is 2 / (1 + sqrt 5) of its weak-inversion value
+    variable knee_ratio [expr {2.0 / (1.0 + sqrt(5.0))}]
+    variable ic_threshold 0.01
+
+    variable eta_band {1.2 3.0}
+    variable buffer_band {0.2 0.8}
+    variable fit_tolerance 1e-3
+
+    variable fet_columns {temp_c vsb_v ic id_a vgs_v eta m ispec_a vth_v}
+    variable resistor_columns {temp_c rsh_ohm r_end_ohm rsh_fit_ohm rsh25_ohm tc1 tc2}
+    variable buffer_columns {temp_c vm_v}
+}
+
+proc extract::fail {message} {
+    return -code error -errorcode {MULTAT EXTRACT} $message
+}
+
+proc extract::thermal_voltage {temp_c} {
+    return [device_table::thermal_voltage $temp_c]
+}
+
+# Numerics
+
+proc extract::indices {items} {
+    set result {}
+    for {set index 0} {$index < [llength $items]} {incr index} {
+        lappend result $index
+    }
+    return $result
+}
+
+proc extract::slopes {xs ys} {
+    set count [llength $xs]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set low [expr {max(0, $index - 1)}]
+        set high [expr {min($count - 1, $index + 1)}]
+        lappend result [expr {([lindex $ys $high] - [lindex $ys $low]) /
+                              ([lindex $xs $high] - [lindex $xs $low])}]
+    }
+    return $result
+}
+
+# Index of the greatest value among those flagged usable; the first wins a tie
+proc extract::peak_index {values usable} {
+    set best -1
+    set index 0
+    foreach value $values flag $usable {
+        if {$flag && ($best < 0 || $value > [lindex $values $best])} {
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+# x where ys first reaches level at or after start, interpolated linearly;
+# direction is rising or falling. Returns "" when it never does.
+proc extract::crossing {xs ys level start direction} {
+    set count [llength $ys]
+    for {set index [expr {max($start, 1)}]} {$index < $count} {incr index} {
+        set before [lindex $ys [expr {$index - 1}]]
+        set after [lindex $ys $index]
+        if {$direction eq "rising"} {
+            set hit [expr {$before < $level && $after >= $level}]
+        } else {
+            set hit [expr {$before > $level && $after <= $level}]
+        }
+        if {$hit} {
+            set x0 [lindex $xs [expr {$index - 1}]]
+            set x1 [lindex $xs $index]
+            return [expr {$x0 + ($x1 - $x0) * ($level - $before) / ($after - $before)}]
+        }
+    }
+    return ""
+}
+
+proc extract::interpolate {xs ys x} {
+    set count [llength $xs]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        fail "$x is outside the sweep [lindex $xs 0] to [lindex $xs end]"
+    }
+    set high [lsearch -sorted -real -bisect $xs $x]
+    set high [expr {min(max($high + 1, 1), $count - 1)}]
+    set low [expr {$high - 1}]
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+proc extract::logs {currents} {
+    variable current_floor
+    set result {}
+    foreach current $currents {
+        lappend result [expr {$current > $current_floor ? log($current) : log($current_floor)}]
+    }
+    return $result
+}
+
+# One temperature and source-bulk voltage. gate holds |Vgs|; low, center
+# and high are drain currents with the source at vsb - step, vsb, vsb + step.
+# Returns one row per inversion coefficient in the order of fet_columns.
+proc extract::fet_point {gate low center high temp_c vsb ics} {
+    variable current_floor
+    variable knee_ratio
+    variable ic_threshold
+    variable source_step
+    variable slope_step
+
+    set vt [thermal_voltage $temp_c]
+    set log_center [logs $center]
+    set log_low [logs $low]
+    set log_high [logs $high]
+
+    set gm_id {}
+    set usable {}
+    foreach slope [slopes $gate $log_center] current $center {
+        lappend gm_id [expr {$slope * $vt}]
+        lappend usable [expr {$current > $current_floor}]
+    }
+    set peak [peak_index $gm_id $usable]
+    if {$peak < 0} {
+        fail "no drain current above $current_floor A in the gate sweep"
+    }
+    set weak [lindex $gm_id $peak]
+    if {$weak <= 0} {
+        fail "drain current does not rise with the gate"
+    }
+    set ratio {}
+    foreach value $gm_id {
+        lappend ratio [expr {$value / $weak}]
+    }
+    set knee [crossing $log_center $ratio $knee_ratio $peak falling]
+    if {$knee eq ""} {
+        fail "gm/Id never falls to [format %.3f $knee_ratio] of its peak, so the gate sweep misses moderate inversion"
+    }
+    set ispec [expr {exp($knee)}]
+
+    set points {}
+    foreach ic [concat $ic_threshold $ics] {
+        set level [expr {log($ic * $ispec)}]
+        if {$ic * $ispec <= $current_floor} {
+            fail "IC $ic is [format %.3g [expr {$ic * $ispec}]] A, under the $current_floor A floor"
+        }
+        set vgs [crossing $gate $log_center $level 0 rising]
+        if {$vgs eq ""} {
+            fail "drain current never reaches IC $ic"
+        }
+        set slope [expr {([interpolate $gate $log_center [expr {$vgs + $slope_step}]] -
+                          [interpolate $gate $log_center [expr {$vgs - $slope_step}]]) /
+                         (2 * $slope_step)}]
+        if {$slope <= 0} {
+            fail "ln Id does not rise with the gate at IC $ic"
+        }
+        set eta [expr {1.0 / ($vt * $slope)}]
+
+        # fixed gate and bulk: the lower source sees Vgs + step, the higher Vgs - step
+        set drop [expr {[interpolate $gate $log_low [expr {$vgs + $source_step}]] -
+                        [interpolate $gate $log_high [expr {$vgs - $source_step}]]}]
+        if {$drop <= 0} {
+            fail "drain current does not fall as the source rises at IC $ic"
+        }
+        set m [expr {2 * $source_step / ($vt * $drop)}]
+        lappend points [list $ic $vgs $eta $m]
+    }
+
+    lassign [lindex $points 0] - vgs_threshold eta_threshold
+    set vth [expr {$vgs_threshold + $eta_threshold * $vt * log(1.0 / $ic_threshold)}]
+    set rows {}
+    foreach point [lrange $points 1 end] {
+        lassign $point ic vgs eta m
+        lappend rows [list $temp_c $vsb $ic [expr {$ic * $ispec}] $vgs $eta $m $ispec $vth]
+    }
+    return $rows
+}
+
+# Unique point where a falling transfer curve crosses vout = vin
+proc extract::switching_point {vin vout} {
+    set difference {}
+    foreach in $vin out $vout {
+        lappend difference [expr {$out - $in}]
+    }
+    set changes 0
+    set previous [lindex $difference 0]
+    foreach value [lrange $difference 1 end] {
+        if {($previous > 0) != ($value > 0)} {
+            incr changes
+        }
+        set previous $value
+    }
+    if {$changes != 1 || [lindex $difference 0] <= 0} {
+        fail "the output crosses the input $changes times, a falling inverter crosses once"
+    }
+    return [crossing $vin $difference 0.0 0 falling]
+}
+
+# Least-squares fit of value = r0 (1 + tc1 x + tc2 x^2), x = temp - tnom
+proc extract::fit_tc {temps values tnom} {
+    if {[llength $temps] < 3} {
+        fail "a tc1 and tc2 fit needs three temperatures or more"
+    }
+    set matrix {}
+    foreach temp $temps {
+        set x [expr {($temp - $tnom) / 100.0}]
+        lappend matrix [list 1.0 $x [expr {$x * $x}]]
+    }
+    set transposed [math::linearalgebra::transpose $matrix]
+    set normal [math::linearalgebra::matmul $transposed $matrix]
+    set right [math::linearalgebra::matmul $transposed $values]
+    lassign [math::linearalgebra::solveGauss $normal $right] r0 a1 a2
+    return [list $r0 [expr {$a1 / $r0 / 100.0}] [expr {$a2 / $r0 / 10000.0}]]
+}
+
+proc extract::resistor_rows {temps short long lengths} {
+    variable resistor_width_um
+    variable resistor_volts
+    variable resistor_tnom
+    lassign $lengths length_short length_long
+
+    set sheets {}
+    set ends {}
+    foreach temp $temps current_short $short current_long $long {
+        if {$current_short <= 0 || $current_long <= 0} {
+            fail "no current through the resistors at $temp C"
+        }
+        set r_short [expr {$resistor_volts / $current_short}]
+        set r_long [expr {$resistor_volts / $current_long}]
+        set per_um [expr {($r_long - $r_short) / ($length_long - $length_short)}]
+        lappend sheets [expr {$per_um * $resistor_width_um}]
+        lappend ends [expr {$r_short - $per_um * $length_short}]
+    }
+    lassign [fit_tc $temps $sheets $resistor_tnom] r0 tc1 tc2
+    set rows {}
+    foreach temp $temps sheet $sheets end $ends {
+        set x [expr {$temp - $resistor_tnom}]
+        set fitted [expr {$r0 * (1 + $tc1 * $x + $tc2 * $x * $x)}]
+        lappend rows [list $temp $sheet $end $fitted $r0 $tc1 $tc2]
+    }
+    return $rows
+}
+
+# Physics checks
+
+# Corners ranked by device speed: a slower corner must show a higher threshold
+proc extract::speed {device process} {
+    set table {
+        nfet {ss 0 sf 0 tt 1 ff 2 fs 2}
+        pfet {ss 0 fs 0 tt 1 ff 2 sf 2}
+    }
+    return [dict get $table $device $process]
+}
+
+proc extract::thresholds {rows} {
+    set result {}
+    foreach row $rows {
+        lassign $row temp vsb - - - - - - vth
+        dict set result [list $temp $vsb] $vth
+    }
+    return $result
+}
+
+# results: corner -> rows; processes: corner -> process
+proc extract::check_fets {device results processes} {
+    variable eta_band
+    lassign $eta_band eta_low eta_high
+
+    dict for {corner rows} $results {
+        foreach row $rows {
+            lassign $row temp vsb ic - - eta m
+            set where "$device $corner at $temp C, vsb $vsb V, IC $ic"
+            if {$eta < $eta_low || $eta > $eta_high} {
+                fail "$where: eta [format %.3f $eta] outside $eta_low to $eta_high"
+            }
+            if {$m < 1.0 || $m > $eta} {
+                fail "$where: m [format %.3f $m] outside 1 to eta [format %.3f $eta]"
+            }
+        }
+
+        set previous {}
+        dict for {key vth} [thresholds $rows] {
+            lassign $key temp vsb
+            if {[dict exists $previous $vsb]} {
+                lassign [dict get $previous $vsb] last_temp last_vth
+                if {$vth >= $last_vth} {
+                    fail "$device $corner at $temp C, vsb $vsb V: threshold [format %.4f $vth] V does not fall from [format %.4f $last_vth] V at $last_temp C"
+                }
+            }
+            dict set previous $vsb [list $temp $vth]
+        }
+    }
+
+    foreach slow [dict keys $results] {
+        foreach fast [dict keys $results] {
+            set rank_slow [speed $device [dict get $processes $slow]]
+            set rank_fast [speed $device [dict get $processes $fast]]
+            if {$rank_slow >= $rank_fast} {
+                continue
+            }
+            set fast_vth [thresholds [dict get $results $fast]]
+            dict for {key vth} [thresholds [dict get $results $slow]] {
+                if {![dict exists $fast_vth $key]} {
+                    continue
+                }
+                set other [dict get $fast_vth $key]
+                if {$vth <= $other} {
+                    lassign $key temp vsb
+                    fail "$device at $temp C, vsb $vsb V: threshold at $slow ([format %.4f $vth] V) is not above $fast ([format %.4f $other] V)"
+                }
+            }
+        }
+    }
+}
+
+# results: corner -> rows; levels: corner -> res level
+proc extract::check_resistors {results levels} {
+    variable fit_tolerance
+    set rank {low 0 nominal 1 high 2}
+    dict for {corner rows} $results {
+        foreach row $rows {
+            lassign $row temp sheet - fitted
+            if {$sheet <= 0} {
+                fail "xhigh_po $corner at $temp C: sheet resistance $sheet is not positive"
+            }
+            if {abs($fitted / $sheet - 1) > $fit_tolerance} {
+                fail "xhigh_po $corner at $temp C: the tc1, tc2 fit misses by [format %.2g [expr {100 * ($fitted / $sheet - 1)}]] percent"
+            }
+        }
+    }
+    foreach high [dict keys $results] {
+        foreach low [dict keys $results] {
+            if {[dict get $rank [dict get $levels $high]] <= [dict get $rank [dict get $levels $low]]} {
+                continue
+            }
+            foreach row_high [dict get $results $high] row_low [dict get $results $low] {
+                lassign $row_high temp sheet_high
+                lassign $row_low - sheet_low
+                if {$sheet_high <= $sheet_low} {
+                    fail "xhigh_po at $temp C: sheet resistance at $high ([format %.1f $sheet_high]) is not above $low ([format %.1f $sheet_low])"
+                }
+            }
+        }
+    }
+}
+
+proc extract::check_buffers {results supply} {
+    variable buffer_band
+    lassign $buffer_band low high
+    dict for {corner rows} $results {
+        foreach row $rows {
+            lassign $row temp vm
+            if {$vm < $low * $supply || $vm > $high * $supply} {
+                fail "buffer $corner at $temp C: switching threshold [format %.3f $vm] V outside $low to $high of the supply"
+            }
+        }
+    }
+}
+
+# Decks
+
+proc extract::temperature_file {index} {
+    return [format t%02d.dat $index]
+}
+
+proc extract::deck_head {title library section} {
+    return [join [list "* $title" ".lib $library $section" ""] \n]
+}
+
+proc extract::control {body} {
+    return [join [list ".control" "set wr_singlescale" "set wr_vecnames" \
+        "set appendwrite" "set numdgt=12" {echo multat num_threads = $num_threads} \
+        {*}$body "quit" ".endc" ".end" ""] \n]
+}
+
+proc extract::fet_deck {spec device corner library} {
+    variable models
+    variable gate_stop
+    variable gate_step
+    variable source_step
+    set process [dict get $spec corners $corner process]
+    set w [dict get $spec unit $device w_um]
+    set l [dict get $spec unit $device l_um]
+    set sign [expr {$device eq "pfet" ? -1 : 1}]
+    set vds [expr {$sign * [dict get $spec extract vds_v]}]
+
+    set text [deck_head "multat extract: $device unit device at corner $corner" $library $process]
+    append text "xm d g s b [dict get $models $device] w=$w l=$l\n"
+    append text "vb b 0 0\nvs s 0 0\nvds d s $vds\nvgs g s 0\n"
+
+    set body {}
+    set temps [spec::sweep_points [dict get $spec extract temp_c]]
+    foreach temp $temps index [indices $temps] {
+        lappend body "option temp=$temp" "echo multat temp = $temp"
+        foreach vsb [spec::sweep_points [dict get $spec extract vsb_v]] {
+            set from [format %.6g [expr {$sign * ($vsb - $source_step)}]]
+            set to [format %.6g [expr {$sign * ($vsb + $source_step)}]]
+            set step [format %.6g [expr {$sign * $source_step}]]
+            lappend body "dc vgs 0 [expr {$sign * $gate_stop}] [expr {$sign * $gate_step}] vs $from $to $step" \
+                "wrdata [temperature_file $index] i(vds)" "destroy all"
+        }
+        lappend body "echo multat done = $temp"
+    }
+    append text [control $body]
+    return $text
+}
+
+proc extract::resistor_deck {spec corner library} {
+    variable models
+    variable res_sections
+    variable resistor_volts
+    set section [dict get $res_sections [dict get $spec corners $corner res]]
+    lassign [dict get $spec extract resistor_l_um] short long
+
+    set text [deck_head "multat extract: xhigh_po resistors at corner $corner" $library $section]
+    append text "xshort a 0 0 [dict get $models xhigh_po] l=$short\n"
+    append text "xlong b 0 0 [dict get $models xhigh_po] l=$long\n"
+    append text "vshort a 0 $resistor_volts\nvlong b 0 $resistor_volts\n"
+
+    set body {}
+    foreach temp [spec::sweep_points [dict get $spec extract temp_c]] {
+        lappend body "option temp=$temp" "echo multat temp = $temp" "op" \
+            "print i(vshort) i(vlong)" "echo multat done = $temp"
+    }
+    append text [control $body]
+    return $text
+}
+
+proc extract::buffer_deck {spec corner library} {
+    variable models
+    variable buffer_step
+    set process [dict get $spec corners $corner process]
+    set supply [dict get $spec supply_v]
+    set n [dict get $spec buffer nfet]
+    set p [dict get $spec buffer pfet]
+
+    set text [deck_head "multat extract: buffer inverter at corner $corner" $library $process]
+    append text "xn out in 0 0 [dict get $models nfet] w=[dict get $n w_um] l=[dict get $n l_um]\n"
+    append text "xp out in vdd vdd [dict get $models pfet] w=[dict get $p w_um] l=[dict get $p l_um]\n"
+    append text "vdd vdd 0 $supply\nvin in 0 0\n"
+
+    set body {}
+    set temps [spec::sweep_points [dict get $spec extract temp_c]]
+    foreach temp $temps index [indices $temps] {
+        lappend body "option temp=$temp" "echo multat temp = $temp" \
+            "dc vin 0 $supply $buffer_step" "wrdata [temperature_file $index] v(out)" \
+            "destroy all" "echo multat done = $temp"
+    }
+    append text [control $body]
+    return $text
+}
+
+# Readers of one finished run; every error names device, corner and temperature
+
+proc extract::read_fet {spec device corner folder} {
+    variable gate_stop
+    variable gate_step
+    set sign [expr {$device eq "pfet" ? -1 : 1}]
+    set count [expr {round($gate_stop / $gate_step) + 1}]
+    set gate {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend gate [expr {$index * $gate_step}]
+    }
+    set vsbs [spec::sweep_points [dict get $spec extract vsb_v]]
+    set ics [dict get $spec extract ic]
+
+    set rows {}
+    set temps [spec::sweep_points [dict get $spec extract temp_c]]
+    foreach temp $temps index [indices $temps] {
+        set where "$device $corner at $temp C"
+        try {
+            set blocks [ngspice::read_blocks [file join $folder [temperature_file $index]] {v-sweep i(vds)}]
+            if {[llength $blocks] != [llength $vsbs]} {
+                fail "[llength $blocks] sweeps for [llength $vsbs] source-bulk voltages"
+            }
+            foreach block $blocks vsb $vsbs {
+                if {[llength $block] != 3 * $count} {
+                    fail "vsb $vsb V: [llength $block] points, expected [expr {3 * $count}]"
+                }
+                set currents {{} {} {}}
+                foreach row $block position [indices $block] {
+                    lassign $row scale current
+                    set expected [lindex $gate [expr {$position % $count}]]
+                    if {abs(abs($scale) - $expected) > 1e-9} {
+                        fail "vsb $vsb V: gate $scale V where $expected V was expected"
+                    }
+                    lset currents [expr {$position / $count}] end+1 [expr {-$sign * $current}]
+                }
+                lassign $currents low center high
+                lappend rows {*}[fet_point $gate $low $center $high $temp $vsb $ics]
+            }
+        } trap {MULTAT} {message} {
+            fail "$where: $message"
+        }
+    }
+    return $rows
+}
+
+proc extract::read_buffer {spec corner folder} {
+    variable buffer_step
+    set supply [dict get $spec supply_v]
+    set rows {}
+    set temps [spec::sweep_points [dict get $spec extract temp_c]]
+    foreach temp $temps index [indices $temps] {
+        try {
+            set blocks [ngspice::read_blocks [file join $folder [temperature_file $index]] {v-sweep v(out)}]
+            if {[llength $blocks] != 1} {
+                fail "[llength $blocks] sweeps, expected 1"
+            }
+            set vin {}
+            set vout {}
+            foreach row [lindex $blocks 0] {
+                lappend vin [lindex $row 0]
+                lappend vout [lindex $row 1]
+            }
+            set expected [expr {round($supply / $buffer_step) + 1}]
+            if {[llength $vin] != $expected} {
+                fail "[llength $vin] points, expected $expected"
+            }
+            lappend rows [list $temp [switching_point $vin $vout]]
+        } trap {MULTAT} {message} {
+            fail "buffer $corner at $temp C: $message"
+        }
+    }
+    return $rows
+}
+
+proc extract::read_resistor {spec corner text} {
+    set values [ngspice::read_prints "xhigh_po $corner" $text]
+    set temps [spec::sweep_points [dict get $spec extract temp_c]]
+    set short {}
+    set long {}
+    foreach temp $temps {
+        foreach name {i(vshort) i(vlong)} {
+            if {![dict exists $values $temp $name]} {
+                fail "xhigh_po $corner at $temp C: ngspice printed no $name"
+            }
+        }
+        lappend short [expr {-[dict get $values $temp i(vshort)]}]
+        lappend long [expr {-[dict get $values $temp i(vlong)]}]
+    }
+    try {
+        return [resistor_rows $temps $short $long [dict get $spec extract resistor_l_um]]
+    } trap {MULTAT} {message} {
+        fail "xhigh_po $corner: $message"
+    }
+}
+
+# Whole extraction
+
+proc extract::finish_job {spec kinds name status} {
+    variable results
+    lassign [dict get $kinds $name] kind corner folder
+    set temps [spec::sweep_points [dict get $spec extract temp_c]]
+    set text [ngspice::read_log $folder]
+    ngspice::check_log "$kind $corner" $text $temps $status
+    switch $kind {
+        nfet - pfet {set rows [read_fet $spec $kind $corner $folder]}
+        xhigh_po {set rows [read_resistor $spec $corner $text]}
+        buffer {set rows [read_buffer $spec $corner $folder]}
+    }
+    dict set results $kind $corner $rows
+}
+
+proc extract::run {spec options} {
+    variable res_sections
+    variable fet_columns
+    variable resistor_columns
+    variable buffer_columns
+    variable models
+
+    set library [ngspice::library]
+    set sections [ngspice::sections $library]
+    dict for {corner setting} [dict get $spec corners] {
+        foreach needed [list [dict get $setting process] \
+                            [dict get $res_sections [dict get $setting res]]] {
+            if {$needed ni $sections} {
+                fail "corner $corner: the model library $library has no section '$needed'"
+            }
+        }
+    }
+
+    set work [dict get $options work]
+    set jobs {}
+    set kinds {}
+    # long runs first, so the short ones fill the gaps at the end
+    foreach kind {nfet pfet xhigh_po buffer} {
+        foreach corner [dict keys [dict get $spec corners]] {
+            set name ${kind}_$corner
+            set folder [file join $work $name]
+            switch $kind {
+                nfet - pfet {set deck [fet_deck $spec $kind $corner $library]}
+                xhigh_po {set deck [resistor_deck $spec $corner $library]}
+                buffer {set deck [buffer_deck $spec $corner $library]}
+            }
+            ngspice::prepare $folder $deck
+            lappend jobs [list $name $folder]
+            dict set kinds $name [list $kind $corner $folder]
+        }
+    }
+
+    variable results {}
+    ngspice::run_all $jobs [dict get $options jobs] \
+        [list [namespace current]::finish_job $spec $kinds]
+
+    set processes {}
+    set levels {}
+    dict for {corner setting} [dict get $spec corners] {
+        dict set processes $corner [dict get $setting process]
+        dict set levels $corner [dict get $setting res]
+    }
+    check_fets nfet [dict get $results nfet] $processes
+    check_fets pfet [dict get $results pfet] $processes
+    check_resistors [dict get $results xhigh_po] $levels
+    check_buffers [dict get $results buffer] [dict get $spec supply_v]
+
+    set title "generated by [dict get $options command]"
+    set tables {}
+    dict for {kind corners} $results {
+        switch $kind {
+            nfet - pfet {
+                set columns $fet_columns
+                set w [dict get $spec unit $kind w_um]
+                set l [dict get $spec unit $kind l_um]
+                set what "[dict get $models $kind] W $w um L $l um"
+            }
+            xhigh_po {
+                set columns $resistor_columns
+                set what "[dict get $models xhigh_po], rsh per drawn square"
+            }
+            buffer {
+                set columns $buffer_columns
+                set n [dict get $spec buffer nfet]
+                set p [dict get $spec buffer pfet]
+                set what "inverter nfet W [dict get $n w_um] L [dict get $n l_um], pfet W [dict get $p w_um] L [dict get $p l_um] um"
+            }
+        }
+        dict for {corner rows} $corners {
+            set path [file join [dict get $options out] ${kind}_$corner.tsv]
+            lappend tables $path "$title ($what, corner $corner)" $columns $rows
+        }
+    }
+    return [table::write_all $tables]
+}

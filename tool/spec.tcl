@@ -1,0 +1,283 @@
+# Spec file reader for multat
+
+package require Tcl 8.6
+package provide multat::spec 0.1
+
+namespace eval spec {
+    variable processes {tt ss ff sf fs}
+    variable levels {low nominal high}
+
+    # W and L floors in um: the kit's thick-oxide minimum, and 5 um for a
+    # unit device because narrower ones shift the threshold
+    variable device_floor {
+        unit   {w_um 5    l_um 0.5}
+        buffer {w_um 0.42 l_um 0.5}
+    }
+    variable ic_max 0.1
+    variable top_keys {
+        range_c clock_mhz supply_v current_budget_na lsb_c
+        corners stages unit buffer extract
+    }
+}
+
+proc spec::fail {key message} {
+    if {$key eq ""} {
+        set text $message
+    } else {
+        set text "key '$key': $message"
+    }
+    return -code error -errorcode [list MULTAT SPEC $key] $text
+}
+
+proc spec::read {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error -errorcode {MULTAT SPEC {}} \
+            "$path: no such spec file or it cannot be read"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    try {
+        return [check [parse $text]]
+    } trap {MULTAT SPEC} {message options} {
+        return -code error -errorcode [dict get $options -errorcode] \
+            "$path: $message"
+    }
+}
+
+# Whole-line comments only, so a # inside a value stays part of it
+proc spec::parse {text} {
+    set kept {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*#} $line]} {
+            lappend kept $line
+        }
+    }
+    return [pairs {} [join $kept \n]]
+}
+
+proc spec::pairs {key value} {
+    if {[catch {llength $value} count]} {
+        fail $key "not a Tcl dict ($count)"
+    }
+    if {$count % 2} {
+        fail $key "not a Tcl dict (odd number of words: [string range $value 0 60])"
+    }
+    set result {}
+    foreach {name item} $value {
+        set path [string trim "$key $name"]
+        if {[dict exists $result $name]} {
+            fail $path "given twice"
+        }
+        dict set result $name $item
+    }
+    return $result
+}
+
+proc spec::exactly {key dict names} {
+    foreach name $names {
+        if {![dict exists $dict $name]} {
+            fail [string trim "$key $name"] "missing"
+        }
+    }
+    foreach name [dict keys $dict] {
+        if {$name ni $names} {
+            fail [string trim "$key $name"] "unknown key (expected one of: $names)"
+        }
+    }
+}
+
+proc spec::number {key value} {
+    if {[llength $value] != 1 || ![string is double -strict $value]} {
+        fail $key "'$value' is not a number"
+    }
+    if {$value != $value || abs($value) == Inf} {
+        fail $key "'$value' is not a finite number"
+    }
+    return [expr {double($value)}]
+}
+
+proc spec::positive {key value} {
+    if {[number $key $value] <= 0} {
+        fail $key "$value must be above 0"
+    }
+    return $value
+}
+
+proc spec::at_least {key value floor} {
+    if {[number $key $value] < $floor} {
+        fail $key "$value is below the minimum of $floor"
+    }
+    return $value
+}
+
+proc spec::count {key value} {
+    if {[llength $value] != 1 || ![string is entier -strict $value]} {
+        fail $key "'$value' is not a whole number"
+    }
+    if {$value < 1} {
+        fail $key "$value is below 1"
+    }
+    return $value
+}
+
+proc spec::range {key value} {
+    if {[catch {llength $value} size] || $size != 2} {
+        fail $key "'$value' must be two numbers {low high}"
+    }
+    lassign $value low high
+    number $key $low
+    number $key $high
+    if {$low >= $high} {
+        fail $key "reversed range $low to $high (the first value must be the lower)"
+    }
+    return $value
+}
+
+proc spec::sweep {key value minimum_points} {
+    if {[catch {llength $value} size] || $size != 3} {
+        fail $key "'$value' must be three numbers {from to step}"
+    }
+    lassign $value from to step
+    foreach item $value {
+        number $key $item
+    }
+    if {$from >= $to} {
+        fail $key "reversed range $from to $to (from must be below to)"
+    }
+    if {$step <= 0} {
+        fail $key "step $step must be above 0"
+    }
+    set intervals [expr {($to - $from) / $step}]
+    if {abs($intervals - round($intervals)) > 1e-6} {
+        fail $key "step $step does not divide $from to $to"
+    }
+    set points [expr {round($intervals) + 1}]
+    if {$points < $minimum_points} {
+        fail $key "$points points, at least $minimum_points are needed"
+    }
+    return $value
+}
+
+proc spec::sweep_points {value} {
+    lassign $value from to step
+    set points {}
+    set count [expr {round(($to - $from) / $step)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend points [format %.6g [expr {$from + $index * $step}]]
+    }
+    return $points
+}
+
+proc spec::ic_list {key value} {
+    variable ic_max
+    if {[catch {llength $value} size] || $size < 2} {
+        fail $key "'$value' must list at least two inversion coefficients"
+    }
+    set previous 0
+    foreach ic $value {
+        positive $key $ic
+        if {$ic > $ic_max} {
+            fail $key "$ic is above $ic_max, outside weak inversion"
+        }
+        if {$ic <= $previous} {
+            fail $key "values must rise ($previous then $ic)"
+        }
+        set previous $ic
+    }
+    return $value
+}
+
+proc spec::corners {key value} {
+    variable processes
+    variable levels
+    set corners [pairs $key $value]
+    if {[dict size $corners] == 0} {
+        fail $key "no corner given"
+    }
+    dict for {name corner} $corners {
+        set path "$key $name"
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            fail $path "corner names are lower-case words (they name the output files)"
+        }
+        set corner [pairs $path $corner]
+        exactly $path $corner {process res cap}
+        set process [dict get $corner process]
+        if {$process ni $processes} {
+            fail "$path process" "unknown process corner '$process' (known: $processes)"
+        }
+        foreach part {res cap} {
+            if {[dict get $corner $part] ni $levels} {
+                fail "$path $part" "unknown $part corner '[dict get $corner $part]' (known: $levels)"
+            }
+        }
+        dict set corners $name $corner
+    }
+    return $corners
+}
+
+proc spec::device {key value floor} {
+    set device [pairs $key $value]
+    exactly $key $device {w_um l_um}
+    foreach name {w_um l_um} {
+        positive "$key $name" [dict get $device $name]
+        at_least "$key $name" [dict get $device $name] [dict get $floor $name]
+    }
+    return $device
+}
+
+proc spec::check {spec} {
+    variable top_keys
+    variable device_floor
+    exactly {} $spec $top_keys
+
+    range range_c [dict get $spec range_c]
+    foreach key {clock_mhz supply_v current_budget_na lsb_c} {
+        positive $key [dict get $spec $key]
+    }
+    dict set spec corners [corners corners [dict get $spec corners]]
+
+    set stages [pairs stages [dict get $spec stages]]
+    exactly stages $stages {ptat ctat}
+    dict for {name value} $stages {
+        count "stages $name" $value
+    }
+    dict set spec stages $stages
+
+    foreach group {unit buffer} {
+        set devices [pairs $group [dict get $spec $group]]
+        exactly $group $devices {nfet pfet}
+        foreach name {nfet pfet} {
+            dict set devices $name [device "$group $name" [dict get $devices $name] \
+                [dict get $device_floor $group]]
+        }
+        dict set spec $group $devices
+    }
+
+    set extract [pairs extract [dict get $spec extract]]
+    exactly extract $extract {temp_c vsb_v vds_v ic resistor_l_um}
+    sweep "extract temp_c" [dict get $extract temp_c] 3
+    sweep "extract vsb_v" [dict get $extract vsb_v] 1
+    positive "extract vds_v" [dict get $extract vds_v]
+    ic_list "extract ic" [dict get $extract ic]
+    range "extract resistor_l_um" [dict get $extract resistor_l_um]
+    positive "extract resistor_l_um" [lindex [dict get $extract resistor_l_um] 0]
+    dict set spec extract $extract
+
+    # cross checks
+    lassign [dict get $spec range_c] low high
+    lassign [dict get $extract temp_c] from to
+    if {$low < $from || $high > $to} {
+        fail range_c "$low to $high C is not inside the extraction temperatures $from to $to C (extract temp_c)"
+    }
+    lassign [dict get $extract vsb_v] from to
+    if {$from < 0} {
+        fail "extract vsb_v" "$from V would forward-bias the source junction"
+    }
+    set top [expr {$to + [dict get $extract vds_v]}]
+    if {$top > [dict get $spec supply_v] + 1e-9} {
+        fail "extract vsb_v" "source-bulk $to V plus vds_v [dict get $extract vds_v] V is above supply_v [dict get $spec supply_v] V"
+    }
+    return $spec
+}
