@@ -14,7 +14,7 @@ let last = length(time) - 1
 let vt = 1.380649e-23 * (v(temp_c)[last] + 273.15) / 1.602176634e-19
 
 * settling of the mirrored branch current
-let ibranch = i(vn)
+let ibranch = -i(vn)
 let final = ibranch[last]
 let k = last
 while k > 0

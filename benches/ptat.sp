@@ -11,7 +11,7 @@ let temps[1] = -2.5
 let temps[2] = 5
 let temps[3] = 12.5
 let temps[4] = 20
-let vptat = vector(5)
+let vptat_at = vector(5)
 let margin = vector(5)
 let i = 0
 foreach t -10 -2.5 5 12.5 20
@@ -27,15 +27,15 @@ foreach t -10 -2.5 5 12.5 20
   let vds[5] = v(vdd) - v(xdut.g1)
   let vds[6] = v(vdd) - v(xdut.g2)
   let margin[i] = minimum(vds) - 4 * vt
-  let vptat[i] = v(vptat)
+  let vptat_at[i] = v(vptat)
   let i = i + 1
 end
-let vptat_m10 = vptat[0]
-let vptat_m2p5 = vptat[1]
-let vptat_5 = vptat[2]
-let vptat_12p5 = vptat[3]
-let vptat_20 = vptat[4]
-let vptat_slope_uv_k = (vptat[4] - vptat[0]) / 30 * 1e6
+let vptat_m10 = vptat_at[0]
+let vptat_m2p5 = vptat_at[1]
+let vptat_5 = vptat_at[2]
+let vptat_12p5 = vptat_at[3]
+let vptat_20 = vptat_at[4]
+let vptat_slope_uv_k = (vptat_at[4] - vptat_at[0]) / 30 * 1e6
 let vds_margin_mv = minimum(margin) * 1e3
 print vptat_m10 vptat_m2p5 vptat_5 vptat_12p5 vptat_20 vptat_slope_uv_k vds_margin_mv
 .endc
