@@ -1,0 +1,25 @@
+# tsense and multat
+
+tsense is a delay-line temperature sensor for passive UHF cold-chain tags (-10 to 20 C, 9-bit counter at 2.5 MHz) on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 1.8 V). A nanoampere current source biases a PTAT and a CTAT generator, two delay generators turn their voltages into discharge times, and a counter measures the difference. multat is the Tcl tool that sizes the sensor and predicts every block before simulation. The first two cells, tsense_bias and tsense_ptat, are drawn and signed off in CI. Their design and figures are in doc/bias_ptat.md.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make sensor` | renders the netlists from spice/sizes.tcl and draws the layouts (build/spice, build/gds) |
+| `make test` | everything CI runs: netlists, layouts, the tool's tests and `signoff run signoff/tsense.toml` |
+
+## Tools
+
+The project needs `signoff`, the machine's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
+
+| Tool | Use |
+|---|---|
+| signoff | DRC, LVS, extraction and the specification rows |
+| ngspice 45 | benches and the extractor |
+| Magic 8.3 | layout, with the PDK's device generators |
+| Netgen, KLayout | run by signoff |
+| tclsh 8.6 with tcllib and tcltest | multat and its tests (Debian packages tcl and tcllib) |
+| sky130A under PDK_ROOT | models and device generators |
+
+.ci/run installs the Debian packages when they are missing and stops with a message when an EDA tool or the PDK is absent.
