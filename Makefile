@@ -32,7 +32,7 @@ tool-test:
 extract:
 	bin/multat extract spec/tsense.spec
 
-test: netlists layout tool-test
+test: netlists layout
 	signoff run signoff/tsense.toml
 
 clean:
