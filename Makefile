@@ -32,7 +32,7 @@ tool-test:
 extract:
 	bin/multat extract spec/tsense.spec
 
-test: netlists layout
+test: netlists layout tool-test
 	signoff run signoff/tsense.toml
 
 clean:

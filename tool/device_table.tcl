@@ -56,7 +56,7 @@ proc device_table::bracket {grid x what} {
     set low [expr {min(max($low, 0), [llength $grid] - 2)}]
     set x0 [lindex $grid $low]
     set x1 [lindex $grid [expr {$low + 1}]]
-    return [list $low [expr {($x - $x0) / ($x1 - $x0)}]]
+    return [list $low [expr {double($x - $x0) / ($x1 - $x0)}]]
 }
 
 # Points {ic id vgs eta m ispec vth} at any temperature and source-bulk

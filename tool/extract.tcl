@@ -62,7 +62,7 @@ proc extract::slopes {xs ys} {
     for {set index 0} {$index < $count} {incr index} {
         set low [expr {max(0, $index - 1)}]
         set high [expr {min($count - 1, $index + 1)}]
-        lappend result [expr {([lindex $ys $high] - [lindex $ys $low]) /
+        lappend result [expr {double([lindex $ys $high] - [lindex $ys $low]) /
                               ([lindex $xs $high] - [lindex $xs $low])}]
     }
     return $result
@@ -96,7 +96,7 @@ proc extract::crossing {xs ys level start direction} {
         if {$hit} {
             set x0 [lindex $xs [expr {$index - 1}]]
             set x1 [lindex $xs $index]
-            return [expr {$x0 + ($x1 - $x0) * ($level - $before) / ($after - $before)}]
+            return [expr {$x0 + double($x1 - $x0) * ($level - $before) / ($after - $before)}]
         }
     }
     return ""
@@ -114,7 +114,7 @@ proc extract::interpolate {xs ys x} {
     set x1 [lindex $xs $high]
     set y0 [lindex $ys $low]
     set y1 [lindex $ys $high]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+    return [expr {$y0 + double($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
 }
 
 proc extract::logs {currents} {

@@ -169,6 +169,10 @@ proc ngspice::check_log {context text temperatures status} {
             lappend done $value
         } elseif {[regexp {^multat num_threads = (.*)$} $line - value]} {
             set threads [string trim $value]
+        } elseif {[regexp {^Doing analysis at TEMP = (\S+)} $line - value]} {
+            if {![string is double -strict $value] || abs($value - $current) > 1e-6} {
+                fail "$context at $current C: ngspice simulated at $value C"
+            }
         } elseif {[regexp -nocase {^\s*error\M} $line]} {
             fail "$context at $current C: ngspice reported '[string trim $line]'"
         }
@@ -177,7 +181,7 @@ proc ngspice::check_log {context text temperatures status} {
         fail "$context at $current C: ngspice exited with status $status"
     }
     if {$threads ne "1"} {
-        fail "$context: ngspice ran with num_threads '$threads', not 1"
+        fail "$context at $current C: ngspice ran with num_threads '$threads', not 1"
     }
     foreach temperature $temperatures {
         if {$temperature ni $done} {

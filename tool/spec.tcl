@@ -149,7 +149,7 @@ proc spec::sweep {key value minimum_points} {
     if {$step <= 0} {
         fail $key "step $step must be above 0"
     }
-    set intervals [expr {($to - $from) / $step}]
+    set intervals [expr {double($to - $from) / $step}]
     if {abs($intervals - round($intervals)) > 1e-6} {
         fail $key "step $step does not divide $from to $to"
     }
@@ -163,7 +163,7 @@ proc spec::sweep {key value minimum_points} {
 proc spec::sweep_points {value} {
     lassign $value from to step
     set points {}
-    set count [expr {round(($to - $from) / $step)}]
+    set count [expr {round(double($to - $from) / $step)}]
     for {set index 0} {$index <= $count} {incr index} {
         lappend points [format %.6g [expr {$from + $index * $step}]]
     }

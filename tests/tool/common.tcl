@@ -4,6 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+cd $root
 foreach part {spec table ngspice device_table extract} {
     source [file join $root tool $part.tcl]
 }

@@ -9,6 +9,10 @@ namespace eval feedback {
     }
 }
 
+proc feedback::within {predicted simulated tolerance} {
+    expr {abs($predicted / $simulated - 1) <= $tolerance}
+}
+
 # Returns a list of {temp vsb vgs rise predicted} for one table
 proc feedback::predictions {table} {
     variable points

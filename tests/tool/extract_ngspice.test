@@ -1,0 +1,234 @@
+# Extractor checks that run ngspice: reproduction, feedback, failing runs
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+configure {*}$argv
+
+set cases [file join $root tests cases extract]
+set full [file join $root build extract]
+set small [scratch small]
+
+test ngspice-1 {ngspice is on PATH} -body {
+    expr {[auto_execok ngspice] ne ""}
+} -result 1
+
+# Fresh extraction of the small spec, for the reproduction and reader tests
+set small_run [catch {
+    exec [info nameofexecutable] [file join $root bin multat] extract \
+        -out [file join $small out] -work [file join $small run] \
+        [file join $cases small.spec] 2>@1
+} small_output]
+
+proc same_rows {first second} {
+    foreach row_first $first row_second $second {
+        foreach a $row_first b $row_second {
+            if {abs($a - $b) > 1e-6 * max(abs($a), abs($b)) + 1e-12} {
+                return "$row_first differs from $row_second"
+            }
+        }
+    }
+    return same
+}
+
+foreach kind {nfet pfet xhigh_po buffer} {
+    test ngspice-reproduce-$kind "the committed $kind table is reproduced" -body {
+        if {$small_run} {
+            error $small_output
+        }
+        set fresh [table::read [file join $small out ${kind}_tt.tsv]]
+        set committed [table::read [file join $cases ${kind}_tt.tsv]]
+        list [expr {[dict get $fresh columns] eq [dict get $committed columns]}] \
+            [llength [dict get $fresh rows]] [llength [dict get $committed rows]] \
+            [same_rows [dict get $fresh rows] [dict get $committed rows]]
+    } -match glob -result {1 * * same}
+}
+
+test ngspice-reproduce-rows {row counts agree} -body {
+    set counts {}
+    foreach kind {nfet pfet xhigh_po buffer} {
+        lappend counts [llength [dict get [table::read [file join $small out ${kind}_tt.tsv]] rows]]
+    }
+    set counts
+} -result {105 105 3 3}
+
+# Real ngspice output, garbled or cut after the run
+
+proc copy_run {name} {
+    set folder [scratch $name]
+    foreach path [glob -directory [file join $::small run nfet_tt] *] {
+        file copy $path $folder
+    }
+    return $folder
+}
+
+proc small_spec {} {
+    spec::read [file join $::cases small.spec]
+}
+
+test ngspice-garbled-1 {a garbled line in real output names device, corner and temperature} -body {
+    set folder [copy_run ngspice-garbled-1]
+    set path [file join $folder t01.dat]
+    set lines [split [read_file $path] \n]
+    write_file $path [join [lreplace $lines 499 499 " 1.2e-0!1 -3e-9"] \n]
+    failure {extract::read_fet [small_spec] nfet tt $folder}
+} -result {nfet tt at 7 C: t01.dat line 500 cannot be read: ' 1.2e-0!1 -3e-9'}
+
+test ngspice-garbled-2 {a missing real output file names device, corner and temperature} -body {
+    set folder [copy_run ngspice-garbled-2]
+    file delete [file join $folder t02.dat]
+    failure {extract::read_fet [small_spec] nfet tt $folder}
+} -result {nfet tt at 27 C: t02.dat is missing}
+
+test ngspice-garbled-3 {a real log without a done marker names the temperature} -body {
+    set folder [copy_run ngspice-garbled-3]
+    set text [string map {"multat done = 7\n" ""} [ngspice::read_log $folder]]
+    failure {ngspice::check_log "nfet tt" $text {-13 7 27} 0}
+} -result {nfet tt at 7 C: ngspice printed no result}
+
+test ngspice-garbled-4 {a real output cut short names the temperature} -body {
+    set folder [copy_run ngspice-garbled-4]
+    set path [file join $folder t00.dat]
+    set lines [split [read_file $path] \n]
+    write_file $path [join [lrange $lines 0 end-300] \n]
+    failure {extract::read_fet [small_spec] nfet tt $folder}
+} -match glob -result {nfet tt at -13 C: vsb 1.2 V: * points, expected 1203}
+
+# Runs that fail, and the thread count
+
+proc run_one {folder context} {
+    ngspice::run_all [list [list job $folder]] 1 [list apply {{context folder name status} {
+        ngspice::check_log $context [ngspice::read_log $folder] {-40} $status
+    }} $context $folder]
+}
+
+test ngspice-fail-1 {a run against the nokit library fails with device, corner and temperature} -body {
+    set folder [scratch ngspice-fail-1]
+    ngspice::prepare $folder [join {
+        "* multat test: nfet against a library that is not there"
+        ".lib /nokit/sky130A/libs.tech/combined/sky130.lib.spice tt"
+        "xm d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1"
+        "vd d 0 0.5" "vg g 0 0.6"
+        ".control" {echo multat num_threads = $num_threads}
+        "option temp=-40" "echo multat temp = -40" "op" "print i(vd)" "echo multat done = -40"
+        "quit" ".endc" ".end" ""} \n]
+    failure {run_one $folder "nfet nokit"}
+} -match glob -result {nfet nokit at -40 C: ngspice reported 'Error: Could not find library file /nokit/*'}
+
+set divider [join {
+    "* multat test: divider"
+    "r1 a b 1k" "r2 b 0 1k" "v1 a 0 1"
+    ".control" {echo multat num_threads = $num_threads}
+    "option temp=-40" "echo multat temp = -40" "op" "print v(b)" "echo multat done = -40"
+    "quit" ".endc" ".end" ""} \n]
+
+test ngspice-threads-1 {the .spiceinit written into the run folder is read} -body {
+    set folder [scratch ngspice-threads-1]
+    ngspice::prepare $folder $divider
+    run_one $folder divider
+} -result {}
+
+test ngspice-threads-2 {a run folder asking for two threads is refused} -body {
+    set folder [scratch ngspice-threads-2]
+    ngspice::prepare $folder $divider
+    write_file [file join $folder .spiceinit] "set num_threads=2\n"
+    failure {run_one $folder divider}
+} -result {divider at -40 C: ngspice ran with num_threads '2', not 1}
+
+test ngspice-fail-2 {a deck that never reaches its result names the temperature} -body {
+    set folder [scratch ngspice-fail-2]
+    ngspice::prepare $folder [string map {"print v(b)\n" "print v(nokit)\n" "echo multat done = -40\n" ""} $divider]
+    failure {run_one $folder divider}
+} -match glob -result {divider at -40 C: *}
+
+# Full tables of the default spec, from bin/multat extract spec/tsense.spec
+
+set spec [spec::read [file join $root spec tsense.spec]]
+set corners [dict get $spec corners]
+
+proc full_rows {kind} {
+    set results {}
+    dict for {corner -} $::corners {
+        set table [table::read [file join $::full ${kind}_$corner.tsv]]
+        if {![string match "generated by bin/multat extract spec/tsense.spec *" [dict get $table title]]} {
+            error "${kind}_$corner.tsv was not generated from spec/tsense.spec"
+        }
+        dict set results $corner [dict get $table rows]
+    }
+    return $results
+}
+
+test ngspice-full-1 {the full tables pass the physics checks at every corner} -body {
+    set processes [dict map {corner setting} $corners {dict get $setting process}]
+    set levels [dict map {corner setting} $corners {dict get $setting res}]
+    extract::check_fets nfet [full_rows nfet] $processes
+    extract::check_fets pfet [full_rows pfet] $processes
+    extract::check_resistors [full_rows xhigh_po] $levels
+    extract::check_buffers [full_rows buffer] [dict get $spec supply_v]
+} -result {}
+
+# Feedback: three weak-inversion points per device and corner, predicted
+# from the full tables and simulated again
+set feedback_error ""
+set simulated {}
+set predicted {}
+try {
+    set library [ngspice::library]
+    set jobs {}
+    foreach device {nfet pfet} {
+        dict for {corner -} $corners {
+            set table [device_table::load [file join $full ${device}_$corner.tsv]]
+            dict set predicted $device $corner [feedback::predictions $table]
+            set folder [scratch feedback/${device}_$corner]
+            ngspice::prepare $folder [feedback::deck $spec $device $corner $library \
+                [dict get $predicted $device $corner]]
+            lappend jobs [list "$device $corner" $folder]
+        }
+    }
+    ngspice::run_all $jobs [expr {min([ngspice::processors], 4)}] [list apply {{name status} {
+        lassign $name device corner
+        set folder [file join $::root build extract test feedback ${device}_$corner]
+        set text [ngspice::read_log $folder]
+        set temps [lmap point [dict get $::predicted $device $corner] {lindex $point 0}]
+        ngspice::check_log $name $text $temps $status
+        dict set ::simulated $device $corner [ngspice::read_prints $name $text]
+    }}]
+} on error message {
+    set feedback_error $message
+}
+
+foreach device {nfet pfet} {
+    foreach corner [dict keys $corners] {
+        test ngspice-feedback-$device-$corner "$device $corner current within 5 percent of the table" -body {
+            if {$feedback_error ne ""} {
+                error $feedback_error
+            }
+            set sign [expr {$device eq "pfet" ? 1 : -1}]
+            set misses {}
+            foreach point [dict get $predicted $device $corner] {
+                lassign $point temp vsb vgs rise prediction
+                set current [expr {$sign * [dict get $simulated $device $corner $temp i(vds)]}]
+                if {![feedback::within $prediction $current 0.05]} {
+                    lappend misses [format "%s C vsb %s V Vgs %.4f V: predicted %.4g A, simulated %.4g A" \
+                        $temp $vsb $vgs $prediction $current]
+                }
+            }
+            set misses
+        } -result {}
+    }
+}
+
+# Same cause as extract-kit-tc-1, at every corner: the kit's model card
+# gives tc1 = -1.47e-3 - 5e-7 rsh with rsh 2000, 2300 or 1700 ohm/sq
+test ngspice-kit-tc-1 {xhigh_po tc1 is the kit's value at every corner} -body {
+    set sheet {nominal 2000.0 high 2300.0 low 1700.0}
+    set misses {}
+    dict for {corner rows} [full_rows xhigh_po] {
+        set kit [expr {-1.47e-3 - 5e-7 * [dict get $sheet [dict get $corners $corner res]]}]
+        set tc1 [lindex $rows 0 5]
+        if {abs($tc1 / $kit - 1) > 0.1} {
+            lappend misses "$corner [format %.3g $tc1] against [format %.3g $kit]"
+        }
+    }
+    set misses
+} -result {}
+
+cleanupTests
