@@ -25,6 +25,18 @@ while k > 0
 end
 let t_start_us = time[k] * 1e6
 
+* a dead source or a current still moving at the end reads as the whole run
+let j = last
+while time[j] > 280u
+  let j = j - 1
+end
+if final < 1e-9
+  let t_start_us = time[last] * 1e6
+end
+if abs(ibranch[j] - final) > 0.01 * abs(final)
+  let t_start_us = time[last] * 1e6
+end
+
 * the mean of the last 20 us
 let n20 = 0
 let sum = 0

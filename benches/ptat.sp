@@ -5,12 +5,6 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-let temps = vector(5)
-let temps[0] = -10
-let temps[1] = -2.5
-let temps[2] = 5
-let temps[3] = 12.5
-let temps[4] = 20
 let vptat_at = vector(5)
 let margin = vector(5)
 let i = 0
