@@ -32,7 +32,11 @@ tool-test:
 extract:
 	bin/multat extract spec/tsense.spec
 
-test: netlists layout tool-test
+# reproduction, feedback and starved-stage checks against fresh ngspice runs
+extract-test: extract
+	tclsh tests/all.tcl -ngspice
+
+test: netlists layout tool-test extract-test
 	signoff run signoff/tsense.toml
 
 clean:

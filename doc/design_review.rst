@@ -4,13 +4,17 @@ Design review of the tsense plan
 The tsense plan went through a design review before any cell was drawn.
 Three reviewers each hunted one kind of failure (ordinary operation, limits
 and mode changes, budgets) by hand calculation and a few single-device
-ngspice runs, and the plan was changed for each of the twelve merged findings
-below. Equation numbers refer to the reference paper ("A 0.5 V, 112 nW CMOS
-Temperature Sensor for RFID Food Monitoring Application", section II) unless
-the 2-T reference ("Temperature Sensors and Interface For Ultra-Low Power
-Microsystems") is named. The project now contains tsense_bias and tsense_ptat
-with their benches and the drc, lvs and pex signoff, so the last column says
-which cover exists now and which part brings the rest.
+ngspice runs, and their findings merged into twelve (R1 to R12). A second
+reading of the plan added R13 to R16, the first runs of the extractor against
+the kit added R17, and a recomputation of the budgets after R17 added R18 to
+R21. The plan was changed for each finding below. Equation numbers refer to
+the reference paper ("A 0.5 V, 112 nW CMOS Temperature Sensor for RFID Food
+Monitoring Application", section II) unless the 2-T reference ("Temperature
+Sensors and Interface For Ultra-Low Power Microsystems") is named. The
+project now contains tsense_bias and tsense_ptat with their benches and the
+drc, lvs and pex signoff, and the multat extractor with its device, resistor
+and buffer tables, so the last column says which cover exists now and which
+part brings the rest.
 
 .. list-table::
    :header-rows: 1
@@ -57,10 +61,10 @@ which cover exists now and which part brings the rest.
        edges at -10 C come at 537 and 655 us, after the 1024-period
        (409.6 us) time-out, and the code is 0.
      - high
-     - Delays are sized from the ff_hot gain (about 360 us at tt). The
-       time-out is 4096 periods from st and fires when either edge is
-       missing. The late edge must stay under two thirds of the time-out,
-       which multat holds as an invariant.
+     - Delays are sized from the ff_hot gain (about 360 us at tt, and
+       530 us after R17). The time-out is 4096 periods from st and fires
+       when either edge is missing. The late edge must stay under two thirds
+       of the time-out, which multat holds as an invariant.
      - Comes with the solver (invariant test) and the transfer bench at
        ss_cold.
    * - R4
@@ -150,3 +154,144 @@ which cover exists now and which part brings the rest.
        when something fails under it.
      - Covered now by the signoff run in CI, which checks the pending list
        against the lock.
+   * - R13
+     - The first conversion after power-up can start before the sensor has
+       settled. The sequencer waited only 8 periods (3.2 us), while the core
+       may take up to 100 us and a follower gate fed with about 4 nA needs
+       200 us to reach 1.6 V. A lag of 20 us between the two paths is a
+       window error of 20 us (about 6 C at tt), yet done comes with a
+       plausible code. The startup row reads core voltages only and does not
+       fail.
+     - high
+     - The sequencer holds st low for 256 periods (102.4 us) after power-up.
+       The follower gates count in t_settle_us and are kicked by the start-up
+       circuit. The startup bench compares the first code after a 10 us ramp
+       with the code of a settled run, and the two must agree within 1 code.
+     - The bias bench alone needs 44.0 us at ss_cold to settle after the
+       ramp, far beyond the old 3.2 us, so the case held. The cover comes
+       with tsense_top (startup bench rows) and the solver (start-up sum).
+       Until then the pending row review:first_conversion holds it.
+   * - R14
+     - Mismatch of Tx can overflow or close the window without a failing
+       row. Tx at 28 C plus 5 K at ss_cold (12 codes/K) gives code 516 at
+       -10 C, and Tx at 20 C gives a zero window (code 0) at 20 C. Mismatch
+       samples only reach err2_abs_c, where a clamped code adds 0.3 C and a
+       zero code adds nothing, so both pass the 0.75 C limit.
+     - high
+     - Tx is placed at 25 to 27 C with a 3 sigma of 4 K or less. err2_abs_c
+       and err1_abs_c print 30 for a code 0, an overflow or a flipped window.
+     - Comes with the transfer bench (its short tests with a zero, an
+       overflowing and a flipped sample, and trim2_error_mc). Until then the
+       pending row review:tx_mismatch_window holds it.
+   * - R15
+     - The current row misses the precharge refill. Cp and Cc draw nothing
+       from VDD between st and done, so a run that starts with both full
+       never pays the refill of about 11 pC (37 nA at ff_hot over 300 us). A
+       reading of 280 nA then stands for about 317 nA in repeated use.
+     - high
+     - i_analog_na is the supply charge over one whole repeated cycle
+       (conversion, precharge and the next st rise) divided by the cycle
+       length.
+     - Comes with the transfer bench (analog_current row and its short test
+       against a hand sum of C dV over the cycle). Until then the pending row
+       review:current_refill holds it.
+   * - R16
+     - Cutting the mismatch samples to three temperatures eases the row.
+       Two of the three are trim points and carry no residual. A sample with
+       0.65 C of curvature passes at 5 C (0.45 C with -0.2 C of
+       quantisation) but fails at 12.5 C (0.79 C).
+     - medium
+     - Every mismatch sample runs all five temperatures, in place of the cut
+       to three of R9. CPU time is saved by stopping each transient at done.
+     - Comes with the transfer bench (trim2_error_mc with 40 samples at five
+       temperatures). Until then the pending row review:mc_five_temps holds
+       it.
+   * - R17
+     - ngspice applies no tc1 or tc2 to the xhigh_po body, because its value
+       is an expression of node voltages (an open issue of the kit). The
+       simulated resistor is flat from -40 to 85 C (737.4 kOhm at both ends
+       for 100 um by 0.35 um), while the card states tc1 = -2.47e-3/K. Ip
+       then rises by 0.30 rather than 0.6 percent per kelvin, the window
+       slope falls from 0.95 to 0.65 percent per kelvin, and delays of 360 us
+       give 4.7 codes/K at ff_hot instead of 6.7. In silicon the card's tc1
+       would scale the window by R(T), about 0.5 C of residual that no
+       simulation shows.
+     - high
+     - The delays are sized again to 410, 530 and 740 us (ff_hot, tt,
+       ss_cold). multat keeps the extracted (flat) and the card's resistor
+       sets. It sizes and proves with the extracted set and predicts the
+       residual with both. A study bench outside CI, with plain resistors at
+       the card's tc1 and tc2, checks the silicon prediction.
+     - Covered now by the resistor table of the extractor, in which the
+       fitted tc1 of the simulated body is zero while the card states
+       -2.47e-3/K. The extractor tests list this as the miss
+       extract-kit-tc-1. The residual for both sets comes with the solver,
+       and the resistor study with the transfer bench.
+   * - R18
+     - Tx moves by about 9 K each way between ss and ff. The kit shifts the
+       NMOS threshold at the corners by an amount that depends on L, so the
+       ratio of L = 1 and L = 16 um units moves VPTAT by 13 percent at a
+       fixed temperature (0.340 V at ss and 0.385 V at ff, 5 C, drawn cell
+       after extraction). The PMOS CTAT stack does not follow. With VCTAT
+       fixed, Tx is 35 C at ss and 16.6 C at ff, which gives code 603 at
+       ss_cold -10 C (overflow) and a flipped window at ff_hot 20 C.
+     - high
+     - Every ratio of eqs. 4 and 5 is built from one unit length, with width
+       and current ratios only. A rebuild of the PTAT cell at L = 4 um
+       throughout gave an ff/ss ratio of 0.985 (about 1.2 K of Tx). Tx at
+       every corner is a multat invariant.
+     - The ptat rows at three corners exist now, but their 0.30 to 0.40 V
+       window passes the 13 percent spread of the drawn cell. The Tx
+       invariant comes with the solver, the ctat rows with tsense_ctat and
+       the code rows with the transfer bench.
+   * - R19
+     - Matching was under-budgeted. With linear converters a 1 percent error
+       in the delay ratio moves Tx by 1/(p + s) = 1.57 K, not 1 K. The 5/2
+       unit current sources of the drawn PTAT cell give a sigma of VPTAT near
+       6.7 mV (1.8 percent), which is a 3 sigma of Tx near 8.6 K from the
+       PTAT cell alone. At tt a sample with Tx below 20.1 C flips the 20 C
+       window (2.1 percent per sample), so 40 samples fail with a probability
+       of 57 percent. Sizing for 4 K takes about 20000 um2 of gate, or about
+       78000 um2 at the present layout density.
+     - high
+     - Every device that sets a ratio counts in the budget at 1/(p + s)
+       kelvin per percent. multat prints the sigma of Tx per device group and
+       the probability of a bad sample. The map trades gain, Tx band and
+       matching area, and the area table is closed again at the chosen point.
+     - Comes with the solver (mismatch prediction) and the transfer bench
+       (trim2_error_mc with 40 samples, compared with the prediction). A
+       rerun with a fresh seed guards against a seed that happens to pass.
+   * - R20
+     - The code range has no margin at the edges of the Tx band. At ff the
+       PTAT slope is 0.27 percent per kelvin, so delays of 410 us give
+       6.2 codes/K (2 LSB = 0.32 C). At ss_cold and -10 C the code is 453 to
+       479 for Tx of 25 to 27 C, and 502 to 528 with 4 K of mismatch, which
+       overflows.
+     - high
+     - multat holds as an invariant that the ss_cold code at -10 C, with Tx
+       at the top of its band plus 3 sigma, stays at 505 or less. The map
+       narrows the Tx band and the 3 sigma where this needs it (for example
+       24.5 to 25.5 C and 3.5 K).
+     - Comes with the solver (the invariant and its short test just past
+       505) and the transfer bench (code_max row).
+   * - R21
+     - The curvature knob cancels only one common factor of the window. The
+       buffer threshold drifts by about 2 mV/K and scales both delays by
+       +0.18 percent per kelvin (NMOS input) or -0.25 percent per kelvin
+       (PMOS input). With a flat resistor the design point of the plan leaves
+       0.43 to 0.51 K, and cancelling that needs VCTAT near 1.3 V, which R4
+       rules out. At a point that is exact for the flat resistor the card's
+       tc1 leaves about 0.54 K, or about 0.84 C in silicon with 0.3 C of
+       quantisation, while sign-off passes.
+     - high
+     - The residual invariant holds for both resistor sets and the buffer
+       drift. The map compares the xhigh_po converter with a
+       switched-capacitor converter clocked from the counter clock, whose
+       delay in clock periods depends on no resistor, no absolute capacitance
+       and no clock frequency. A change of converter gets its own design
+       review.
+     - The drift is measured now by the extractor's starved-stage
+       thresholds at 10 nA (at tt from -10 to 20 C, -2.1 mV/K with an nfet
+       input and +2.4 mV/K with a pfet input). The residual invariant and the
+       converter choice come with the solver and its feasibility note, then
+       the transfer bench and the resistor study.

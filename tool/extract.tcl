@@ -31,11 +31,12 @@ namespace eval extract {
 
     variable eta_band {1.2 3.0}
     variable buffer_band {0.2 0.8}
+    variable starved_band {0.1 0.9}
     variable fit_tolerance 1e-3
 
     variable fet_columns {temp_c vsb_v ic id_a vgs_v eta m ispec_a vth_v}
-    variable resistor_columns {temp_c rsh_ohm r_end_ohm rsh_fit_ohm rsh25_ohm tc1 tc2}
-    variable buffer_columns {temp_c vm_v}
+    variable resistor_columns {temp_c rsh_ohm r_end_ohm rsh_fit_ohm rsh25_ohm tc1 tc2 card_tc1 card_tc2}
+    variable buffer_columns {temp_c vm_v vm_n_v vm_p_v}
 }
 
 proc extract::fail {message} {
@@ -203,24 +204,38 @@ proc extract::fet_point {gate low center high temp_c vsb ics} {
     return $rows
 }
 
-# Unique point where a falling transfer curve crosses vout = vin
-proc extract::switching_point {vin vout} {
-    set difference {}
-    foreach in $vin out $vout {
-        lappend difference [expr {$out - $in}]
-    }
+# Unique falling crossing of a transfer curve through a level
+proc extract::falling_crossing {vin values what} {
     set changes 0
-    set previous [lindex $difference 0]
-    foreach value [lrange $difference 1 end] {
+    set previous [lindex $values 0]
+    foreach value [lrange $values 1 end] {
         if {($previous > 0) != ($value > 0)} {
             incr changes
         }
         set previous $value
     }
-    if {$changes != 1 || [lindex $difference 0] <= 0} {
-        fail "the output crosses the input $changes times, a falling inverter crosses once"
+    if {$changes != 1 || [lindex $values 0] <= 0} {
+        fail "the output crosses $what $changes times, a falling inverter crosses once"
     }
-    return [crossing $vin $difference 0.0 0 falling]
+    return [crossing $vin $values 0.0 0 falling]
+}
+
+# Inverter threshold, where vout = vin
+proc extract::switching_point {vin vout} {
+    set difference {}
+    foreach in $vin out $vout {
+        lappend difference [expr {$out - $in}]
+    }
+    return [falling_crossing $vin $difference "the input"]
+}
+
+# Starved stage threshold, where vout falls through half the supply
+proc extract::trip_point {vin vout supply} {
+    set difference {}
+    foreach out $vout {
+        lappend difference [expr {$out - $supply / 2.0}]
+    }
+    return [falling_crossing $vin $difference "half the supply"]
 }
 
 # Least-squares fit of value = r0 (1 + tc1 x + tc2 x^2), x = temp - tnom
@@ -240,7 +255,7 @@ proc extract::fit_tc {temps values tnom} {
     return [list $r0 [expr {$a1 / $r0 / 100.0}] [expr {$a2 / $r0 / 10000.0}]]
 }
 
-proc extract::resistor_rows {temps short long lengths} {
+proc extract::resistor_rows {temps short long lengths card} {
     variable resistor_width_um
     variable resistor_volts
     variable resistor_tnom
@@ -263,9 +278,39 @@ proc extract::resistor_rows {temps short long lengths} {
     foreach temp $temps sheet $sheets end $ends {
         set x [expr {$temp - $resistor_tnom}]
         set fitted [expr {$r0 * (1 + $tc1 * $x + $tc2 * $x * $x)}]
-        lappend rows [list $temp $sheet $end $fitted $r0 $tc1 $tc2]
+        lappend rows [list $temp $sheet $end $fitted $r0 $tc1 $tc2 \
+            [dict get $card tc1] [dict get $card tc2]]
     }
     return $rows
+}
+
+# The body's model card as ngspice lists it after expansion; the body itself
+# is a B-source, so these coefficients are stated but never applied
+proc extract::card {text instance} {
+    variable resistor_tnom
+    set pattern "^\\s*\\d+ : \\.model $instance\\.x0:resbody r (.*)\$"
+    if {![regexp -line $pattern $text - values]} {
+        fail "the listing shows no model card of the body of $instance"
+    }
+    regsub -all {\s*=\s*} [string trim $values] = values
+    set card {}
+    foreach word [split $values] {
+        if {[regexp {^([a-z0-9]+)=(.*)$} $word - name value]} {
+            dict set card $name $value
+        }
+    }
+    foreach name {tc1 tc2 tnom} {
+        if {![dict exists $card $name]} {
+            fail "the body's model card of $instance states no $name"
+        }
+        if {![string is double -strict [dict get $card $name]]} {
+            fail "the body's model card of $instance: $name '[dict get $card $name]' is not a number"
+        }
+    }
+    if {abs([dict get $card tnom] - $resistor_tnom) > 1e-9} {
+        fail "the body's model card of $instance: tnom [dict get $card tnom] C, the fit uses $resistor_tnom C"
+    }
+    return $card
 }
 
 # Physics checks
@@ -371,14 +416,54 @@ proc extract::check_resistors {results levels} {
     }
 }
 
-proc extract::check_buffers {results supply} {
+# results: corner -> rows {temp vm vm_n vm_p}; processes: corner -> process.
+# A starved stage switches where its input device carries the starving
+# current, so vm_n follows the nfet gate voltage (falls with temperature, higher
+# at a slower nfet) and vm_p follows the supply less the pfet's.
+proc extract::check_buffers {results supply processes} {
     variable buffer_band
-    lassign $buffer_band low high
+    variable starved_band
     dict for {corner rows} $results {
+        set previous {}
         foreach row $rows {
-            lassign $row temp vm
-            if {$vm < $low * $supply || $vm > $high * $supply} {
-                fail "buffer $corner at $temp C: switching threshold [format %.3f $vm] V outside $low to $high of the supply"
+            lassign $row temp vm vm_n vm_p
+            foreach {name value band} [list "switching threshold" $vm $buffer_band \
+                    "nfet-input threshold" $vm_n $starved_band \
+                    "pfet-input threshold" $vm_p $starved_band] {
+                lassign $band low high
+                if {$value < $low * $supply || $value > $high * $supply} {
+                    fail "buffer $corner at $temp C: $name [format %.3f $value] V outside $low to $high of the supply"
+                }
+            }
+            if {[llength $previous]} {
+                lassign $previous last_temp - last_n last_p
+                if {$vm_n >= $last_n} {
+                    fail "buffer $corner at $temp C: nfet-input threshold [format %.4f $vm_n] V does not fall from [format %.4f $last_n] V at $last_temp C"
+                }
+                if {$vm_p <= $last_p} {
+                    fail "buffer $corner at $temp C: pfet-input threshold [format %.4f $vm_p] V does not rise from [format %.4f $last_p] V at $last_temp C"
+                }
+            }
+            set previous $row
+        }
+    }
+
+    foreach slow [dict keys $results] {
+        foreach fast [dict keys $results] {
+            foreach {device column sense} {nfet 2 above pfet 3 below} {
+                if {[speed $device [dict get $processes $slow]] >= [speed $device [dict get $processes $fast]]} {
+                    continue
+                }
+                set name [expr {$device eq "nfet" ? "nfet-input" : "pfet-input"}]
+                foreach row_slow [dict get $results $slow] row_fast [dict get $results $fast] {
+                    set temp [lindex $row_slow 0]
+                    set value_slow [lindex $row_slow $column]
+                    set value_fast [lindex $row_fast $column]
+                    if {($sense eq "above" && $value_slow <= $value_fast) ||
+                        ($sense eq "below" && $value_slow >= $value_fast)} {
+                        fail "buffer at $temp C: $name threshold at $slow ([format %.4f $value_slow] V) is not $sense $fast ([format %.4f $value_fast] V)"
+                    }
+                }
             }
         }
     }
@@ -444,7 +529,7 @@ proc extract::resistor_deck {spec corner library} {
     append text "xlong b 0 0 [dict get $models xhigh_po] l=$long\n"
     append text "vshort a 0 $resistor_volts\nvlong b 0 $resistor_volts\n"
 
-    set body {}
+    set body {"listing e"}
     foreach temp [spec::sweep_points [dict get $spec extract temp_c]] {
         lappend body "option temp=$temp" "echo multat temp = $temp" "op" \
             "print i(vshort) i(vlong)" "echo multat done = $temp"
@@ -458,19 +543,34 @@ proc extract::buffer_deck {spec corner library} {
     variable buffer_step
     set process [dict get $spec corners $corner process]
     set supply [dict get $spec supply_v]
-    set n [dict get $spec buffer nfet]
-    set p [dict get $spec buffer pfet]
+    set starve [format %.6g [expr {[dict get $spec buffer starve_na] * 1e-9}]]
+    set nfet "[dict get $models nfet] w=[dict get $spec buffer nfet w_um] l=[dict get $spec buffer nfet l_um]"
+    set pfet "[dict get $models pfet] w=[dict get $spec buffer pfet w_um] l=[dict get $spec buffer pfet l_um]"
 
-    set text [deck_head "multat extract: buffer inverter at corner $corner" $library $process]
-    append text "xn out in 0 0 [dict get $models nfet] w=[dict get $n w_um] l=[dict get $n l_um]\n"
-    append text "xp out in vdd vdd [dict get $models pfet] w=[dict get $p w_um] l=[dict get $p l_um]\n"
-    append text "vdd vdd 0 $supply\nvin in 0 0\n"
+    set text [deck_head "multat extract: buffer stages at corner $corner" $library $process]
+    append text [join [list \
+        "* inverter" \
+        "xn out in 0 0 $nfet" \
+        "xp out in vdd vdd $pfet" \
+        "* nfet input starved by a pfet mirror" \
+        "xnin outn in 0 0 $nfet" \
+        "xpload outn gp vdd vdd $pfet" \
+        "xpdiode gp gp vdd vdd $pfet" \
+        "ipstarve gp 0 $starve" \
+        "* pfet input starved by an nfet mirror" \
+        "xpin outp in vdd vdd $pfet" \
+        "xnload outp gn 0 0 $nfet" \
+        "xndiode gn gn 0 0 $nfet" \
+        "instarve vdd gn $starve" \
+        "vdd vdd 0 $supply" \
+        "vin in 0 0" ""] \n]
 
     set body {}
     set temps [spec::sweep_points [dict get $spec extract temp_c]]
     foreach temp $temps index [indices $temps] {
         lappend body "option temp=$temp" "echo multat temp = $temp" \
-            "dc vin 0 $supply $buffer_step" "wrdata [temperature_file $index] v(out)" \
+            "dc vin 0 $supply $buffer_step" \
+            "wrdata [temperature_file $index] v(out) v(outn) v(outp)" \
             "destroy all" "echo multat done = $temp"
     }
     append text [control $body]
@@ -530,21 +630,33 @@ proc extract::read_buffer {spec corner folder} {
     set temps [spec::sweep_points [dict get $spec extract temp_c]]
     foreach temp $temps index [indices $temps] {
         try {
-            set blocks [ngspice::read_blocks [file join $folder [temperature_file $index]] {v-sweep v(out)}]
+            set blocks [ngspice::read_blocks [file join $folder [temperature_file $index]] \
+                {v-sweep v(out) v(outn) v(outp)}]
             if {[llength $blocks] != 1} {
                 fail "[llength $blocks] sweeps, expected 1"
             }
             set vin {}
-            set vout {}
+            set outputs {{} {} {}}
             foreach row [lindex $blocks 0] {
                 lappend vin [lindex $row 0]
-                lappend vout [lindex $row 1]
+                foreach column {0 1 2} {
+                    lset outputs $column end+1 [lindex $row [expr {$column + 1}]]
+                }
             }
             set expected [expr {round($supply / $buffer_step) + 1}]
             if {[llength $vin] != $expected} {
                 fail "[llength $vin] points, expected $expected"
             }
-            lappend rows [list $temp [switching_point $vin $vout]]
+            lassign $outputs out outn outp
+            set row [list $temp [switching_point $vin $out]]
+            foreach {stage vout} [list "nfet input" $outn "pfet input" $outp] {
+                try {
+                    lappend row [trip_point $vin $vout $supply]
+                } trap {MULTAT} {message} {
+                    fail "starved $stage: $message"
+                }
+            }
+            lappend rows $row
         } trap {MULTAT} {message} {
             fail "buffer $corner at $temp C: $message"
         }
@@ -567,7 +679,8 @@ proc extract::read_resistor {spec corner text} {
         lappend long [expr {-[dict get $values $temp i(vlong)]}]
     }
     try {
-        return [resistor_rows $temps $short $long [dict get $spec extract resistor_l_um]]
+        set card [card $text xlong]
+        return [resistor_rows $temps $short $long [dict get $spec extract resistor_l_um] $card]
     } trap {MULTAT} {message} {
         fail "xhigh_po $corner: $message"
     }
@@ -639,7 +752,7 @@ proc extract::run {spec options} {
     check_fets nfet [dict get $results nfet] $processes
     check_fets pfet [dict get $results pfet] $processes
     check_resistors [dict get $results xhigh_po] $levels
-    check_buffers [dict get $results buffer] [dict get $spec supply_v]
+    check_buffers [dict get $results buffer] [dict get $spec supply_v] $processes
 
     set title "generated by [dict get $options command]"
     set tables {}
@@ -653,13 +766,13 @@ proc extract::run {spec options} {
             }
             xhigh_po {
                 set columns $resistor_columns
-                set what "[dict get $models xhigh_po], rsh per drawn square"
+                set what "[dict get $models xhigh_po], rsh per drawn square, card_tc1 and card_tc2 as the model card states them"
             }
             buffer {
                 set columns $buffer_columns
                 set n [dict get $spec buffer nfet]
                 set p [dict get $spec buffer pfet]
-                set what "inverter nfet W [dict get $n w_um] L [dict get $n l_um], pfet W [dict get $p w_um] L [dict get $p l_um] um"
+                set what "nfet W [dict get $n w_um] L [dict get $n l_um], pfet W [dict get $p w_um] L [dict get $p l_um] um, starved at [dict get $spec buffer starve_na] nA"
             }
         }
         dict for {corner rows} $corners {

@@ -247,7 +247,12 @@ proc spec::check {spec} {
 
     foreach group {unit buffer} {
         set devices [pairs $group [dict get $spec $group]]
-        exactly $group $devices {nfet pfet}
+        if {$group eq "buffer"} {
+            exactly $group $devices {nfet pfet starve_na}
+            positive "buffer starve_na" [dict get $devices starve_na]
+        } else {
+            exactly $group $devices {nfet pfet}
+        }
         foreach name {nfet pfet} {
             dict set devices $name [device "$group $name" [dict get $devices $name] \
                 [dict get $device_floor $group]]

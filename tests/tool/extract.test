@@ -187,9 +187,36 @@ test extract-resistor-1 {sheet resistance and end correction from two lengths} -
     # 0.1 V across 100 + 20 L / 0.35 * 1000 ohm at L 20 and 200
     set short [expr {0.1 / (100 + 20 / 0.35 * 1000)}]
     set long [expr {0.1 / (100 + 200 / 0.35 * 1000)}]
-    set row [lindex [extract::resistor_rows {0 10 20} [lrepeat 3 $short] [lrepeat 3 $long] {20 200}] 0]
-    list [format %.3f [lindex $row 1]] [format %.3f [lindex $row 2]]
-} -result {1000.000 100.000}
+    set card {tc1 -2.47e-3 tc2 2.7e-6 tnom 25}
+    set row [lindex [extract::resistor_rows {0 10 20} [lrepeat 3 $short] [lrepeat 3 $long] {20 200} $card] 0]
+    list [format %.3f [lindex $row 1]] [format %.3f [lindex $row 2]] [lrange $row 7 8]
+} -result {1000.000 100.000 {-2.47e-3 2.7e-6}}
+
+# Model card of the body, as ngspice's expanded listing shows it
+set card_listing [join {
+    "  3410 : b.xlong.x0.brbody xlong.x0.t1 xlong.x0.t2 i= v(xlong.x0.t1,xlong.x0.t2) / ( 1.69e+05 )"
+    "  3412 : .model xlong.x0:resbody r tc1=   -2.620000000000000e-03     tc2=2.7e-6 tnom=25"
+    "  3413 : .model xlong.x0:reshead r tc1=-4.3e-4 tc2=-1.3e-5 tnom=25" ""} \n]
+
+test extract-card-1 {the body's card is read, not the head's} -body {
+    extract::card $card_listing xlong
+} -result {tc1 -2.620000000000000e-03 tc2 2.7e-6 tnom 25}
+
+test extract-card-2 {a listing without the body's card fails} -body {
+    failure {extract::card [string map {resbody reshead2} $card_listing] xlong}
+} -result {the listing shows no model card of the body of xlong}
+
+test extract-card-3 {a garbled tc1 fails} -body {
+    failure {extract::card [string map {"tc1=   -2.62" "tc1=   -2.#2"} $card_listing] xlong}
+} -result {the body's model card of xlong: tc1 '-2.#20000000000000e-03' is not a number}
+
+test extract-card-4 {a card without tc2 fails} -body {
+    failure {extract::card [string map {"tc2=2.7e-6 tnom" "tnom"} $card_listing] xlong}
+} -result {the body's model card of xlong states no tc2}
+
+test extract-card-5 {a card at another tnom fails} -body {
+    failure {extract::card [string map {"2.7e-6 tnom=25" "2.7e-6 tnom=27"} $card_listing] xlong}
+} -result {the body's model card of xlong: tnom 27 C, the fit uses 25.0 C}
 
 # Physics checks on made-up rows {temp vsb ic id vgs eta m ispec vth}
 
@@ -294,16 +321,74 @@ test extract-rsh-5 {a fit 0.09 percent off passes} -body {
     extract::check_resistors [dict create tt [resistor {0 2580} 0.9991]] {tt nominal}
 } -result {}
 
-foreach {name vm expected} {
-    1 0.359 {buffer tt at 0 C: switching threshold 0.359 V outside 0.2 to 0.8 of the supply}
-    2 0.361 {no error}
-    3 1.439 {no error}
-    4 1.441 {buffer tt at 0 C: switching threshold 1.441 V outside 0.2 to 0.8 of the supply}
+# Buffer rows {temp vm vm_n vm_p} at 1.8 V
+
+foreach {name column value expected} {
+    1 1 0.359 {buffer tt at 0 C: switching threshold 0.359 V outside 0.2 to 0.8 of the supply}
+    2 1 0.361 {no error}
+    3 1 1.439 {no error}
+    4 1 1.441 {buffer tt at 0 C: switching threshold 1.441 V outside 0.2 to 0.8 of the supply}
+    5 2 0.179 {buffer tt at 0 C: nfet-input threshold 0.179 V outside 0.1 to 0.9 of the supply}
+    6 2 0.181 {no error}
+    7 3 1.619 {no error}
+    8 3 1.621 {buffer tt at 0 C: pfet-input threshold 1.621 V outside 0.1 to 0.9 of the supply}
 } {
-    test extract-vm-$name "buffer threshold $vm V at 1.8 V" -body {
-        failure {extract::check_buffers [dict create tt [list [list 0 $vm]]] 1.8}
+    test extract-vm-$name "buffer column $column at $value V" -body {
+        set row {0 0.77 0.6 0.9}
+        lset row $column $value
+        failure {extract::check_buffers [dict create tt [list $row]] 1.8 {tt tt}}
     } -result $expected
 }
+
+test extract-vm-9 {thresholds that follow their input devices pass} -body {
+    extract::check_buffers [dict create tt {{0 0.77 0.60 0.90} {20 0.771 0.5999 0.9001}}] 1.8 {tt tt}
+} -result {}
+
+test extract-vm-10 {an nfet-input threshold that holds with temperature fails} -body {
+    failure {extract::check_buffers [dict create tt {{0 0.77 0.60 0.90} {20 0.77 0.60 0.95}}] 1.8 {tt tt}}
+} -result {buffer tt at 20 C: nfet-input threshold 0.6000 V does not fall from 0.6000 V at 0 C}
+
+test extract-vm-11 {a pfet-input threshold that falls with temperature fails} -body {
+    failure {extract::check_buffers [dict create tt {{0 0.77 0.60 0.90} {20 0.77 0.55 0.8999}}] 1.8 {tt tt}}
+} -result {buffer tt at 20 C: pfet-input threshold 0.8999 V does not rise from 0.9000 V at 0 C}
+
+test extract-vm-12 {the nfet-input threshold is higher at ss than at ff} -body {
+    extract::check_buffers [dict create ss {{0 0.8 0.65 0.85}} ff {{0 0.75 0.55 0.95}}] 1.8 {ss ss ff ff}
+} -result {}
+
+test extract-vm-13 {an nfet-input threshold at ss below ff fails} -body {
+    failure {extract::check_buffers [dict create ss {{0 0.8 0.55 0.85}} ff {{0 0.75 0.65 0.95}}] 1.8 {ss ss ff ff}}
+} -result {buffer at 0 C: nfet-input threshold at ss (0.5500 V) is not above ff (0.6500 V)}
+
+test extract-vm-14 {the same, corners listed the other way round} -body {
+    failure {extract::check_buffers [dict create ff {{0 0.75 0.65 0.95}} ss {{0 0.8 0.55 0.85}}] 1.8 {ss ss ff ff}}
+} -result {buffer at 0 C: nfet-input threshold at ss (0.5500 V) is not above ff (0.6500 V)}
+
+test extract-vm-15 {a pfet-input threshold at ss above ff fails} -body {
+    failure {extract::check_buffers [dict create ss {{0 0.8 0.65 0.95}} ff {{0 0.75 0.55 0.85}}] 1.8 {ss ss ff ff}}
+} -result {buffer at 0 C: pfet-input threshold at ss (0.9500 V) is not below ff (0.8500 V)}
+
+test extract-vm-16 {the same, corners listed the other way round} -body {
+    failure {extract::check_buffers [dict create ff {{0 0.75 0.55 0.85}} ss {{0 0.8 0.65 0.95}}] 1.8 {ss ss ff ff}}
+} -result {buffer at 0 C: pfet-input threshold at ss (0.9500 V) is not below ff (0.8500 V)}
+
+test extract-vm-17 {sf is slow for the nfet and fast for the pfet} -body {
+    extract::check_buffers [dict create a {{0 0.8 0.65 0.95}} b {{0 0.75 0.55 0.85}}] 1.8 {a sf b fs}
+} -result {}
+
+# Starved stage trip point
+
+test extract-trip-1 {a falling output crosses half the supply once} -body {
+    format %.3f [extract::trip_point {0 0.5 0.6 1.0} {1.8 1.8 0.0 0.0} 1.8]
+} -result 0.550
+
+test extract-trip-2 {an output that never falls fails} -body {
+    failure {extract::trip_point {0 0.5 1.0} {1.8 1.8 1.8} 1.8}
+} -result {the output crosses half the supply 0 times, a falling inverter crosses once}
+
+test extract-trip-3 {an output that falls and rises again fails} -body {
+    failure {extract::trip_point {0 0.5 1.0 1.5} {1.8 0.1 1.7 0.1} 1.8}
+} -result {the output crosses half the supply 3 times, a falling inverter crosses once}
 
 # Readers of ngspice output, on made-up run folders
 
@@ -436,7 +521,7 @@ test extract-log-7 {an empty log fails at the first temperature} -body {
 } -result {buffer tt at -13 C: ngspice ran with num_threads '', not 1}
 
 proc resistor_log {short long} {
-    set text "multat num_threads = 1\n"
+    set text "multat num_threads = 1\n$::card_listing"
     foreach temp {-13 7 27} {
         append text "multat temp = $temp\nNo. of Data Rows : 1\ni(vshort) = $short\ni(vlong) = $long\nmultat done = $temp\n"
     }
@@ -460,21 +545,54 @@ test extract-prints-3 {a missing print names the temperature} -body {
     failure {extract::read_resistor [small_spec] tt $text}
 } -result {xhigh_po tt at 27 C: ngspice printed no i(vshort)}
 
-test extract-buffer-read-1 {a garbled buffer sweep names the temperature} -body {
-    set folder [scratch extract-buffer-read-1]
-    set spec [small_spec]
+proc fake_buffer_run {folder} {
     foreach index {0 1 2} {
-        set lines [list " v-sweep  v(out) "]
+        set lines [list " v-sweep  v(out)  v(outn)  v(outp) "]
         for {set step 0} {$step <= 1800} {incr step} {
             set vin [expr {$step * 0.001}]
-            lappend lines [format " %.8e %.8e " $vin [expr {$vin < 0.8 ? 1.8 : 0.0}]]
+            lappend lines [format " %.8e %.8e %.8e %.8e " $vin [expr {$vin < 0.8 ? 1.8 : 0.0}] \
+                [expr {$vin < 0.6 - 0.01 * $index ? 1.8 : 0.0}] [expr {$vin < 0.9 + 0.01 * $index ? 1.8 : 0.0}]]
         }
         write_file [file join $folder [extract::temperature_file $index]] [join $lines \n]
     }
-    set good [extract::read_buffer $spec tt $folder]
+}
+
+test extract-buffer-read-1 {a complete buffer run reads} -body {
+    set folder [scratch extract-buffer-read-1]
+    fake_buffer_run $folder
+    set rows [extract::read_buffer [small_spec] tt $folder]
+    lmap row $rows {lmap value $row {format %.4f $value}}
+} -result {{-13.0000 0.7996 0.5995 0.8995} {7.0000 0.7996 0.5895 0.9095} {27.0000 0.7996 0.5795 0.9195}}
+
+test extract-buffer-read-2 {a garbled buffer sweep names the temperature} -body {
+    set folder [scratch extract-buffer-read-2]
+    fake_buffer_run $folder
     replace_line [file join $folder t02.dat] 900 "garbled"
-    list [llength $good] [failure {extract::read_buffer $spec tt $folder}]
-} -result {3 {buffer tt at 27 C: t02.dat line 900 cannot be read: 'garbled', expected the header 'v-sweep v(out)'}}
+    failure {extract::read_buffer [small_spec] tt $folder}
+} -result {buffer tt at 27 C: t02.dat line 900 cannot be read: 'garbled', expected the header 'v-sweep v(out) v(outn) v(outp)'}
+
+test extract-buffer-read-3 {a starved stage that never switches names the stage} -body {
+    set folder [scratch extract-buffer-read-3]
+    fake_buffer_run $folder
+    set path [file join $folder t01.dat]
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^ (\S+) (\S+) (\S+) (\S+) $} $line - a b c d] && [string is double $a]} {
+            set line " $a $b $c 1.8 "
+        }
+        lappend lines $line
+    }
+    write_file $path [join $lines \n]
+    failure {extract::read_buffer [small_spec] tt $folder}
+} -result {buffer tt at 7 C: starved pfet input: the output crosses half the supply 0 times, a falling inverter crosses once}
+
+test extract-buffer-read-4 {a short buffer sweep fails} -body {
+    set folder [scratch extract-buffer-read-4]
+    fake_buffer_run $folder
+    set path [file join $folder t00.dat]
+    write_file $path [join [lrange [split [read_file $path] \n] 0 1000] \n]
+    failure {extract::read_buffer [small_spec] tt $folder}
+} -result {buffer tt at -13 C: 1000 points, expected 1801}
 
 # Table writer
 
@@ -543,7 +661,7 @@ test extract-cases-2 {the committed tables pass the physics checks} -body {
     set results [dict create tt [dict get [table::read [file join $cases pfet_tt.tsv]] rows]]
     extract::check_fets pfet $results {tt tt}
     extract::check_resistors [dict create tt [dict get [table::read [file join $cases xhigh_po_tt.tsv]] rows]] {tt nominal}
-    extract::check_buffers [dict create tt [dict get [table::read [file join $cases buffer_tt.tsv]] rows]] 1.8
+    extract::check_buffers [dict create tt [dict get [table::read [file join $cases buffer_tt.tsv]] rows]] 1.8 {tt tt}
 } -result {}
 
 # Hand calculation at tt, 27 C, vsb 0, Vds 0.5 V, W/L 5/1, from two ngspice

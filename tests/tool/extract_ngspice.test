@@ -162,7 +162,37 @@ test ngspice-full-1 {the full tables pass the physics checks at every corner} -b
     extract::check_fets nfet [full_rows nfet] $processes
     extract::check_fets pfet [full_rows pfet] $processes
     extract::check_resistors [full_rows xhigh_po] $levels
-    extract::check_buffers [full_rows buffer] [dict get $spec supply_v]
+    extract::check_buffers [full_rows buffer] [dict get $spec supply_v] $processes
+} -result {}
+
+# A starved stage switches where its input device carries the starving
+# current, so its threshold is a second reading of the device tables: the nfet
+# gate voltage at that current, and the supply less the pfet's
+test ngspice-starved-1 {starved thresholds agree with the device tables within 5 mV} -body {
+    set starve [expr {[dict get $spec buffer starve_na] * 1e-9}]
+    set supply [dict get $spec supply_v]
+    set misses {}
+    dict for {corner rows} [full_rows buffer] {
+        foreach device {nfet pfet} {
+            set starved_table($device) [device_table::load [file join $full ${device}_$corner.tsv]]
+        }
+        foreach row $rows {
+            lassign $row temp - vm_n vm_p
+            if {$temp ni {-10 5 20}} {
+                continue
+            }
+            foreach device {nfet pfet} measured [list $vm_n $vm_p] {
+                set ispec [lindex [device_table::at $starved_table($device) $temp 0] 0 5]
+                set gate [device_table::gate $starved_table($device) $temp 0 [expr {$starve / $ispec}]]
+                set expected [expr {$device eq "nfet" ? $gate : $supply - $gate}]
+                if {abs($measured - $expected) > 0.005} {
+                    lappend misses [format "%s %s at %s C: %.4f V against %.4f V" \
+                        $device $corner $temp $measured $expected]
+                }
+            }
+        }
+    }
+    set misses
 } -result {}
 
 # Feedback: three weak-inversion points per device and corner, predicted
@@ -215,6 +245,19 @@ foreach device {nfet pfet} {
         } -result {}
     }
 }
+
+# The card's columns against the card by hand: tc1 = -1.47e-3 - 5e-7 rsh with
+# rsh 2000, 2300 or 1700 ohm/sq at the nominal, high and low sections
+test ngspice-card-1 {card tc1 and tc2 at every corner} -body {
+    set sheet {nominal 2000.0 high 2300.0 low 1700.0}
+    set result {}
+    dict for {corner rows} [full_rows xhigh_po] {
+        set hand [expr {-1.47e-3 - 5e-7 * [dict get $sheet [dict get $corners $corner res]]}]
+        lassign [lrange [lindex $rows 0] 7 8] tc1 tc2
+        lappend result $corner [expr {abs($tc1 - $hand) < 1e-9}] [expr {abs($tc2 - 2.7e-6) < 1e-12}]
+    }
+    set result
+} -result {tt 1 1 ss 1 1 ff 1 1}
 
 # Same cause as extract-kit-tc-1, at every corner: the kit's model card
 # gives tc1 = -1.47e-3 - 5e-7 rsh with rsh 2000, 2300 or 1700 ohm/sq

@@ -35,7 +35,7 @@ foreach key $spec::top_keys {
     } -result "key '$key': missing"
 }
 
-foreach path {{corners ss cap} {stages ctat} {unit nfet w_um} {buffer pfet}
+foreach path {{corners ss cap} {stages ctat} {unit nfet w_um} {buffer pfet} {buffer starve_na}
               {extract ic} {extract resistor_l_um}} {
     test "spec-missing-[join $path -]" "a missing [join $path] is named" -body {
         verdict [edited {} [list $path]]
@@ -81,6 +81,7 @@ foreach {name key value} {
     4 current_budget_na Inf
     5 {extract vds_v} {0.5 V}
     6 {unit nfet l_um} {}
+    7 {buffer starve_na} 10nA
 } {
     test spec-number-$name "a bad number in [join $key] is named" -body {
         verdict [edited [list $key $value]]
@@ -98,6 +99,18 @@ test spec-positive-2 {a clock just above 0 passes} -body {
 test spec-positive-3 {a drain voltage of 0 fails} -body {
     verdict [edited {{extract vds_v} 0}]
 } -result {key 'extract vds_v': 0 must be above 0}
+
+test spec-positive-4 {a starving current of 0 fails} -body {
+    verdict [edited {{buffer starve_na} 0}]
+} -result {key 'buffer starve_na': 0 must be above 0}
+
+test spec-positive-5 {a starving current just above 0 passes} -body {
+    verdict [edited {{buffer starve_na} 1e-6}]
+} -result ok
+
+test spec-unknown-5 {a starving current under unit is named} -body {
+    verdict [edited {{unit starve_na} 10}]
+} -match glob -result {key 'unit starve_na': unknown key*}
 
 # Ranges and sweeps
 
