@@ -73,7 +73,7 @@ Where the limits come from:
 - bias_startup is the 60 us start-up sum that the plan allows at ss_cold, applied here to the bias alone. The bench ramps the rail from 0 to 1.8 V in 10 us and reads the branch current through a unit NMOS mirror on vbn.
 - The two headroom rows are the design margin of the plan, 4 VT plus 50 mV on every core device, taken at each bench temperature.
 - ptat_voltage brackets VPTAT at 5 C around the design value, so that Rp of the PTAT converter (about 20 MOhm for 15 nA) can be sized now. The window is about 10 percent either side of the simulated spread.
-- ptat_slope asks for most of the ideal 1/T slope (1240 uV/K at 0.344 V and 278 K), because the PTAT converter's current must rise by about 0.6 percent per kelvin with the resistor's tc1 included.
+- ptat_slope asks for most of the ideal 1/T slope (1240 uV/K at 0.344 V and 278 K), because the window's gain is the sum of the relative slopes of Ip and Ic. With xhigh_po flat as ngspice simulates it (finding R17 of the design review), Ip = VPTAT/Rp rises only with VPTAT, by about 0.30 percent per kelvin at 1102 uV/K and 0.362 V.
 
 At tt the mirrored branch current is 5.9 nA and Rb carries 47 mV, from `signoff sim signoff/tsense.toml bias --corner tt` at the same commit.
 
