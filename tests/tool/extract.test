@@ -516,6 +516,11 @@ test extract-log-8 {an analysis at another temperature than asked fails} -body {
     failure {ngspice::check_log "nfet tt" $text {-13 7 27} 0}
 } -result {nfet tt at 7 C: ngspice simulated at 27.000000 C}
 
+test extract-log-9 {a garbled analysis temperature fails} -body {
+    set text [string map {"TEMP = 7.000000" "TEMP = 7.0x0000"} $log]
+    failure {ngspice::check_log "nfet tt" $text {-13 7 27} 0}
+} -result {nfet tt at 7 C: ngspice simulated at 7.0x0000 C}
+
 test extract-log-7 {an empty log fails at the first temperature} -body {
     failure {ngspice::check_log "buffer tt" "" {-13 7 27} 0}
 } -result {buffer tt at -13 C: ngspice ran with num_threads '', not 1}
