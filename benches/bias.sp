@@ -9,6 +9,10 @@ btemp temp_c 0 v=temper
 
 .control
 set num_threads=1
+* Gear integration, because the trapezoidal rule leaves the mirror current
+* alternating by about 1 percent from step to step, which the settling test
+* reads as a source that never settles.
+option method=gear
 tran 0.1u 300u
 let last = length(time) - 1
 let vt = 1.380649e-23 * (v(temp_c)[last] + 273.15) / 1.602176634e-19

@@ -8,7 +8,7 @@ set sizes {
         MbP2  {pfet 5 2   1 {vbp vbp VDD VDD}}
         MS2   {pfet 5 4   1 {x vc VDD VDD}}
         MbN1  {nfet 5 2   1 {vbn vbn VSS VSS}}
-        MbN3  {nfet 5 2   1 {vc vc vbn VSS}}
+        MbN3  {nfet 5 1   3 {vc vc vbn VSS}}
         MbN2  {nfet 5 2   4 {vbp vbn vr VSS}}
         MS1   {nfet 5 0.5 1 {vbp x VSS VSS}}
         MS3   {nfet 5 2   1 {x vbn VSS VSS}}
@@ -36,7 +36,8 @@ set ports {
 set rows {
     tsense_bias {
         {pfet {D MS2 MbP1 MbP2 D}}
-        {nfet {D MS1 MS4 MS3 D MbN2 MbN2 MbN1 MbN3 MbN2 MbN2 D}}
+        {nfet {D MS1 MS4 MS3 D MbN3 MbN3 MbN3 D}}
+        {nfet {D MbN2 MbN2 MbN1 MbN2 MbN2 D}}
     }
     tsense_ptat {
         {pfet {D MPS1 MPS2 D}}
