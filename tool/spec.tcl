@@ -227,6 +227,34 @@ proc spec::device {key value floor} {
     return $device
 }
 
+# A unit device is measured at a rising list of lengths, each at least floor
+proc spec::lengths {key value floor} {
+    if {[catch {llength $value} size]} {
+        fail $key "'$value' is not a list of lengths"
+    }
+    if {$size == 0} {
+        fail $key "no length given"
+    }
+    set previous ""
+    foreach length $value {
+        at_least $key $length $floor
+        if {$previous ne "" && [format %.6g $length] <= [format %.6g $previous]} {
+            fail $key "lengths must rise, $length follows $previous"
+        }
+        set previous $length
+    }
+    return $value
+}
+
+proc spec::unit_device {key value floor} {
+    set device [pairs $key $value]
+    exactly $key $device {w_um l_um}
+    positive "$key w_um" [dict get $device w_um]
+    at_least "$key w_um" [dict get $device w_um] [dict get $floor w_um]
+    lengths "$key l_um" [dict get $device l_um] [dict get $floor l_um]
+    return $device
+}
+
 proc spec::check {spec} {
     variable top_keys
     variable device_floor
@@ -253,8 +281,9 @@ proc spec::check {spec} {
         } else {
             exactly $group $devices {nfet pfet}
         }
+        set reader [expr {$group eq "unit" ? "unit_device" : "device"}]
         foreach name {nfet pfet} {
-            dict set devices $name [device "$group $name" [dict get $devices $name] \
+            dict set devices $name [$reader "$group $name" [dict get $devices $name] \
                 [dict get $device_floor $group]]
         }
         dict set spec $group $devices

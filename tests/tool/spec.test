@@ -80,7 +80,7 @@ foreach {name key value} {
     3 lsb_c NaN
     4 current_budget_na Inf
     5 {extract vds_v} {0.5 V}
-    6 {unit nfet l_um} {}
+    6 {buffer nfet l_um} {}
     7 {buffer starve_na} 10nA
 } {
     test spec-number-$name "a bad number in [join $key] is named" -body {
@@ -235,6 +235,33 @@ foreach {name path value expected} {
         verdict [edited [list $path $value]]
     } -result $expected
 }
+
+# Unit lengths
+
+foreach {name path value expected} {
+    1  {unit nfet l_um} {}            {key 'unit nfet l_um': no length given}
+    2  {unit nfet l_um} {4}           ok
+    3  {unit nfet l_um} {0.49 1}      {key 'unit nfet l_um': 0.49 is below the minimum of 0.5}
+    4  {unit nfet l_um} {0.5 1}       ok
+    5  {unit nfet l_um} {1 0.49}      {key 'unit nfet l_um': 0.49 is below the minimum of 0.5}
+    6  {unit nfet l_um} {1 x 4}       {key 'unit nfet l_um': 'x' is not a number}
+    7  {unit nfet l_um} {1 2 2}       {key 'unit nfet l_um': lengths must rise, 2 follows 2}
+    8  {unit nfet l_um} {1 4 2}       {key 'unit nfet l_um': lengths must rise, 2 follows 4}
+    9  {unit pfet l_um} {8 4 2 1}     {key 'unit pfet l_um': lengths must rise, 4 follows 8}
+    10 {unit pfet l_um} {1 1.000001}  {key 'unit pfet l_um': lengths must rise, 1.000001 follows 1}
+    11 {unit pfet l_um} {1 1.00001}   ok
+    12 {unit pfet l_um} {1 {2 3}}     {key 'unit pfet l_um': '2 3' is not a number}
+    13 {unit pfet l_um} {1 Inf}       {key 'unit pfet l_um': 'Inf' is not a finite number}
+    14 {buffer nfet l_um} {1 4}       {key 'buffer nfet l_um': '1 4' is not a number}
+} {
+    test spec-length-$name "[join $path] of {$value}" -body {
+        verdict [edited [list $path $value]]
+    } -result $expected
+}
+
+test spec-length-15 {lengths that are not a list fail} -body {
+    verdict [edited [list {unit pfet l_um} "1 \{2"]]
+} -result "key 'unit pfet l_um': '1 \{2' is not a list of lengths"
 
 # Inversion coefficients
 
