@@ -69,15 +69,23 @@ proc extract::slopes {xs ys} {
     return $result
 }
 
-# Index of the greatest value among those flagged usable; the first wins a tie
-proc extract::peak_index {values usable} {
+# First maximum of the usable values met walking down from the last one; the
+# lower index wins a tie. The kit's nfet at 2 um and longer shows gm/Id rising
+# again at the low-current end of the sweep, so we take the maximum next to
+# moderate inversion and not the greatest one.
+proc extract::weak_peak {values usable} {
     set best -1
-    set index 0
-    foreach value $values flag $usable {
-        if {$flag && ($best < 0 || $value > [lindex $values $best])} {
-            set best $index
+    for {set index [expr {[llength $values] - 1}]} {$index >= 0} {incr index -1} {
+        if {![lindex $usable $index]} {
+            if {$best >= 0} {
+                break
+            }
+            continue
         }
-        incr index
+        if {$best >= 0 && [lindex $values $index] < [lindex $values $best]} {
+            break
+        }
+        set best $index
     }
     return $best
 }
@@ -148,7 +156,7 @@ proc extract::fet_point {gate low center high temp_c vsb ics} {
         lappend gm_id [expr {$slope * $vt}]
         lappend usable [expr {$current > $current_floor}]
     }
-    set peak [peak_index $gm_id $usable]
+    set peak [weak_peak $gm_id $usable]
     if {$peak < 0} {
         fail "no drain current above $current_floor A in the gate sweep"
     }

@@ -56,21 +56,37 @@ proc near {value expected tolerance} {
 
 # Numerics
 
-test extract-peak-1 {the greatest value wins, rising first} -body {
-    extract::peak_index {1 3 2 5 4} {1 1 1 1 1}
+test extract-peak-1 {the first maximum from the top wins, the greatest lying there} -body {
+    extract::weak_peak {1 3 2 5 4} {1 1 1 1 1}
 } -result 3
 
-test extract-peak-2 {the greatest value wins, falling first} -body {
-    extract::peak_index {4 5 2 3 1} {1 1 1 1 1}
-} -result 1
+test extract-peak-2 {the first maximum from the top wins over a greater one below a dip} -body {
+    extract::weak_peak {4 5 2 3 1} {1 1 1 1 1}
+} -result 3
 
 test extract-peak-3 {an unusable point cannot win} -body {
-    extract::peak_index {1 9 2} {1 0 1}
+    extract::weak_peak {1 9 2} {1 0 1}
 } -result 2
 
 test extract-peak-4 {no usable point gives -1} -body {
-    extract::peak_index {1 2} {0 0}
+    extract::weak_peak {1 2} {0 0}
 } -result -1
+
+test extract-peak-5 {the walk stops at the first unusable point below the peak} -body {
+    extract::weak_peak {9 1 3 2} {1 0 1 1}
+} -result 2
+
+test extract-peak-6 {unusable points at the top are passed over} -body {
+    extract::weak_peak {1 3 2 9} {1 1 1 0}
+} -result 1
+
+test extract-peak-7 {on a flat top the lowest point wins} -body {
+    extract::weak_peak {1 3 3 3 2} {1 1 1 1 1}
+} -result 1
+
+test extract-peak-8 {a dip of 0.1 percent ends the walk} -body {
+    extract::weak_peak {2 0.999 1 0.5} {1 1 1 1}
+} -result 2
 
 test extract-crossing-1 {the first rising crossing is taken} -body {
     extract::crossing {0 1 2 3 4} {0 2 0 4 0} 1.0 0 rising
@@ -147,6 +163,41 @@ test extract-ekv-6 {a current that falls with the gate fails} -body {
     set falling [lreverse [ekv_sweep 0 27]]
     expr {[failure {extract::fet_point $gate $falling $falling $falling 27 0 {0.001 0.01}}] ne "no error"}
 } -result 1
+
+# The kit's long nfet shows gm/Id falling a little below its moderate-inversion
+# maximum and rising again at the low-current end of the sweep. This device
+# does the same: ln Id is 0.1/VT per volt shallower from 0.35 to 0.45 V and
+# 0.5/VT per volt steeper below 0.35 V, where the greatest gm/Id lies.
+proc bent_sweep {vs temp} {
+    set vt [device_table::thermal_voltage $temp]
+    set currents {}
+    foreach vgs [ekv_gate] current [ekv_sweep $vs $temp] {
+        if {$vgs < 0.35} {
+            set bend [expr {(0.01 - 0.5 * (0.35 - $vgs)) / $vt}]
+        } elseif {$vgs < 0.45} {
+            set bend [expr {0.1 * (0.45 - $vgs) / $vt}]
+        } else {
+            set bend 0.0
+        }
+        lappend currents [expr {$current * exp($bend)}]
+    }
+    return $currents
+}
+
+test extract-ekv-7 {a gm/Id rise at the low-current end leaves ispec alone} -body {
+    set rows [extract::fet_point [ekv_gate] [bent_sweep -0.01 27] [bent_sweep 0 27] \
+        [bent_sweep 0.01 27] 27 0 {0.01 0.1}]
+    near [lindex $rows 0 7] 2e-6 0.01
+} -result 1
+
+test extract-ekv-8 {the bent device has its greatest gm/Id below 0.35 V} -body {
+    set vt [device_table::thermal_voltage 27]
+    set gm_id [lmap slope [extract::slopes [ekv_gate] [extract::logs [bent_sweep 0 27]]] {expr {$slope * $vt}}]
+    set usable [lmap current [bent_sweep 0 27] {expr {$current > 1e-11}}]
+    set greatest [lindex [lsort -real -decreasing [lmap value $gm_id flag $usable {expr {$flag ? $value : 0}}]] 0]
+    set index [lsearch -exact $gm_id $greatest]
+    list [expr {[lindex [ekv_gate] $index] < 0.35}] [expr {[lindex [ekv_gate] [extract::weak_peak $gm_id $usable]] >= 0.45}]
+} -result {1 1}
 
 # Buffer switching point
 
