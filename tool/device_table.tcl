@@ -19,6 +19,24 @@ proc device_table::thermal_voltage {temp_c} {
     return [expr {$boltzmann * ($temp_c + 273.15) / $charge}]
 }
 
+# Length in um as it appears in table and instance names, p for the point
+# (0.5 gives l0p5)
+proc device_table::tag {length} {
+    if {![string is double -strict $length] || $length <= 0} {
+        fail "length '$length' is not a positive number"
+    }
+    set name [string map {. p} [format %.6g $length]]
+    if {![regexp {^[0-9p]+$} $name]} {
+        fail "length $length cannot name a table"
+    }
+    return l$name
+}
+
+# Table of one unit length at one corner (nfet_l0p5_tt.tsv)
+proc device_table::path {folder device length corner} {
+    return [file join $folder ${device}_[tag $length]_$corner.tsv]
+}
+
 proc device_table::load {path} {
     variable columns
     set table [table::read $path]

@@ -341,15 +341,19 @@ proc extract::thresholds {rows} {
     return $result
 }
 
-# results: corner -> rows; processes: corner -> process
-proc extract::check_fets {device results processes} {
+# results: corner -> rows of one length; processes: corner -> process;
+# label names the device in messages
+proc extract::check_fets {device results processes {label ""}} {
     variable eta_band
     lassign $eta_band eta_low eta_high
+    if {$label eq ""} {
+        set label $device
+    }
 
     dict for {corner rows} $results {
         foreach row $rows {
             lassign $row temp vsb ic - - eta m
-            set where "$device $corner at $temp C, vsb $vsb V, IC $ic"
+            set where "$label $corner at $temp C, vsb $vsb V, IC $ic"
             if {$eta < $eta_low || $eta > $eta_high} {
                 fail "$where: eta [format %.3f $eta] outside $eta_low to $eta_high"
             }
@@ -364,7 +368,7 @@ proc extract::check_fets {device results processes} {
             if {[dict exists $previous $vsb]} {
                 lassign [dict get $previous $vsb] last_temp last_vth
                 if {$vth >= $last_vth} {
-                    fail "$device $corner at $temp C, vsb $vsb V: threshold [format %.4f $vth] V does not fall from [format %.4f $last_vth] V at $last_temp C"
+                    fail "$label $corner at $temp C, vsb $vsb V: threshold [format %.4f $vth] V does not fall from [format %.4f $last_vth] V at $last_temp C"
                 }
             }
             dict set previous $vsb [list $temp $vth]
@@ -386,7 +390,41 @@ proc extract::check_fets {device results processes} {
                 set other [dict get $fast_vth $key]
                 if {$vth <= $other} {
                     lassign $key temp vsb
-                    fail "$device at $temp C, vsb $vsb V: threshold at $slow ([format %.4f $vth] V) is not above $fast ([format %.4f $other] V)"
+                    fail "$label at $temp C, vsb $vsb V: threshold at $slow ([format %.4f $vth] V) is not above $fast ([format %.4f $other] V)"
+                }
+            }
+        }
+    }
+}
+
+# results: length -> corner -> rows. A longer unit must carry a lower specific
+# current at the same corner, temperature, vsb and IC.
+proc extract::check_lengths {device results} {
+    set lengths [lsort -real [dict keys $results]]
+    foreach short $lengths {
+        foreach long $lengths {
+            if {$long <= $short} {
+                continue
+            }
+            dict for {corner rows} [dict get $results $long] {
+                if {![dict exists $results $short $corner]} {
+                    continue
+                }
+                set reference {}
+                foreach row [dict get $results $short $corner] {
+                    lassign $row temp vsb ic - - - - ispec
+                    dict set reference [list $temp $vsb $ic] $ispec
+                }
+                foreach row $rows {
+                    lassign $row temp vsb ic - - - - ispec
+                    set key [list $temp $vsb $ic]
+                    if {![dict exists $reference $key]} {
+                        continue
+                    }
+                    set other [dict get $reference $key]
+                    if {$ispec >= $other} {
+                        fail "$device $corner at $temp C, vsb $vsb V, IC $ic: ispec [format %.4g $ispec] A at L $long um is not below [format %.4g $other] A at L $short um"
+                    }
                 }
             }
         }
@@ -493,6 +531,17 @@ proc extract::control {body} {
         {*}$body "quit" ".endc" ".end" ""] \n]
 }
 
+# Drain current vectors of the unit lengths, in the order of the spec
+proc extract::drain_vectors {lengths} {
+    set result {}
+    foreach length $lengths {
+        lappend result "i(vds_[device_table::tag $length])"
+    }
+    return $result
+}
+
+# Every unit length sits in one deck with its own drain source, and the gate,
+# source and bulk sources are shared, so one sweep measures them all
 proc extract::fet_deck {spec device corner library} {
     variable models
     variable gate_stop
@@ -500,13 +549,17 @@ proc extract::fet_deck {spec device corner library} {
     variable source_step
     set process [dict get $spec corners $corner process]
     set w [dict get $spec unit $device w_um]
-    set l [dict get $spec unit $device l_um]
+    set lengths [dict get $spec unit $device l_um]
     set sign [expr {$device eq "pfet" ? -1 : 1}]
     set vds [expr {$sign * [dict get $spec extract vds_v]}]
 
-    set text [deck_head "multat extract: $device unit device at corner $corner" $library $process]
-    append text "xm d g s b [dict get $models $device] w=$w l=$l\n"
-    append text "vb b 0 0\nvs s 0 0\nvds d s $vds\nvgs g s 0\n"
+    set text [deck_head "multat extract: $device unit devices at corner $corner" $library $process]
+    foreach length $lengths {
+        set tag [device_table::tag $length]
+        append text "xm_$tag d_$tag g s b [dict get $models $device] w=$w l=$length\n"
+        append text "vds_$tag d_$tag s $vds\n"
+    }
+    append text "vb b 0 0\nvs s 0 0\nvgs g s 0\n"
 
     set body {}
     set temps [spec::sweep_points [dict get $spec extract temp_c]]
@@ -517,7 +570,7 @@ proc extract::fet_deck {spec device corner library} {
             set to [format %.6g [expr {$sign * ($vsb + $source_step)}]]
             set step [format %.6g [expr {$sign * $source_step}]]
             lappend body "dc vgs 0 [expr {$sign * $gate_stop}] [expr {$sign * $gate_step}] vs $from $to $step" \
-                "wrdata [temperature_file $index] i(vds)" "destroy all"
+                "wrdata [temperature_file $index] [join [drain_vectors $lengths]]" "destroy all"
         }
         lappend body "echo multat done = $temp"
     }
@@ -598,13 +651,18 @@ proc extract::read_fet {spec device corner folder} {
     }
     set vsbs [spec::sweep_points [dict get $spec extract vsb_v]]
     set ics [dict get $spec extract ic]
+    set lengths [dict get $spec unit $device l_um]
 
     set rows {}
+    foreach length $lengths {
+        dict set rows $length {}
+    }
     set temps [spec::sweep_points [dict get $spec extract temp_c]]
     foreach temp $temps index [indices $temps] {
         set where "$device $corner at $temp C"
         try {
-            set blocks [ngspice::read_blocks [file join $folder [temperature_file $index]] {v-sweep i(vds)}]
+            set blocks [ngspice::read_blocks [file join $folder [temperature_file $index]] \
+                [list v-sweep {*}[drain_vectors $lengths]]]
             if {[llength $blocks] != [llength $vsbs]} {
                 fail "[llength $blocks] sweeps for [llength $vsbs] source-bulk voltages"
             }
@@ -612,17 +670,28 @@ proc extract::read_fet {spec device corner folder} {
                 if {[llength $block] != 3 * $count} {
                     fail "vsb $vsb V: [llength $block] points, expected [expr {3 * $count}]"
                 }
-                set currents {{} {} {}}
+
+                # currents: one list per length, each low, center and high source
+                set currents [lrepeat [llength $lengths] {{} {} {}}]
                 foreach row $block position [indices $block] {
-                    lassign $row scale current
                     set expected [lindex $gate [expr {$position % $count}]]
-                    if {abs(abs($scale) - $expected) > 1e-9} {
-                        fail "vsb $vsb V: gate $scale V where $expected V was expected"
+                    if {abs(abs([lindex $row 0]) - $expected) > 1e-9} {
+                        fail "vsb $vsb V: gate [lindex $row 0] V where $expected V was expected"
                     }
-                    lset currents [expr {$position / $count}] end+1 [expr {-$sign * $current}]
+                    set part [expr {$position / $count}]
+                    foreach current [lrange $row 1 end] column [indices $lengths] {
+                        lset currents $column $part end+1 [expr {-$sign * $current}]
+                    }
                 }
-                lassign $currents low center high
-                lappend rows {*}[fet_point $gate $low $center $high $temp $vsb $ics]
+
+                foreach length $lengths sweeps $currents {
+                    lassign $sweeps low center high
+                    try {
+                        dict lappend rows $length {*}[fet_point $gate $low $center $high $temp $vsb $ics]
+                    } trap {MULTAT} {message} {
+                        fail "L $length um, vsb $vsb V: $message"
+                    }
+                }
             }
         } trap {MULTAT} {message} {
             fail "$where: $message"
@@ -757,21 +826,37 @@ proc extract::run {spec options} {
         dict set processes $corner [dict get $setting process]
         dict set levels $corner [dict get $setting res]
     }
-    check_fets nfet [dict get $results nfet] $processes
-    check_fets pfet [dict get $results pfet] $processes
+    foreach device {nfet pfet} {
+        set by_length {}
+        dict for {corner lengths} [dict get $results $device] {
+            dict for {length rows} $lengths {
+                dict set by_length $length $corner $rows
+            }
+        }
+        dict for {length corners} $by_length {
+            check_fets $device $corners $processes "$device L $length um"
+        }
+        check_lengths $device $by_length
+    }
     check_resistors [dict get $results xhigh_po] $levels
     check_buffers [dict get $results buffer] [dict get $spec supply_v] $processes
 
     set title "generated by [dict get $options command]"
+    set out [dict get $options out]
     set tables {}
     dict for {kind corners} $results {
-        switch $kind {
-            nfet - pfet {
-                set columns $fet_columns
-                set w [dict get $spec unit $kind w_um]
-                set l [dict get $spec unit $kind l_um]
-                set what "[dict get $models $kind] W $w um L $l um"
+        if {$kind in {nfet pfet}} {
+            set w [dict get $spec unit $kind w_um]
+            dict for {corner lengths} $corners {
+                dict for {length rows} $lengths {
+                    set what "[dict get $models $kind] W $w um L [format %.6g $length] um"
+                    lappend tables [device_table::path $out $kind $length $corner] \
+                        "$title ($what, corner $corner)" $fet_columns $rows
+                }
             }
+            continue
+        }
+        switch $kind {
             xhigh_po {
                 set columns $resistor_columns
                 set what "[dict get $models xhigh_po], rsh per drawn square, card_tc1 and card_tc2 as the model card states them"
@@ -784,7 +869,7 @@ proc extract::run {spec options} {
             }
         }
         dict for {corner rows} $corners {
-            set path [file join [dict get $options out] ${kind}_$corner.tsv]
+            set path [file join $out ${kind}_$corner.tsv]
             lappend tables $path "$title ($what, corner $corner)" $columns $rows
         }
     }

@@ -207,7 +207,10 @@ proc ngspice::read_blocks {path header} {
     set started 0
     set columns [llength $header]
     set format "[string repeat {%g } $columns]%c"
-    set names [lrange {v0 v1 v2 v3 v4 v5 v6 v7} 0 $columns]
+    set names {}
+    for {set index 0} {$index <= $columns} {incr index} {
+        lappend names v$index
+    }
     foreach line [split $text \n] {
         incr number
         set first [string index [string trimleft $line] 0]

@@ -315,6 +315,12 @@ test extract-order-7 {sf is a slow corner for the nfet} -body {
     failure {extract::check_fets nfet [dict create a [rows {0 1.0}] b [rows {0 1.1}]] {a sf b fs}}
 } -result {nfet at 0 C, vsb 0 V: threshold at a (1.0000 V) is not above b (1.1000 V)}
 
+test extract-order-8 {the label names the unit length} -body {
+    failure {
+        extract::check_fets nfet [dict create ss [rows {0 0.88}] ff [rows {0 0.95}]] {ss ss ff ff} "nfet L 4 um"
+    }
+} -result {nfet L 4 um at 0 C, vsb 0 V: threshold at ss (0.8800 V) is not above ff (0.9500 V)}
+
 test extract-temperature-1 {a threshold rising 0.1 mV with temperature fails} -body {
     failure {extract::check_fets nfet [dict create tt [rows {0 0.9 20 0.9001}]] {tt tt}}
 } -result {nfet tt at 20 C, vsb 0 V: threshold 0.9001 V does not fall from 0.9000 V at 0 C}
@@ -341,6 +347,65 @@ foreach {name eta m expected} {
         failure {extract::check_fets nfet [dict create tt [rows {0 0.9} $eta $m]] {tt tt}}
     } -result $expected
 }
+
+# Specific current across unit lengths: rows at 0 C, vsb 0, IC 0.01
+
+proc unit_rows {ispec} {
+    list [list 0 0 0.01 [expr {0.01 * $ispec}] 0.6 2.0 1.5 $ispec 0.9]
+}
+
+test extract-length-1 {ispec falling with length passes} -body {
+    extract::check_lengths nfet [dict create 1 [dict create tt [unit_rows 6e-6]] \
+        4 [dict create tt [unit_rows 1.5e-6]]]
+} -result {}
+
+test extract-length-2 {ispec rising with length fails} -body {
+    failure {
+        extract::check_lengths nfet [dict create 1 [dict create tt [unit_rows 1.5e-6]] \
+            4 [dict create tt [unit_rows 6e-6]]]
+    }
+} -result {nfet tt at 0 C, vsb 0 V, IC 0.01: ispec 6e-06 A at L 4 um is not below 1.5e-06 A at L 1 um}
+
+test extract-length-3 {ispec falling with length passes, longer length listed first} -body {
+    extract::check_lengths nfet [dict create 4 [dict create tt [unit_rows 1.5e-6]] \
+        1 [dict create tt [unit_rows 6e-6]]]
+} -result {}
+
+test extract-length-4 {ispec rising with length fails, longer length listed first} -body {
+    failure {
+        extract::check_lengths nfet [dict create 4 [dict create tt [unit_rows 6e-6]] \
+            1 [dict create tt [unit_rows 1.5e-6]]]
+    }
+} -result {nfet tt at 0 C, vsb 0 V, IC 0.01: ispec 6e-06 A at L 4 um is not below 1.5e-06 A at L 1 um}
+
+test extract-length-5 {equal ispec at two lengths fails} -body {
+    failure {
+        extract::check_lengths pfet [dict create 0.5 [dict create ss [unit_rows 2e-6]] \
+            1 [dict create ss [unit_rows 2e-6]]]
+    }
+} -result {pfet ss at 0 C, vsb 0 V, IC 0.01: ispec 2e-06 A at L 1 um is not below 2e-06 A at L 0.5 um}
+
+test extract-length-6 {ispec 0.1 percent lower at the longer unit passes} -body {
+    extract::check_lengths pfet [dict create 0.5 [dict create ss [unit_rows 2e-6]] \
+        1 [dict create ss [unit_rows 1.998e-6]]]
+} -result {}
+
+test extract-length-7 {a break between lengths that are not neighbours is found} -body {
+    failure {
+        extract::check_lengths nfet [dict create 1 [dict create tt [unit_rows 6e-6]] \
+            2 [dict create tt [unit_rows 3e-6]] 8 [dict create tt [unit_rows 7e-6]]]
+    }
+} -result {nfet tt at 0 C, vsb 0 V, IC 0.01: ispec 7e-06 A at L 8 um is not below 6e-06 A at L 1 um}
+
+test extract-length-8 {each corner is compared with itself} -body {
+    extract::check_lengths nfet [dict create \
+        1 [dict create ss [unit_rows 5e-6] ff [unit_rows 7e-6]] \
+        4 [dict create ss [unit_rows 1.2e-6] ff [unit_rows 6e-6]]]
+} -result {}
+
+test extract-length-9 {one length alone passes} -body {
+    extract::check_lengths nfet [dict create 1 [dict create tt [unit_rows 6e-6]]]
+} -result {}
 
 proc resistor {sheets {fitted {}}} {
     set result {}
@@ -449,17 +514,18 @@ proc small_spec {} {
     return $spec
 }
 
-# Writes what a fet deck of the small spec would leave for the nfet
+# Writes what a fet deck of the small spec would leave for the nfet, the
+# 4 um unit carrying a quarter of the 1 um unit's current
 proc fake_fet_run {folder} {
     set spec [small_spec]
     set temps [spec::sweep_points [dict get $spec extract temp_c]]
     foreach temp $temps index [extract::indices $temps] {
         set lines {}
         foreach vsb [spec::sweep_points [dict get $spec extract vsb_v]] {
-            lappend lines " v-sweep         i(vds)         "
+            lappend lines " v-sweep         i(vds_l1)      i(vds_l4)      "
             foreach vs [list [expr {$vsb - 0.01}] $vsb [expr {$vsb + 0.01}]] {
                 foreach vgs [ekv_gate] current [ekv_sweep $vs $temp] {
-                    lappend lines [format " %.8e %.8e " $vgs [expr {-$current}]]
+                    lappend lines [format " %.8e %.8e %.8e " $vgs [expr {-$current}] [expr {-$current / 4}]]
                 }
             }
         }
@@ -473,19 +539,42 @@ proc replace_line {path number text} {
     write_file $path [join [lreplace $lines $number-1 $number-1 $text] \n]
 }
 
-test extract-read-1 {a complete run folder reads} -body {
+test extract-read-1 {a complete run folder reads, one set of rows per length} -body {
     set folder [scratch extract-read-1]
     set spec [fake_fet_run $folder]
     set rows [extract::read_fet $spec nfet tt $folder]
-    list [llength $rows] [near [lindex $rows 0 7] 2e-6 0.003]
-} -result {30 1}
+    list [dict keys $rows] [llength [dict get $rows 1]] [llength [dict get $rows 4]] \
+        [near [lindex [dict get $rows 1] 0 7] 2e-6 0.003] [near [lindex [dict get $rows 4] 0 7] 0.5e-6 0.003]
+} -result {{1 4} 30 30 1 1}
 
 test extract-read-2 {a garbled line names device, corner and temperature} -body {
     set folder [scratch extract-read-2]
     set spec [fake_fet_run $folder]
-    replace_line [file join $folder t01.dat] 17 " 8.00000000e-02 -1.2e-1#"
+    replace_line [file join $folder t01.dat] 17 " 8.00000000e-02 -1.2e-1# -3e-2"
     failure {extract::read_fet $spec nfet tt $folder}
-} -result {nfet tt at 7 C: t01.dat line 17 cannot be read: ' 8.00000000e-02 -1.2e-1#'}
+} -result {nfet tt at 7 C: t01.dat line 17 cannot be read: ' 8.00000000e-02 -1.2e-1# -3e-2'}
+
+test extract-read-9 {a row short of one length's current fails} -body {
+    set folder [scratch extract-read-9]
+    set spec [fake_fet_run $folder]
+    replace_line [file join $folder t02.dat] 30 " 1.4000000e-01 -1.0e-12 "
+    failure {extract::read_fet $spec nfet tt $folder}
+} -result {nfet tt at 27 C: t02.dat line 30 cannot be read: ' 1.4000000e-01 -1.0e-12 '}
+
+test extract-read-10 {a fit that fails names the length and vsb} -body {
+    set folder [scratch extract-read-10]
+    set spec [fake_fet_run $folder]
+    set path [file join $folder t00.dat]
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^ (\S+) (\S+) (\S+) $} $line - gate first] && [string is double $gate]} {
+            set line " $gate $first -1.0e-13 "
+        }
+        lappend lines $line
+    }
+    write_file $path [join $lines \n]
+    failure {extract::read_fet $spec nfet tt $folder}
+} -result {nfet tt at -13 C: L 4 um, vsb 0 V: no drain current above 1e-11 A in the gate sweep}
 
 test extract-read-3 {a missing file names device, corner and temperature} -body {
     set folder [scratch extract-read-3]
@@ -505,7 +594,7 @@ test extract-read-4 {a short sweep names the temperature and vsb} -body {
 test extract-read-5 {a wrong gate voltage is caught} -body {
     set folder [scratch extract-read-5]
     set spec [fake_fet_run $folder]
-    replace_line [file join $folder t00.dat] 3 " 7.00000000e-03 -1.00000000e-15 "
+    replace_line [file join $folder t00.dat] 3 " 7.00000000e-03 -1.00000000e-15 -1.00000000e-15 "
     failure {extract::read_fet $spec nfet tt $folder}
 } -result {nfet tt at -13 C: vsb 0 V: gate 0.007 V where 0.005 V was expected}
 
@@ -521,14 +610,21 @@ test extract-read-7 {a header with other vectors fails} -body {
     set spec [fake_fet_run $folder]
     replace_line [file join $folder t00.dat] 1 " v-sweep  v(out) "
     failure {extract::read_fet $spec nfet tt $folder}
-} -match glob -result {nfet tt at -13 C: t00.dat line 1 cannot be read*expected the header 'v-sweep i(vds)'}
+} -match glob -result {nfet tt at -13 C: t00.dat line 1 cannot be read*expected the header 'v-sweep i(vds_l1) i(vds_l4)'}
+
+test extract-read-11 {a header with the lengths swapped fails} -body {
+    set folder [scratch extract-read-11]
+    set spec [fake_fet_run $folder]
+    replace_line [file join $folder t01.dat] 1 " v-sweep i(vds_l4) i(vds_l1) "
+    failure {extract::read_fet $spec nfet tt $folder}
+} -match glob -result {nfet tt at 7 C: t01.dat line 1 cannot be read*}
 
 test extract-read-8 {a NaN current fails} -body {
     set folder [scratch extract-read-8]
     set spec [fake_fet_run $folder]
-    replace_line [file join $folder t00.dat] 40 " 1.9000000e-01 nan "
+    replace_line [file join $folder t00.dat] 40 " 1.9000000e-01 -1.0e-10 nan "
     failure {extract::read_fet $spec nfet tt $folder}
-} -result {nfet tt at -13 C: t00.dat line 40 cannot be read: ' 1.9000000e-01 nan '}
+} -result {nfet tt at -13 C: t00.dat line 40 cannot be read: ' 1.9000000e-01 -1.0e-10 nan '}
 
 set log [join {
     "multat num_threads = 1"
@@ -712,13 +808,74 @@ test extract-cases-1 {every committed table names its generator} -body {
 } -result {{generated by bin/multat extract -out tests/cases/extract tests/cases/extract/small.spec }}
 
 test extract-cases-2 {the committed tables pass the physics checks} -body {
-    set results [dict create tt [dict get [table::read [file join $cases nfet_tt.tsv]] rows]]
-    extract::check_fets nfet $results {tt tt}
-    set results [dict create tt [dict get [table::read [file join $cases pfet_tt.tsv]] rows]]
-    extract::check_fets pfet $results {tt tt}
+    foreach device {nfet pfet} {
+        set by_length {}
+        foreach length {1 4} {
+            set rows [dict get [table::read [device_table::path $cases $device $length tt]] rows]
+            extract::check_fets $device [dict create tt $rows] {tt tt} "$device L $length um"
+            dict set by_length $length tt $rows
+        }
+        extract::check_lengths $device $by_length
+    }
     extract::check_resistors [dict create tt [dict get [table::read [file join $cases xhigh_po_tt.tsv]] rows]] {tt nominal}
     extract::check_buffers [dict create tt [dict get [table::read [file join $cases buffer_tt.tsv]] rows]] 1.8 {tt tt}
 } -result {}
+
+test extract-cases-3 {the committed set holds one device table per length} -body {
+    lsort [glob -directory $cases -tails *.tsv]
+} -result {buffer_tt.tsv nfet_l1_tt.tsv nfet_l4_tt.tsv pfet_l1_tt.tsv pfet_l4_tt.tsv xhigh_po_tt.tsv}
+
+test extract-cases-4 {each device table names its length in the title} -body {
+    set titles {}
+    foreach device {nfet pfet} {
+        foreach length {1 4} {
+            set title [dict get [table::read [device_table::path $cases $device $length tt]] title]
+            regexp {\((.*)\)$} $title - what
+            lappend titles $what
+        }
+    }
+    set titles
+} -result {{sky130_fd_pr__nfet_g5v0d10v5 W 5 um L 1 um, corner tt} {sky130_fd_pr__nfet_g5v0d10v5 W 5 um L 4 um, corner tt} {sky130_fd_pr__pfet_g5v0d10v5 W 5 um L 1 um, corner tt} {sky130_fd_pr__pfet_g5v0d10v5 W 5 um L 4 um, corner tt}}
+
+test extract-cases-5 {the 4 um unit carries less specific current, about a quarter} -body {
+    set ratios {}
+    foreach device {nfet pfet} {
+        set short [lindex [table_row [device_table::path $cases $device 1 tt] 7 0 0.01] 7]
+        set long [lindex [table_row [device_table::path $cases $device 4 tt] 7 0 0.01] 7]
+        lappend ratios [expr {$long / $short > 0.15 && $long / $short < 0.3}]
+    }
+    set ratios
+} -result {1 1}
+
+# Table paths
+
+foreach {name length expected} {
+    1 0.5   nfet_l0p5_tt.tsv
+    2 1     nfet_l1_tt.tsv
+    3 4.0   nfet_l4_tt.tsv
+    4 1.25  nfet_l1p25_tt.tsv
+    5 8     nfet_l8_tt.tsv
+} {
+    test extract-path-$name "a length of $length" -body {
+        file tail [device_table::path build/extract nfet $length tt]
+    } -result $expected
+}
+
+test extract-path-6 {the folder, device and corner are kept} -body {
+    device_table::path build/extract pfet 2 ss
+} -result build/extract/pfet_l2_ss.tsv
+
+foreach {name length expected} {
+    7 0     {length '0' is not a positive number}
+    8 -1    {length '-1' is not a positive number}
+    9 1um   {length '1um' is not a positive number}
+    10 {}   {length '' is not a positive number}
+    11 1e-9 {length 1e-9 cannot name a table}
+} {
+    test extract-path-$name "a length of '$length' fails" -body {
+        failure {device_table::path build/extract nfet $length tt}
+    } -result $expected
+}
 
 # Hand calculation at tt, 27 C, vsb 0, Vds 0.5 V, W/L 5/1, from two ngspice
 # operating points 100 mV apart on either side of IC 0.01 (Vgs 0.6555 V):
@@ -727,14 +884,14 @@ test extract-cases-2 {the committed tables pass the physics checks} -body {
 #   ln(155.66477 / 26.153539) = ln 5.951958 = 1.783720
 #   eta = 0.1 V / (25.8649 mV * 1.783720) = 2.1675
 test extract-hand-1 {eta at tt, 27 C agrees with the hand calculation} -body {
-    set eta [lindex [table_row [file join $cases nfet_tt.tsv] 27 0 0.01] 5]
+    set eta [lindex [table_row [device_table::path $cases nfet 1 tt] 27 0 0.01] 5]
     list [format %.4f $eta] [near $eta 2.1675 0.01]
 } -match glob -result {2.1* 1}
 
 # Table model
 
 test extract-model-1 {at a grid point the model returns the row} -body {
-    set path [file join $cases nfet_tt.tsv]
+    set path [device_table::path $cases nfet 1 tt]
     set table [device_table::load $path]
     set point [lindex [device_table::at $table 7 0.4] 2]
     set row [table_row $path 7 0.4 0.01]
@@ -743,7 +900,7 @@ test extract-model-1 {at a grid point the model returns the row} -body {
 } -result {1 1}
 
 test extract-model-2 {midway between temperatures the gate voltage is the mean} -body {
-    set table [device_table::load [file join $cases nfet_tt.tsv]]
+    set table [device_table::load [device_table::path $cases nfet 1 tt]]
     set low [lindex [device_table::at $table -13 0] 0 2]
     set high [lindex [device_table::at $table 7 0] 0 2]
     set middle [lindex [device_table::at $table -3 0] 0 2]
@@ -751,14 +908,14 @@ test extract-model-2 {midway between temperatures the gate voltage is the mean} 
 } -result 1
 
 test extract-model-3 {an integer temperature between grid points is interpolated} -body {
-    set table [device_table::load [file join $cases nfet_tt.tsv]]
+    set table [device_table::load [device_table::path $cases nfet 1 tt]]
     set at_minus_13 [lindex [device_table::at $table -13 0] 0 2]
     set at_minus_10 [lindex [device_table::at $table -10 0] 0 2]
     expr {$at_minus_10 != $at_minus_13}
 } -result 1
 
 test extract-model-4 {a temperature outside the table fails} -body {
-    set table [device_table::load [file join $cases nfet_tt.tsv]]
+    set table [device_table::load [device_table::path $cases nfet 1 tt]]
     failure {device_table::at $table 27.5 0}
 } -result {temperature 27.5 is outside the table (-13 to 27)}
 

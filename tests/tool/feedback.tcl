@@ -30,22 +30,37 @@ proc feedback::predictions {table} {
     return $result
 }
 
+# predictions: length -> list from feedback::predictions. Every length has
+# its own gate and drain source and shares the source, so one run covers all.
 proc feedback::deck {spec device corner library predictions} {
     set sign [expr {$device eq "pfet" ? -1 : 1}]
     set process [dict get $spec corners $corner process]
     set w [dict get $spec unit $device w_um]
-    set l [dict get $spec unit $device l_um]
     set vds [expr {$sign * [dict get $spec extract vds_v]}]
-    set text "* multat feedback: $device at corner $corner\n.lib $library $process\n"
-    append text "xm d g s 0 [dict get $extract::models $device] w=$w l=$l\n"
-    append text "vs s 0 0\nvds d s $vds\nvg g 0 0\n.control\nset numdgt=12\n"
+    set text "* multat feedback: $device units at corner $corner\n.lib $library $process\n"
+    dict for {length -} $predictions {
+        set tag [device_table::tag $length]
+        append text "xm_$tag d_$tag g_$tag s 0 [dict get $extract::models $device] w=$w l=$length\n"
+        append text "vds_$tag d_$tag s $vds\nvg_$tag g_$tag 0 0\n"
+    }
+    append text "vs s 0 0\n.control\nset numdgt=12\n"
     append text {echo multat num_threads = $num_threads} \n
-    foreach prediction $predictions {
-        lassign $prediction temp vsb vgs rise
-        set source [expr {$sign * ($vsb + $rise)}]
-        set gate [expr {$sign * ($vsb + $vgs)}]
-        append text "option temp=$temp\necho multat temp = $temp\nalter vs dc=$source\n"
-        append text "alter vg dc=$gate\nop\nprint i(vds)\necho multat done = $temp\n"
+
+    set lengths [dict keys $predictions]
+    set count [llength [dict get $predictions [lindex $lengths 0]]]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex [dict get $predictions [lindex $lengths 0]] $index] temp vsb - rise
+        append text "option temp=$temp\necho multat temp = $temp\n"
+        append text "alter vs dc=[expr {$sign * ($vsb + $rise)}]\n"
+        foreach length $lengths {
+            set vgs [lindex [dict get $predictions $length] $index 2]
+            append text "alter vg_[device_table::tag $length] dc=[expr {$sign * ($vsb + $vgs)}]\n"
+        }
+        append text "op\n"
+        foreach length $lengths {
+            append text "print i(vds_[device_table::tag $length])\n"
+        }
+        append text "echo multat done = $temp\n"
     }
     append text "quit\n.endc\n.end\n"
     return $text

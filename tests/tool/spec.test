@@ -10,8 +10,14 @@ test spec-read-1 {the default spec reads} -body {
 } -result {{tt ss ff} {ptat 2 ctat 3} {process ss res high cap high}}
 
 test spec-read-2 {the small test spec reads} -body {
-    dict keys [dict get [spec::read [file join $root tests cases extract small.spec]] corners]
-} -result tt
+    set spec [spec::read [file join $root tests cases extract small.spec]]
+    list [dict keys [dict get $spec corners]] [dict get $spec unit nfet l_um]
+} -result {tt {1 4}}
+
+test spec-read-6 {the default spec lists the unit lengths of each device} -body {
+    set spec [spec::read [file join $root spec tsense.spec]]
+    list [dict get $spec unit nfet l_um] [dict get $spec unit pfet l_um] [dict get $spec buffer nfet l_um]
+} -result {{0.5 1 2 4 8} {0.5 1 4 8} 1}
 
 test spec-read-3 {a missing file is named} -body {
     failure {spec::read [file join $root spec nokit.spec]}
