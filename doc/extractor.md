@@ -1,19 +1,41 @@
 # Device extractor
 
-`multat extract SPEC` measures the devices the solver sizes with. It sweeps one unit nfet_g5v0d10v5 and one unit pfet_g5v0d10v5 (5/1 um in spec/tsense.spec) in ngspice through libs.tech/combined/sky130.lib.spice, at every corner of the spec and every extraction temperature, and writes one table per device and corner. Two more decks per corner give the xhigh_po sheet resistance and the thresholds of the buffer stages the delay generators will use. The solver reads only these tables, so what they get wrong the tool gets wrong.
+`multat extract SPEC` measures the devices the solver sizes with. It sweeps the unit nfet_g5v0d10v5 and pfet_g5v0d10v5 (W 5 um) at every length of the spec's unit grid, at every corner of the spec and every extraction temperature, in ngspice through libs.tech/combined/sky130.lib.spice, and writes one table per device, length and corner. The solver builds every ratio from a single unit length and chooses that length from these tables, because the corners move the nfet threshold by an amount that depends on L. Two more decks per corner give the xhigh_po sheet resistance and the thresholds of the buffer stages the delay generators will use. The solver reads only these tables, so what they get wrong the tool gets wrong.
 
 | Output | Rows | Columns |
 |---|---|---|
-| build/extract/nfet_CORNER.tsv, pfet_CORNER.tsv | temperature, source-bulk voltage, inversion coefficient | temp_c vsb_v ic id_a vgs_v eta m ispec_a vth_v |
+| build/extract/nfet_lL_CORNER.tsv, pfet_lL_CORNER.tsv | temperature, source-bulk voltage, inversion coefficient | temp_c vsb_v ic id_a vgs_v eta m ispec_a vth_v |
 | build/extract/xhigh_po_CORNER.tsv | temperature | temp_c rsh_ohm r_end_ohm rsh_fit_ohm rsh25_ohm tc1 tc2 card_tc1 card_tc2 |
 | build/extract/buffer_CORNER.tsv | temperature | temp_c vm_v vm_n_v vm_p_v |
 
-Every table starts with a line naming the command that wrote it. Voltages and currents of the pfet are magnitudes.
+In a device table name, L is the unit length in um with the point written as p, so the 0.5 um nfet at tt is nfet_l0p5_tt.tsv and the 4 um pfet at ss is pfet_l4_ss.tsv. `device_table::path DIR DEVICE L CORNER` returns that path, and the solver should call it rather than build the name itself. Every table starts with a line naming the command that wrote it, and a device table's line also gives W and L (for example `(sky130_fd_pr__nfet_g5v0d10v5 W 5 um L 4 um, corner tt)`). Voltages and currents of the pfet are magnitudes.
+
+## Unit lengths
+
+The `unit` block of the spec gives each device a list of lengths:
+
+```
+unit {
+    nfet       {w_um 5 l_um {0.5 1 2 4 8}}
+    pfet       {w_um 5 l_um {0.5 1 4 8}}
+}
+```
+
+A single length is still legal. The spec reader refuses an empty list, a length under the 0.5 um floor, a word that is not a number and a list that does not rise, and names the key, for example `key 'unit nfet l_um': lengths must rise, 2 follows 4`. Two lengths that agree to six significant digits count as a repeat, because they would share a table name. The buffer devices keep a single length.
+
+The pfet has no 2 um unit. The kit's 2 um pfet carries more specific current than its 4 um pfet in the cold, so the extraction refuses a set that holds both. With 2 um added to the pfet list of spec/tsense.spec, `bin/multat extract -jobs 2 SPEC` at commit 3652219 stops with
+
+```
+multat: pfet tt at -40 C, vsb 0 V, IC 0.001: ispec 2.673e-07 A at L 4 um is not below 2.369e-07 A at L 2 um
+```
+
+and writes nothing. The 2 um pfet's gm/Id has no weak-inversion plateau. It keeps falling from the low-current end of the sweep, so its knee comes early and its ispec lands near the 4 um unit's. The test ngspice-length-kit-1 repeats this refusal on a short sweep, so we notice when a new kit changes it.
 
 ## Sweeps
 
 | Quantity | Sweep |
 |---|---|
+| unit length | the spec's list per device |
 | temperature | -40 to 85 C in 5 C steps |
 | source-bulk voltage | 0 to 1.2 V in 0.1 V steps, each also at 10 mV below and above |
 | gate-source voltage | 0 to 2 V in 5 mV steps |
@@ -23,35 +45,83 @@ Every table starts with a line naming the command that wrote it. Voltages and cu
 | resistors | two xhigh_po_0p35 bodies, 20 and 200 um long, at 0.1 V |
 | buffer input | 0 to 1.8 V in 1 mV steps |
 
-Each device, resistor and buffer deck at one corner is one ngspice run in its own folder under build/extract/run, with a .spiceinit that sets one thread. Up to `-jobs` runs (default 4, at most nproc) go at once. A run that exits with an error, writes no output, leaves a line the reader cannot parse or stops before its last temperature stops the extraction with the device, corner and temperature, and no table is written.
+The device deck of one corner holds one instance per unit length. Each instance has its own drain source, and the gate, source and bulk sources are shared, so a single DC sweep measures every length. At tt the nfet deck with all five lengths takes 22.5 s in ngspice, while five decks of one length each take 60.1 s together (Run times), so the extractor keeps the shared deck.
+
+Each device, resistor and buffer deck at one corner is one ngspice run in its own folder under build/extract/run, with a .spiceinit that sets one thread. Up to `-jobs` runs (default 4, at most nproc) go at once. A run that exits with an error, writes no output, leaves a line the reader cannot parse or stops before its last temperature stops the extraction with the device, corner and temperature, and no table is written. A fit that fails also names the length and the source-bulk voltage.
 
 ## Device figures
 
-At each temperature and source-bulk voltage the reader builds gm/Id = VT d(ln Id)/dVgs from the gate sweep. Its peak is the weak-inversion value, and the specific current ispec is the drain current where gm/Id has fallen to 2/(1 + sqrt 5) = 0.618 of that peak, which is IC = 1 in the EKV model. Each row is then taken at Id = IC ispec:
+At each temperature, source-bulk voltage and length the reader builds gm/Id = VT d(ln Id)/dVgs from the gate sweep. The weak-inversion value is the first maximum of gm/Id met when walking down the gate sweep from 2 V, and the specific current ispec is the drain current where gm/Id has fallen to 2/(1 + sqrt 5) = 0.618 of that value, which is IC = 1 in the EKV model. Each row is then taken at Id = IC ispec:
 
 - eta is 1/(VT d(ln Id)/dVgs) over plus and minus 10 mV of Vgs at fixed source.
 - m is the source-referred slope, 20 mV over VT times the drop of ln Id when the source rises by 20 mV at fixed gate and bulk. Vds stays at 0.5 V, so the drain moves with the source as it does in the stacked stages.
 - vth is the gate voltage at IC 0.01 plus eta VT ln 100, the weak-inversion line carried up to IC 1.
 
+We walk down from strong inversion because the kit's nfet at 2 um and longer shows gm/Id dipping a little below its maximum near moderate inversion and then rising again toward the low-current end of the sweep. The greatest gm/Id, which the extractor used while it measured only the 1 um units, then sits near the low-current end of the sweep and puts the long units' ispec far too low. At 0.5 and 1 um, and for the pfet, both rules give the same tables, so the 1 um figures below agree with those of commit 1f0386b. Test extract-ekv-7 checks the rule on a synthetic device bent the same way.
+
 Currents under 10 pA are not used, because gmin leakage sits near 1 pA. The plan's threshold of about 0.78 V is for W/L 1/1 and another definition, so it is not comparable with vth here.
 
-Figures below are from `bin/multat extract spec/tsense.spec` at commit 1f0386b, at 5 C, IC 0.01.
+The figures below are from `bin/multat extract -jobs 2 spec/tsense.spec` at commit 3652219, at 5 C, vsb 0 and IC 0.01.
 
-| Figure | nfet tt | nfet ss | nfet ff | pfet tt | pfet ss | pfet ff |
-|---|---|---|---|---|---|---|
-| eta, vsb 0 | 2.170 | 2.171 | 2.169 | 1.906 | 1.902 | 1.911 |
-| m, vsb 0 | 1.533 | 1.533 | 1.533 | 1.405 | 1.402 | 1.409 |
-| m, vsb 0.4 V | 1.541 | 1.542 | 1.541 | 1.364 | 1.362 | 1.367 |
-| ispec (uA), vsb 0 | 6.20 | 6.04 | 6.36 | 1.57 | 1.50 | 1.65 |
-| vth (V), vsb 0 | 0.933 | 0.968 | 0.899 | 1.107 | 1.150 | 1.063 |
-| vth (V), vsb 0.4 V | 1.063 | 1.098 | 1.029 | 1.211 | 1.255 | 1.168 |
-| vth drift -10 to 20 C (mV/K) | -0.87 | -0.87 | -0.88 | -1.41 | -1.40 | -1.41 |
+| nfet L (um) | Corner | eta | m | ispec (uA) | vth (V) |
+|---|---|---|---|---|---|
+| 0.5 | tt | 2.163 | 1.669 | 18.86 | 0.934 |
+| 0.5 | ss | 2.161 | 1.657 | 18.02 | 0.985 |
+| 0.5 | ff | 2.164 | 1.681 | 19.75 | 0.883 |
+| 1 | tt | 2.170 | 1.533 | 6.20 | 0.933 |
+| 1 | ss | 2.171 | 1.533 | 6.04 | 0.967 |
+| 1 | ff | 2.169 | 1.533 | 6.36 | 0.899 |
+| 2 | tt | 2.163 | 1.490 | 2.78 | 0.930 |
+| 2 | ss | 2.164 | 1.490 | 2.74 | 0.956 |
+| 2 | ff | 2.162 | 1.489 | 2.82 | 0.903 |
+| 4 | tt | 2.194 | 1.497 | 1.44 | 0.934 |
+| 4 | ss | 2.195 | 1.497 | 1.42 | 0.957 |
+| 4 | ff | 2.193 | 1.496 | 1.46 | 0.912 |
+| 8 | tt | 2.228 | 1.512 | 0.723 | 0.933 |
+| 8 | ss | 2.228 | 1.513 | 0.715 | 0.953 |
+| 8 | ff | 2.227 | 1.512 | 0.731 | 0.912 |
 
-The plan's device facts hold in shape. eta is about 2.2 for the nfet and about 1.9 for the pfet, where the plan has 2.0. The nfet's m is 1.53 against the plan's 1.45 (84 mV/decade). The drawn PTAT cell's VPTAT corresponds to m = 1.60 over its drawn ratio (tsense_bias and tsense_ptat, PTAT generator), so the stacked stages see more than the plan's 1.45, and the table is the closer guide. eta and m hardly move with corner, while the corners move vth by about 35 mV (nfet) and 44 mV (pfet) each way.
+| pfet L (um) | Corner | eta | m | ispec (uA) | vth (V) |
+|---|---|---|---|---|---|
+| 0.5 | tt | 1.948 | 1.486 | 2.87 | 1.020 |
+| 0.5 | ss | 1.943 | 1.479 | 2.80 | 1.076 |
+| 0.5 | ff | 1.954 | 1.494 | 2.95 | 0.964 |
+| 1 | tt | 1.906 | 1.405 | 1.57 | 1.107 |
+| 1 | ss | 1.902 | 1.402 | 1.50 | 1.150 |
+| 1 | ff | 1.911 | 1.409 | 1.65 | 1.063 |
+| 4 | tt | 1.946 | 1.428 | 0.343 | 1.121 |
+| 4 | ss | 1.946 | 1.428 | 0.335 | 1.162 |
+| 4 | ff | 1.946 | 1.427 | 0.352 | 1.081 |
+| 8 | tt | 1.955 | 1.431 | 0.163 | 1.125 |
+| 8 | ss | 1.955 | 1.431 | 0.160 | 1.165 |
+| 8 | ff | 1.954 | 1.431 | 0.167 | 1.086 |
+
+The corner spread of the threshold is what the unit length is chosen for:
+
+| L (um) | nfet vth ss minus ff (mV) | pfet vth ss minus ff (mV) |
+|---|---|---|
+| 0.5 | 102.6 | 112.5 |
+| 1 | 68.5 | 86.4 |
+| 2 | 53.2 | not extracted |
+| 4 | 44.9 | 80.7 |
+| 8 | 41.1 | 79.3 |
+
+At tt, from the same run:
+
+| Figure | nfet 0.5 | nfet 1 | nfet 2 | nfet 4 | nfet 8 | pfet 0.5 | pfet 1 | pfet 4 | pfet 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| m, vsb 0.4 V, 5 C | 1.664 | 1.541 | 1.502 | 1.511 | 1.529 | 1.440 | 1.364 | 1.387 | 1.391 |
+| vth drift -10 to 20 C (mV/K) | -0.84 | -0.88 | -0.87 | -0.93 | -1.00 | -1.32 | -1.41 | -1.19 | -1.21 |
+
+The nfet's ss to ff spread shrinks from 103 mV at 0.5 um to 41 mV at 8 um, while vth at tt stays within 3 mV of 0.933 V, so a ratio that mixes two lengths sees the difference of their spreads at every corner. The pfet spread settles near 80 mV from 4 um on. The nfet's ispec follows 1/L within 11 percent from 1 um up, and m is lowest at 2 um.
+
+The plan's device facts hold in shape. eta is about 2.2 for the nfet and about 1.9 for the pfet, where the plan has 2.0. The 1 um nfet's m is 1.53 against the plan's 1.45 (84 mV/decade). The drawn PTAT cell's VPTAT corresponds to m = 1.60 over its drawn ratio (tsense_bias and tsense_ptat, PTAT generator), so the stacked stages see more than the plan's 1.45, and the table is the closer guide. eta and m hardly move with corner.
 
 ## Resistor
 
 The xhigh_po body is measured at two lengths, so the head resistance drops out. The sheet resistance per drawn square is the slope of R against L times the drawn width of 0.35 um, and r_end is what is left at zero length (two heads of about 112 ohm, less the 0.059 um of body length the kit takes off). The tc1 and tc2 columns are a least-squares fit of the sheet resistance from -40 to 85 C about 25 C, and card_tc1 and card_tc2 are read from the body's model card in ngspice's expanded listing (`listing e`), where the kit states tc1 = -1.47e-3 - 5e-7 rsh and tc2 = 2.7e-6 with tnom 25 C.
+
+Figures are from `bin/multat extract spec/tsense.spec` at commit 1f0386b. The resistor deck has not changed since.
 
 | Figure | nominal (tt) | high (ss) | low (ff) |
 |---|---|---|---|
@@ -65,7 +135,7 @@ The sheet resistance per drawn square is 29 percent above the plan's 2000 ohm be
 
 ## Buffer thresholds
 
-The buffer deck holds three stages on the unit devices:
+The buffer deck holds three stages on the buffer devices (W 5 um, L 1 um in spec/tsense.spec):
 
 | Stage | Pull-down | Pull-up | Threshold |
 |---|---|---|---|
@@ -75,6 +145,8 @@ The buffer deck holds three stages on the unit devices:
 
 The mirrors are fed by an ideal current into a kit diode of the same size, which is allowed in an extraction deck and never in a cell. A starved stage switches where its input device carries the starving current, so vm_n is the nfet's gate voltage at 10 nA and vm_p is the supply less the pfet's. This makes the starved thresholds follow one device, and they drift by about 2 mV/K as finding R21 expects. The plain inverter sits near 0.77 V and hardly moves, but it is not the stage the delay generators will use.
 
+Figures are from `bin/multat extract spec/tsense.spec` at commit 1f0386b. The buffer deck has not changed since.
+
 | Figure (V) | tt -10 C | tt 5 C | tt 20 C | ss 5 C | ff 5 C |
 |---|---|---|---|---|---|
 | vm_v | 0.767 | 0.770 | 0.773 | 0.765 | 0.775 |
@@ -83,30 +155,31 @@ The mirrors are fed by an ideal current into a kit diode of the same size, which
 
 ## Checks of the extractor
 
-The extraction itself refuses tables that break physics: eta outside 1.2 to 3, m outside 1 to eta, a threshold that does not fall with temperature, a slower corner whose threshold is not above the faster one's, a higher res section whose sheet resistance is not above the lower one's, a fit that misses a sheet resistance by more than 0.1 percent, a buffer threshold outside its band of the supply, and starved thresholds that move against their input device. The tests try each ordering check with unequal values in both orders.
+The extraction itself refuses tables that break physics: eta outside 1.2 to 3, m outside 1 to eta, a threshold that does not fall with temperature, a slower corner whose threshold is not above the faster one's, a longer unit whose ispec is not below a shorter unit's at the same corner, temperature, vsb and IC, a higher res section whose sheet resistance is not above the lower one's, a fit that misses a sheet resistance by more than 0.1 percent, a buffer threshold outside its band of the supply, and starved thresholds that move against their input device. The checks of one table run on every length, and the length check compares every pair of lengths. The tests try each ordering check with unequal values in both orders.
 
-Three checks compare the tables with a second reading. Figures are from `tclsh tests/all.tcl -ngspice` at commit 1f0386b.
+Three checks compare the tables with a second reading. Figures are from `tclsh tests/all.tcl -ngspice` at commit 3652219.
 
 | Check | Test | Tolerance | Result |
 |---|---|---|---|
-| Table model against a fresh ngspice operating point, three weak-inversion points per device and corner, one on a raised source | ngspice-feedback-* | 5 percent | worst 0.51 percent (pfet ss, 12.5 C, vsb 0.45 V) |
-| eta at tt, 27 C from two currents 100 mV apart by hand (2.1675) | extract-hand-1 | 1 percent | 2.1701 |
-| Starved thresholds against the gate voltage at 10 nA from the device tables, -10, 5 and 20 C | ngspice-starved-1 | 5 mV | worst 2.5 mV |
+| Table model against a fresh ngspice operating point, three weak-inversion points per device, corner and length (27 tables), one on a raised source | ngspice-feedback-* | 5 percent | worst 0.59 percent (pfet 0.5 um ff, 12.5 C, vsb 0.45 V) |
+| eta at tt, 27 C, 1 um, from two currents 100 mV apart by hand (2.1675) | extract-hand-1 | 1 percent | 2.1701 |
+| Starved thresholds against the gate voltage at 10 nA from the 1 um device tables, -10, 5 and 20 C | ngspice-starved-1 | 5 mV | worst 2.5 mV |
 | card_tc1 and card_tc2 against the kit's expression by hand | ngspice-card-1 | 1e-9 | agrees |
 
-The tests without ngspice read a small committed extraction (tt at -13, 7 and 27 C, source-bulk voltages 0 to 1.2 V in 0.2 V steps) in tests/cases/extract, written by `bin/multat extract -out tests/cases/extract tests/cases/extract/small.spec`. `make extract-test` runs both sets, and `make test` includes it.
+The feedback deck of one device and corner holds every length, each with its own gate and drain source, so the 27 tables take six ngspice runs.
+
+The tests without ngspice read a small committed extraction (tt at -13, 7 and 27 C, source-bulk voltages 0 to 1.2 V in 0.2 V steps, units at 1 and 4 um) in tests/cases/extract, written by `bin/multat extract -out tests/cases/extract tests/cases/extract/small.spec`. `make extract-test` runs both sets, and `make test` includes it.
 
 ## Run times
 
-Measured with `/usr/bin/time` at commit 1f0386b on the 8-core machine, figures in CPU seconds (user plus system) and wall seconds.
+Measured at commit 3652219 on the 8-core machine, which other jobs shared at the time. CPU seconds are user plus system from `/usr/bin/time`, including the ngspice children. The single-length decks were written by the extractor's deck writer from the spec with the device's lengths cut to one, and each deck ran alone as `ngspice -b deck.sp`.
 
 | Run | CPU s | Wall s |
 |---|---|---|
-| `bin/multat extract spec/tsense.spec`, -jobs 1 | 126.6 | 126.6 |
-| the same, -jobs 2 | 137.5 | 78.0 |
-| the same, -jobs 4 (default) | 130.8 | 41.5 |
-| one corner alone: nfet, pfet, buffer, xhigh_po | 12.3, 10.9, 10.9, 3.6 | 12.3, 10.9, 10.9, 3.6 |
-| `bin/multat extract -out DIR tests/cases/extract/small.spec` | 19.3 | 5.3 |
-| `tclsh tests/all.tcl -ngspice` (tables present) | 44.0 | 14.3 |
-
-The ngspice runs take about 105 of the 127 CPU seconds, and reading and fitting the tables in Tcl the rest.
+| `bin/multat extract -jobs 2 spec/tsense.spec` | 224.0 | 125.7 |
+| `bin/multat extract -jobs 2 -out DIR tests/cases/extract/small.spec` | 18.6 | 10.0 |
+| ngspice, nfet deck at tt with five lengths | 22.5 | 22.5 |
+| ngspice, five nfet decks at tt with one length each, together | 60.1 | 60.1 |
+| ngspice, pfet deck at tt with four lengths | 18.8 | 18.8 |
+| ngspice, four pfet decks at tt with one length each, together | 43.6 | 43.6 |
+| `tclsh tests/all.tcl -ngspice` (tables present), held to 3 cores with taskset | 77.8 | 41.0 |
