@@ -3,18 +3,28 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := tsense_bias tsense_ptat
 
-.PHONY: all sensor netlists layout benches tool-test extract extract-test test clean
+.PHONY: all sensor sizes netlists layout benches tool-test extract extract-test test clean
 
 all: sensor
 
-sensor: netlists layout
+sensor: sizes netlists layout
 
-netlists: $(CELLS:%=build/spice/%.spice)
+# the tables are extracted once when missing; make extract renews them
+TABLES := build/extract/xhigh_po_tt.tsv
+
+$(TABLES):
+	bin/multat extract spec/tsense.spec
+
+# rewrites spice/sizes.tcl only when the sizes change
+sizes: $(TABLES)
+	bin/multat size spec/tsense.spec
+
+netlists: sizes $(CELLS:%=build/spice/%.spice)
 
 build/spice/%.spice: spice/render.tcl spice/sizes.tcl
 	tclsh spice/render.tcl build/spice $*
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: sizes $(CELLS:%=build/gds/%.gds)
 
 # one Magic run folder per cell
 build/gds/%.gds: layout/tsense.tcl spice/sizes.tcl
@@ -36,7 +46,8 @@ extract:
 extract-test: extract
 	tclsh tests/all.tcl -ngspice
 
-test: netlists layout tool-test extract-test
+test: tool-test extract-test sensor
+	git diff --exit-code --stat -- spice/sizes.tcl || { echo "make test: the committed spice/sizes.tcl is not what multat size writes"; exit 1; }
 	signoff run signoff/tsense.toml
 
 clean:

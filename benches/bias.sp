@@ -2,7 +2,7 @@
 xdut vdd 0 vbp vbn tsense_bias
 vdd vdd 0 pwl(0 0 10u {vdd})
 
-* unit mirrors read the branch current
+* one unit of the vbn mirror (5/2, the spec's NMOS mirror unit) reads the branch
 xmirror_n dn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
 vn dn 0 1.0
 btemp temp_c 0 v=temper

@@ -18,6 +18,11 @@ namespace eval spec {
         range_c clock_mhz supply_v current_budget_na lsb_c
         corners stages unit buffer extract
     }
+    variable optional_keys {size}
+    variable size_keys {
+        vptat_v vctat_v design_c sense2t_v bias_na unit_na ptat_na ctat_na
+        max_units mirror_l_um
+    }
 }
 
 proc spec::fail {key message} {
@@ -257,8 +262,15 @@ proc spec::unit_device {key value floor} {
 
 proc spec::check {spec} {
     variable top_keys
+    variable optional_keys
     variable device_floor
-    exactly {} $spec $top_keys
+    set present $top_keys
+    foreach key $optional_keys {
+        if {[dict exists $spec $key]} {
+            lappend present $key
+        }
+    }
+    exactly {} $spec $present
 
     range range_c [dict get $spec range_c]
     foreach key {clock_mhz supply_v current_budget_na lsb_c} {
@@ -299,11 +311,28 @@ proc spec::check {spec} {
     positive "extract resistor_l_um" [lindex [dict get $extract resistor_l_um] 0]
     dict set spec extract $extract
 
+    if {[dict exists $spec size]} {
+        dict set spec size [size_block [dict get $spec size] [dict get $spec supply_v]]
+    }
+
     # cross checks
     lassign [dict get $spec range_c] low high
     lassign [dict get $extract temp_c] from to
     if {$low < $from || $high > $to} {
         fail range_c "$low to $high C is not inside the extraction temperatures $from to $to C (extract temp_c)"
+    }
+    if {[dict exists $spec size]} {
+        dict for {type length} [dict get $spec size mirror_l_um] {
+            set grid [dict get $spec unit $type l_um]
+            if {[lsearch -exact -real $grid $length] < 0} {
+                fail "size mirror_l_um $type" "$length um is not one of the extracted unit lengths $grid (unit $type l_um)"
+            }
+        }
+        set design [dict get $spec size design_c]
+        lassign [dict get $extract temp_c] from to
+        if {$design < $from || $design > $to} {
+            fail "size design_c" "$design C is not inside the extraction temperatures $from to $to C (extract temp_c)"
+        }
     }
     lassign [dict get $extract vsb_v] from to
     if {$from < 0} {
@@ -314,4 +343,32 @@ proc spec::check {spec} {
         fail "extract vsb_v" "source-bulk $to V plus vds_v [dict get $extract vds_v] V is above supply_v [dict get $spec supply_v] V"
     }
     return $spec
+}
+
+# Targets, budgets and bounds of multat size
+proc spec::size_block {value supply} {
+    variable size_keys
+    variable device_floor
+    set size [pairs size $value]
+    exactly size $size $size_keys
+    foreach key {vptat_v vctat_v sense2t_v bias_na unit_na ptat_na ctat_na} {
+        positive "size $key" [dict get $size $key]
+    }
+    number "size design_c" [dict get $size design_c]
+    count "size max_units" [dict get $size max_units]
+    set mirrors [pairs "size mirror_l_um" [dict get $size mirror_l_um]]
+    exactly "size mirror_l_um" $mirrors {nfet pfet}
+    dict for {type length} $mirrors {
+        at_least "size mirror_l_um $type" $length [dict get $device_floor unit l_um]
+    }
+    dict set size mirror_l_um $mirrors
+    foreach key {vptat_v vctat_v sense2t_v} {
+        if {[dict get $size $key] >= $supply} {
+            fail "size $key" "[dict get $size $key] V is not below supply_v $supply V"
+        }
+    }
+    if {[dict get $size unit_na] > [dict get $size bias_na]} {
+        fail "size unit_na" "[dict get $size unit_na] nA is above bias_na [dict get $size bias_na] nA, the branch it is mirrored from"
+    }
+    return $size
 }

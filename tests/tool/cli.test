@@ -22,11 +22,35 @@ test cli-1 {no command prints the usage and fails} -body {
     multat
 } -match glob -result {1 {multat: usage: multat extract*}}
 
-foreach command {size render check} {
-    test cli-$command "multat $command is not written yet" -body {
-        multat $command spec/tsense.spec
-    } -result [list 1 "multat: $command: not written yet"]
+test cli-render {multat render is not written yet} -body {
+    multat render spec/tsense.spec
+} -result {1 {multat: render: not written yet}}
+
+foreach command {size check} {
+    test cli-$command-1 "multat $command without a spec prints the usage and fails" -body {
+        multat $command
+    } -match glob -result {1 {multat: usage: multat extract*}}
+
+    test cli-$command-2 "an unknown $command option is named" -body {
+        multat $command -fast 1 spec/tsense.spec
+    } -match glob -result "1 {multat: $command: unknown option -fast*}"
+
+    test cli-$command-3 "a $command option without a spec fails" -body {
+        multat $command -tables build/extract
+    } -match glob -result "1 {multat: $command: -tables needs a value and a spec must follow*}"
+
+    test cli-$command-4 "a missing table folder is named by $command" -body {
+        set folder [scratch cli-$command-4]
+        file copy spice/sizes.tcl [file join $folder sizes.tcl]
+        multat $command -tables [file join $folder nokit] -out $folder -sizes [file join $folder sizes.tcl] \
+            tests/cases/size/small.spec
+    } -match glob -result {1 {multat: no * table for L * um at corner tt (*nokit/*_tt.tsv); run multat extract with that length}}
 }
+
+test cli-check-5 {check names a missing sizes file} -body {
+    set folder [scratch cli-check-5]
+    multat check -tables tests/cases/extract -out $folder -sizes [file join $folder nokit.tcl] tests/cases/size/small.spec
+} -match glob -result {1 {multat: *nokit.tcl: no sizes file}}
 
 test cli-2 {an unknown command fails} -body {
     multat nokit spec/tsense.spec

@@ -1,0 +1,1112 @@
+# multat size and check: sizing search, predictions, invariants and the sizes file
+
+package require Tcl 8.6
+package provide multat::size 0.1
+
+namespace eval size {
+    # bench temperatures split the range in four; the wide set is the
+    # extraction grid, refined to steps of 2.5 C
+    variable wide_step 2.5
+    variable low_supply 0.9
+    variable high_supply 1.1
+
+    # invariants: Vds above 4 VT (warning within 50 mV of it), IC below 0.1;
+    # the search keeps IC under half the limit
+    variable vt_count 4
+    variable margin 0.050
+    variable ic_limit 0.1
+    variable ic_design 0.05
+
+    # the start-up releases when MS2's source-gate voltage is this far
+    # under its threshold
+    variable release 0.3
+
+    # one unit length per ratio: the groups that set a ratio
+    variable ratio_groups {
+        {PTAT core}      {^MP\d+$}
+        {CTAT core}      {^MC\d+$}
+        {NMOS mirror}    {^(MbN1|MbN2|MN\d+|MCS\d+)$}
+        {PMOS mirror}    {^(MbP1|MbP2|MPS\d+|MCL\d+)$}
+        {2-T element}    {^M[12]$}
+    }
+
+    # start-up devices are switches, outside the invariants
+    variable startup {^MS\d+$}
+
+    # PTAT and CTAT stage searches: the largest feed ratio the budget allows
+    # and the unit counts nearest the target; the unit length is the longest
+    # of the grid whose corner spread stays under spread_limit and whose
+    # relative slope is within slope_share of the best length's
+    variable spread_limit 0.005
+    variable target_tolerance 0.02
+    variable slope_share 0.05
+
+    # start-up of the current source (type W L units nets)
+    variable startup_sizes {
+        MS1 {nfet 5 0.5 1 {vbp x VSS VSS}}
+        MS2 {pfet 5 4   1 {x vc VDD VDD}}
+        MS3 {nfet 5 2   1 {x vbn VSS VSS}}
+        MS4 {nfet 5 0.5 1 {VDD x vbn VSS}}
+    }
+    variable resistor_segments 10
+    variable row_units 40
+    variable resistor_w 0.35
+    variable mirror_ratio 4
+
+    variable cells {tsense_bias tsense_ptat tsense_ctat tsense_2t}
+    variable ports {
+        tsense_bias {VDD VSS vbp vbn}
+        tsense_ptat {VDD VSS vbp vbn vptat}
+        tsense_ctat {VDD VSS vbp vbn vctat}
+        tsense_2t   {VDD VSS vout}
+    }
+}
+
+proc size::fail {message} {
+    return -code error -errorcode {MULTAT SIZE} $message
+}
+
+# Spec block of the solver
+
+proc size::settings {spec} {
+    if {![dict exists $spec size]} {
+        fail "the spec has no size block (key 'size'), which multat size and check need"
+    }
+    return [dict get $spec size]
+}
+
+# the spec's corner of the typical process, where targets are met
+proc size::typical {spec} {
+    dict for {name corner} [dict get $spec corners] {
+        if {[dict get $corner process] eq "tt"} {
+            return $name
+        }
+    }
+    fail "the spec has no corner of process tt, where the targets are met (key 'corners')"
+}
+
+proc size::mid_temp {spec} {
+    lassign [dict get $spec range_c] low high
+    return [expr {0.5 * ($low + $high)}]
+}
+
+proc size::bench {spec} {
+    lassign [dict get $spec range_c] low high
+    set temps {}
+    for {set k 0} {$k <= 4} {incr k} {
+        lappend temps [expr {$low + $k * ($high - $low) / 4.0}]
+    }
+    return $temps
+}
+
+proc size::temps {spec} {
+    variable wide_step
+    lassign [dict get $spec extract temp_c] from to
+    set result {}
+    for {set temp $from} {$temp <= $to + 1e-9} {set temp [expr {$temp + $wide_step}]} {
+        lappend result $temp
+    }
+    foreach temp [concat [bench $spec] [mid_temp $spec] [dict get [settings $spec] design_c]] {
+        if {[lsearch -exact -real $result $temp] < 0} {
+            lappend result $temp
+        }
+    }
+    return [lsort -real $result]
+}
+
+proc size::supplies {spec} {
+    variable low_supply
+    variable high_supply
+    set vdd [dict get $spec supply_v]
+    return [list [expr {$low_supply * $vdd}] $vdd [expr {$high_supply * $vdd}]]
+}
+
+# Naming
+
+proc size::cell_of {name} {
+    switch -regexp -- $name {
+        {^(Mb|MS|Rb)} {return tsense_bias}
+        {^(MP|MPS|MN)\d} {return tsense_ptat}
+        {^(MC|MCS|MCL)\d} {return tsense_ctat}
+        {^M[12]$} {return tsense_2t}
+    }
+    return ""
+}
+
+proc size::vt_floor {temp} {
+    variable vt_count
+    return [expr {$vt_count * [solve::thermal_voltage $temp]}]
+}
+
+proc size::where {corner temp {vdd ""} {nominal ""}} {
+    set text "$corner [format %g $temp] C"
+    if {$vdd ne "" && abs($vdd - $nominal) > 1e-9} {
+        append text " and [format %g $vdd] V"
+    }
+    return $text
+}
+
+# Predictions of one corner, temperature and supply
+
+proc size::point {sizes folder corner temp vdd} {
+    set result [dict create bias [solve::bias $sizes $folder $corner $temp $vdd]]
+    foreach {kind cell} {ptat tsense_ptat ctat tsense_ctat} {
+        if {[dict exists $sizes $cell]} {
+            dict set result $kind [solve::chain $sizes $folder $corner $temp $vdd [dict get $result bias] $kind]
+        }
+    }
+    if {[dict exists $sizes tsense_2t]} {
+        dict set result sense2t [solve::sense2t $sizes $folder $corner $temp $vdd]
+    }
+    return $result
+}
+
+# corner -> list of {vdd temp point}
+proc size::predict {spec sizes folder} {
+    set result {}
+    foreach corner [dict keys [dict get $spec corners]] {
+        set rows {}
+        foreach vdd [supplies $spec] {
+            foreach temp [temps $spec] {
+                lappend rows [list $vdd $temp [point $sizes $folder $corner $temp $vdd]]
+            }
+        }
+        dict set result $corner $rows
+    }
+    return $result
+}
+
+# Every device's {vds ic} of a point, core cells only
+proc size::devices {point} {
+    set result {}
+    foreach part {bias ptat ctat sense2t} {
+        if {[dict exists $point $part]} {
+            set result [dict merge $result [dict get $point $part devices]]
+        }
+    }
+    return $result
+}
+
+# Invariants
+
+# Stage ratio of eqs. 4 and 5: I_A (W/L)_B / (I_B (W/L)_A), the feed and
+# load currents in ideal mirror units
+proc size::stage_ratios {sizes kind} {
+    set cell [expr {$kind eq "ptat" ? "tsense_ptat" : "tsense_ctat"}]
+    set stages [solve::stage_count $sizes $cell]
+    set names [solve::chain_names $kind $stages]
+
+    # one mirror unit of each line, relative to each other
+    set bias [dict get $sizes tsense_bias]
+    set n1 [solve::effective [dict get $bias MbN1]]
+    set p1 [solve::effective [dict get $bias MbP1]]
+    set p2 [solve::effective [dict get $bias MbP2]]
+    set punit [expr {1.0 / $p2}]
+    set nunit [expr {($p1 / $p2) / $n1}]
+    set feed_unit [expr {$kind eq "ptat" ? $punit : $nunit}]
+    set load_unit [expr {$kind eq "ptat" ? $nunit : $punit}]
+
+    set feeds {}
+    set loads {}
+    foreach stage $names {
+        lassign $stage a b feed load
+        lappend feeds [expr {[solve::effective [solve::device $sizes $cell $feed]] * $feed_unit}]
+        lappend loads [expr {$load eq "" ? 0.0 : [solve::effective [solve::device $sizes $cell $load]] * $load_unit}]
+    }
+    lappend feeds 0.0
+    set ratios {}
+    for {set index 0} {$index < $stages} {incr index} {
+        lassign [lindex $names $index] a b
+        set wl_a [wl [solve::device $sizes $cell $a]]
+        set wl_b [wl [solve::device $sizes $cell $b]]
+        if {$index == 0} {
+            set current_a [expr {[lindex $feeds 0] + [lindex $feeds 1]}]
+            set current_b [lindex $feeds 0]
+        } else {
+            set current_a [lindex $feeds $index]
+            set current_b [expr {[lindex $loads $index] - [lindex $feeds [expr {$index + 1}]]}]
+        }
+        lappend ratios [list $a $b [expr {$current_b > 0 ? $current_a * $wl_b / ($current_b * $wl_a) : 0.0}]]
+    }
+    return $ratios
+}
+
+proc size::wl {size} {
+    lassign $size type w l units
+    return [expr {double($units) * $w / $l}]
+}
+
+# Geometry: ratio conditions, one unit length per ratio, the unit width
+proc size::check_geometry {sizes} {
+    variable ratio_groups
+    foreach {kind cell equation} {ptat tsense_ptat {eq. 4} ctat tsense_ctat {eq. 5}} {
+        if {![dict exists $sizes $cell]} {
+            continue
+        }
+        set product 1.0
+        set stage 0
+        set devices {}
+        foreach ratio [stage_ratios $sizes $kind] {
+            lassign $ratio a b value
+            incr stage
+            lappend devices $a $b
+            if {$value <= 1.0} {
+                fail [format "%s: %s ratio condition fails in stage %d, I_%s (W/L)%s / (I_%s (W/L)%s) = %.4g is not above 1" \
+                    $b $equation $stage $a $b $b $a $value]
+            }
+            set product [expr {$product * $value}]
+        }
+        if {$product <= 1.0} {
+            fail [format "%s: %s ratio condition fails, product of the stage ratios %.4g is not above 1" \
+                [join $devices -] $equation $product]
+        }
+    }
+
+    foreach {group pattern} $ratio_groups {
+        set first ""
+        foreach cell [dict keys $sizes] {
+            dict for {name size} [dict get $sizes $cell] {
+                if {![regexp $pattern $name]} {
+                    continue
+                }
+                set l [lindex $size 2]
+                if {$first eq ""} {
+                    set first [list $name $l]
+                } elseif {$l != [lindex $first 1]} {
+                    fail "$name: L $l um in the $group ratio of L [lindex $first 1] um units ([lindex $first 0]); every ratio is built from one unit length"
+                }
+            }
+        }
+    }
+
+    dict for {cell devices} $sizes {
+        dict for {name size} $devices {
+            lassign $size type w l units
+            if {$type eq "xhigh_po"} {
+                continue
+            }
+            if {$w < $solve::unit_w} {
+                fail "$name: W $w um is under the unit width of $solve::unit_w um"
+            }
+            if {![string is entier -strict $units] || $units < 1} {
+                fail "$name: unit count '$units' is not a whole number of 1 or more"
+            }
+        }
+    }
+}
+
+# Vds and IC of every core device at the bench temperatures and the nominal
+# supply, and of the current source at the low supply too. Stops at the
+# first failure; returns one warning per device, at its least margin.
+proc size::check_points {spec predictions} {
+    variable release
+    variable margin
+    variable ic_limit
+    variable startup
+    set nominal [dict get $spec supply_v]
+    set low [lindex [supplies $spec] 0]
+    set worst {}
+    dict for {corner rows} $predictions {
+        foreach row $rows {
+            lassign $row vdd temp point
+            if {[lsearch -exact -real [bench $spec] $temp] < 0} {
+                continue
+            }
+            # at the supply's stretch the start-up only warns
+            set full [expr {abs($vdd - $nominal) < 1e-9}]
+            if {[dict exists $point bias release] && [dict get $point bias release] < $release} {
+                set gap [dict get $point bias release]
+                set text [format "MS2: source-gate voltage %.0f mV under its threshold at %s, not the %.0f mV that turns the start-up off" \
+                    [expr {$gap * 1e3}] [where $corner $temp $vdd $nominal] [expr {$release * 1e3}]]
+                if {$full} {
+                    fail $text
+                }
+                if {![dict exists $worst MS2] || $gap < [lindex [dict get $worst MS2] 0]} {
+                    dict set worst MS2 [list $gap $text]
+                }
+            }
+            if {!$full && abs($vdd - $low) > 1e-9} {
+                continue
+            }
+            set floor [vt_floor $temp]
+            dict for {name figures} [devices $point] {
+                if {[regexp $startup $name]} {
+                    continue
+                }
+                if {!$full && [cell_of $name] ne "tsense_bias"} {
+                    continue
+                }
+                lassign $figures vds ic
+                set at [where $corner $temp $vdd $nominal]
+                set excess [expr {$vds - $floor}]
+                set text [format "Vds %.0f mV against 4 VT %.0f mV at %s" [expr {$vds * 1e3}] [expr {$floor * 1e3}] $at]
+
+                # the 2-T element is a proof block outside the core, and
+                # M2's Vds is its output
+                if {[cell_of $name] eq "tsense_2t"} {
+                    if {$excess < $margin && (![dict exists $worst $name] || $excess < [lindex [dict get $worst $name] 0])} {
+                        dict set worst $name [list $excess "$name (2-T element, outside the core): $text"]
+                    }
+                    continue
+                }
+                if {$excess <= 0} {
+                    fail [format "%s: Vds %.0f mV below 4 VT %.0f mV at %s" $name [expr {$vds * 1e3}] [expr {$floor * 1e3}] $at]
+                }
+                if {$ic >= $ic_limit} {
+                    fail [format "%s: inversion coefficient %.3g not below %g at %s" $name $ic $ic_limit $at]
+                }
+                if {$excess < $margin && (![dict exists $worst $name] || $excess < [lindex [dict get $worst $name] 0])} {
+                    dict set worst $name [list $excess "$name: $text, less than 50 mV above it"]
+                }
+            }
+        }
+    }
+    set warnings {}
+    dict for {name item} $worst {
+        lappend warnings [lindex $item 1]
+    }
+    return $warnings
+}
+
+# Least Vds margin over 4 VT and greatest IC of the devices named by
+# pattern, over the bench temperatures of one corner and supply
+proc size::extremes {spec rows vdd pattern} {
+    set bench_temps [bench $spec]
+    set least ""
+    set greatest ""
+    foreach row $rows {
+        lassign $row supply temp point
+        if {abs($supply - $vdd) > 1e-9 || [lsearch -exact -real $bench_temps $temp] < 0} {
+            continue
+        }
+        dict for {name figures} [devices $point] {
+            if {![regexp $pattern $name]} {
+                continue
+            }
+            lassign $figures vds ic
+            set excess [expr {$vds - [vt_floor $temp]}]
+            if {$least eq "" || $excess < [lindex $least 0]} {
+                set least [list $excess $name $temp]
+            }
+            if {$greatest eq "" || $ic > [lindex $greatest 0]} {
+                set greatest [list $ic $name $temp]
+            }
+        }
+    }
+    return [list $least $greatest]
+}
+
+# Sizing search
+
+proc size::lengths {spec type} {
+    return [dict get $spec unit $type l_um]
+}
+
+proc size::design_bias {spec folder} {
+    variable release
+    variable startup_sizes
+    variable resistor_segments
+    variable resistor_w
+    variable mirror_ratio
+    variable margin
+    set settings [settings $spec]
+    set nl [dict get $settings mirror_l_um nfet]
+    set pl [dict get $settings mirror_l_um pfet]
+    set l $nl
+    set reference [expr {max(1, round([dict get $settings bias_na] / [dict get $settings unit_na]))}]
+    set mid [mid_temp $spec]
+    set nominal [dict get $spec supply_v]
+    lassign [supplies $spec] low - high
+
+    set devices [dict create \
+        MbP1 [list pfet 5 $pl $reference {vc vbp VDD VDD}] \
+        MbP2 [list pfet 5 $pl $reference {vbp vbp VDD VDD}] \
+        MbN1 [list nfet 5 $l $reference {vbn vbn VSS VSS}] \
+        MbN3 [list nfet 5 $l $reference {vc vc vbn VSS}] \
+        MbN2 [list nfet 5 $l [expr {$mirror_ratio * $reference}] {vbp vbn vr VSS}]]
+    dict for {name size} $startup_sizes {
+        dict set devices $name $size
+    }
+
+    # Rb: the branch current at tt and the middle of the range
+    set target [expr {[dict get $settings bias_na] * 1e-9}]
+    set typical [typical $spec]
+    set nfet [solve::table $folder nfet $l $typical]
+    set units [expr {$mirror_ratio * $reference}]
+    set vr [solve::rise $nfet $mid 0.0 [expr {$target * $mirror_ratio}] $units $target]
+    set resistor [solve::table $folder xhigh_po "" $typical]
+    set unit_r [solve::resistance $resistor $mid $resistor_w 1.0]
+    set head [solve::resistance $resistor $mid $resistor_w 0.0]
+    set length [expr {($vr / $target - $head) / ($unit_r - $head)}]
+    set segment [expr {($length - ($resistor_segments - 1) * $solve::bend_um) / $resistor_segments}]
+    dict set devices Rb [list xhigh_po $resistor_w [format %.2f $segment] $resistor_segments {vr VSS VSS}]
+
+    # MbN3: of each unit length, the fewest units that leave MbP1 its margin
+    # at the low supply and keep MS2 off at the high one; the least gate area
+    # wins, as it loads vc least
+    set best ""
+    foreach length [lengths $spec nfet] {
+        for {set count 1} {$count <= [dict get $settings max_units]} {incr count} {
+            set area [expr {$count * 5 * $length}]
+            if {$best ne "" && $area >= [lindex $best 0]} {
+                break
+            }
+            dict set devices MbN3 [list nfet 5 $length $count {vc vc vbn VSS}]
+            set sizes [dict create tsense_bias $devices]
+            set worst ""
+            set off ""
+            foreach corner [dict keys [dict get $spec corners]] {
+                foreach temp [bench $spec] {
+                    set bias [solve::bias $sizes $folder $corner $temp $low]
+                    set excess [expr {$low - [dict get $bias vc] - [vt_floor $temp]}]
+                    set gap [dict get [solve::bias $sizes $folder $corner $temp $high] release]
+                    if {$worst eq "" || $excess < $worst} {
+                        set worst $excess
+                    }
+                    if {$off eq "" || $gap < $off} {
+                        set off $gap
+                    }
+                }
+            }
+            if {$off < $release} {
+                continue
+            }
+            if {$worst >= $margin} {
+                set best [list $area $length $count]
+                break
+            }
+        }
+    }
+    if {$best eq ""} {
+        fail "MbN3: no unit length and count up to [dict get $settings max_units] units leaves MbP1 50 mV above 4 VT at [format %g $low] V with MS2 off at [format %g $high] V"
+    }
+    lassign $best area length count
+    dict set devices MbN3 [list nfet 5 $length $count {vc vc vbn VSS}]
+    return $devices
+}
+
+# Chain devices for a unit length l, A units, B units and feed ratio f:
+# feed 1 and every load carry one mirror unit more than the next feed;
+# mirrors holds the mirror length of each type
+proc size::chain_devices {kind stages l units_a units_b feed mirrors} {
+    set result {}
+    set names [solve::chain_names $kind $stages]
+    for {set index 0} {$index < $stages} {incr index} {
+        set stage [expr {$index + 1}]
+        lassign [lindex $names $index] a b feed_name load_name
+        if {$kind eq "ptat"} {
+            set type nfet
+            set rail VSS
+            set far VDD
+            set node [expr {$stage == $stages ? "vptat" : "v$stage"}]
+            set previous [expr {$stage == 1 ? "VSS" : "v[expr {$stage - 1}]"}]
+            set gate g$stage
+            set well_a VSS
+            set well_b VSS
+            set feed_type pfet
+            set feed_nets [list $gate vbp VDD VDD]
+            set load_nets [list $node vbn VSS VSS]
+            set load_type nfet
+        } else {
+            set type pfet
+            set rail VDD
+            set far VSS
+            set node [expr {$stage == $stages ? "vctat" : "c$stage"}]
+            set previous [expr {$stage == 1 ? "VDD" : "c[expr {$stage - 1}]"}]
+            set gate h$stage
+            set well_a $previous
+            set well_b $previous
+            set feed_type nfet
+            set feed_nets [list $gate vbn VSS VSS]
+            set load_nets [list $node vbp VDD VDD]
+            set load_type pfet
+        }
+        if {$stage == 1} {
+            dict set result $a [list $type 5 $l $units_a [list $node $gate $rail $well_a]]
+            dict set result $b [list $type 5 $l $units_b [list $gate $gate $node $well_b]]
+            dict set result $feed_name [list $feed_type 5 [dict get $mirrors $feed_type] 1 $feed_nets]
+        } else {
+            dict set result $a [list $type 5 $l $units_a [list $gate $gate $previous $well_a]]
+            dict set result $b [list $type 5 $l $units_b [list $far $gate $node $well_b]]
+            dict set result $feed_name [list $feed_type 5 [dict get $mirrors $feed_type] $feed $feed_nets]
+            set next [expr {$stage < $stages ? $feed : 0}]
+            dict set result $load_name [list $load_type 5 [dict get $mirrors $load_type] [expr {$next + 1}] $load_nets]
+        }
+    }
+    return $result
+}
+
+proc size::chain_current {sizes folder kind corner temp vdd} {
+    set bias [solve::bias $sizes $folder $corner $temp $vdd]
+    return [dict get [solve::chain $sizes $folder $corner $temp $vdd $bias $kind] current]
+}
+
+# Best chain of one unit length: {error output sizes-of-cell spread area}
+proc size::search_length {spec folder bias_devices kind l} {
+    variable ic_design
+    set settings [settings $spec]
+    set cell [expr {$kind eq "ptat" ? "tsense_ptat" : "tsense_ctat"}]
+    set stages [dict get $spec stages $kind]
+    set budget [expr {[dict get $settings ${kind}_na] * 1e-9}]
+    set target [dict get $settings [expr {$kind eq "ptat" ? "vptat_v" : "vctat_v"}]]
+    set temp [expr {$kind eq "ptat" ? [mid_temp $spec] : [dict get $settings design_c]}]
+    set max [dict get $settings max_units]
+    set mirror_l [dict get $settings mirror_l_um]
+    set vdd [dict get $spec supply_v]
+    set corners [dict keys [dict get $spec corners]]
+    set typical [typical $spec]
+
+    # the largest feed ratio within the budget at tt
+    set feed 1
+    if {$stages > 1} {
+        for {set next 2} {$next <= $max} {incr next} {
+            set sizes [dict create tsense_bias $bias_devices \
+                $cell [chain_devices $kind $stages $l 1 1 $next $mirror_l]]
+            if {[chain_current $sizes $folder $kind $typical $temp $vdd] > $budget * 1.001} {
+                break
+            }
+            set feed $next
+        }
+    }
+
+    # A units: the fewest that stay under ic_design everywhere
+    set units_a 0
+    for {set count 1} {$count <= $max} {incr count} {
+        set sizes [dict create tsense_bias $bias_devices \
+            $cell [chain_devices $kind $stages $l $count $max $feed $mirror_l]]
+        set worst 0
+        foreach corner $corners {
+            foreach bench [bench $spec] {
+                set bias [solve::bias $sizes $folder $corner $bench $vdd]
+                dict for {name figures} [dict get [solve::chain $sizes $folder $corner $bench $vdd $bias $kind] devices] {
+                    set worst [expr {max($worst, [lindex $figures 1])}]
+                }
+            }
+        }
+        if {$worst < $ic_design} {
+            set units_a $count
+            break
+        }
+    }
+    if {!$units_a} {
+        return ""
+    }
+
+    # B units nearest the target at tt
+    set best ""
+    for {set count [expr {$units_a + 1}]} {$count <= $max} {incr count} {
+        set sizes [dict create tsense_bias $bias_devices \
+            $cell [chain_devices $kind $stages $l $units_a $count $feed $mirror_l]]
+        set bias [solve::bias $sizes $folder $typical $temp $vdd]
+        set output [dict get [solve::chain $sizes $folder $typical $temp $vdd $bias $kind] output]
+        set error [expr {abs($output - $target) / $target}]
+        if {$best eq "" || $error < [lindex $best 0]} {
+            set best [list $error $output $count]
+        }
+    }
+    lassign $best error output count
+    set devices [chain_devices $kind $stages $l $units_a $count $feed $mirror_l]
+    set sizes [dict create tsense_bias $bias_devices $cell $devices]
+    set values {}
+    foreach corner $corners {
+        set bias [solve::bias $sizes $folder $corner $temp $vdd]
+        lappend values [dict get [solve::chain $sizes $folder $corner $temp $vdd $bias $kind] output]
+    }
+    set spread [expr {([::tcl::mathfunc::max {*}$values] - [::tcl::mathfunc::min {*}$values]) / $output}]
+    set area 0.0
+    dict for {name size} $devices {
+        lassign $size type w l units
+        set area [expr {$area + $units * $w * $l}]
+    }
+    return [list $error $output $devices $spread $area]
+}
+
+# Of the unit lengths whose chain meets the target within tolerance and
+# spreads less than spread_limit over the corners, the longest (it matches
+# best) whose relative slope over the range is within slope_share of the
+# best one's; without one, the nearest to the target
+proc size::design_chain {spec folder bias_devices kind} {
+    variable spread_limit
+    variable target_tolerance
+    variable slope_share
+    set type [expr {$kind eq "ptat" ? "nfet" : "pfet"}]
+    set cell [expr {$kind eq "ptat" ? "tsense_ptat" : "tsense_ctat"}]
+    lassign [dict get $spec range_c] low high
+    set typical [typical $spec]
+    set vdd [dict get $spec supply_v]
+    set nearest ""
+    set met {}
+    foreach l [lengths $spec $type] {
+        set result [search_length $spec $folder $bias_devices $kind $l]
+        if {$result eq ""} {
+            continue
+        }
+        lassign $result error output devices spread
+        if {$nearest eq "" || $error < [lindex $nearest 0]} {
+            set nearest $result
+        }
+        if {$error > $target_tolerance || $spread > $spread_limit} {
+            continue
+        }
+        set sizes [dict create tsense_bias $bias_devices $cell $devices]
+        set ends {}
+        foreach temp [list $low $high] {
+            set bias [solve::bias $sizes $folder $typical $temp $vdd]
+            lappend ends [dict get [solve::chain $sizes $folder $typical $temp $vdd $bias $kind] output]
+        }
+        set slope [expr {abs([lindex $ends 1] - [lindex $ends 0]) / ($high - $low) / $output}]
+        lappend met [list $slope $result]
+    }
+    if {$nearest eq ""} {
+        fail "$kind: no unit length of the grid keeps the stage devices under IC $size::ic_design"
+    }
+    if {![llength $met]} {
+        return [list 0 $nearest]
+    }
+    set best [::tcl::mathfunc::max {*}[lmap item $met {lindex $item 0}]]
+    set chosen ""
+    foreach item $met {
+        if {[lindex $item 0] >= (1 - $slope_share) * $best} {
+            set chosen [lindex $item 1]
+        }
+    }
+    return [list 1 $chosen]
+}
+
+proc size::design_2t {spec folder l} {
+    set settings [settings $spec]
+    set target [dict get $settings sense2t_v]
+    set temp [mid_temp $spec]
+    set best ""
+    for {set count 2} {$count <= [dict get $settings max_units]} {incr count} {
+        set sizes [dict create tsense_2t [dict create \
+            M1 [list nfet 5 $l $count {VDD VSS vout VSS}] \
+            M2 [list nfet 5 $l 1 {vout vout VSS VSS}]]]
+        set output [dict get [solve::sense2t $sizes $folder [typical $spec] $temp [dict get $spec supply_v]] output]
+        set error [expr {abs($output - $target) / $target}]
+        if {$best eq "" || $error < [lindex $best 0]} {
+            set best [list $error $output [dict get $sizes tsense_2t]]
+        }
+    }
+    return $best
+}
+
+# Whole design: sizes dict and the notes on targets out of reach
+proc size::design {spec folder} {
+    variable target_tolerance
+    set settings [settings $spec]
+    set notes {}
+    set bias [design_bias $spec $folder]
+    set sizes [dict create tsense_bias $bias]
+
+    lassign [design_chain $spec $folder $bias ptat] met result
+    lassign $result error output devices
+    if {!$met && $error > $target_tolerance} {
+        fail [format "ptat: %d stages cannot reach VPTAT %.3f V at tt %g C within %d units per device (eq. 4); the nearest is %.3f V" \
+            [dict get $spec stages ptat] [dict get $settings vptat_v] [mid_temp $spec] [dict get $settings max_units] $output]
+    }
+    if {!$met} {
+        lappend notes [format "ptat: no unit length spreads less than %.1f percent over the corners" [expr {100 * $size::spread_limit}]]
+    }
+    dict set sizes tsense_ptat $devices
+    set core_l [lindex [dict get $devices MP1] 2]
+
+    lassign [design_chain $spec $folder $bias ctat] met result
+    lassign $result error output devices
+    if {$error > $target_tolerance} {
+        lappend notes [format "ctat: VCTAT %.3f V at tt %g C is out of reach with %d stages and %d units per device; sized to the nearest, %.3f V" \
+            [dict get $settings vctat_v] [dict get $settings design_c] [dict get $spec stages ctat] [dict get $settings max_units] $output]
+    }
+    dict set sizes tsense_ctat $devices
+
+    lassign [design_2t $spec $folder $core_l] error output devices
+    if {$error > $target_tolerance} {
+        lappend notes [format "2-T: output %.3f V at tt %g C is out of reach within %d units; sized to the nearest, %.4f V" \
+            [dict get $settings sense2t_v] [mid_temp $spec] [dict get $settings max_units] $output]
+    }
+    dict set sizes tsense_2t $devices
+    return [list $sizes $notes]
+}
+
+# Layout rows
+
+# Units spread over a row so that every device's units share one centroid:
+# half the units in proportion, then the mirror image
+proc size::centroid {counts} {
+    set halves {}
+    set odd {}
+    dict for {name count} $counts {
+        dict set halves $name [expr {$count / 2}]
+        if {$count % 2} {
+            lappend odd $name
+        }
+    }
+    set total [::tcl::mathop::+ {*}[dict values $halves]]
+    set half {}
+    set placed [dict map {name count} $halves {set count 0}]
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best ""
+        dict for {name count} $halves {
+            if {[dict get $placed $name] >= $count} {
+                continue
+            }
+            set lag [expr {($slot + 0.5) * $count / double($total) - [dict get $placed $name]}]
+            if {$best eq "" || $lag > [lindex $best 0]} {
+                set best [list $lag $name]
+            }
+        }
+        set name [lindex $best 1]
+        lappend half $name
+        dict incr placed $name
+    }
+    return [concat $half $odd [lreverse $half]]
+}
+
+# Units too many for one row are shared out over rows of at most
+# row_units, each row laid out about its own centre
+proc size::fold {counts} {
+    variable row_units
+    set total [::tcl::mathop::+ {*}[dict values $counts]]
+    set count [expr {int(ceil($total / double($row_units)))}]
+    if {$count <= 1} {
+        return [list [centroid $counts]]
+    }
+    set shares [lrepeat $count {}]
+    set next 0
+    dict for {name units} $counts {
+        for {set row 0} {$row < $count} {incr row} {
+            lset shares $row [dict merge [lindex $shares $row] [list $name [expr {$units / $count}]]]
+        }
+        for {set left [expr {$units % $count}]} {$left > 0} {incr left -1} {
+            set row [expr {$next % $count}]
+            lset shares $row [dict merge [lindex $shares $row] [list $name [expr {[dict get [lindex $shares $row] $name] + 1}]]]
+            incr next
+        }
+    }
+    set result {}
+    foreach share $shares {
+        lappend result [centroid [dict filter $share value {[1-9]*}]]
+    }
+    return $result
+}
+
+proc size::rows {sizes} {
+    set rows {}
+    foreach cell {tsense_bias tsense_ptat} {
+        set devices [dict get $sizes $cell]
+        set groups {}
+        dict for {name size} $devices {
+            lassign $size type w l units
+            if {$type eq "xhigh_po"} {
+                continue
+            }
+            set group [switch -regexp -- $name {
+                {^MS} {format startup_$type}
+                {^MP\d} {format core}
+                {^MN\d} {format load}
+                default {format $type}
+            }]
+            dict set groups $group $name $units
+        }
+        set list {}
+        if {$cell eq "tsense_bias"} {
+            set stack [dict get $groups nfet MbN3]
+            dict unset groups nfet MbN3
+            lappend list [list pfet [concat D MS2 [centroid [dict get $groups pfet]] D]]
+            lappend list [list nfet [concat D MS1 MS4 MS3 D [lrepeat $stack MbN3] D]]
+            lappend list [list nfet [concat D [centroid [dict get $groups nfet]] D]]
+        } else {
+            lappend list [list pfet [concat D [centroid [dict get $groups pfet]] D]]
+            lappend list [list nfet [concat D [centroid [dict get $groups load]] D]]
+            foreach part [fold [dict get $groups core]] {
+                lappend list [list nfet [concat D $part D]]
+            }
+        }
+        dict set rows $cell $list
+    }
+    return $rows
+}
+
+# Sizes file
+
+proc size::format_device {name size} {
+    lassign $size type w l units nets
+    return [format "        %-5s {%s %g %g %d {%s}}" $name $type $w $l $units [join $nets]]
+}
+
+proc size::sizes_text {sizes rows command} {
+    variable ports
+    set lines [list "# generated by $command; do not edit, change the spec and run it again" \
+        "# Each device: type, unit W and L in um, unit count, and its nets as D G S B." \
+        "# A device of n units is n equal instances in the netlist and n gates in the layout." \
+        "" "set sizes \{"]
+    dict for {cell devices} $sizes {
+        lappend lines "    $cell \{"
+        dict for {name size} $devices {
+            lappend lines [format_device $name $size]
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}" "" "# ports, in netlist order" "set ports \{"
+    foreach cell [dict keys $sizes] {
+        lappend lines [format "    %-12s {%s}" $cell [dict get $ports $cell]]
+    }
+    lappend lines "\}" "" "# layout rows, left to right; D is a dummy tied to the row's rail" "set rows \{"
+    dict for {cell list} $rows {
+        lappend lines "    $cell \{"
+        foreach row $list {
+            lappend lines "        {[lindex $row 0] {[join [lindex $row 1]]}}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}" "" \
+        "# xhigh_po of 0.35 um drawn as one serpentine of nx segments of l each;" \
+        "# every bend adds $solve::bend_um um to the extracted length" \
+        "set bend_um $solve::bend_um"
+    return "[join $lines \n]\n"
+}
+
+# sizes, ports and rows of a sizes file, read in a child interpreter
+proc size::read_sizes {path} {
+    if {![file readable $path]} {
+        fail "$path: no sizes file"
+    }
+    set child [interp create -safe]
+    try {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {[catch {$child eval $text} message]} {
+            fail "$path: $message"
+        }
+        foreach name {sizes ports rows bend_um} {
+            if {![$child eval [list info exists $name]]} {
+                fail "$path: no '$name'"
+            }
+            set $name [$child eval [list set $name]]
+        }
+    } finally {
+        interp delete $child
+    }
+    dict for {cell devices} $sizes {
+        dict for {name size} $devices {
+            if {[catch {llength $size} count] || $count != 5} {
+                fail "$path: $cell $name: '$size' is not {type w l units nets}"
+            }
+            lassign $size type w l units nets
+            if {$type ni {nfet pfet xhigh_po}} {
+                fail "$path: $cell $name: unknown device type '$type'"
+            }
+            foreach {what value} [list W $w L $l units $units] {
+                if {![string is double -strict $value] || $value <= 0} {
+                    fail "$path: $cell $name: $what '$value' is not a positive number"
+                }
+            }
+        }
+    }
+    foreach cell {tsense_bias tsense_ptat} {
+        if {![dict exists $sizes $cell]} {
+            fail "$path: no sizes for $cell"
+        }
+    }
+    return [dict create sizes $sizes ports $ports rows $rows bend_um $bend_um]
+}
+
+# Prediction tables
+
+proc size::node_columns {kind stages} {
+    set columns {}
+    set prefix [expr {$kind eq "ptat" ? "v" : "c"}]
+    set gate [expr {$kind eq "ptat" ? "g" : "h"}]
+    for {set stage 1} {$stage < $stages} {incr stage} {
+        lappend columns $prefix${stage}_v
+    }
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        lappend columns $gate${stage}_v
+    }
+    return $columns
+}
+
+proc size::tables {spec sizes predictions folder title} {
+    set tables {}
+    dict for {corner rows} $predictions {
+        set bias_rows {}
+        set ptat_rows {}
+        set ctat_rows {}
+        set sense_rows {}
+        set device_rows {}
+        set names [lsort [dict keys [devices [lindex $rows 0 2]]]]
+        foreach row $rows {
+            lassign $row vdd temp point
+            set bias [dict get $point bias]
+            lappend bias_rows [list $vdd $temp [expr {[dict get $bias i0] * 1e9}] \
+                [expr {[dict get $bias istack] * 1e9}] [expr {[dict get $bias vr] * 1e3}] \
+                [dict get $bias vbn] [dict get $bias vbp] [dict get $bias vc] [expr {[dict get $bias r] * 1e-6}]]
+            foreach kind {ptat ctat} {
+                if {![dict exists $point $kind]} {
+                    continue
+                }
+                set chain [dict get $point $kind]
+                set values [list $vdd $temp [dict get $chain output] [expr {[dict get $chain current] * 1e9}]]
+                set nodes [dict get $chain nodes]
+                foreach node [lrange $nodes 0 end-1] {
+                    set depth [lindex $node 1]
+                    lappend values [expr {$kind eq "ptat" ? $depth : $vdd - $depth}]
+                }
+                foreach node $nodes {
+                    set depth [lindex $node 0]
+                    lappend values [expr {$kind eq "ptat" ? $depth : $vdd - $depth}]
+                }
+                lappend ${kind}_rows $values
+            }
+            if {[dict exists $point sense2t]} {
+                set sense [dict get $point sense2t]
+                lappend sense_rows [list $vdd $temp [dict get $sense output] [expr {[dict get $sense current] * 1e12}]]
+            }
+            set values [list $vdd $temp [expr {[vt_floor $temp] * 1e3}]]
+            set figures [devices $point]
+            foreach name $names {
+                lassign [dict get $figures $name] vds ic
+                lappend values [expr {$vds * 1e3}] $ic
+            }
+            lappend device_rows $values
+        }
+        set process [dict get $spec corners $corner process]
+        set what "corner $corner, process $process"
+        lappend tables [file join $folder bias_$corner.tsv] "$title (current source, $what)" \
+            {vdd_v temp_c i0_na istack_na vr_mv vbn_v vbp_v vc_v rb_mohm} $bias_rows
+        foreach {kind cell output} {ptat tsense_ptat vptat_v ctat tsense_ctat vctat_v} {
+            if {[llength [set ${kind}_rows]]} {
+                set stages [solve::stage_count $sizes $cell]
+                lappend tables [file join $folder ${kind}_$corner.tsv] "$title ($cell, $what)" \
+                    [concat vdd_v temp_c $output i_na [node_columns $kind $stages]] [set ${kind}_rows]
+            }
+        }
+        if {[llength $sense_rows]} {
+            lappend tables [file join $folder sense2t_$corner.tsv] "$title (tsense_2t, $what)" \
+                {vdd_v temp_c vout_v i_pa} $sense_rows
+        }
+        set columns {vdd_v temp_c vt4_mv}
+        foreach name $names {
+            set lower [string tolower $name]
+            lappend columns ${lower}_vds_mv ${lower}_ic
+        }
+        lappend tables [file join $folder devices_$corner.tsv] \
+            "$title (Vds and inversion coefficient of every core device, $what)" $columns $device_rows
+    }
+    return $tables
+}
+
+# Summary on stdout
+
+proc size::summary {spec sizes predictions notes warnings} {
+    set lines {}
+    lappend lines "sizes (W/L in um, units)"
+    dict for {cell devices} $sizes {
+        set parts {}
+        dict for {name size} $devices {
+            lassign $size type w l units
+            set what [expr {$type eq "xhigh_po" ? "segments" : "units"}]
+            lappend parts "$name [format %g $w]/[format %g $l] x $units"
+        }
+        lappend lines [format "  %-12s %s" $cell [join $parts ", "]]
+    }
+    foreach {kind cell} {ptat tsense_ptat ctat tsense_ctat} {
+        if {![dict exists $sizes $cell]} {
+            continue
+        }
+        set ratios {}
+        foreach ratio [stage_ratios $sizes $kind] {
+            lassign $ratio a b value
+            lappend ratios [format "%s:%s %.4g" $a $b $value]
+        }
+        lappend lines [format "  %-12s stage ratios %s" $kind [join $ratios ", "]]
+    }
+
+    set mid [mid_temp $spec]
+    set design [dict get [settings $spec] design_c]
+    set vdd [dict get $spec supply_v]
+    lassign [dict get $spec range_c] low high
+    lappend lines "" [format "%-6s %8s %9s %8s %9s %8s %8s %8s %18s %16s" corner \
+        "i0 nA" "VPTAT V" "uV/K" "VCTAT V" "uV/K" "2-T V" "core nA" "least Vds-4VT mV" "greatest IC"]
+    dict for {corner rows} $predictions {
+        set at {}
+        foreach row $rows {
+            lassign $row supply temp point
+            if {abs($supply - $vdd) < 1e-9} {
+                dict set at [format %g $temp] $point
+            }
+        }
+        set cold [dict get $at [format %g $low]]
+        set hot [dict get $at [format %g $high]]
+        set middle [dict get $at [format %g $mid]]
+        set atdesign [dict get $at [format %g $design]]
+        set values [list $corner [format %.3f [expr {[dict get $middle bias i0] * 1e9}]]]
+        set current 0.0
+        foreach {kind point} [list ptat $middle ctat $atdesign] {
+            if {[dict exists $point $kind]} {
+                lappend values [format %.4f [dict get $point $kind output]] \
+                    [format %.0f [expr {([dict get $hot $kind output] - [dict get $cold $kind output]) / ($high - $low) * 1e6}]]
+                set current [expr {$current + [dict get $middle $kind current]}]
+            } else {
+                lappend values - -
+            }
+        }
+        lappend values [expr {[dict exists $middle sense2t] ? [format %.4f [dict get $middle sense2t output]] : "-"}]
+        lappend values [format %.1f [expr {$current * 1e9}]]
+        lassign [extremes $spec $rows $vdd {^(Mb|MP|MN|MC)}] least greatest
+        lappend values [format "%.0f %s" [expr {[lindex $least 0] * 1e3}] [lindex $least 1]] \
+            [format "%.3f %s" [lindex $greatest 0] [lindex $greatest 1]]
+        lappend lines [format "%-6s %8s %9s %8s %9s %8s %8s %8s %18s %16s" {*}$values]
+    }
+    lappend lines [format "VPTAT, currents and the 2-T output at %g C, VCTAT at %g C, slopes over %g to %g C, Vds and IC at %s C" \
+        $mid $design $low $high [join [lmap temp [bench $spec] {format %g $temp}] ", "]]
+    foreach note $notes {
+        lappend lines "note: $note"
+    }
+    foreach warning $warnings {
+        lappend lines "warning: $warning"
+    }
+    return [join $lines \n]
+}
+
+# Commands
+
+proc size::size {spec path folder out sizes_path} {
+    set command "bin/multat size $path"
+    lassign [design $spec $folder] sizes notes
+    check_geometry $sizes
+    set predictions [predict $spec $sizes $folder]
+    set warnings [check_points $spec $predictions]
+    set rows [rows $sizes]
+    set tables [tables $spec $sizes $predictions $out "generated by $command"]
+    set text [sizes_text $sizes $rows $command]
+    table::write_all $tables
+
+    # an unchanged file keeps its time, so make does not redraw the cells
+    set old ""
+    if {[file readable $sizes_path]} {
+        set channel [open $sizes_path]
+        set old [read $channel]
+        close $channel
+    }
+    if {$old ne $text} {
+        set temporary "$sizes_path.tmp[pid]"
+        set channel [open $temporary w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temporary $sizes_path
+    }
+    return [summary $spec $sizes $predictions $notes $warnings]
+}
+
+proc size::check {spec path folder out sizes_path} {
+    set loaded [read_sizes $sizes_path]
+    set solve::bend_um [dict get $loaded bend_um]
+    set sizes [dict get $loaded sizes]
+    check_geometry $sizes
+    set predictions [predict $spec $sizes $folder]
+    set warnings [check_points $spec $predictions]
+    table::write_all [tables $spec $sizes $predictions $out "generated by bin/multat check $path from $sizes_path"]
+    return [summary $spec $sizes $predictions {} $warnings]
+}

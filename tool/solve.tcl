@@ -1,0 +1,401 @@
+# multat solver: bias, PTAT and CTAT chains and the 2-T element from the extracted tables
+
+package require Tcl 8.6
+package provide multat::solve 0.1
+
+namespace eval solve {
+    # source march of a raised device (V)
+    variable march_step 0.002
+    variable bias_tolerance 1e-7
+    variable bias_iterations 60
+
+    # unit width of the tables, and the length each serpentine bend adds (um)
+    variable unit_w 5.0
+    variable bend_um 0.53
+
+    # loaded tables and cached points, keyed by file
+    variable tables {}
+    variable points {}
+}
+
+proc solve::fail {message} {
+    return -code error -errorcode {MULTAT SOLVE} $message
+}
+
+proc solve::thermal_voltage {temp} {
+    return [device_table::thermal_voltage $temp]
+}
+
+# Tables
+
+# options: tables folder, corner name; type nfet, pfet or xhigh_po
+proc solve::table {folder type l corner} {
+    variable tables
+    if {$type eq "xhigh_po"} {
+        set path [file join $folder xhigh_po_$corner.tsv]
+    } else {
+        set path [device_table::path $folder $type $l $corner]
+    }
+    if {![dict exists $tables $path]} {
+        if {$type eq "xhigh_po"} {
+            set table [table::read $path]
+            set loaded [dict create path $path \
+                temps [table::column $table temp_c] \
+                rsh [table::column $table rsh_ohm] \
+                head [table::column $table r_end_ohm]]
+        } else {
+            if {![file exists $path]} {
+                fail "no $type table for L $l um at corner $corner ($path); run multat extract with that length"
+            }
+            set loaded [device_table::load $path]
+        }
+        dict set tables $path $loaded
+    }
+    return [dict get $tables $path]
+}
+
+proc solve::forget {} {
+    variable tables {}
+    variable points {}
+}
+
+# Points of a table at a temperature and source-bulk voltage, cached on a
+# 0.1 mV grid of vsb
+proc solve::points {table temp vsb} {
+    variable points
+    set vsb [expr {round($vsb * 1e4) / 1e4}]
+    set key [list [dict get $table path] $temp $vsb]
+    if {![dict exists $points $key]} {
+        if {$vsb < 0} {
+            fail "source-bulk voltage [format %.3f $vsb] V is negative in [dict get $table path]"
+        }
+        dict set points $key [device_table::at $table $temp $vsb]
+    }
+    return [dict get $points $key]
+}
+
+# {vgs eta m ispec ic} of units at a drain current. Inside the table's IC
+# grid: linear in ln IC. Below it: the weak-inversion law with eta of the
+# lowest point. Above it: the same from the highest point.
+proc solve::operating {table temp vsb current units} {
+    if {$current <= 0} {
+        fail "drain current [format %.3g $current] A is not positive at $temp C"
+    }
+    if {$units <= 0} {
+        fail "unit count $units is not positive"
+    }
+    set rows [points $table $temp $vsb]
+    set ispec [lindex $rows 0 5]
+    set ic [expr {$current / ($units * $ispec)}]
+    set vt [thermal_voltage $temp]
+    set first [lindex $rows 0]
+    set last [lindex $rows end]
+    if {$ic <= [lindex $first 0]} {
+        lassign $first ic0 - vgs0 eta m
+        return [list [expr {$vgs0 + $eta * $vt * log($ic / $ic0)}] $eta $m $ispec $ic]
+    }
+    if {$ic >= [lindex $last 0]} {
+        lassign $last ic0 - vgs0 eta m
+        return [list [expr {$vgs0 + $eta * $vt * log($ic / $ic0)}] $eta $m $ispec $ic]
+    }
+    for {set index 1} {$index < [llength $rows]} {incr index} {
+        set high [lindex $rows $index]
+        if {$ic <= [lindex $high 0]} {
+            set low [lindex $rows [expr {$index - 1}]]
+            set weight [expr {log($ic / [lindex $low 0]) / log([lindex $high 0] / [lindex $low 0])}]
+            set result {}
+            foreach column {2 3 4} {
+                lappend result [expr {(1 - $weight) * [lindex $low $column] + $weight * [lindex $high $column]}]
+            }
+            return [concat $result $ispec $ic]
+        }
+    }
+}
+
+proc solve::gate {table temp vsb current units} {
+    return [lindex [operating $table $temp $vsb $current $units] 0]
+}
+
+# eq. 2 with body effect. A device at gate and bulk fixed carries start
+# with its source at vsb; its source rises until the current has fallen to
+# target. Each step lowers ln I by dV / (m VT), m being the source-referred
+# slope at that source potential and current.
+proc solve::rise {table temp vsb start units target} {
+    variable march_step
+    if {$target > $start} {
+        fail "the raised device would need more current ([format %.3g $target] A) than at the lower source ([format %.3g $start] A)"
+    }
+    set vt [thermal_voltage $temp]
+    set wanted [expr {log($start / $target)}]
+    set fallen 0.0
+    set step $march_step
+    set v $vsb
+    set current $start
+    while {$fallen < $wanted} {
+        set middle [expr {$current * exp(-0.5 * $step / (1.5 * $vt))}]
+        set m [lindex [operating $table $temp [expr {$v + 0.5 * $step}] $middle $units] 2]
+        set drop [expr {$step / ($m * $vt)}]
+        if {$fallen + $drop >= $wanted} {
+            return [expr {$v - $vsb + $step * ($wanted - $fallen) / $drop}]
+        }
+        set fallen [expr {$fallen + $drop}]
+        set current [expr {$current * exp(-$drop)}]
+        set v [expr {$v + $step}]
+        if {$v - $vsb > 2.0} {
+            fail "the raised source passes 2 V above the lower one"
+        }
+    }
+    return 0.0
+}
+
+proc solve::resistance {table temp w l} {
+    set temps [dict get $table temps]
+    lassign [device_table::bracket $temps $temp temperature] index weight
+    set next [expr {min($index + 1, [llength $temps] - 1)}]
+    foreach name {rsh head} {
+        set values [dict get $table $name]
+        set $name [expr {(1 - $weight) * [lindex $values $index] + $weight * [lindex $values $next]}]
+    }
+    return [expr {$rsh * $l / $w + $head}]
+}
+
+# Devices of a cell
+
+# {type w l units nets} of a device, and its units scaled to the table's width
+proc solve::device {sizes cell name} {
+    if {![dict exists $sizes $cell $name]} {
+        fail "$cell has no device $name"
+    }
+    return [dict get $sizes $cell $name]
+}
+
+proc solve::effective {size} {
+    variable unit_w
+    lassign $size type w l units
+    return [expr {$units * $w / $unit_w}]
+}
+
+# names of a chain's stage devices: A and B of each stage, feeds, loads
+proc solve::chain_names {kind stages} {
+    set names {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        if {$kind eq "ptat"} {
+            set a MP[expr {2 * $stage - 1}]
+            set b MP[expr {2 * $stage}]
+            set feed MPS$stage
+            set load [expr {$stage > 1 ? "MN[expr {2 * $stages + $stage - 1}]" : ""}]
+        } else {
+            set a MC[expr {2 * $stage - 1}]
+            set b MC[expr {2 * $stage}]
+            set feed MCS$stage
+            set load [expr {$stage > 1 ? "MCL$stage" : ""}]
+        }
+        lappend names [list $a $b $feed $load]
+    }
+    return $names
+}
+
+proc solve::stage_count {sizes cell} {
+    set prefix [expr {$cell eq "tsense_ptat" ? "MP" : "MC"}]
+    set count 0
+    foreach name [dict keys [dict get $sizes $cell]] {
+        if {[regexp "^$prefix\\d+\$" $name]} {
+            incr count
+        }
+    }
+    if {$count == 0 || $count % 2} {
+        fail "$cell holds $count ${prefix}n devices, two per stage are needed"
+    }
+    return [expr {$count / 2}]
+}
+
+# Circuits
+
+# Current source: MbN2 carries i0 through Rb; MbP1 mirrors it into the
+# stack MbN1/MbN3. vr is the rise of MbN2's source over MbN1's.
+proc solve::bias {sizes folder corner temp vdd} {
+    variable bias_tolerance
+    variable bias_iterations
+    set cell tsense_bias
+    foreach name {MbP1 MbP2 MbN1 MbN2 MbN3 MS2 Rb} {
+        set $name [device $sizes $cell $name]
+    }
+    set nfet [table $folder nfet [lindex $MbN1 2] $corner]
+    set pfet [table $folder pfet [lindex $MbP2 2] $corner]
+    set stack [table $folder nfet [lindex $MbN3 2] $corner]
+    lassign $Rb - rw rl segments
+    set length [expr {$segments * $rl + ($segments - 1) * $::solve::bend_um}]
+    set r [resistance [table $folder xhigh_po "" $corner] $temp $rw $length]
+
+    set n1 [effective $MbN1]
+    set n2 [effective $MbN2]
+    set n3 [effective $MbN3]
+    set p1 [effective $MbP1]
+    set p2 [effective $MbP2]
+    set mirror [expr {$p1 / $p2}]
+
+    set i0 1e-9
+    for {set k 0} {$k < $bias_iterations} {incr k} {
+        set istack [expr {$i0 * $mirror}]
+        set vr [rise $nfet $temp 0.0 [expr {$istack * $n2 / $n1}] $n2 $i0]
+        set next [expr {$vr / $r}]
+        if {abs($next - $i0) < $bias_tolerance * $i0} {
+            set i0 $next
+            break
+        }
+        set i0 $next
+    }
+    if {$k == $bias_iterations} {
+        fail "the current source does not converge at $corner $temp C"
+    }
+    set istack [expr {$i0 * $mirror}]
+    set vr [rise $nfet $temp 0.0 [expr {$istack * $n2 / $n1}] $n2 $i0]
+
+    set vbn [gate $nfet $temp 0.0 $istack $n1]
+    set vc [expr {$vbn + [gate $stack $temp $vbn $istack $n3]}]
+    set vsg [gate $pfet $temp 0.0 $i0 $p2]
+    set vbp [expr {$vdd - $vsg}]
+
+    # the start-up's sensing device must be off once vc is up
+    set sense [device $sizes $cell MS2]
+    set sense_table [table $folder pfet [lindex $sense 2] $corner]
+    set release [expr {[lindex [points $sense_table $temp 0.0] 0 6] - ($vdd - $vc)}]
+
+    set devices [dict create \
+        MbP1 [list [expr {$vdd - $vc}] [lindex [operating $pfet $temp 0.0 $istack $p1] 4]] \
+        MbP2 [list $vsg [lindex [operating $pfet $temp 0.0 $i0 $p2] 4]] \
+        MbN1 [list $vbn [lindex [operating $nfet $temp 0.0 $istack $n1] 4]] \
+        MbN3 [list [expr {$vc - $vbn}] [lindex [operating $stack $temp $vbn $istack $n3] 4]] \
+        MbN2 [list [expr {$vbp - $vr}] [lindex [operating $nfet $temp $vr $i0 $n2] 4]]]
+    return [dict create i0 $i0 istack $istack r $r vr $vr vbn $vbn vbp $vbp vc $vc release $release \
+        nunit [expr {$istack / $n1}] punit [expr {$i0 / $p2}] \
+        nl [lindex $MbN1 2] pl [lindex $MbP2 2] devices $devices]
+}
+
+# A chain of eq. 4 (ptat, nfet, from VSS) or eq. 5 (ctat, pfet, from VDD).
+# Depths are taken from the chain's own rail. Stage 1: A sinks the feeds of
+# stages 1 and 2, B is the diode on feed 1. Stage i > 1: A is the diode on
+# feed i, B the follower whose source node carries load i less feed i + 1.
+# PTAT bulks sit at VSS; every CTAT stage has its own well on A's source.
+proc solve::chain {sizes folder corner temp vdd bias kind} {
+    set cell [expr {$kind eq "ptat" ? "tsense_ptat" : "tsense_ctat"}]
+    set type [expr {$kind eq "ptat" ? "nfet" : "pfet"}]
+    set stages [stage_count $sizes $cell]
+    set names [chain_names $kind $stages]
+
+    # feed and load unit currents come from the bias lines
+    set feed_unit [expr {$kind eq "ptat" ? [dict get $bias punit] : [dict get $bias nunit]}]
+    set load_unit [expr {$kind eq "ptat" ? [dict get $bias nunit] : [dict get $bias punit]}]
+    set feed_type [expr {$kind eq "ptat" ? "pfet" : "nfet"}]
+    set load_type $type
+
+    set feeds {}
+    set loads {}
+    foreach stage $names {
+        lassign $stage a b feed load
+        lappend feeds [expr {[effective [device $sizes $cell $feed]] * $feed_unit}]
+        lappend loads [expr {$load eq "" ? 0.0 : [effective [device $sizes $cell $load]] * $load_unit}]
+    }
+    lappend feeds 0.0
+
+    set depth 0.0
+    set nodes {}
+    set devices {}
+    set stage_drops {}
+    for {set index 0} {$index < $stages} {incr index} {
+        lassign [lindex $names $index] a b feed load
+        set size_a [device $sizes $cell $a]
+        set size_b [device $sizes $cell $b]
+        set core [table $folder $type [lindex $size_a 2] $corner]
+        set core_b [table $folder $type [lindex $size_b 2] $corner]
+        set units_a [effective $size_a]
+        set units_b [effective $size_b]
+        if {$index == 0} {
+            set current_a [expr {[lindex $feeds 0] + [lindex $feeds 1]}]
+            set current_b [lindex $feeds 0]
+        } else {
+            set current_a [lindex $feeds $index]
+            set current_b [expr {[lindex $loads $index] - [lindex $feeds [expr {$index + 1}]]}]
+            if {$current_b <= 0} {
+                fail "$cell: $load carries [format %.3g [lindex $loads $index]] A, not more than the [format %.3g [lindex $feeds [expr {$index + 1}]]] A that the next stage takes, so $b has no current at $corner $temp C"
+            }
+        }
+        set vsb [expr {$kind eq "ptat" ? $depth : 0.0}]
+        set drop [rise $core_b $temp $vsb [expr {$current_a * $units_b / $units_a}] $units_b $current_b]
+        set gate_depth [expr {$depth + [gate $core $temp $vsb $current_a $units_a]}]
+        set next [expr {$depth + $drop}]
+        lappend stage_drops $drop
+
+        set op_a [operating $core $temp $vsb $current_a $units_a]
+        set op_b [operating $core_b $temp [expr {$vsb + $drop}] $current_b $units_b]
+        if {$index == 0} {
+            dict set devices $a [list $next [lindex $op_a 4]]
+            dict set devices $b [list [expr {$gate_depth - $next}] [lindex $op_b 4]]
+        } else {
+            dict set devices $a [list [expr {$gate_depth - $depth}] [lindex $op_a 4]]
+            dict set devices $b [list [expr {$vdd - $next}] [lindex $op_b 4]]
+        }
+
+        # feed from the far rail into the gate; load from the node to the rail
+        set feed_size [device $sizes $cell $feed]
+        set feed_table [table $folder $feed_type [lindex $feed_size 2] $corner]
+        set feed_op [operating $feed_table $temp 0.0 [lindex $feeds $index] [effective $feed_size]]
+        dict set devices $feed [list [expr {$vdd - $gate_depth}] [lindex $feed_op 4]]
+        if {$load ne ""} {
+            set load_size [device $sizes $cell $load]
+            set load_table [table $folder $load_type [lindex $load_size 2] $corner]
+            set load_op [operating $load_table $temp 0.0 [lindex $loads $index] [effective $load_size]]
+            dict set devices $load [list $next [lindex $load_op 4]]
+        }
+        lappend nodes [list $gate_depth $next]
+        set depth $next
+    }
+    set output [expr {$kind eq "ptat" ? $depth : $vdd - $depth}]
+    set current [expr {[::tcl::mathop::+ {*}$feeds] + [::tcl::mathop::+ {*}$loads]}]
+    return [dict create output $output depth $depth drops $stage_drops nodes $nodes \
+        devices $devices current $current]
+}
+
+# Same-type 2-T element: M1 (gate on VSS, source on the output) over the
+# diode M2, both on the same current. M1 at M2's source would carry S1/S2
+# times M2's current less its gate step of vout; the rise of its source
+# from there must equal vout (eq. 5 of the 2-T reference with body effect).
+proc solve::sense2t {sizes folder corner temp vdd} {
+    set cell tsense_2t
+    set m1 [device $sizes $cell M1]
+    set m2 [device $sizes $cell M2]
+    set table [table $folder [lindex $m1 0] [lindex $m1 2] $corner]
+    set s1 [effective $m1]
+    set s2 [effective $m2]
+    if {$s1 <= $s2} {
+        fail "$cell: M1 ($s1 units) must be wider than M2 ($s2 units) for a positive output"
+    }
+    set vt [thermal_voltage $temp]
+    set low 0.0
+    set high 0.6
+    for {set k 0} {$k < 40} {incr k} {
+        set vout [expr {0.5 * ($low + $high)}]
+        set i2 [device_current $table $temp $vout $s2]
+        set eta [lindex [operating $table $temp 0.0 $i2 $s2] 1]
+        set i1 [expr {$i2 * $s1 / $s2 * exp(-$vout / ($eta * $vt))}]
+        if {$i1 <= $i2 || [rise $table $temp 0.0 $i1 $s1 $i2] < $vout} {
+            set high $vout
+        } else {
+            set low $vout
+        }
+    }
+    set vout [expr {0.5 * ($low + $high)}]
+    set i2 [device_current $table $temp $vout $s2]
+    set devices [dict create \
+        M1 [list [expr {$vdd - $vout}] [lindex [operating $table $temp $vout $i2 $s1] 4]] \
+        M2 [list $vout [lindex [operating $table $temp 0.0 $i2 $s2] 4]]]
+    return [dict create output $vout current $i2 devices $devices]
+}
+
+# Drain current of units at a gate-source voltage, source on the bulk, from
+# the weak-inversion law below the table's lowest IC
+proc solve::device_current {table temp vgs units} {
+    lassign [lindex [points $table $temp 0.0] 0] - id0 vgs0 eta
+    set vt [thermal_voltage $temp]
+    return [expr {$units * $id0 * exp(($vgs - $vgs0) / ($eta * $vt))}]
+}
