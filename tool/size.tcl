@@ -628,7 +628,6 @@ proc size::search_length {spec folder bias_devices kind l} {
 proc size::design_chain {spec folder bias_devices kind} {
     variable spread_limit
     variable target_tolerance
-    variable slope_share
     set type [expr {$kind eq "ptat" ? "nfet" : "pfet"}]
     set cell [expr {$kind eq "ptat" ? "tsense_ptat" : "tsense_ctat"}]
     lassign [dict get $spec range_c] low high
@@ -663,6 +662,13 @@ proc size::design_chain {spec folder bias_devices kind} {
     if {![llength $met]} {
         return [list 0 $nearest]
     }
+    return [list 1 [choose $met]]
+}
+
+# met: {slope result} in rising unit length; the longest whose slope is
+# within slope_share of the best
+proc size::choose {met} {
+    variable slope_share
     set best [::tcl::mathfunc::max {*}[lmap item $met {lindex $item 0}]]
     set chosen ""
     foreach item $met {
@@ -670,7 +676,7 @@ proc size::design_chain {spec folder bias_devices kind} {
             set chosen [lindex $item 1]
         }
     }
-    return [list 1 $chosen]
+    return $chosen
 }
 
 proc size::design_2t {spec folder l} {

@@ -133,6 +133,26 @@ test size-extremes-2 {greatest IC on one device, least margin on the other, both
     set result
 } -result {MP2 MP1 MP2 MP1}
 
+# Start-up release: MS2 under its threshold by 0.3 V
+
+proc release_point {corner temp vdd gap} {
+    dict create $corner [list [list $vdd $temp [dict create bias [dict create release $gap devices {}]]]]
+}
+
+test size-release-1 {just over 0.3 V passes, just under stops at the nominal supply} -body {
+    list [warnings_of [release_point tt 20 1.8 0.3001]] [failure {warnings_of [release_point ff 20 1.8 0.2999]}]
+} -result {{} {MS2: source-gate voltage 300 mV under its threshold at ff 20 C, not the 300 mV that turns the start-up off}}
+
+test size-release-2 {at the supply's stretch it warns} -body {
+    warnings_of [release_point ff 20 1.98 0.25]
+} -result {{MS2: source-gate voltage 250 mV under its threshold at ff 20 C and 1.98 V, not the 300 mV that turns the start-up off}}
+
+test size-release-3 {the least release is the one reported, in both orders} -body {
+    set first [dict create ff [list [list 1.98 20 {bias {release 0.25 devices {}}}] [list 1.98 -10 {bias {release 0.28 devices {}}}]]]
+    set second [dict create ff [list [list 1.98 -10 {bias {release 0.28 devices {}}}] [list 1.98 20 {bias {release 0.25 devices {}}}]]]
+    list [warnings_of $first] [warnings_of $second]
+} -match glob -result {{{MS2: source-gate voltage 250 mV *}} {{MS2: source-gate voltage 250 mV *}}}
+
 # Devices outside the invariants
 
 test size-startup-1 {start-up switches are not judged} -body {
@@ -203,6 +223,17 @@ test size-width-1 {a unit under 5 um wide is named} -body {
     dict set sizes tsense_ptat MN5 {nfet 2 2 1 {vptat vbn VSS VSS}}
     failure {size::check_geometry $sizes}
 } -result {MN5: W 2 um is under the unit width of 5.0 um}
+
+# Choice of the unit length
+
+test size-choose-1 {the longest length within 5 percent of the best slope} -body {
+    list [size::choose {{0.341 L0.5} {0.344 L1} {0.345 L2} {0.335 L4} {0.290 L8}}] \
+         [size::choose {{0.290 L0.5} {0.335 L1} {0.345 L2} {0.344 L4} {0.341 L8}}]
+} -result {L4 L8}
+
+test size-choose-2 {just inside and just outside 5 percent of the best} -body {
+    list [size::choose {{0.400 L1} {0.3801 L4}}] [size::choose {{0.400 L1} {0.3799 L4}}]
+} -result {L4 L1}
 
 # Layout rows
 
