@@ -12,9 +12,9 @@ the reference paper ("A 0.5 V, 112 nW CMOS Temperature Sensor for RFID Food
 Monitoring Application", section II) unless the 2-T reference ("Temperature
 Sensors and Interface For Ultra-Low Power Microsystems") is named. The
 project now contains tsense_bias and tsense_ptat with their benches and the
-drc, lvs and pex signoff, and the multat extractor with its device, resistor
-and buffer tables, so the last column says which cover exists now and which
-part brings the rest.
+drc, lvs and pex signoff, the multat extractor with its device, resistor
+and buffer tables, and the solver that sizes both cells, so the last column
+says which cover exists now and which part brings the rest.
 
 .. list-table::
    :header-rows: 1
@@ -49,12 +49,13 @@ part brings the rest.
        of W 5 um or more. The 2-T element is predicted by eq. 4 of the 2-T
        reference with its Vth terms, and each CTAT stage sits in its own
        well.
-     - Covered now for the PTAT generator by the ptat bench (vptat at -10,
-       -2.5, 5, 12.5 and 20 C, vptat_slope_uv_k) and the note on tsense_ptat,
-       which compare VPTAT from eq. 4 (with eta) and from the
-       source-referred slope with the simulated one. The extractor tests
-       come with the extractor, and proof_ptat, proof_ctat and proof_sense2t
-       come with the solver.
+     - Covered now for the PTAT generator by proof_ptat (the solver's VPTAT
+       at five temperatures against the extracted cell, within 0.54 percent
+       at every corner), the hand calculation with the source-referred slope
+       in size.test, and the eta_dropped fault, which proof_ptat catches.
+       proof_ctat and proof_sense2t come with tsense_ctat and tsense_2t; the
+       2-T element's sizes run at fractions of a picoampere, where leakage
+       and gmin take over (doc/solver.md).
    * - R3
      - Gain, delays and time-out contradict each other. Delays of 300 to
        400 us give an LSB of 0.29 to 0.38 C at ff_hot. At 400 us the ss_cold
@@ -240,10 +241,12 @@ part brings the rest.
        and current ratios only. A rebuild of the PTAT cell at L = 4 um
        throughout gave an ff/ss ratio of 0.985 (about 1.2 K of Tx). Tx at
        every corner is a multat invariant.
-     - The ptat rows at three corners exist now, but their 0.30 to 0.40 V
-       window passes the 13 percent spread of the drawn cell. The Tx
-       invariant comes with the solver, the ctat rows with tsense_ctat and
-       the code rows with the transfer bench.
+     - Covered now for the PTAT generator: the solver builds every ratio from
+       one unit length and stops on a ratio of two lengths, and ptat_shift
+       holds VPTAT at 5 C within 2 percent of the tt prediction at every
+       corner (0.22 to 0.26 percent on the rebuilt cell). The Tx invariant
+       comes with the delay path, the ctat rows with tsense_ctat and the code
+       rows with the transfer bench.
    * - R19
      - Matching was under-budgeted. With linear converters a 1 percent error
        in the delay ratio moves Tx by 1/(p + s) = 1.57 K, not 1 K. The 5/2

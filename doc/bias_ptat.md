@@ -1,10 +1,12 @@
 # tsense_bias and tsense_ptat
 
+Both cells are sized by `multat size spec/tsense.spec` (doc/solver.md gives the method) and drawn from the spice/sizes.tcl it writes. Figures below name the commit and command that made them.
+
 ## Current source
 
-tsense_bias is a beta multiplier in weak inversion. The PMOS mirror MbP1/MbP2 forces equal currents into the diode stack MbN3 over MbN1 and into MbN2, which is four units of MbN1's size and has Rb in its source. The loop settles where Rb carries m VT ln 4, with m the source-referred slope of the NMOS units (1.44 at tt and 5 C), so Rb carries 47.8 mV over 7.4 MOhm and the MbN2 branch draws 6.45 nA. Rb is 1005 um of xhigh_po, 0.35 um wide, drawn as one serpentine of 10 segments. The gate lines vbp and vbn leave the cell for the mirrors of the other blocks, and a 5/2 unit on either line copies one branch.
+tsense_bias is a beta multiplier in weak inversion. The PMOS mirror MbP1/MbP2 forces equal currents into the diode stack MbN3 over MbN1 and into MbN2, which is four units of MbN1's size and has Rb in its source. The loop settles where Rb carries m VT ln 4, with m the source-referred slope of the NMOS units, so Rb carries about 50 mV. The solver gives Rb the length for 6 nA at tt and 5 C: 1136 um of xhigh_po, 0.35 um wide, drawn as one serpentine of 10 segments of 113.1 um. The gate lines vbp and vbn leave the cell for the mirrors of the other blocks, and one unit on either line (5/2 on vbn, 5/4 on vbp) copies the branch.
 
-The stack branch carries about 7 percent less than the MbN2 branch (6.0 nA against 6.45 nA at tt), because MbP1 works at 0.45 V of Vds and MbP2 at 0.89 V. The bench reads the stack branch through a unit mirror on vbn.
+The stack branch carries a few percent less than the MbN2 branch, because MbP1 works at about 0.45 V of Vds and MbP2 at about 0.9 V; the tables are taken at one Vds and do not see it. The bench reads the stack branch through a unit mirror on vbn.
 
 The start-up circuit is static, so a DC operating point never lands in the zero-current state. MS2 pulls node x up while the stack node vc is low, and x turns on MS1, which pulls vbp down, and MS4, which injects into vbn. Once vc has risen to about two NMOS gate voltages, MS2 is 0.3 V or more below its threshold and MS3, a mirror of the branch current, holds x at ground. The start-up then draws only the leakage of MS2.
 
@@ -16,36 +18,48 @@ The start-up circuit is static, so a DC operating point never lands in the zero-
 
 | Device | Type | W/L (um) | Units | Nets (D G S) |
 |---|---|---|---|---|
-| MbP1, MbP2 | pfet | 5/2 | 1 | vc vbp VDD, vbp vbp VDD |
+| MbP1, MbP2 | pfet | 5/4 | 1 | vc vbp VDD, vbp vbp VDD |
 | MbN1 | nfet | 5/2 | 1 | vbn vbn VSS |
 | MbN3 | nfet | 5/1 | 3 | vc vc vbn |
 | MbN2 | nfet | 5/2 | 4 | vbp vbn vr |
 | MS1, MS4 | nfet | 5/0.5 | 1 | vbp x VSS, VDD x vbn |
 | MS3 | nfet | 5/2 | 1 | x vbn VSS |
 | MS2 | pfet | 5/4 | 1 | x vc VDD |
-| Rb | xhigh_po | 0.35/1005 | 10 segments | vr VSS |
+| Rb | xhigh_po | 0.35/113.1 | 10 segments | vr VSS |
 
 ### Sizing rules
 
-Every size below follows from a rule that the solver can evaluate. The numbers are ngspice operating points with the sizes of commit f006b1e, on netlists without layout parasitics.
+The solver applies these rules; the numbers are its predictions for spec/tsense.spec.
 
-- MbN1 is one unit of 5/2, the unit of every mirror on vbn (MN5 in tsense_ptat and the bench's mirror), so that a unit on vbn copies the stack branch 1:1.
-- MbN2 is K units of MbN1's unit with K = 4, which sets ln K = 1.386 in the loop. The ratio is built from unit counts at one length only.
-- Rb sets the current by I = m VT ln K / Rb. With m = 1.44 and VT = 23.97 mV at tt and 5 C, Rb carries 47.8 mV, and 6.45 nA in the MbN2 branch needs 7.4 MOhm. The extractor's resistor table turns that into a length, 1005 um of 0.35 um xhigh_po at about 7.4 kOhm per um at tt.
-- MbP1 and MbP2 are one 5/2 unit each, a 1:1 mirror with the length of the vbp mirrors in tsense_ptat (MPS1, MPS2).
-- MbN3 takes units of 5/1, the extractor's unit, and its count is the least k for which VDD - vc is at least 4 VT + 50 mV + 20 mV at ss, -10 C and 1.62 V. Here vc = VGS(MbN1) + VGS(MbN3 of k units, VSB = VGS(MbN1)) at the branch current, and the 20 mV is kept for mismatch and for the error of the tables. The target is vc at most 1.459 V. One unit gives 1.502 V, two give 1.472 V and three give 1.455 V, so k = 3.
-- MbN3 must not take the 5/2 unit of MbN1, because the capacitance on vc sets the slowest part of the start-up (see Start-up at -40 C below). At 5/2 the same rule needs 8 units, which put 248 fF on vc.
-- MS2 is one pfet unit of 5/4, and vc must leave it at least 0.3 V below its threshold at the lowest vc, which is at ff, 20 C and 1.8 V. There VDD - vc is 0.567 V against a threshold of 0.973 V, so the rule is met by 0.406 V. This bounds MbN3 from the other side. One unit of 5/0.5 would leave only 0.328 V.
-- MS3 is one 5/2 unit on vbn. It must sink far more than the leakage of MS2, which is 12 pA at ff, 20 C and 1.8 V against the 7.9 nA that the unit carries in saturation.
-- MS1 and MS4 are one unit each at the kit's least length of 0.5 um, so that they pull vbp to ground and charge vbn within about a microsecond of x rising.
+- MbN1, MbP1 and MbP2 get bias_na / unit_na units (6 / 6 nA, so one each), and every mirror on vbn or vbp is built from the same unit: 5/2 for the NMOS line and 5/4 for the PMOS line (the spec's mirror_l_um). A unit on either line copies one branch.
+- MbN2 is four units of MbN1's unit, which sets ln K = 1.386 in the loop. The ratio is built from unit counts at one length only.
+- Rb sets the current by I = m VT ln K / Rb, with m read from the 2 um table along vr: 50.3 mV for 6.0 nA at tt and 5 C needs 8.38 MOhm.
+- MbN3 is taken, over every extracted NMOS length, with the fewest units that leave MbP1 4 VT + 50 mV at every corner and bench temperature at 1.62 V, and MS2 0.3 V under its threshold at 1.98 V; of those, the one with the least gate area wins, because the capacitance on vc sets the slowest part of the start-up (below). That is three units of 5/1.
+- MS2 (5/4 pfet), MS3 (5/2 nfet), MS1 and MS4 (5/0.5 nfet) keep their drawn sizes. MS3 must sink far more than MS2's leakage (12 pA at ff, 20 C against several nA), and MS1 and MS4 pull vbp down and charge vbn within about a microsecond of x rising.
+
+### Mirror unit and start-up
+
+The bias bench reads the start-up as the time until the mirrored branch current stays within 1 percent, and on the extracted cell that time is set by the loop's last tail, not by slew. Adding 200 fF to vc of an earlier sizing moved the reading at ss_cold from 78.5 to 114 us, while halving or quadrupling MS4 or MS2 moved it by 2 us or less. More units or longer units on vc, vbn and vbp therefore cost start-up time, and the mirror unit is the knob: a 3 nA unit doubles the reference devices. The sizings below were run through `make sizes netlists layout` and `signoff sim signoff/tsense.toml bias --corner C` on the extracted netlist, with the bench mirror of the reference's length; they were not committed except the last.
+
+| unit_na, mirror L (NMOS, PMOS) | References | Start-up at ss_cold, 1.62 V, -40 C |
+|---|---|---|
+| 3 nA, 4 and 4 um | 2 units | 78.6, 79.9, 80.5 us |
+| 3 nA, 1 and 1 um (MbN3 5 x 5/8) | 2 units | 80.8, 72.3, 48.6 us |
+| 3 nA, 2 and 4 um | 2 units | 62.2, 66.2, 64.1 us |
+| 3 nA, 2 and 1 um | 2 units | 59.1, 62.9, 59.9 us |
+| 6 nA, 2 and 4 um, PMOS references doubled | 1 and 2 units | 58.6, 60.7, 60.8 us |
+| 6 nA, 2 and 4 um (MbN3 7 x 5/1) | 1 unit | 54.1, 55.0, 55.5 us |
+| 6 nA, 2 and 4 um, MbN3 by least area (3 x 5/1) | 1 unit | 48.7, 49.6 (at ss_cold, -40 C), rows table below |
+
+The 6 nA unit costs the PTAT generator: its feeds can take only three units within the 30 nA budget, so the size ratios carry more of eq. 4 and MP2 and MP4 grow to 35 units each. There is no 2 um PMOS unit because the extractor refuses the kit's 2 um pfet (doc/extractor.md).
 
 ### Headroom at 1.62 V
 
-In the previous sizing (MbN3 one 5/2 unit, commit 6f9cdc0), `signoff sim signoff/tsense.toml bias --corner ss_cold --at vdd=1.62` reads a margin of -13.9 mV. The device that runs out of Vds is MbP1, whose Vds is VDD - vc. The stack is tall because MbN3 sits on vbn with its bulk at VSS, so its threshold rises from 0.874 V to 1.103 V and its VGS is 0.896 V against 0.647 V for MbN1. The other four Vds stay above 0.6 V. As MbP1 drops to 77 mV of Vds it carries 18 percent less than MbP2, so the stack branch falls from 4.48 nA at 1.8 V to 3.96 nA at 1.62 V, and Rb's voltage falls from 43.2 mV to 40.8 mV.
+These measurements led to the MbN3 rule. They were made on the hand sizing that came before the solver (commit f006b1e: MbN1 and MbN2 of 5/2, MbP1 and MbP2 of 5/2, MbN3 3 x 5/1), and they hold for its stack. In the sizing before that (MbN3 one 5/2 unit, commit 6f9cdc0), `signoff sim signoff/tsense.toml bias --corner ss_cold --at vdd=1.62` reads a margin of -13.9 mV. The device that runs out of Vds is MbP1, whose Vds is VDD - vc. The stack is tall because MbN3 sits on vbn with its bulk at VSS, so its threshold rises from 0.874 V to 1.103 V and its VGS is 0.896 V against 0.647 V for MbN1. The other four Vds stay above 0.6 V. As MbP1 drops to 77 mV of Vds it carries 18 percent less than MbP2, so the stack branch falls from 4.48 nA at 1.8 V to 3.96 nA at 1.62 V, and Rb's voltage falls from 43.2 mV to 40.8 mV.
 
 The table gives the operating points at ss and -10 C. The device currents are from an ngspice operating point of the rendered netlist with the corner's model header as signoff writes it, and the margins are from the command above on the extracted netlist.
 
-| At ss, -10 C | Old, 1.8 V | Old, 1.62 V | Now, 1.62 V |
+| At ss, -10 C | Old, 1.8 V | Old, 1.62 V | f006b1e, 1.62 V |
 |---|---|---|---|
 | vc | 1.557 V | 1.543 V | 1.455 V |
 | VDD - vc (Vds of MbP1) | 243 mV | 77 mV | 165 mV |
@@ -70,9 +84,9 @@ The start-up is limited neither by slew nor by an early release. MS2 turns on wh
 | Tail time constant | 6.3 us | 11.3 us | 8.4 us |
 | Settled within 1 percent | 36.3 us | 61.9 us | 47.4 us |
 
-### Sizes we tried
+### Stack sizes tried by hand
 
-Every size was run through `make netlists layout` and `signoff sim signoff/tsense.toml bias` on the extracted netlist, with the bench of commit f006b1e. Only the chosen sizes were committed. The headroom is at ss, -10 C and 1.62 V, and the start-up is the worse of ss at -10 C and at -40 C.
+On the hand sizing of commit f006b1e, every size was run through `make netlists layout` and `signoff sim signoff/tsense.toml bias` on the extracted netlist, with the bench of commit f006b1e. Only the chosen sizes were committed. The headroom is at ss, -10 C and 1.62 V, and the start-up is the worse of ss at -10 C and at -40 C.
 
 | Stack | Headroom at 1.62 V | Start-up | Outcome |
 |---|---|---|---|
@@ -88,7 +102,9 @@ The two rows with MbN1 at more than one unit were judged on an operating point o
 
 ## PTAT generator
 
-tsense_ptat holds the two cascaded stages of eq. 4 of the reference paper (section II.A). MP1 carries the currents of MP2 and MP3, so twice the unit current, and its drain is the first-stage output v1. MP4 follows g2 and puts VPTAT on its source, loaded by the sink MN5. MPS1 and MPS2 feed g1 and g2 from vbp. All four core devices are NMOS with their bulk at VSS, so MP2, MP3 and MP4 sit on raised sources and the slope that sets VPTAT is the source-referred one, not eta.
+tsense_ptat holds the two cascaded stages of eq. 4 of the reference paper (section II.A). MP1 carries the currents of MP2 and MP3 and its drain is the first-stage output v1. MP4 follows g2 and puts VPTAT on its source, loaded by the sink MN5. MPS1 and MPS2 feed g1 and g2 from vbp. All four core devices are NMOS with their bulk at VSS, so MP2, MP3 and MP4 sit on raised sources and the slope that sets VPTAT is the source-referred one, not eta.
+
+Every ratio of eq. 4 is built from one unit length (finding R18 of the design review): MP1 to MP4 are 5/4 units, the feeds and the sink are units of the bias lines. The solver chose 4 um of the extracted grid. 8 um spreads as little over the corners but loses 13 percent of VPTAT's relative slope (0.29 against 0.335 percent per kelvin predicted), and 0.5 um spreads 1.1 percent between ss and ff. The stage ratios are 140 (MP1 carries four feed units against MP2's one, times 35 units over one) and 105 (MPS2's three units against MN5's one, times 35 over one).
 
 | Port | Use |
 |---|---|
@@ -98,41 +114,36 @@ tsense_ptat holds the two cascaded stages of eq. 4 of the reference paper (secti
 
 | Device | Type | W/L (um) | Units | Nets (D G S) |
 |---|---|---|---|---|
-| MP1 | nfet | 5/16 | 2 | v1 g1 VSS |
-| MP2 | nfet | 5/1 | 10 | g1 g1 v1 |
-| MP3 | nfet | 5/16 | 2 | g2 g2 v1 |
-| MP4 | nfet | 5/1 | 10 | VDD g2 vptat |
+| MP1 | nfet | 5/4 | 1 | v1 g1 VSS |
+| MP2 | nfet | 5/4 | 35 | g1 g1 v1 |
+| MP3 | nfet | 5/4 | 1 | g2 g2 v1 |
+| MP4 | nfet | 5/4 | 35 | VDD g2 vptat |
 | MN5 | nfet | 5/2 | 1 | vptat vbn VSS |
-| MPS1, MPS2 | pfet | 5/2 | 1 | g1 vbp VDD, g2 vbp VDD |
+| MPS1 | pfet | 5/4 | 1 | g1 vbp VDD |
+| MPS2 | pfet | 5/4 | 3 | g2 vbp VDD |
 
-The size ratio of eq. 4 is 2 (W/L)P2 (W/L)P4 / ((W/L)P1 (W/L)P3) = 2 x 50 x 50 / 0.625^2 = 12800, and ln 12800 = 9.46. At tt and 5 C (VT = 23.97 mV) this gives:
-
-| VPTAT at tt, 5 C | Value |
-|---|---|
-| eq. 4 with eta = 2.2 | 0.499 V |
-| eq. 4 with the source-referred slope m = 1.45 | 0.329 V |
-| ngspice, extracted layout | 0.362 V |
-
-eq. 4 with eta is 38 percent high, which is the body effect of finding R2 of the design review. The simulated value corresponds to m = 1.60 over the drawn ratio. The rest of the gap is the difference between the effective and drawn sizes of the L = 1 and L = 16 units, and it is what the extractor's tables are for.
+At tt and 5 C the solver predicts 0.3498 V and the extracted cell gives 0.3507 V. The hand calculation and the comparison at every corner and bench temperature are in doc/solver.md. The sizing before the solver built the ratio from L = 1 and L = 16 um units, and its VPTAT at 5 C ran from 0.340 V at ss_cold to 0.385 V at ff_hot; with one unit length it runs from 0.3506 to 0.3508 V.
 
 ## Layout
 
-Each cell is drawn by layout/tsense.tcl from spice/sizes.tcl. Every device is a row of 5 um units from the PDK's generator, with a dummy at each row end tied to the row's rail. The PTAT row is placed as a mirror-symmetric sequence (MP2 and MP4 alternating, MP1 MP3 MP3 MP1 at the centre), so all four devices share one centroid. The bias cell has two NMOS rows, one with the start-up devices and MbN3, and one with MbN2 MbN2 MbN1 MbN2 MbN2, which puts MbN1 at the centroid of MbN2. Each row sits in its own guard ring, a p+ ring on VSS around the NMOS rows and an n+ ring on VDD in the well of the PMOS rows. Channel nets run on metal 2 tracks over the devices, gates on tracks above them, and every net drops onto a metal 3 spine at the left edge, where the ports are labelled.
+Each cell is drawn by layout/tsense.tcl from spice/sizes.tcl. Every device is a row of 5 um units from the PDK's generator, with a dummy at each row end tied to the row's rail. The solver writes the rows: the units of each group are spread about the row's centre (half the units in proportion, then their mirror image, odd units in the middle), and a group of more than 40 units is shared out over rows that are each laid out about their own centre. The PTAT core therefore takes two rows of 36 units with MP1 and MP3 at the centre of the first. The bias cell has one NMOS row with the start-up devices and MbN3 and one with MbN2 MbN2 MbN1 MbN2 MbN2. Each row sits in its own guard ring, a p+ ring on VSS around the NMOS rows and an n+ ring on VDD in the well of the PMOS rows. Channel nets run on metal 2 tracks over the devices, gates on tracks above them, and every net drops onto a metal 3 spine at the left edge, where the ports are labelled.
 
 ## Rows and figures
 
-The rows below are in signoff/tsense.toml and hold on the extracted netlists at tt (5 C), ss_cold (-10 C) and ff_hot (20 C). bias_headroom_low runs each corner at 1.62 V and bias_startup_cold each corner at -40 C. Figures are from `signoff run signoff/tsense.toml` at commit f006b1e.
+The rows below are in signoff/tsense.toml and hold on the extracted netlists at tt (5 C), ss_cold (-10 C) and ff_hot (20 C). bias_headroom_low runs each corner at 1.62 V and bias_startup_cold each corner at -40 C. Figures are from `signoff run signoff/tsense.toml` at commit becf22c.
 
 | Row | Figure | Limit | Worst | Range over corners |
 |---|---|---|---|---|
-| bias_current | bias.i_total_na | at most 25 nA | 16.1 nA at ff_hot | 9.8 to 16.1 |
-| bias_startup | bias.t_start_us | at most 60 us | 44.7 us at ss_cold | 31.8 to 44.7 |
-| bias_headroom | bias.vds_margin_mv | at least 50 mV | 246 mV at ss_cold | 246 to 465 |
-| bias_headroom_low | bias.vds_margin_mv | at least 50 mV | 74.4 mV at ss_cold | 74.4 to 292 |
-| bias_startup_cold | bias.t_start_us | at most 60 us | 47.4 us at ss_cold | 36.2 to 47.4 |
-| ptat_voltage | ptat.vptat_5 | 0.30 to 0.40 V | 0.384 V at ff_hot | 0.339 to 0.384 |
-| ptat_slope | ptat.vptat_slope_uv_k | at least 900 uV/K | 1101 uV/K at ss_cold | 1101 to 1103 |
-| ptat_headroom | ptat.vds_margin_mv | at least 50 mV | 76.9 mV at ss_cold | 76.9 to 98.7 |
+| bias_current | bias.i_total_na | at most 25 nA | 14.7 nA at ff_hot | 9.4 to 14.7 |
+| bias_startup | bias.t_start_us | at most 60 us | 48.7 us at ss_cold | 36.3 to 48.7 |
+| bias_headroom | bias.vds_margin_mv | at least 50 mV | 247 mV at ss_cold | 247 to 461 |
+| bias_headroom_low | bias.vds_margin_mv | at least 50 mV | 70.8 mV at ss_cold | 70.8 to 299 |
+| bias_startup_cold | bias.t_start_us | at most 60 us | 49.6 us at ss_cold | 38.6 to 49.6 |
+| ptat_voltage | ptat.vptat_5 | 0.30 to 0.40 V | 0.3508 V at ss_cold | 0.3506 to 0.3508 |
+| ptat_slope | ptat.vptat_slope_uv_k | at least 900 uV/K | 1094 uV/K at ss_cold | 1094 to 1117 |
+| ptat_headroom | ptat.vds_margin_mv | at least 50 mV | 80.0 mV at ff_hot | 80.0 to 80.1 |
+| ptat_shift | ptat.vptat_shift_pct | -2 to 2 percent | 0.26 at ss_cold | 0.22 to 0.26 |
+| proof_ptat | ptat.vptat_err_pct | at most 3 percent | 0.54 at ff_hot | 0.50 to 0.54 |
 
 Where the limits come from:
 - bias_current is the current-source and start-up line of the current budget in the plan (25 nA), held at every corner rather than only at tt.
@@ -140,9 +151,11 @@ Where the limits come from:
 - The headroom rows are the design margin of the plan, 4 VT plus 50 mV on every core device, taken at each bench temperature. bias_headroom_low takes it at 1.62 V, the low end of the supply range of the supply_shift row.
 - bias_startup_cold holds the bias_startup limit at -40 C, the cold end of the wide range of the stretch rows.
 - ptat_voltage brackets VPTAT at 5 C around the design value, so that Rp of the PTAT converter (about 20 MOhm for 15 nA) can be sized now. The window is about 10 percent either side of the simulated spread.
-- ptat_slope asks for most of the ideal 1/T slope (1240 uV/K at 0.344 V and 278 K), because the window's gain is the sum of the relative slopes of Ip and Ic. With xhigh_po flat as ngspice simulates it (finding R17 of the design review), Ip = VPTAT/Rp rises only with VPTAT, by about 0.30 percent per kelvin at 1102 uV/K and 0.362 V.
+- ptat_slope asks for most of the ideal 1/T slope (1260 uV/K at 0.351 V and 278 K), because the window's gain is the sum of the relative slopes of Ip and Ic. With xhigh_po flat as ngspice simulates it (finding R17 of the design review), Ip = VPTAT/Rp rises only with VPTAT, by about 0.32 percent per kelvin at 1105 uV/K and 0.351 V.
+- ptat_shift holds VPTAT at 5 C within 2 percent of the solver's tt prediction at every corner, so that Tx does not move with process (R18). The figure carries the solver's own error at tt as well.
+- proof_ptat is the plan's tolerance for the PTAT prediction, the largest error over the five bench temperatures against build/predict/ptat_PROCESS.tsv at the corner's supply. Both come from the bench's post script, benches/ptat_proof.tcl.
 
-At tt the mirrored branch current is 6.07 nA and Rb carries 47.8 mV, from `signoff sim signoff/tsense.toml bias --corner tt` at the same commit. The sizing of commit 6f9cdc0 gave 5.86 nA and 47.1 mV in `signoff run signoff/tsense.toml`.
+At tt the mirrored branch current is 5.77 nA and Rb carries 49.3 mV, from the same run; the solver predicts 6.00 nA through Rb and 50.3 mV.
 
 ## Run times
 
