@@ -969,11 +969,12 @@ proc size::tables {spec sizes predictions folder title} {
                 set sense [dict get $point sense2t]
                 lappend sense_rows [list $vdd $temp [dict get $sense output] [expr {[dict get $sense current] * 1e12}]]
             }
-            set values [list $vdd $temp [expr {[vt_floor $temp] * 1e3}]]
+            set floor [vt_floor $temp]
+            set values [list $vdd $temp [expr {$floor * 1e3}]]
             set figures [devices $point]
             foreach name $names {
                 lassign [dict get $figures $name] vds ic
-                lappend values [expr {$vds * 1e3}] $ic
+                lappend values [expr {$vds * 1e3}] [expr {($vds - $floor) * 1e3}] $ic
             }
             lappend device_rows $values
         }
@@ -995,10 +996,10 @@ proc size::tables {spec sizes predictions folder title} {
         set columns {vdd_v temp_c vt4_mv}
         foreach name $names {
             set lower [string tolower $name]
-            lappend columns ${lower}_vds_mv ${lower}_ic
+            lappend columns ${lower}_vds_mv ${lower}_margin_mv ${lower}_ic
         }
         lappend tables [file join $folder devices_$corner.tsv] \
-            "$title (Vds and inversion coefficient of every core device, $what)" $columns $device_rows
+            "$title (Vds, Vds less 4 VT and inversion coefficient of every device, $what)" $columns $device_rows
     }
     return $tables
 }
@@ -1027,6 +1028,13 @@ proc size::summary {spec sizes predictions notes warnings} {
             lappend ratios [format "%s:%s %.4g" $a $b $value]
         }
         lappend lines [format "  %-12s stage ratios %s" $kind [join $ratios ", "]]
+        set units {}
+        dict for {name size} [dict get $sizes $cell] {
+            if {[regexp {^(MPS|MN|MCS|MCL)\d} $name]} {
+                lappend units "$name [lindex $size 3]"
+            }
+        }
+        lappend lines [format "  %-12s mirror units %s (one unit: MbN1 / [format %g [solve::effective [dict get $sizes tsense_bias MbN1]]] on vbn, MbP2 / [format %g [solve::effective [dict get $sizes tsense_bias MbP2]]] on vbp)" "" [join $units ", "]]
     }
 
     set mid [mid_temp $spec]
