@@ -219,13 +219,7 @@ proc size::stage_ratios {sizes kind} {
         lassign [lindex $names $index] a b
         set wl_a [wl [solve::device $sizes $cell $a]]
         set wl_b [wl [solve::device $sizes $cell $b]]
-        if {$index == 0} {
-            set current_a [expr {[lindex $feeds 0] + [lindex $feeds 1]}]
-            set current_b [lindex $feeds 0]
-        } else {
-            set current_a [lindex $feeds $index]
-            set current_b [expr {[lindex $loads $index] - [lindex $feeds [expr {$index + 1}]]}]
-        }
+        lassign [solve::stage_currents $feeds $loads $index] current_a current_b
         lappend ratios [list $a $b [expr {$current_b > 0 ? $current_a * $wl_b / ($current_b * $wl_a) : 0.0}]]
     }
     return $ratios

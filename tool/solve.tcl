@@ -272,6 +272,15 @@ proc solve::bias {sizes folder corner temp vdd} {
         nl [lindex $MbN1 2] pl [lindex $MbP2 2] devices $devices]
 }
 
+# Currents of A and B in a stage; feeds ends with 0 for the stage after the last
+proc solve::stage_currents {feeds loads index} {
+    if {$index == 0} {
+        return [list [expr {[lindex $feeds 0] + [lindex $feeds 1]}] [lindex $feeds 0]]
+    }
+    return [list [lindex $feeds $index] \
+        [expr {[lindex $loads $index] - [lindex $feeds [expr {$index + 1}]]}]]
+}
+
 # A chain of eq. 4 (ptat, nfet, from VSS) or eq. 5 (ctat, pfet, from VDD).
 # Depths are taken from the chain's own rail. Stage 1: A sinks the feeds of
 # stages 1 and 2, B is the diode on feed 1. Stage i > 1: A is the diode on
@@ -310,15 +319,9 @@ proc solve::chain {sizes folder corner temp vdd bias kind} {
         set core_b [table $folder $type [lindex $size_b 2] $corner]
         set units_a [effective $size_a]
         set units_b [effective $size_b]
-        if {$index == 0} {
-            set current_a [expr {[lindex $feeds 0] + [lindex $feeds 1]}]
-            set current_b [lindex $feeds 0]
-        } else {
-            set current_a [lindex $feeds $index]
-            set current_b [expr {[lindex $loads $index] - [lindex $feeds [expr {$index + 1}]]}]
-            if {$current_b <= 0} {
-                fail "$cell: $load carries [format %.3g [lindex $loads $index]] A, not more than the [format %.3g [lindex $feeds [expr {$index + 1}]]] A that the next stage takes, so $b has no current at $corner $temp C"
-            }
+        lassign [stage_currents $feeds $loads $index] current_a current_b
+        if {$current_b <= 0} {
+            fail "$cell: $load carries [format %.3g [lindex $loads $index]] A, not more than the [format %.3g [lindex $feeds [expr {$index + 1}]]] A that the next stage takes, so $b has no current at $corner $temp C"
         }
         set vsb [expr {$kind eq "ptat" ? $depth : 0.0}]
         set drop [rise $core_b $temp $vsb [expr {$current_a * $units_b / $units_a}] $units_b $current_b]
