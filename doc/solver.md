@@ -139,4 +139,4 @@ CPU seconds (user and system, children included) from `/usr/bin/time` at commit 
 | `bin/multat check spec/tsense.spec` | 9.3 | 9.3 |
 | `tclsh tests/tool/size.test` | 6.7 | 6.7 |
 | `tclsh tests/tool/size_ngspice.test` | 6.8 | 6.8 |
-| `.ci/run` on a fresh clone of becf22c, whole | not measured | 122 |
+| `.ci/run` on a fresh clone of dc004c5 with an empty HOME, whole | 344 | 134 |
