@@ -53,7 +53,6 @@ namespace eval size {
     variable resistor_w 0.35
     variable mirror_ratio 4
 
-    variable cells {tsense_bias tsense_ptat tsense_ctat tsense_2t}
     variable ports {
         tsense_bias {VDD VSS vbp vbn}
         tsense_ptat {VDD VSS vbp vbn vptat}
@@ -176,7 +175,7 @@ proc size::predict {spec sizes folder} {
     return $result
 }
 
-# Every device's {vds ic} of a point, core cells only
+# Every device's {vds ic} of a point
 proc size::devices {point} {
     set result {}
     foreach part {bias ptat ctat sense2t} {
