@@ -132,6 +132,8 @@ proc solve::rise {table temp vsb start units target} {
     set v $vsb
     set current $start
     while {$fallen < $wanted} {
+        # the current half a step on, with a round m of 1.5, only picks the
+        # point of the table where m is read
         set middle [expr {$current * exp(-0.5 * $step / (1.5 * $vt))}]
         set m [lindex [operating $table $temp [expr {$v + 0.5 * $step}] $middle $units] 2]
         set drop [expr {$step / ($m * $vt)}]
