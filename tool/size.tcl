@@ -403,12 +403,10 @@ proc size::design_bias {spec folder} {
     variable mirror_ratio
     variable margin
     set settings [settings $spec]
-    set nl [dict get $settings mirror_l_um nfet]
+    set l [dict get $settings mirror_l_um nfet]
     set pl [dict get $settings mirror_l_um pfet]
-    set l $nl
     set reference [expr {max(1, round([dict get $settings bias_na] / [dict get $settings unit_na]))}]
     set mid [mid_temp $spec]
-    set nominal [dict get $spec supply_v]
     lassign [supplies $spec] low - high
 
     set devices [dict create \
@@ -446,25 +444,19 @@ proc size::design_bias {spec folder} {
             }
             dict set devices MbN3 [list nfet 5 $length $count {vc vc vbn VSS}]
             set sizes [dict create tsense_bias $devices]
-            set worst ""
-            set off ""
+            set excesses {}
+            set gaps {}
             foreach corner [dict keys [dict get $spec corners]] {
                 foreach temp [bench $spec] {
                     set bias [solve::bias $sizes $folder $corner $temp $low]
-                    set excess [expr {$low - [dict get $bias vc] - [vt_floor $temp]}]
-                    set gap [dict get [solve::bias $sizes $folder $corner $temp $high] release]
-                    if {$worst eq "" || $excess < $worst} {
-                        set worst $excess
-                    }
-                    if {$off eq "" || $gap < $off} {
-                        set off $gap
-                    }
+                    lappend excesses [expr {$low - [dict get $bias vc] - [vt_floor $temp]}]
+                    lappend gaps [dict get [solve::bias $sizes $folder $corner $temp $high] release]
                 }
             }
-            if {$off < $release} {
+            if {[::tcl::mathfunc::min {*}$gaps] < $release} {
                 continue
             }
-            if {$worst >= $margin} {
+            if {[::tcl::mathfunc::min {*}$excesses] >= $margin} {
                 set best [list $area $length $count]
                 break
             }
@@ -567,16 +559,16 @@ proc size::search_length {spec folder bias_devices kind l} {
     for {set count 1} {$count <= $max} {incr count} {
         set sizes [dict create tsense_bias $bias_devices \
             $cell [chain_devices $kind $stages $l $count $max $feed $mirror_l]]
-        set worst 0
+        set ics {}
         foreach corner $corners {
             foreach bench [bench $spec] {
                 set bias [solve::bias $sizes $folder $corner $bench $vdd]
                 dict for {name figures} [dict get [solve::chain $sizes $folder $corner $bench $vdd $bias $kind] devices] {
-                    set worst [expr {max($worst, [lindex $figures 1])}]
+                    lappend ics [lindex $figures 1]
                 }
             }
         }
-        if {$worst < $ic_design} {
+        if {[::tcl::mathfunc::max {*}$ics] < $ic_design} {
             set units_a $count
             break
         }
@@ -608,8 +600,8 @@ proc size::search_length {spec folder bias_devices kind l} {
     set spread [expr {([::tcl::mathfunc::max {*}$values] - [::tcl::mathfunc::min {*}$values]) / $output}]
     set area 0.0
     dict for {name size} $devices {
-        lassign $size type w l units
-        set area [expr {$area + $units * $w * $l}]
+        lassign $size - width length units
+        set area [expr {$area + $units * $width * $length}]
     }
     return [list $error $output $devices $spread $area]
 }

@@ -352,6 +352,18 @@ test size-spec-10 {a mirror length for each type} -body {
     verdict [edited {{size mirror_l_um} {nfet 2}}]
 } -result {key 'size mirror_l_um pfet': missing}
 
+test size-spec-11 {a target just under the supply passes, one at the supply fails} -body {
+    list [verdict [edited {{size vctat_v} 1.79}]] [verdict [edited {{size vctat_v} 1.8}]]
+} -result {ok {key 'size vctat_v': 1.8 V is not below supply_v 1.8 V}}
+
+test size-spec-12 {a mirror unit equal to the branch passes, just above fails} -body {
+    list [verdict [edited {{size unit_na} 6}]] [verdict [edited {{size unit_na} 6.01}]]
+} -result {ok {key 'size unit_na': 6.01 nA is above bias_na 6 nA, the branch it is mirrored from}}
+
+test size-spec-13 {a design point on the extraction's edge passes, just past fails} -body {
+    list [verdict [edited {{size design_c} 85}]] [verdict [edited {{size design_c} 85.1}]]
+} -result {ok {key 'size design_c': 85.1 C is not inside the extraction temperatures -40 to 85 C (extract temp_c)}}
+
 test size-spec-7 {the extractor needs no size block} -body {
     verdict [edited {} {size}]
 } -result ok
