@@ -23,11 +23,12 @@ namespace eval size {
 
     # one unit length per ratio: the groups that set a ratio
     variable ratio_groups {
-        {PTAT core}      {^MP\d+$}
-        {CTAT core}      {^MC\d+$}
-        {NMOS mirror}    {^(MbN1|MbN2|MN\d+|MCS\d+)$}
-        {PMOS mirror}    {^(MbP1|MbP2|MPS\d+|MCL\d+)$}
-        {2-T element}    {^M[12]$}
+        {PTAT core}         {} {^MP\d+$}
+        {CTAT core}         {} {^MC\d+$}
+        {NMOS mirror}       nfet {^(MbN1|MbN2|MN\d+|MCS\d+|MK[PC]|MS[PC])$}
+        {PMOS mirror}       pfet {^(MbP1|MbP2|MPS\d+|MCL\d+|MG[PC]|MS[PC])$}
+        {2-T element}       {} {^M[12]$}
+        {converter follower} {} {^M[FR][PC]$}
     }
 
     # start-up devices are switches, outside the invariants
@@ -51,6 +52,8 @@ namespace eval size {
     variable resistor_segments 10
     variable row_units 40
     variable resistor_w 0.35
+    # longest serpentine segment of a converter resistor (um)
+    variable segment_max 100
     variable mirror_ratio 4
 
     variable ports {
@@ -58,6 +61,8 @@ namespace eval size {
         tsense_ptat {VDD VSS vbp vbn vptat}
         tsense_ctat {VDD VSS vbp vbn vctat}
         tsense_2t   {VDD VSS vout}
+        tsense_delay_p {VDD VSS st vptat vbp vbn outp}
+        tsense_delay_c {VDD VSS st vctat vbp vbn outc}
     }
 }
 
@@ -255,11 +260,11 @@ proc size::check_geometry {sizes} {
         }
     }
 
-    foreach {group pattern} $ratio_groups {
+    foreach {group type pattern} $ratio_groups {
         set first ""
         foreach cell [dict keys $sizes] {
             dict for {name size} [dict get $sizes $cell] {
-                if {![regexp $pattern $name]} {
+                if {![regexp $pattern $name] || ($type ne "" && [lindex $size 0] ne $type)} {
                     continue
                 }
                 set l [lindex $size 2]
@@ -275,7 +280,7 @@ proc size::check_geometry {sizes} {
     dict for {cell devices} $sizes {
         dict for {name size} $devices {
             lassign $size type w l units
-            if {$type eq "xhigh_po"} {
+            if {$type in {xhigh_po mim}} {
                 continue
             }
             if {$w < $solve::unit_w} {
@@ -885,7 +890,7 @@ proc size::read_sizes {path} {
                 fail "$path: $cell $name: '$size' is not {type w l units nets}"
             }
             lassign $size type w l units nets
-            if {$type ni {nfet pfet xhigh_po}} {
+            if {$type ni {nfet pfet xhigh_po mim}} {
                 fail "$path: $cell $name: unknown device type '$type'"
             }
             foreach {what value} [list W $w L $l units $units] {
@@ -1069,16 +1074,153 @@ proc size::summary {spec sizes predictions notes warnings} {
     return [join $lines \n]
 }
 
+# Delay path on stdout and in build/predict
+
+proc size::delay_summary {spec sizes results} {
+    set lines {}
+    set vdd [dict get $spec supply_v]
+    set middle [mid_temp $spec]
+    set bench [bench $spec]
+    set period [expr {1e-6 / [dict get $spec clock_mhz]}]
+    lappend lines "" [format "%-6s %7s %7s %8s %8s %9s %9s %8s %7s" corner "Ip nA" "Ic nA" \
+        "gate p V" "gate c V" "Vds p mV" "Vds c mV" "vm V" "C pF"]
+    dict for {corner sets} $results {
+        set item [dict get $sets extracted]
+        set gates {p "" c ""}
+        set drains {p "" c ""}
+        foreach temp $bench {
+            foreach path {p c} {
+                set figures [dict get [delay::point $item $temp] $path]
+                if {[dict get $gates $path] eq "" || [dict get $figures gate] > [dict get $gates $path]} {
+                    dict set gates $path [dict get $figures gate]
+                }
+                if {[dict get $drains $path] eq "" || [dict get $figures vds] < [dict get $drains $path]} {
+                    dict set drains $path [dict get $figures vds]
+                }
+            }
+        }
+        set at [delay::point $item $middle]
+        lappend lines [format "%-6s %7.2f %7.2f %8.3f %8.3f %9.0f %9.0f %8.3f %7.2f" $corner \
+            [expr {[dict get $at p current] * 1e9}] [expr {[dict get $at c current] * 1e9}] \
+            [dict get $gates p] [dict get $gates c] \
+            [expr {[dict get $drains p] * 1e3}] [expr {[dict get $drains c] * 1e3}] \
+            [dict get $at p threshold] [expr {[dict get $at p capacitance] * 1e12}]]
+    }
+    lappend lines [format "currents, threshold and C at %g C; highest gate and least follower Vds at the buffer threshold over %s C" \
+        $middle [join [lmap temp $bench {format %g $temp}] ", "]]
+    foreach set {extracted card} title {"extracted resistors (flat, as ngspice simulates)" "the card's resistor tc1 and tc2"} {
+        lappend lines "" "delay path, $title" [format "%-6s %7s %11s %8s %-24s %9s %9s %8s %8s" corner "Tx C" \
+            "gain c/K" "eq.9" "codes" "trim2 C" "trim1 C" "late us" "I nA"]
+        dict for {corner sets} $results {
+            set item [dict get $sets $set]
+            set tx [dict get $item tx]
+            lappend lines [format "%-6s %7s %6.2f@%-4g %8.2f %-24s %9.3f %9.3f %8.1f %8.1f" $corner \
+                [expr {$tx eq "" ? "none" : [format %.2f $tx]}] \
+                {*}[dict get $item gain] [dict get $item eq9 gain] [join [dict get $item codes] " "] \
+                [lindex [dict get $item residual_two] 0] [lindex [dict get $item residual_one] 0] \
+                [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}]]
+        }
+    }
+    lappend lines [format "least gain over the 7.5 K steps (at its cold end), eq. 9 gain about %g C, codes at %s C, residuals after the two-point trim at the range ends and the one-point trim at %g C, latest edge, worst analog current over a repeated cycle" \
+        $middle [join [lmap temp $bench {format %g $temp}] ", "] $middle]
+    return $lines
+}
+
+proc size::delay_tables {spec results folder title} {
+    set tables {}
+    set vdd [dict get $spec supply_v]
+    set period [expr {1e-6 / [dict get $spec clock_mhz]}]
+    set figures {}
+    dict for {corner sets} $results {
+        set rows {}
+        set extracted [dict get $sets extracted]
+        set card [dict get $sets card]
+        set eq9 [dict get $extracted eq9]
+        foreach temp [dict get $extracted temps] {
+            set row [list $temp]
+            set item [delay::point $extracted $temp]
+            foreach path {p c} {
+                lappend row [dict get $item $path vin] [dict get $item $path gate] [dict get $item $path source]
+            }
+            lappend row [dict get $item p threshold]
+            foreach path {p c} {
+                lappend row [expr {[dict get $item $path vds] * 1e3}]
+            }
+            foreach source [list $extracted $card] {
+                set point [delay::point $source $temp]
+                foreach path {p c} {
+                    lappend row [expr {[dict get $point $path current] * 1e9}]
+                }
+                foreach path {p c} {
+                    lappend row [expr {[dict get $point $path delay] * 1e6}]
+                }
+                lappend row [expr {[dict get $point window] * 1e6}]
+            }
+            lappend row [expr {([dict get $eq9 offset] - [dict get $eq9 slope] * ($temp - [dict get $eq9 t0])) * 1e6}] \
+                [delay::code [dict get $item p delay] [dict get $item c delay] $period]
+            lappend rows $row
+        }
+        lappend tables [file join $folder delay_$corner.tsv] \
+            "$title (delay path at $vdd V, corner $corner; ip to w for the extracted resistors, card_ for the card's tc1 and tc2)" \
+            {temp_c vptat_v gate_p_v source_p_v vctat_v gate_c_v source_c_v vm_v vds_p_mv vds_c_mv ip_na ic_na tp_us tc_us w_us card_ip_na card_ic_na card_tp_us card_tc_us card_w_us w9_us code} $rows
+        foreach set {extracted card} index {0 1} {
+            set item [dict get $sets $set]
+            set tx [dict get $item tx]
+            lappend figures [list [lsearch -exact [dict keys $results] $corner] $index \
+                [expr {$tx eq "" ? "nan" : $tx}] [lindex [dict get $item gain] 0] [dict get $item eq9 gain] \
+                [lindex [dict get $item residual_two] 0] [lindex [dict get $item residual_one] 0] \
+                [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}]]
+        }
+    }
+    lappend tables [file join $folder delay_figures.tsv] \
+        "$title (delay path figures; corner is the index in [join [dict keys $results] {, }], set 0 the extracted resistors and 1 the card's)" \
+        {corner set tx_c gain_codes_k gain9_codes_k residual2_c residual1_c late_us current_na} $figures
+    return $tables
+}
+
 # Commands
 
-proc size::size {spec path folder out sizes_path} {
-    set command "bin/multat size $path"
+# parts: all sizes the core and the delay path; core the current source,
+# PTAT, CTAT and 2-T cells alone
+proc size::parts {spec parts} {
+    if {$parts ni {all core}} {
+        fail "-parts '$parts' is neither all nor core"
+    }
+    if {$parts eq "all" && ![dict exists $spec delay]} {
+        fail "the spec has no delay block (key 'delay'), which sizes the delay path; -parts core sizes the core alone"
+    }
+}
+
+# Delay path figures and the failing invariants; a failure prints the
+# figures and stops, so the cause is on the screen and nothing is written
+proc size::delay_stop {spec sizes predictions folder summary} {
+    set results [delay::predict $spec $sizes $folder $predictions]
+    set failures [delay::check $spec $results]
+    if {[llength $failures]} {
+        puts [join [concat [list $summary] [delay_summary $spec $sizes $results]] \n]
+        fail "the delay path misses [llength $failures] invariant[expr {[llength $failures] > 1 ? "s" : ""}]:\n  [join $failures "\n  "]"
+    }
+    return $results
+}
+
+proc size::size {spec path folder out sizes_path {parts all}} {
+    parts $spec $parts
+    set command [expr {$parts eq "all" ? "bin/multat size $path" : "bin/multat size -parts core $path"}]
     lassign [design $spec $folder] sizes notes
     check_geometry $sizes
     set predictions [predict $spec $sizes $folder]
     set warnings [check_points $spec $predictions]
-    set rows [rows $sizes]
+    set extra {}
     set tables [tables $spec $sizes $predictions $out "generated by $command"]
+    if {$parts eq "all"} {
+        lassign [delay::design $spec $folder $sizes] sizes more
+        lappend notes {*}$more
+        check_geometry $sizes
+        set results [delay_stop $spec $sizes $predictions $folder [summary $spec $sizes $predictions $notes $warnings]]
+        set extra [delay_summary $spec $sizes $results]
+        lappend tables {*}[delay_tables $spec $results $out "generated by $command"]
+    }
+    set rows [rows $sizes]
     set text [sizes_text $sizes $rows $command]
     table::write_all $tables
 
@@ -1096,16 +1238,35 @@ proc size::size {spec path folder out sizes_path} {
         close $channel
         file rename -force $temporary $sizes_path
     }
-    return [summary $spec $sizes $predictions $notes $warnings]
+    return [join [concat [list [summary $spec $sizes $predictions $notes $warnings]] $extra] \n]
 }
 
-proc size::check {spec path folder out sizes_path} {
+proc size::check {spec path folder out sizes_path {parts all}} {
+    parts $spec $parts
     set loaded [read_sizes $sizes_path]
     set solve::bend_um [dict get $loaded bend_um]
     set sizes [dict get $loaded sizes]
+    if {$parts eq "all"} {
+        foreach cell {tsense_delay_p tsense_delay_c} {
+            if {![dict exists $sizes $cell]} {
+                fail "$sizes_path: no sizes for $cell, so the delay path cannot be checked; -parts core checks the core alone"
+            }
+        }
+    } else {
+        dict unset sizes tsense_delay_p
+        dict unset sizes tsense_delay_c
+    }
     check_geometry $sizes
     set predictions [predict $spec $sizes $folder]
     set warnings [check_points $spec $predictions]
-    table::write_all [tables $spec $sizes $predictions $out "generated by bin/multat check $path from $sizes_path"]
-    return [summary $spec $sizes $predictions {} $warnings]
+    set title "generated by bin/multat check[expr {$parts eq "all" ? "" : " -parts core"}] $path from $sizes_path"
+    set tables [tables $spec $sizes $predictions $out $title]
+    set extra {}
+    if {$parts eq "all"} {
+        set results [delay_stop $spec $sizes $predictions $folder [summary $spec $sizes $predictions {} $warnings]]
+        set extra [delay_summary $spec $sizes $results]
+        lappend tables {*}[delay_tables $spec $results $out $title]
+    }
+    table::write_all $tables
+    return [join [concat [list [summary $spec $sizes $predictions {} $warnings]] $extra] \n]
 }

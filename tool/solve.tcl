@@ -38,11 +38,16 @@ proc solve::table {folder type l corner} {
     }
     if {![dict exists $tables $path]} {
         if {$type eq "xhigh_po"} {
+            if {![file exists $path]} {
+                fail "no xhigh_po table for corner $corner ($path); run multat extract"
+            }
             set table [table::read $path]
             set loaded [dict create path $path \
                 temps [table::column $table temp_c] \
                 rsh [table::column $table rsh_ohm] \
-                head [table::column $table r_end_ohm]]
+                head [table::column $table r_end_ohm] \
+                card_tc1 [lindex [table::column $table card_tc1] 0] \
+                card_tc2 [lindex [table::column $table card_tc2] 0]]
         } else {
             if {![file exists $path]} {
                 fail "no $type table for L $l um at corner $corner ($path); run multat extract with that length"

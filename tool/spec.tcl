@@ -18,11 +18,20 @@ namespace eval spec {
         range_c clock_mhz supply_v current_budget_na lsb_c
         corners stages unit buffer extract
     }
-    variable optional_keys {size}
+    variable optional_keys {size delay}
     variable size_keys {
         vptat_v vctat_v design_c sense2t_v bias_na unit_na ptat_na ctat_na
         max_units mirror_l_um
     }
+    variable delay_keys {
+        converter buffer_input delay_us replica_units follower_ratio cap_unit_um
+        tx_band_c gain_codes_k curvature_c counter_bits timeout_periods
+        precharge_periods startup_us
+    }
+    variable converters {xhigh_po}
+
+    # side of a MIM unit in um: the kit's limits
+    variable mim_side {2 30}
 }
 
 proc spec::fail {key message} {
@@ -314,6 +323,17 @@ proc spec::check {spec} {
     if {[dict exists $spec size]} {
         dict set spec size [size_block [dict get $spec size] [dict get $spec supply_v]]
     }
+    if {[dict exists $spec delay]} {
+        dict set spec delay [delay_block [dict get $spec delay]]
+        if {![dict exists $spec size]} {
+            fail delay "the delay path is sized from the core, so it needs the size block (key 'size')"
+        }
+        lassign [dict get $spec delay tx_band_c] low high
+        set design [dict get $spec size design_c]
+        if {$design < $low || $design > $high} {
+            fail "size design_c" "$design C is outside the Tx band $low to $high C (delay tx_band_c), and Tx is designed at it"
+        }
+    }
 
     # cross checks
     lassign [dict get $spec range_c] low high
@@ -371,4 +391,35 @@ proc spec::size_block {value supply} {
         fail "size unit_na" "[dict get $size unit_na] nA is above bias_na [dict get $size bias_na] nA, the branch it is mirrored from"
     }
     return $size
+}
+
+# Knobs and limits of the delay path
+proc spec::delay_block {value} {
+    variable delay_keys
+    variable converters
+    variable mim_side
+    set delay [pairs delay $value]
+    exactly delay $delay $delay_keys
+    if {[dict get $delay converter] ni $converters} {
+        fail "delay converter" "unknown converter '[dict get $delay converter]' (known: $converters)"
+    }
+    if {[dict get $delay buffer_input] ni {nfet pfet}} {
+        fail "delay buffer_input" "'[dict get $delay buffer_input]' is neither nfet nor pfet"
+    }
+    foreach key {delay_us gain_codes_k curvature_c startup_us} {
+        positive "delay $key" [dict get $delay $key]
+    }
+    foreach key {replica_units follower_ratio counter_bits timeout_periods precharge_periods} {
+        count "delay $key" [dict get $delay $key]
+    }
+    lassign $mim_side low high
+    at_least "delay cap_unit_um" [dict get $delay cap_unit_um] $low
+    if {[dict get $delay cap_unit_um] > $high} {
+        fail "delay cap_unit_um" "[dict get $delay cap_unit_um] um is above the MIM side limit of $high um"
+    }
+    range "delay tx_band_c" [dict get $delay tx_band_c]
+    if {[dict get $delay counter_bits] > 24} {
+        fail "delay counter_bits" "[dict get $delay counter_bits] bits is more than 24"
+    }
+    return $delay
 }

@@ -93,4 +93,16 @@ test size-ngspice-sense2t-1 {2-T output within 3 percent or 2 mV} -body {
     compare vout [dict get $predicted sense2t output] 0.03 0.002
 } -match glob -result {1 *}
 
+# listed miss while no point of the xhigh_po converter holds the delay path
+test size-spec-point-1 {multat size spec/tsense.spec meets every invariant, the delay path's included} -body {
+    set folder [scratch size_spec_point]
+    set errors [file join $folder stderr.txt]
+    if {[catch {exec tclsh [file join $root bin multat] size -out $folder \
+            -sizes [file join $folder sizes.tcl] [file join $root spec tsense.spec] \
+            > [file join $folder stdout.txt] 2> $errors}]} {
+        return [string trim [read_file $errors]]
+    }
+    return ok
+} -result ok
+
 cleanupTests

@@ -1,0 +1,340 @@
+# Delay path of multat size: converter, threshold, window, code, residuals,
+# cycle current and the invariants, on hand values and the committed tables
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+configure {*}$argv
+
+set spec [spec::read [file join $root spec tsense.spec]]
+set tables [file join $root tests cases extract]
+set period 0.4e-6
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value is not within $tolerance of $expected"
+}
+
+# Results of one corner that meet every invariant of spec/tsense.spec;
+# changes are {path value} pairs into the corner's extracted set
+proc results {args} {
+    set points {}
+    foreach temp {-10 -2.5 5 12.5 20} {
+        dict set points $temp [dict create \
+            p {gate 1.4 headroom 0.4 vds 0.3 delay 500e-6} \
+            c {gate 1.5 headroom 0.3 vds 0.3 delay 400e-6} \
+            window 100e-6]
+    }
+    set item [dict create temps {-10 -2.5 5 12.5 20} points $points \
+        codes {250 200 150 100 50} tx 26.0 gain {8.0 12.5} \
+        late {600e-6 -10} residual_two {0.1 5} current {200e-9 20 500e-6} \
+        startup {30e-6 bias} startup_temp -10]
+    foreach {path value} $args {
+        dict set item {*}$path $value
+    }
+    return [dict create ss [dict create extracted $item]]
+}
+
+proc checked {args} {
+    delay::check $::spec [results {*}$args]
+}
+
+# Code: rising clock edges inside the window
+
+test delay-code-1 {code against a count of clock edges, 10.3 to 49.9 us} -body {
+    # edges at 10.4, 10.8, ... 49.6 us: (49.6 - 10.4) / 0.4 + 1 = 99
+    set count 0
+    for {set k 0} {$k * 0.4 <= 60} {incr k} {
+        set edge [expr {$k * 0.4}]
+        if {$edge > 10.3 && $edge <= 49.9} {
+            incr count
+        }
+    }
+    list [delay::code 10.3e-6 49.9e-6 $period] $count
+} -result {99 99}
+
+test delay-code-2 {code is the same with the edges given in either order} -body {
+    list [delay::code 49.9e-6 10.3e-6 $period] [delay::code 10.3e-6 49.9e-6 $period]
+} -result {99 99}
+
+test delay-code-3 {a window inside one clock period reads 0, one edge across reads 1} -body {
+    list [delay::code 10.5e-6 10.7e-6 $period] [delay::code 10.7e-6 10.9e-6 $period]
+} -result {0 1}
+
+test delay-done-1 {done comes on the first clock edge after the late edge} -body {
+    format %.4f [expr {[delay::done 400.1e-6 $period] * 1e6}]
+} -result 400.4000
+
+# Eq. 9 against eq. 6
+
+test delay-eq9-1 {eq. 9 against eq. 6 for delays linear in temperature, 5 K from t0} -body {
+    # tp0 500 us, tc0 450 us, kp 0.3 %/K, kc 0.35 %/K: slope 1.5 + 1.575 us/K
+    lassign [delay::eq9 500e-6 450e-6 0.003 0.0035] offset slope
+    set eq9 [expr {($offset - $slope * 5) * 1e6}]
+    set tp [expr {500 * (1 - 0.003 * 5)}]
+    set tc [expr {450 * (1 + 0.0035 * 5)}]
+    list [format %.4f $eq9] [format %.4f [expr {$tp - $tc}]] [format %.4f [expr {$slope * 1e6}]]
+} -result {34.6250 34.6250 3.0750}
+
+test delay-eq9-2 {a flipped window or a doubled slope misses the hand value} -body {
+    lassign [delay::eq9 450e-6 500e-6 0.003 0.0035] offset slope
+    expr {abs(($offset - $slope * 5) * 1e6 - 34.625) > 10}
+} -result 1
+
+# Residuals
+
+test delay-residual-1 {two-point residual of a quadratic window against its closed form} -body {
+    # W = 300 - 10 T + 0.02 T^2 us: gain 294 / 30 us/K, residual
+    # 0.02 * 15 * 15 / 9.8 = 0.45918 C at 5 C
+    set temps {}
+    set windows {}
+    for {set temp -10.0} {$temp <= 20} {set temp [expr {$temp + 2.5}]} {
+        lappend temps $temp
+        lappend windows [expr {(300 - 10 * $temp + 0.02 * $temp * $temp) * 1e-6}]
+    }
+    lassign [delay::residual_two $temps $windows -10 20] error temp
+    list [format %.5f $error] $temp
+} -result {0.45918 5.0}
+
+test delay-residual-2 {a straight window leaves no residual} -body {
+    set temps {-10 5 20}
+    lassign [delay::residual_two $temps {400e-6 250e-6 100e-6} -10 20] error
+    format %.6f $error
+} -result 0.000000
+
+test delay-residual-3 {one-point trim with a gain 10 percent low reads 10 percent wide} -body {
+    # window slope 10 us/K, trim gain 9 us/K: at -10 C, 5 - 150 / 9 + 10,
+    # and the same with the other sign at 20 C
+    lassign [delay::residual_one {-10 5 20} {400e-6 250e-6 100e-6} -10 20 5 9e-6] error temp
+    list [format %.4f $error] $temp
+} -result {-1.6667 -10}
+
+test delay-residual-4 {a window missing at a trim point fails} -body {
+    failure {delay::residual_two {-10 5} {400e-6 250e-6} -10 20}
+} -result {no window predicted at 20 C}
+
+test delay-residual-5 {equal windows at both trim points cannot be trimmed} -body {
+    failure {delay::residual_two {-10 5 20} {100e-6 90e-6 100e-6} -10 20}
+} -result {the window is the same at -10 and 20 C, so no trim can read it}
+
+# Gain and greatest picks
+
+test delay-gain-1 {least gain, the flatter step second} -body {
+    lassign [delay::least_gain {0 7.5 15} {100e-6 70e-6 46e-6} $period] gain temp
+    list [format %.4f $gain] $temp
+} -result {8.0000 7.5}
+
+test delay-gain-2 {least gain, the flatter step first} -body {
+    lassign [delay::least_gain {0 7.5 15} {100e-6 76e-6 46e-6} $period] gain temp
+    list [format %.4f $gain] $temp
+} -result {8.0000 0}
+
+test delay-largest-1 {greatest of unequal values in both orders} -body {
+    list [delay::largest {{2 a} {3 b}}] [delay::largest {{3 b} {2 a}}]
+} -result {{3 b} {3 b}}
+
+test delay-largest-2 {no values fails} -body {
+    failure {delay::largest {}}
+} -result {no values to take the greatest of}
+
+# Supply charge of a repeated cycle
+
+test delay-cycle-1 {cycle charge against a hand sum of C dV, pfet-input buffers} -body {
+    # done 400.4 us, cycle 403.6 us; steady 100 nA: 40.36 pC
+    # Cp 10 pF at 20 nA: falls 0.8008 V, refill 8.008 pC, 0.064 pC at precharge, starve 12 nA x 0.3 us
+    # Cc 10 pF at 25 nA: falls 1.001 V, refill 10.01 pC, 0.08 pC at precharge, starve 12 nA x 80.4 us
+    lassign [delay::cycle_charge 1.8 $period 3.2e-6 100e-9 \
+        {{10e-12 20e-9 0.35 400.1e-6 12e-9} {10e-12 25e-9 0.5 320e-6 12e-9}} pfet] cycle charge
+    set hand [expr {40.36 + 8.008 + 0.064 + 0.0036 + 10.01 + 0.08 + 0.9648}]
+    list [format %.4f [expr {$cycle * 1e6}]] [format %.4f [expr {$charge * 1e12}]] [format %.4f $hand]
+} -result {403.6000 59.4904 59.4904}
+
+test delay-cycle-2 {a capacitor that falls to its follower's source stops there; nfet-input starve from precharge to edge} -body {
+    # 1 pF at 20 nA for 400.4 us would fall 8 V: refill 1 pF x (1.8 - 0.35)
+    lassign [delay::cycle_charge 1.8 $period 3.2e-6 0 {{1e-12 20e-9 0.35 400.1e-6 10e-9}} nfet] cycle charge
+    set hand [expr {1.45 + 20e-3 * 3.2 + 10e-3 * (400.1 + 3.2)}]
+    list [format %.4f [expr {$charge * 1e12}]] [format %.4f $hand]
+} -result {5.5470 5.5470}
+
+# Threshold, capacitance and converter on the committed tables
+
+test delay-threshold-1 {at the extracted starve current the threshold is the table's} -body {
+    delay::forget
+    set table [table::read [file join $tables buffer_tt.tsv]]
+    set expected [lindex [table::column $table vm_p_v] 1]
+    set temp [lindex [table::column $table temp_c] 1]
+    near [delay::threshold $spec $tables tt $temp pfet 10e-9] $expected 1e-9
+} -result ok
+
+test delay-threshold-2 {twice the starve current lowers a pfet input's threshold by eta VT ln 2} -body {
+    delay::forget
+    set base [delay::threshold $spec $tables tt 7 pfet 10e-9]
+    set unit [solve::table $tables pfet 1 tt]
+    set eta [lindex [solve::operating $unit 7 0.0 20e-9 1.0] 1]
+    near [expr {$base - [delay::threshold $spec $tables tt 7 pfet 20e-9]}] \
+        [expr {$eta * [solve::thermal_voltage 7] * log(2)}] 1e-9
+} -result ok
+
+test delay-threshold-3 {twice the starve current raises an nfet input's threshold} -body {
+    delay::forget
+    expr {[delay::threshold $spec $tables tt 7 nfet 20e-9] > [delay::threshold $spec $tables tt 7 nfet 10e-9]}
+} -result 1
+
+test delay-threshold-4 {a missing buffer table fails} -body {
+    delay::forget
+    failure {delay::threshold $spec [scratch delay_empty] tt 7 pfet 10e-9}
+} -match glob -result {no buffer table for corner tt (*buffer_tt.tsv); run multat extract}
+
+test delay-capacitance-1 {MIM capacitance from the area and perimeter terms} -body {
+    delay::forget
+    set folder [scratch delay_mim]
+    write_file [file join $folder mim_tt.tsv] "# generated by hand for this test\narea_ff_um2\tperimeter_ff_um\n2.0\t0.1\n"
+    # 3 x (2.0 x 100 + 0.1 x 40) fF
+    format %.3f [expr {[delay::capacitance $folder tt {mim 10 10 3 {ramp VSS}}] * 1e15}]
+} -result 612.000
+
+test delay-capacitance-2 {a missing MIM table fails} -body {
+    delay::forget
+    failure {delay::capacitance [scratch delay_empty] tt {mim 10 10 3 {ramp VSS}}}
+} -match glob -result {no mim table for corner tt *}
+
+test delay-factor-1 {card factor at -10 C against the card's tc1 and tc2 by hand} -body {
+    # 1 + (-2.47e-3)(-35) + 2.7e-6 (35^2)
+    format %.7f [converter::factor {card_tc1 -2.47e-3 card_tc2 2.7e-6} -10 card]
+} -result 1.0897575
+
+test delay-factor-2 {the extracted set is flat, an unknown set fails} -body {
+    list [converter::factor {} -10 extracted] [failure {converter::factor {} -10 silicon}]
+} -result {1.0 {unknown resistor set 'silicon' (known: extracted card)}}
+
+test delay-vgs-1 {above the table's source-bulk range the body effect carries on straight} -body {
+    solve::forget
+    set table [solve::table $tables nfet 1 tt]
+    set top [converter::vgs $table 7 1.2 10e-9 1]
+    set below [converter::vgs $table 7 1.0 10e-9 1]
+    near [converter::vgs $table 7 1.4 10e-9 1] [expr {2 * $top - $below}] 1e-9
+} -result ok
+
+test delay-source-1 {the follower's source plus its gate-source voltage at source / R is the gate} -body {
+    solve::forget
+    set table [solve::table $tables nfet 1 tt]
+    set source [converter::follower_source $table 7 1.2 4 15e6]
+    near [expr {$source + [converter::vgs $table 7 $source [expr {$source / 15e6}] 4]}] 1.2 1e-4
+} -result ok
+
+test delay-converter-1 {a path without its resistor fails naming it} -body {
+    failure {converter::current xhigh_po p {MFP {nfet 5 1 4 {}} MRP {nfet 5 1 1 {}} MGP {pfet 5 4 1 {}} MKP {nfet 5 1 1 {}}} \
+        $tables tt 7 0.35 extracted {punit 6e-9 nunit 6e-9}}
+} -result {the p path has no resistor Rp}
+
+test delay-converter-2 {a missing resistor table fails} -body {
+    solve::forget
+    set folder [scratch delay_noresistor]
+    foreach name {nfet_l1_tt.tsv pfet_l4_tt.tsv} {
+        file copy [file join $tables $name] $folder
+    }
+    failure {converter::current xhigh_po p {MFP {nfet 5 1 4 {}} MRP {nfet 5 1 1 {}} MGP {pfet 5 4 1 {}} MKP {nfet 5 1 1 {}} Rp {xhigh_po 0.35 100 10 {}}} \
+        $folder tt 7 0.35 extracted {punit 6e-9 nunit 6e-9}}
+} -match glob -result {no xhigh_po table for corner tt *}
+
+test delay-converter-3 {Ip is the follower's source over Rp, and the card's set at 7 C draws more} -body {
+    solve::forget
+    set devices {MFP {nfet 5 1 4 {}} MRP {nfet 5 1 1 {}} MGP {pfet 5 4 1 {}} MKP {nfet 5 1 1 {}} Rp {xhigh_po 0.35 100 20 {}}}
+    set flat [converter::current xhigh_po p $devices $tables tt 7 0.35 extracted {punit 6e-9 nunit 6e-9}]
+    set card [converter::current xhigh_po p $devices $tables tt 7 0.35 card {punit 6e-9 nunit 6e-9}]
+    list [near [expr {[dict get $flat source] / [dict get $flat resistance]}] [dict get $flat current] 1e-15] \
+        [expr {[dict get $card current] < [dict get $flat current]}] [dict get $flat injected]
+} -result {ok 1 0.0}
+
+# Invariants, each just inside and just past its limit
+
+test delay-check-1 {results inside every limit pass} -body {
+    checked
+} -result {}
+
+test delay-check-2 {follower gate just under and just over VDD less 4 VT} -body {
+    set floor [size::vt_floor -10]
+    list [checked {points -10 c headroom} [expr {$floor + 1e-4}]] \
+        [checked {points -10 c headroom} [expr {$floor - 1e-4}] {points -10 c gate} 1.71]
+} -result {{} {{MFC: gate 1.710 V above VDD less 4 VT (1.709 V) at ss -10 C}}}
+
+test delay-check-3 {follower Vds at the buffer threshold just over and just under 4 VT} -body {
+    set floor [size::vt_floor 20]
+    list [checked {points 20 p vds} [expr {$floor + 1e-4}]] \
+        [checked {points 20 p vds} [expr {$floor - 1e-4}]]
+} -result {{} {{MFP: Vds 101 mV at the buffer threshold, below 4 VT 101 mV at ss 20 C}}}
+
+test delay-check-4 {the worst of two failing points is named, in both orders} -body {
+    set floor [size::vt_floor -10]
+    set low [expr {$floor - 0.2}]
+    set lower [expr {$floor - 0.3}]
+    list [checked {points -10 c headroom} $low {points -10 c gate} 1.8 {points 20 c headroom} $lower {points 20 c gate} 1.9] \
+        [checked {points -10 c headroom} $lower {points -10 c gate} 1.9 {points 20 c headroom} $low {points 20 c gate} 1.8]
+} -result {{{MFC: gate 1.900 V above VDD less 4 VT (1.699 V) at ss 20 C (worst of 2 points)}} {{MFC: gate 1.900 V above VDD less 4 VT (1.709 V) at ss -10 C (worst of 2 points)}}}
+
+test delay-check-5 {code 1 and 511 pass, 0 and 512 stop} -body {
+    list [checked codes {511 200 150 100 1}] [checked codes {512 200 150 100 0}]
+} -result {{} {{code: 512 at ss -10 C, above 511} {code: 0 at ss 20 C, under 1}}}
+
+test delay-check-6 {code 0 at either of two temperatures stops naming it} -body {
+    list [checked codes {250 200 150 0 1}] [checked codes {250 200 150 1 0}]
+} -result {{{code: 0 at ss 12.5 C, under 1}} {{code: 0 at ss 20 C, under 1}}}
+
+test delay-check-6b {code 0 alone stops} -body {
+    checked codes {250 200 150 100 0}
+} -result {{code: 0 at ss 20 C, under 1}}
+
+test delay-check-7 {a flipped window stops with both edges} -body {
+    checked {points 20 window} -1e-6 {points 20 p delay} 399e-6
+} -result {{window: flipped at ss 20 C, the PTAT edge 399.0 us comes before the CTAT edge 400.0 us}}
+
+test delay-check-8 {Tx at both ends of its band passes, just outside stops} -body {
+    list [checked tx 25.0] [checked tx 27.0] [checked tx 24.99] [checked tx 27.01] [checked tx ""]
+} -result {{} {} {{Tx: 24.99 C at ss, outside 25 to 27 C}} {{Tx: 27.01 C at ss, outside 25 to 27 C}} {{Tx: the window keeps one sign from -10 to 20 C at ss}}}
+
+test delay-check-9 {gain just at and just under 6.7 codes/K} -body {
+    list [checked gain {6.7 12.5}] [checked gain {6.69 12.5}]
+} -result {{} {{gain: 6.69 codes/K at ss between 12.5 and 20 C, under 6.7}}}
+
+test delay-check-10 {late edge at and just over two thirds of 4096 periods} -body {
+    set limit [expr {2.0 / 3.0 * 4096 * 0.4e-6}]
+    list [checked late [list $limit -10]] [checked late [list [expr {$limit + 1e-7}] -10]]
+} -result {{} {{late edge: 1092.4 us at ss -10 C, over two thirds of the time-out (1092.3 us)}}}
+
+test delay-check-11 {residual of either sign just inside and just past 0.2 C} -body {
+    list [checked residual_two {0.1999 5}] [checked residual_two {-0.1999 5}] \
+        [checked residual_two {0.2001 5}] [checked residual_two {-0.2001 12.5}]
+} -result {{} {} {{residual: 0.200 C at ss 5 C after the two-point trim, over 0.2 C}} {{residual: -0.200 C at ss 12.5 C after the two-point trim, over 0.2 C}}}
+
+test delay-check-12 {analog current just under and just over 300 nA} -body {
+    list [checked current {299.9e-9 20 500e-6}] [checked current {300.1e-9 20 500e-6}]
+} -result {{} {{analog current: 300.1 nA at ss 20 C over a repeated cycle, over 300 nA}}}
+
+test delay-check-13 {start-up sum just under and just over 60 us} -body {
+    list [checked startup {59.9e-6 bias}] [checked startup {60.1e-6 {PTAT}}]
+} -result {{} {{start-up: 60.1 us along the PTAT chain at ss -10 C, over 60 us}}}
+
+# Spec block
+
+test delay-spec-1 {a missing delay key stops naming it} -body {
+    verdict [edited {} {{delay gain_codes_k}}]
+} -result {key 'delay gain_codes_k': missing}
+
+test delay-spec-2 {an unknown converter or buffer input stops naming the key} -body {
+    list [verdict [edited {{delay converter} switched}]] [verdict [edited {{delay buffer_input} cmos}]]
+} -result {{key 'delay converter': unknown converter 'switched' (known: xhigh_po)} {key 'delay buffer_input': 'cmos' is neither nfet nor pfet}}
+
+test delay-spec-3 {MIM unit side just inside and just past the kit's limits} -body {
+    list [verdict [edited {{delay cap_unit_um} 30}]] [verdict [edited {{delay cap_unit_um} 30.01}]] \
+        [verdict [edited {{delay cap_unit_um} 2}]] [verdict [edited {{delay cap_unit_um} 1.99}]]
+} -result {ok {key 'delay cap_unit_um': 30.01 um is above the MIM side limit of 30 um} ok {key 'delay cap_unit_um': 1.99 is below the minimum of 2}}
+
+test delay-spec-4 {design_c outside the Tx band stops; a reversed band stops} -body {
+    list [verdict [edited {{delay tx_band_c} {27 28}}]] [verdict [edited {{delay tx_band_c} {27 25}}]]
+} -result {{key 'size design_c': 26 C is outside the Tx band 27 to 28 C (delay tx_band_c), and Tx is designed at it} {key 'delay tx_band_c': reversed range 27 to 25 (the first value must be the lower)}}
+
+test delay-spec-5 {garbled counts stop} -body {
+    list [verdict [edited {{delay counter_bits} 9.5}]] [verdict [edited {{delay timeout_periods} 0}]]
+} -result {{key 'delay counter_bits': '9.5' is not a whole number} {key 'delay timeout_periods': 0 is below 1}}
+
+cleanupTests

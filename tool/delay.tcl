@@ -1,0 +1,648 @@
+# multat delay path: thresholds, capacitors, delays, window, code and the
+# figures of a repeated conversion
+
+package require Tcl 8.6
+package provide multat::delay 0.1
+
+namespace eval delay {
+    variable tables {}
+
+    # Tx is searched over the extraction range and refined to this (C)
+    variable tx_tolerance 0.001
+
+    # half-width of the central difference that gives eq. 9's slopes (C)
+    variable slope_step 2.5
+
+    # a settling node is within 1 percent after 4.6 time constants
+    variable settle_constants 4.6
+}
+
+proc delay::fail {message} {
+    return -code error -errorcode {MULTAT DELAY} $message
+}
+
+# points are keyed by temperature as %g, so -10 and -10.0 meet
+proc delay::key {temp} {
+    return [format %g $temp]
+}
+
+proc delay::point {item temp} {
+    set key [key $temp]
+    if {![dict exists $item points $key]} {
+        fail "no delay predicted at $key C"
+    }
+    return [dict get $item points $key]
+}
+
+proc delay::forget {} {
+    variable tables {}
+}
+
+# Tables
+
+proc delay::load {folder name corner columns} {
+    variable tables
+    set path [file join $folder ${name}_$corner.tsv]
+    if {![dict exists $tables $path]} {
+        if {![file exists $path]} {
+            fail "no $name table for corner $corner ($path); run multat extract"
+        }
+        set table [table::read $path]
+        set loaded [dict create path $path]
+        foreach column $columns {
+            dict set loaded $column [table::column $table $column]
+        }
+        dict set tables $path $loaded
+    }
+    return [dict get $tables $path]
+}
+
+# column of a table with a temp_c column, at any temperature inside it
+proc delay::at_temp {table column temp} {
+    set temps [dict get $table temp_c]
+    lassign [device_table::bracket $temps $temp "temperature"] index weight
+    set next [expr {min($index + 1, [llength $temps] - 1)}]
+    set values [dict get $table $column]
+    return [expr {(1 - $weight) * [lindex $values $index] + $weight * [lindex $values $next]}]
+}
+
+# Threshold of a starved first stage. The extracted stage is starved at the
+# spec's starve_na; the cell's stage is starved from the bias, so its input
+# device switches at the starving current it really gets.
+proc delay::threshold {spec folder corner temp input starve} {
+    set table [load $folder buffer $corner {temp_c vm_n_v vm_p_v}]
+    set reference [expr {[dict get $spec buffer starve_na] * 1e-9}]
+    set device [dict get $spec buffer $input]
+    set units [expr {[dict get $device w_um] / $solve::unit_w}]
+    set unit [solve::table $folder $input [dict get $device l_um] $corner]
+    set eta [lindex [solve::operating $unit $temp 0.0 $starve $units] 1]
+    set shift [expr {$eta * [solve::thermal_voltage $temp] * log($starve / $reference)}]
+    switch -- $input {
+        nfet {return [expr {[at_temp $table vm_n_v $temp] + $shift}]}
+        pfet {return [expr {[at_temp $table vm_p_v $temp] - $shift}]}
+    }
+    fail "unknown buffer input '$input' (known: nfet pfet)"
+}
+
+# MIM capacitance of a {mim w l units nets} size, from the area and
+# perimeter terms of the corner's cap section (F)
+proc delay::capacitance {folder corner size} {
+    set table [load $folder mim $corner {area_ff_um2 perimeter_ff_um}]
+    lassign $size type w l units
+    set area [lindex [dict get $table area_ff_um2] 0]
+    set perimeter [lindex [dict get $table perimeter_ff_um] 0]
+    return [expr {$units * ($area * $w * $l + $perimeter * 2 * ($w + $l)) * 1e-15}]
+}
+
+# One path at one point
+
+# settings: the spec's delay block; point: the core's predictions at the
+# same corner, temperature and supply
+proc delay::path {spec settings sizes folder corner temp vdd point path set} {
+    set cell tsense_delay_$path
+    if {![dict exists $sizes $cell]} {
+        fail "the sizes hold no $cell"
+    }
+    set devices [dict get $sizes $cell]
+    set names [converter::names $path]
+    set kind [expr {$path eq "p" ? "ptat" : "ctat"}]
+    if {![dict exists $point $kind]} {
+        fail "$cell: no $kind prediction to convert"
+    }
+    set vin [dict get $point $kind output]
+    set bias [dict get $point bias]
+    set result [converter::current [dict get $settings converter] $path $devices $folder $corner $temp $vin $set $bias]
+
+    set input [dict get $settings buffer_input]
+    set starve_size [dict get $devices [dict get $names starve]]
+    set unit [expr {$input eq "nfet" ? [dict get $bias punit] : [dict get $bias nunit]}]
+    set starve [expr {[solve::effective $starve_size] * $unit}]
+    set vm [threshold $spec $folder $corner $temp $input $starve]
+    set capacitance [capacitance $folder $corner [dict get $devices [dict get $names capacitor]]]
+    set current [dict get $result current]
+    dict set result vin $vin
+    dict set result threshold $vm
+    dict set result starve $starve
+    dict set result capacitance $capacitance
+    dict set result delay [expr {$capacitance * ($vdd - $vm) / $current}]
+    dict set result vds [expr {$vm - [dict get $result source]}]
+    dict set result headroom [expr {$vdd - [dict get $result gate]}]
+    return $result
+}
+
+# Window and code
+
+# Counter code of a window from the st edge (on a clock edge) to the early
+# and late buffer edges: rising edges after the early edge up to the late
+# one, so both edges truncate
+proc delay::code {early late period} {
+    if {$early > $late} {
+        lassign [list $early $late] late early
+    }
+    return [expr {int(floor($late / $period)) - int(floor($early / $period))}]
+}
+
+# First clock edge after the late edge, where done is asserted (s)
+proc delay::done {late period} {
+    return [expr {(floor($late / $period) + 1) * $period}]
+}
+
+# Residual after a two-point trim at the range ends: each reading is the
+# straight line through the windows at low and high. temps and windows rise
+# together. Returns {largest-magnitude residual, its temperature}.
+proc delay::window_of {temps windows temp} {
+    set index [lsearch -exact -real $temps $temp]
+    if {$index < 0} {
+        fail "no window predicted at [format %g $temp] C"
+    }
+    return [lindex $windows $index]
+}
+
+proc delay::residual_two {temps windows low high} {
+    set w_low [window_of $temps $windows $low]
+    set w_high [window_of $temps $windows $high]
+    if {$w_low == $w_high} {
+        fail "the window is the same at [format %g $low] and [format %g $high] C, so no trim can read it"
+    }
+    set worst {0.0 ""}
+    foreach temp $temps window $windows {
+        if {$temp < $low - 1e-9 || $temp > $high + 1e-9} {
+            continue
+        }
+        set reading [expr {$low + ($high - $low) * ($w_low - $window) / ($w_low - $w_high)}]
+        set error [expr {$reading - $temp}]
+        if {[lindex $worst 1] eq "" || abs($error) > abs([lindex $worst 0])} {
+            set worst [list $error $temp]
+        }
+    }
+    return $worst
+}
+
+# Residual after a one-point trim at middle with a fixed gain (window per
+# kelvin, positive when the window falls with temperature)
+proc delay::residual_one {temps windows low high middle gain} {
+    set w_middle [window_of $temps $windows $middle]
+    set worst {0.0 ""}
+    foreach temp $temps window $windows {
+        if {$temp < $low - 1e-9 || $temp > $high + 1e-9} {
+            continue
+        }
+        set error [expr {$middle + ($w_middle - $window) / $gain - $temp}]
+        if {[lindex $worst 1] eq "" || abs($error) > abs([lindex $worst 0])} {
+            set worst [list $error $temp]
+        }
+    }
+    return $worst
+}
+
+# Least gain over the steps between the bench temperatures, in codes per
+# kelvin: {gain, lower temperature of the step}
+proc delay::least_gain {temps windows period} {
+    set least ""
+    for {set index 1} {$index < [llength $temps]} {incr index} {
+        set cold [lindex $temps [expr {$index - 1}]]
+        set hot [lindex $temps $index]
+        set step [expr {([lindex $windows [expr {$index - 1}]] - [lindex $windows $index]) / (($hot - $cold) * $period)}]
+        if {$least eq "" || $step < [lindex $least 0]} {
+            set least [list $step $cold]
+        }
+    }
+    return $least
+}
+
+# Eq. 9: the window linear about t0, from each delay and its relative slope
+# there (tp falls and tc rises with temperature):
+#   W(T) = (tp0 - tc0) - (tp0 kp + tc0 kc) (T - t0)
+# Returns {offset slope}, slope in s/K
+proc delay::eq9 {tp0 tc0 kp kc} {
+    return [list [expr {$tp0 - $tc0}] [expr {$tp0 * $kp + $tc0 * $kc}]]
+}
+
+# Supply charge of one repeated cycle: the conversion from the st rise to
+# done, the precharge that refills both capacitors, up to the next st rise.
+# During the conversion each capacitor gives its follower's charge; it is
+# refilled from VDD at the precharge, while the follower draws from VDD
+# directly. A capacitor that has fallen to its follower's source stops
+# there. Steady branches draw all cycle; a starved stage draws while its
+# input device is on: an nfet input from the precharge to its edge, a
+# pfet input from its edge to done.
+#   paths: per path {capacitance current source delay starve}
+# Returns {cycle charge}.
+proc delay::cycle_charge {vdd period precharge steady paths input} {
+    set late 0.0
+    foreach path $paths {
+        set late [expr {max($late, [lindex $path 3])}]
+    }
+    set done [done $late $period]
+    set cycle [expr {$done + $precharge}]
+    set charge [expr {$steady * $cycle}]
+    foreach path $paths {
+        lassign $path capacitance current source edge starve
+        set end [expr {max($vdd - $current * $done / $capacitance, $source)}]
+        set charge [expr {$charge + $capacitance * ($vdd - $end) + $current * $precharge}]
+        if {$input eq "nfet"} {
+            set charge [expr {$charge + $starve * ($edge + $precharge)}]
+        } else {
+            set charge [expr {$charge + $starve * ($done - $edge)}]
+        }
+    }
+    return [list $cycle $charge]
+}
+
+# Sizing
+
+# Both paths alike: a replica diode of replica_units on as many feed units
+# from vbp, its current taken back out of the input node by as many sink
+# units on vbn, a follower of follower_ratio times the replica's units (the
+# same current density at the design point), a resistor that passes the
+# follower's nominal current at Tx, equal capacitors for the delay scale,
+# and a starved buffer. Cp = Cc and Ip = Ic at Tx put Tx at design_c.
+proc delay::design {spec folder sizes} {
+    set settings [dict get $spec delay]
+    set size_settings [dict get $spec size]
+    set typical [size::typical $spec]
+    set design_temp [dict get $size_settings design_c]
+    set vdd [dict get $spec supply_v]
+    set mirror_l [dict get $size_settings mirror_l_um]
+    set replica_units [dict get $settings replica_units]
+    set ratio [dict get $settings follower_ratio]
+    set input [dict get $settings buffer_input]
+    set other [expr {$input eq "nfet" ? "pfet" : "nfet"}]
+    set starve_units [expr {max(1, round([dict get $spec buffer starve_na] / [dict get $size_settings unit_na]))}]
+    set buffer [dict get $spec buffer $input]
+    set side [dict get $settings cap_unit_um]
+
+    # core points at every corner and bench temperature
+    set points {}
+    foreach corner [dict keys [dict get $spec corners]] {
+        foreach temp [size::bench $spec] {
+            dict set points [list $corner $temp] [size::point $sizes $folder $corner $temp $vdd]
+        }
+    }
+
+    # follower length: the longest unit whose gates keep 4 VT and the
+    # design margin under the rail everywhere; else the lowest gates
+    set lengths [lsort -real -decreasing [size::lengths $spec nfet]]
+    set chosen ""
+    foreach l $lengths {
+        set worst ""
+        dict for {key point} $points {
+            lassign $key corner temp
+            set table [solve::table $folder nfet $l $corner]
+            set feed [expr {$replica_units * [dict get $point bias punit]}]
+            foreach kind {ptat ctat} {
+                set vin [dict get $point $kind output]
+                set gate [expr {$vin + [converter::vgs $table $temp $vin $feed $replica_units]}]
+                set excess [expr {$vdd - $gate - [size::vt_floor $temp]}]
+                if {$worst eq "" || $excess < $worst} {
+                    set worst $excess
+                }
+            }
+        }
+        if {$worst >= $size::margin} {
+            set chosen $l
+            break
+        }
+    }
+    set notes {}
+    if {$chosen eq ""} {
+        set chosen [lindex $lengths end]
+        lappend notes [format "delay: no nfet unit length keeps both follower gates %.0f mV under VDD less 4 VT; the shortest, %g um, gives the lowest gates" \
+            [expr {$size::margin * 1e3}] $chosen]
+    }
+
+    set point [size::point $sizes $folder $typical $design_temp $vdd]
+    set bias [dict get $point bias]
+    set target [expr {$ratio * $replica_units * [dict get $bias punit]}]
+    set table [solve::table $folder nfet $chosen $typical]
+    set resistors [solve::table $folder xhigh_po "" $typical]
+    set unit_r [solve::resistance $resistors $design_temp $size::resistor_w 1.0]
+    set head [solve::resistance $resistors $design_temp $size::resistor_w 0.0]
+    set starve [expr {$starve_units * ($input eq "nfet" ? [dict get $bias punit] : [dict get $bias nunit])}]
+    set vm [threshold $spec $folder $typical $design_temp $input $starve]
+    set capacitance [expr {$target * [dict get $settings delay_us] * 1e-6 / ($vdd - $vm)}]
+    set unit_c [capacitance $folder $typical [list mim $side $side 1 {}]]
+    set cap_units [expr {max(1, round($capacitance / $unit_c))}]
+
+    foreach path {p c} kind {ptat ctat} {
+        set names [converter::names $path]
+        set vin [dict get $point $kind output]
+        set gate [expr {$vin + [converter::vgs $table $design_temp $vin [expr {$replica_units * [dict get $bias punit]}] $replica_units]}]
+        set source [converter::follower_source $table $design_temp $gate [expr {$ratio * $replica_units}] "" $target]
+        set length [expr {($source / $target - $head) / ($unit_r - $head)}]
+        set segments [expr {max(1, int(ceil(($length + $solve::bend_um) / ($size::segment_max + $solve::bend_um))))}]
+        set segment [expr {($length - ($segments - 1) * $solve::bend_um) / $segments}]
+        set port [expr {$path eq "p" ? "vptat" : "vctat"}]
+        set rail [expr {$input eq "nfet" ? "VSS" : "VDD"}]
+        set starve_rail [expr {$input eq "nfet" ? "VDD" : "VSS"}]
+        set starve_line [expr {$input eq "nfet" ? "vbp" : "vbn"}]
+        set cell [dict create \
+            [dict get $names follower] [list nfet 5 $chosen [expr {$ratio * $replica_units}] {ramp gate source VSS}] \
+            [dict get $names replica] [list nfet 5 $chosen $replica_units [list gate gate $port VSS]] \
+            [dict get $names feed] [list pfet 5 [dict get $mirror_l pfet] $replica_units {gate vbp VDD VDD}] \
+            [dict get $names sink] [list nfet 5 [dict get $mirror_l nfet] $replica_units [list $port vbn VSS VSS]] \
+            [dict get $names resistor] [list xhigh_po $size::resistor_w [format %.2f $segment] $segments {source VSS VSS}] \
+            [dict get $names capacitor] [list mim $side $side $cap_units {ramp VSS}] \
+            [dict get $names input] [list $input [dict get $buffer w_um] [dict get $buffer l_um] 1 [list first ramp $rail $rail]] \
+            [dict get $names starve] [list $other 5 [dict get $mirror_l $other] $starve_units [list first $starve_line $starve_rail $starve_rail]]]
+        dict set sizes tsense_delay_$path $cell
+    }
+    return [list $sizes $notes]
+}
+
+# Predictions
+
+# Both paths and the window at one point of the core's predictions
+proc delay::both {spec sizes folder corner temp vdd point set} {
+    set settings [dict get $spec delay]
+    set result {}
+    foreach path {p c} {
+        dict set result $path [path $spec $settings $sizes $folder $corner $temp $vdd $point $path $set]
+    }
+    dict set result window [expr {[dict get $result p delay] - [dict get $result c delay]}]
+    return $result
+}
+
+proc delay::window_at {spec sizes folder corner temp vdd set} {
+    set point [size::point $sizes $folder $corner $temp $vdd]
+    return [dict get [both $spec $sizes $folder $corner $temp $vdd $point $set] window]
+}
+
+# Tx: where the window changes sign, bracketed on the rows and refined by
+# bisection; "" when it keeps one sign
+proc delay::tx {spec sizes folder corner vdd set temps windows} {
+    variable tx_tolerance
+    for {set index 1} {$index < [llength $temps]} {incr index} {
+        set low [lindex $temps [expr {$index - 1}]]
+        set high [lindex $temps $index]
+        set w_low [lindex $windows [expr {$index - 1}]]
+        set w_high [lindex $windows $index]
+        if {$w_low == 0} {
+            return $low
+        }
+        if {($w_low > 0) != ($w_high > 0)} {
+            while {$high - $low > $tx_tolerance} {
+                set middle [expr {0.5 * ($low + $high)}]
+                set w_middle [window_at $spec $sizes $folder $corner $middle $vdd $set]
+                if {($w_middle > 0) == ($w_low > 0)} {
+                    set low $middle
+                    set w_low $w_middle
+                } else {
+                    set high $middle
+                }
+            }
+            return [expr {0.5 * ($low + $high)}]
+        }
+    }
+    return ""
+}
+
+# Every figure of one corner and resistor set, from the core's rows at the
+# nominal supply
+proc delay::evaluate {spec sizes folder corner rows set} {
+    variable slope_step
+    set settings [dict get $spec delay]
+    set vdd [dict get $spec supply_v]
+    set period [expr {1e-6 / [dict get $spec clock_mhz]}]
+    lassign [dict get $spec range_c] low high
+    set middle [size::mid_temp $spec]
+
+    set temps {}
+    set windows {}
+    set points {}
+    set cores {}
+    foreach row $rows {
+        lassign $row supply temp point
+        if {abs($supply - $vdd) > 1e-9} {
+            continue
+        }
+        set both [both $spec $sizes $folder $corner $temp $vdd $point $set]
+        lappend temps $temp
+        lappend windows [dict get $both window]
+        dict set points [key $temp] $both
+        dict set cores [key $temp] $point
+    }
+    set result [dict create temps $temps windows $windows points $points]
+    dict set result tx [tx $spec $sizes $folder $corner $vdd $set $temps $windows]
+
+    # codes and the least gain at the bench temperatures
+    set bench [size::bench $spec]
+    set codes {}
+    set bench_windows {}
+    foreach temp $bench {
+        set item [dict get $points [key $temp]]
+        set tp [dict get $item p delay]
+        set tc [dict get $item c delay]
+        lappend codes [code $tp $tc $period]
+        lappend bench_windows [dict get $item window]
+    }
+    dict set result codes $codes
+    dict set result gain [least_gain $bench $bench_windows $period]
+
+    # eq. 9 about the middle of the range
+    set slopes {}
+    foreach path {p c} sign {-1 1} {
+        foreach name {t0 cold hot} temp [list $middle [expr {$middle - $slope_step}] [expr {$middle + $slope_step}]] {
+            if {![dict exists $points [key $temp]]} {
+                fail "no delay predicted at [key $temp] C for the slopes of eq. 9"
+            }
+            set $name [dict get $points [key $temp] $path delay]
+        }
+        lappend slopes $t0 [expr {$sign * ($hot - $cold) / (2 * $slope_step * $t0)}]
+    }
+    lassign $slopes tp0 kp tc0 kc
+    lassign [eq9 $tp0 $tc0 $kp $kc] offset slope
+    dict set result eq9 [dict create offset $offset slope $slope kp $kp kc $kc t0 $middle \
+        windows [lmap temp $bench {expr {$offset - $slope * ($temp - $middle)}}] \
+        gain [expr {$slope / $period}]]
+
+    # residuals, late edge
+    dict set result residual_two [residual_two $temps $windows $low $high]
+    set edges {}
+    foreach temp $temps {
+        if {$temp >= $low - 1e-9 && $temp <= $high + 1e-9} {
+            set item [dict get $points [key $temp]]
+            lappend edges [list [expr {max([dict get $item p delay], [dict get $item c delay])}] $temp]
+        }
+    }
+    dict set result late [largest $edges]
+
+    # supply current of a repeated cycle at the bench temperatures
+    set precharge [expr {[dict get $settings precharge_periods] * $period}]
+    set currents {}
+    foreach temp $bench {
+        set core [dict get $cores [key $temp]]
+        set item [dict get $points [key $temp]]
+        set steady [expr {[dict get $core bias i0] + [dict get $core bias istack]}]
+        foreach kind {ptat ctat} {
+            set steady [expr {$steady + [dict get $core $kind current]}]
+        }
+        set paths {}
+        foreach path {p c} {
+            set steady [expr {$steady + [dict get $item $path replica_current]}]
+            lappend paths [list [dict get $item $path capacitance] [dict get $item $path current] \
+                [dict get $item $path source] [dict get $item $path delay] [dict get $item $path starve]]
+        }
+        lassign [cycle_charge $vdd $period $precharge $steady $paths [dict get $settings buffer_input]] cycle charge
+        lappend currents [list [expr {$charge / $cycle}] $temp $cycle]
+    }
+    dict set result current [largest $currents]
+    return $result
+}
+
+# Item of the greatest first value; the first of equals
+proc delay::largest {items} {
+    if {![llength $items]} {
+        fail "no values to take the greatest of"
+    }
+    set best [lindex $items 0]
+    foreach item [lrange $items 1 end] {
+        if {[lindex $item 0] > [lindex $best 0]} {
+            set best $item
+        }
+    }
+    return $best
+}
+
+# One-point residual needs the typical corner's gain of the same set
+proc delay::one_point {spec results set} {
+    lassign [dict get $spec range_c] low high
+    set middle [size::mid_temp $spec]
+    set typical [dict get $results [size::typical $spec] $set]
+    set temps [dict get $typical temps]
+    set windows [dict get $typical windows]
+    set gain [expr {([window_of $temps $windows $low] - [window_of $temps $windows $high]) / ($high - $low)}]
+    dict for {corner sets} $results {
+        set item [dict get $sets $set]
+        dict set results $corner $set residual_one \
+            [residual_one [dict get $item temps] [dict get $item windows] $low $high $middle $gain]
+    }
+    return $results
+}
+
+# corner -> set -> figures
+proc delay::predict {spec sizes folder predictions} {
+    set results {}
+    dict for {corner rows} $predictions {
+        foreach set {extracted card} {
+            dict set results $corner $set [evaluate $spec $sizes $folder $corner $rows $set]
+        }
+    }
+    foreach set {extracted card} {
+        set results [one_point $spec $results $set]
+    }
+    return $results
+}
+
+# Invariants
+
+# Failing invariants, one line per invariant, device and corner at its
+# worst point, with the figure, the corner and the temperature
+proc delay::check {spec results} {
+    set settings [dict get $spec delay]
+    set vdd [dict get $spec supply_v]
+    set period [expr {1e-6 / [dict get $spec clock_mhz]}]
+    set top [expr {(1 << [dict get $settings counter_bits]) - 1}]
+    set late_limit [expr {2.0 / 3.0 * [dict get $settings timeout_periods] * $period}]
+    lassign [dict get $settings tx_band_c] tx_low tx_high
+    set bench [size::bench $spec]
+    set found {}
+    dict for {corner sets} $results {
+        set item [dict get $sets extracted]
+
+        # followers: gate under the rail, Vds at the buffer threshold
+        foreach temp $bench {
+            set floor [size::vt_floor $temp]
+            foreach path {p c} {
+                set figures [dict get [point $item $temp] $path]
+                set name [dict get [converter::names $path] follower]
+                set excess [expr {[dict get $figures headroom] - $floor}]
+                if {$excess <= 0} {
+                    set found [note $found "$name gate $corner" [expr {-$excess}] [format "%s: gate %.3f V above VDD less 4 VT (%.3f V) at %s" \
+                        $name [dict get $figures gate] [expr {$vdd - $floor}] [size::where $corner $temp]]]
+                }
+                set excess [expr {[dict get $figures vds] - $floor}]
+                if {$excess <= 0} {
+                    set found [note $found "$name vds $corner" [expr {-$excess}] [format "%s: Vds %.0f mV at the buffer threshold, below 4 VT %.0f mV at %s" \
+                        $name [expr {[dict get $figures vds] * 1e3}] [expr {$floor * 1e3}] [size::where $corner $temp]]]
+                }
+            }
+        }
+
+        # code range and sign
+        foreach temp $bench code [dict get $item codes] {
+            set at [point $item $temp]
+            set window [dict get $at window]
+            if {$window <= 0} {
+                set found [note $found "window $corner" [expr {-$window}] [format "window: flipped at %s, the PTAT edge %.1f us comes before the CTAT edge %.1f us" \
+                    [size::where $corner $temp] [expr {[dict get $at p delay] * 1e6}] [expr {[dict get $at c delay] * 1e6}]]]
+            } elseif {$code < 1} {
+                set found [note $found "code low $corner" [expr {1 - $code}] "code: $code at [size::where $corner $temp], under 1"]
+            } elseif {$code > $top} {
+                set found [note $found "code high $corner" [expr {$code - $top}] "code: $code at [size::where $corner $temp], above $top"]
+            }
+        }
+
+        set tx [dict get $item tx]
+        if {$tx eq ""} {
+            set found [note $found "tx $corner" 1 "Tx: the window keeps one sign from [lindex [dict get $item temps] 0] to [lindex [dict get $item temps] end] C at $corner"]
+        } elseif {$tx < $tx_low || $tx > $tx_high} {
+            set found [note $found "tx $corner" 1 [format "Tx: %.2f C at %s, outside %g to %g C" $tx $corner $tx_low $tx_high]]
+        }
+
+        lassign [dict get $item gain] gain from
+        set to [lindex $bench [expr {[lsearch -exact -real $bench $from] + 1}]]
+        if {$gain < [dict get $settings gain_codes_k]} {
+            set found [note $found "gain $corner" 1 [format "gain: %.2f codes/K at %s between %g and %g C, under %g" \
+                $gain $corner $from $to [dict get $settings gain_codes_k]]]
+        }
+
+        lassign [dict get $item late] edge temp
+        if {$edge > $late_limit} {
+            set found [note $found "late $corner" 1 [format "late edge: %.1f us at %s, over two thirds of the time-out (%.1f us)" \
+                [expr {$edge * 1e6}] [size::where $corner $temp] [expr {$late_limit * 1e6}]]]
+        }
+
+        lassign [dict get $item residual_two] error temp
+        if {abs($error) > [dict get $settings curvature_c]} {
+            set found [note $found "residual $corner" 1 [format "residual: %.3f C at %s after the two-point trim, over %g C" \
+                $error [size::where $corner $temp] [dict get $settings curvature_c]]]
+        }
+
+        lassign [dict get $item current] current temp
+        if {$current * 1e9 > [dict get $spec current_budget_na]} {
+            set found [note $found "current $corner" 1 [format "analog current: %.1f nA at %s over a repeated cycle, over %g nA" \
+                [expr {$current * 1e9}] [size::where $corner $temp] [dict get $spec current_budget_na]]]
+        }
+
+        if {[dict exists $item startup]} {
+            lassign [dict get $item startup] sum chain
+            if {$sum * 1e6 > [dict get $settings startup_us]} {
+                set found [note $found "startup $corner" 1 [format "start-up: %.1f us along the %s chain at %s, over %g us" \
+                    [expr {$sum * 1e6}] $chain [size::where $corner [dict get $item startup_temp]] [dict get $settings startup_us]]]
+            }
+        }
+    }
+    set failures {}
+    dict for {key item} $found {
+        lassign $item badness text count
+        if {$count > 1} {
+            append text " (worst of $count points)"
+        }
+        lappend failures $text
+    }
+    return $failures
+}
+
+# found: key -> {badness text count}, keeping the worst text of a key
+proc delay::note {found key badness text} {
+    if {![dict exists $found $key]} {
+        return [dict set found $key [list $badness $text 1]]
+    }
+    lassign [dict get $found $key] worst old count
+    incr count
+    if {$badness > $worst} {
+        return [dict set found $key [list $badness $text $count]]
+    }
+    return [dict set found $key [list $worst $old $count]]
+}
