@@ -43,14 +43,29 @@ proc device_table::load {path} {
     if {[dict get $table columns] ne $columns} {
         fail "$path: columns '[dict get $table columns]', expected '$columns'"
     }
+    return [from_rows $path [dict get $table rows]]
+}
+
+# The same model from rows in the table's column order, before any table is
+# written; path only names them in messages
+proc device_table::from_rows {path rows} {
     set points {}
-    foreach row [dict get $table rows] {
-        lassign $row temp vsb
+    set temps {}
+    set vsbs {}
+    set ics {}
+    foreach row $rows {
+        lassign $row temp vsb ic
         dict lappend points [list $temp $vsb] $row
+        lappend temps $temp
+        lappend vsbs $vsb
+        lappend ics $ic
     }
-    set temps [lsort -real -unique [table::column $table temp_c]]
-    set vsbs [lsort -real -unique [table::column $table vsb_v]]
-    set ics [lsort -real -unique [table::column $table ic]]
+    if {![llength $rows]} {
+        fail "$path: no rows"
+    }
+    set temps [lsort -real -unique $temps]
+    set vsbs [lsort -real -unique $vsbs]
+    set ics [lsort -real -unique $ics]
     foreach temp $temps {
         foreach vsb $vsbs {
             if {![dict exists $points [list $temp $vsb]] ||

@@ -1,4 +1,4 @@
-# multat extract: device, resistor and buffer tables from ngspice sweeps
+# multat extract: device, resistor, buffer and capacitance tables from ngspice
 
 package require Tcl 8.6
 package require math::linearalgebra
@@ -9,11 +9,23 @@ namespace eval extract {
         nfet sky130_fd_pr__nfet_g5v0d10v5
         pfet sky130_fd_pr__pfet_g5v0d10v5
         xhigh_po sky130_fd_pr__res_xhigh_po_0p35
+        mim sky130_fd_pr__cap_mim_m3_1
     }
     variable resistor_width_um 0.35
     variable resistor_volts 0.1
     variable resistor_tnom 25.0
     variable res_sections {nominal tt high hh low ll}
+    variable rescap_sections {
+        {nominal nominal} tt {high high} hh {low low} ll {high low} hl {low high} lh
+    }
+
+    # MIM squares (um), at most the kit's 30 um side
+    variable mim_sides {5 10 20 30}
+
+    # small-signal readings of capacitance
+    variable ac_frequency 1e3
+    variable ac_temp 27
+    variable gate_ic 0.01
 
     # gate sweep, source step for m, and the slope step for eta (V)
     variable gate_stop 2.0
@@ -33,10 +45,15 @@ namespace eval extract {
     variable buffer_band {0.2 0.8}
     variable starved_band {0.1 0.9}
     variable fit_tolerance 1e-3
+    variable mim_area_band {1.5 2.5}
+    variable mim_perimeter_band {0.0 0.5}
+    variable mim_fit_tolerance 0.01
+    variable gate_area_band {0.5 4.0}
 
     variable fet_columns {temp_c vsb_v ic id_a vgs_v eta m ispec_a vth_v}
     variable resistor_columns {temp_c rsh_ohm r_end_ohm rsh_fit_ohm rsh25_ohm tc1 tc2 card_tc1 card_tc2}
     variable buffer_columns {temp_c vm_v vm_n_v vm_p_v}
+    variable gate_columns {device w_um l_um vgs_v cgg_ff cgg_off_ff}
 }
 
 proc extract::fail {message} {
@@ -321,6 +338,66 @@ proc extract::card {text instance} {
     return $card
 }
 
+# Capacitance in fF from the imaginary part of the current through the
+# source that drives it with 1 V at ac_frequency
+proc extract::capacitance {current} {
+    variable ac_frequency
+    return [expr {-$current / (2 * acos(-1) * $ac_frequency) * 1e15}]
+}
+
+# Area and perimeter terms of C = area a^2 + perimeter 4a over squares of
+# side a. We fit the relative misses, so the small squares count as much as
+# the large ones.
+proc extract::mim_fit {sides caps} {
+    set s11 0.0
+    set s12 0.0
+    set s22 0.0
+    set r1 0.0
+    set r2 0.0
+    foreach side $sides cap $caps {
+        if {$cap <= 0} {
+            fail "the $side um square measures [format %.4g $cap] fF, not a positive capacitance"
+        }
+        set x1 [expr {double($side) * $side / $cap}]
+        set x2 [expr {4.0 * $side / $cap}]
+        set s11 [expr {$s11 + $x1 * $x1}]
+        set s12 [expr {$s12 + $x1 * $x2}]
+        set s22 [expr {$s22 + $x2 * $x2}]
+        set r1 [expr {$r1 + $x1}]
+        set r2 [expr {$r2 + $x2}]
+    }
+    set determinant [expr {$s11 * $s22 - $s12 * $s12}]
+    if {[llength [lsort -real -unique $sides]] < 2 || $determinant <= 1e-9 * $s11 * $s22} {
+        fail "an area and perimeter fit needs squares of two sides or more"
+    }
+    return [list [expr {($r1 * $s22 - $r2 * $s12) / $determinant}] \
+        [expr {($s11 * $r2 - $s12 * $r1) / $determinant}]]
+}
+
+# Relative misses of the fit, fitted over measured less one
+proc extract::mim_misses {sides caps area perimeter} {
+    set misses {}
+    foreach side $sides cap $caps {
+        lappend misses [expr {($area * $side * $side + $perimeter * 4 * $side) / $cap - 1}]
+    }
+    return $misses
+}
+
+# {area perimeter cap... worst miss in percent}
+proc extract::mim_row {sides caps} {
+    lassign [mim_fit $sides $caps] area perimeter
+    set worst 0.0
+    foreach miss [mim_misses $sides $caps $area $perimeter] {
+        set worst [expr {max($worst, abs($miss))}]
+    }
+    return [list $area $perimeter {*}$caps [expr {100 * $worst}]]
+}
+
+proc extract::mim_columns {} {
+    variable mim_sides
+    return [list area_ff_um2 perimeter_ff_um {*}[lmap side $mim_sides {format c%s_ff $side}] fit_miss_pct]
+}
+
 # Physics checks
 
 # Corners ranked by device speed: a slower corner must show a higher threshold
@@ -456,6 +533,92 @@ proc extract::check_resistors {results levels} {
                 lassign $row_low - sheet_low
                 if {$sheet_high <= $sheet_low} {
                     fail "xhigh_po at $temp C: sheet resistance at $high ([format %.1f $sheet_high]) is not above $low ([format %.1f $sheet_low])"
+                }
+            }
+        }
+    }
+}
+
+# results: corner -> one MIM row; levels: corner -> cap level
+proc extract::check_mims {results levels} {
+    variable mim_sides
+    variable mim_area_band
+    variable mim_perimeter_band
+    variable mim_fit_tolerance
+    set rank {low 0 nominal 1 high 2}
+    lassign $mim_area_band area_low area_high
+    lassign $mim_perimeter_band perimeter_low perimeter_high
+
+    dict for {corner rows} $results {
+        foreach row $rows {
+            set caps [lrange $row 2 end-1]
+            lassign $row area perimeter
+            if {$area < $area_low || $area > $area_high} {
+                fail "mim $corner: area term [format %.4f $area] fF/um2 outside $area_low to $area_high"
+            }
+            if {$perimeter < $perimeter_low || $perimeter > $perimeter_high} {
+                fail "mim $corner: perimeter term [format %.4f $perimeter] fF/um outside $perimeter_low to $perimeter_high"
+            }
+            foreach side $mim_sides cap $caps {
+                if {$cap <= 0} {
+                    fail "mim $corner: the $side um square measures [format %.4g $cap] fF, not a positive capacitance"
+                }
+            }
+            foreach side $mim_sides miss [mim_misses $mim_sides $caps $area $perimeter] {
+                if {abs($miss) > $mim_fit_tolerance} {
+                    fail "mim $corner: the area and perimeter fit misses the $side um square by [format %.2g [expr {100 * $miss}]] percent"
+                }
+            }
+        }
+    }
+
+    foreach high [dict keys $results] {
+        foreach low [dict keys $results] {
+            if {[dict get $rank [dict get $levels $high]] <= [dict get $rank [dict get $levels $low]]} {
+                continue
+            }
+            set row_high [lindex [dict get $results $high] 0]
+            set row_low [lindex [dict get $results $low] 0]
+            set area_high [lindex $row_high 0]
+            set area_low [lindex $row_low 0]
+            if {$area_high <= $area_low} {
+                fail "mim: area term at $high ([format %.4f $area_high] fF/um2) is not above $low ([format %.4f $area_low] fF/um2)"
+            }
+            foreach side $mim_sides cap_high [lrange $row_high 2 end-1] cap_low [lrange $row_low 2 end-1] {
+                if {$cap_high <= $cap_low} {
+                    fail "mim: the $side um square at $high ([format %.2f $cap_high] fF) is not above $low ([format %.2f $cap_low] fF)"
+                }
+            }
+        }
+    }
+}
+
+# results: corner -> rows {device w l vgs cgg cgg_off}. Every reading must
+# lie in the band of capacitance per drawn gate area and grow with L.
+proc extract::check_gates {results} {
+    variable gate_area_band
+    lassign $gate_area_band low high
+    dict for {corner rows} $results {
+        foreach row $rows {
+            lassign $row device w length - on off
+            foreach name {cgg cgg_off} value [list $on $off] {
+                set density [expr {double($value) / ($w * $length)}]
+                if {$density < $low || $density > $high} {
+                    fail "gate $device $corner: $name at L $length um is [format %.3f $density] fF/um2 of gate, outside $low to $high"
+                }
+            }
+        }
+        foreach short $rows {
+            foreach long $rows {
+                lassign $short device - length_short - on_short off_short
+                lassign $long other - length_long - on_long off_long
+                if {$device ne $other || $length_long <= $length_short} {
+                    continue
+                }
+                foreach name {cgg cgg_off} value_short [list $on_short $off_short] value_long [list $on_long $off_long] {
+                    if {$value_long <= $value_short} {
+                        fail "gate $device $corner: $name [format %.4g $value_long] fF at L $length_long um is not above [format %.4g $value_short] fF at L $length_short um"
+                    }
                 }
             }
         }
@@ -638,6 +801,93 @@ proc extract::buffer_deck {spec corner library} {
     return $text
 }
 
+# Library section of a res and cap level pair
+proc extract::rescap_section {res cap} {
+    variable rescap_sections
+    if {![dict exists $rescap_sections [list $res $cap]]} {
+        fail "res $res with cap $cap has no section in the model library, which pairs them only as [join [dict values $rescap_sections] {, }]"
+    }
+    return [dict get $rescap_sections [list $res $cap]]
+}
+
+# Each square is driven by its own source, so one AC point reads them all.
+# The capacitor card has no temperature term, so one temperature will do.
+proc extract::mim_deck {spec corner library} {
+    variable models
+    variable mim_sides
+    variable ac_frequency
+    variable ac_temp
+    set setting [dict get $spec corners $corner]
+    set section [rescap_section [dict get $setting res] [dict get $setting cap]]
+
+    set text [deck_head "multat extract: MIM capacitors at corner $corner" $library $section]
+    set vectors {}
+    foreach side $mim_sides {
+        append text "xmim_$side top_$side 0 [dict get $models mim] w=$side l=$side\n"
+        append text "vmim_$side top_$side 0 dc 0 ac 1\n"
+        lappend vectors "imag(i(vmim_$side))"
+    }
+    append text [control [list "option temp=$ac_temp" "echo multat temp = $ac_temp" \
+        "ac lin 1 $ac_frequency $ac_frequency" "print [join $vectors]" "echo multat done = $ac_temp"]]
+    return $text
+}
+
+# Instance and source names of one gate reading (bias or zero)
+proc extract::gate_name {reading device length} {
+    return ${reading}_${device}_[device_table::tag $length]
+}
+
+# biases: device -> length -> gate-source voltage magnitude. Every unit sits
+# twice in the deck, once at its bias and once with the gate at 0 V, each
+# gate on its own AC source.
+proc extract::gate_deck {spec corner library biases} {
+    variable models
+    variable ac_frequency
+    variable ac_temp
+    set process [dict get $spec corners $corner process]
+
+    set text [deck_head "multat extract: gate capacitance of the unit devices at corner $corner" $library $process]
+    set vectors {}
+    foreach device {nfet pfet} {
+        set sign [expr {$device eq "pfet" ? -1 : 1}]
+        set w [dict get $spec unit $device w_um]
+        append text "vd_$device d_$device 0 [expr {$sign * [dict get $spec extract vds_v]}]\n"
+        foreach length [dict get $spec unit $device l_um] {
+            set bias [expr {$sign * [dict get $biases $device $length]}]
+            foreach reading {bias zero} gate [list $bias 0] {
+                set name [gate_name $reading $device $length]
+                append text "x$name d_$device g_$name 0 0 [dict get $models $device] w=$w l=$length\n"
+                append text "v$name g_$name 0 dc $gate ac 1\n"
+                lappend vectors "imag(i(v$name))"
+            }
+        }
+    }
+    append text [control [list "option temp=$ac_temp" "echo multat temp = $ac_temp" \
+        "ac lin 1 $ac_frequency $ac_frequency" "print [join $vectors]" "echo multat done = $ac_temp"]]
+    return $text
+}
+
+# Gate-source voltage of every unit at gate_ic, ac_temp and vsb 0, from the
+# rows the device runs of the corner gave
+proc extract::gate_biases {spec corner results} {
+    variable ac_temp
+    variable gate_ic
+    set biases {}
+    foreach device {nfet pfet} {
+        foreach length [dict get $spec unit $device l_um] {
+            try {
+                set table [device_table::from_rows "$device L $length um $corner rows" \
+                    [dict get $results $device $corner $length]]
+                dict set biases $device $length \
+                    [format %.6g [device_table::gate $table $ac_temp 0 $gate_ic]]
+            } trap {MULTAT} {message} {
+                fail "gate $corner: no bias at IC $gate_ic and $ac_temp C for $device L $length um: $message"
+            }
+        }
+    }
+    return $biases
+}
+
 # Readers of one finished run; every error names device, corner and temperature
 
 proc extract::read_fet {spec device corner folder} {
@@ -763,18 +1013,65 @@ proc extract::read_resistor {spec corner text} {
     }
 }
 
+proc extract::read_mim {corner text} {
+    variable mim_sides
+    variable ac_temp
+    set values [ngspice::read_prints "mim $corner" $text]
+    set caps {}
+    foreach side $mim_sides {
+        set name "imag(i(vmim_$side))"
+        if {![dict exists $values $ac_temp $name]} {
+            fail "mim $corner at $ac_temp C: ngspice printed no $name"
+        }
+        lappend caps [capacitance [dict get $values $ac_temp $name]]
+    }
+    try {
+        return [list [mim_row $mim_sides $caps]]
+    } trap {MULTAT} {message} {
+        fail "mim $corner: $message"
+    }
+}
+
+proc extract::read_gate {spec corner text biases} {
+    variable ac_temp
+    set values [ngspice::read_prints "gate $corner" $text]
+    set rows {}
+    foreach device {nfet pfet} {
+        foreach length [dict get $spec unit $device l_um] {
+            set readings {}
+            foreach reading {bias zero} {
+                set name "imag(i(v[gate_name $reading $device $length]))"
+                if {![dict exists $values $ac_temp $name]} {
+                    fail "gate $corner at $ac_temp C: ngspice printed no $name"
+                }
+                lappend readings [capacitance [dict get $values $ac_temp $name]]
+            }
+            lappend rows [list $device [dict get $spec unit $device w_um] $length \
+                [dict get $biases $device $length] {*}$readings]
+        }
+    }
+    return $rows
+}
+
 # Whole extraction
 
 proc extract::finish_job {spec kinds name status} {
     variable results
-    lassign [dict get $kinds $name] kind corner folder
-    set temps [spec::sweep_points [dict get $spec extract temp_c]]
+    variable ac_temp
+    lassign [dict get $kinds $name] kind corner folder biases
+    if {$kind in {mim gate}} {
+        set temps [list $ac_temp]
+    } else {
+        set temps [spec::sweep_points [dict get $spec extract temp_c]]
+    }
     set text [ngspice::read_log $folder]
     ngspice::check_log "$kind $corner" $text $temps $status
     switch $kind {
         nfet - pfet {set rows [read_fet $spec $kind $corner $folder]}
         xhigh_po {set rows [read_resistor $spec $corner $text]}
         buffer {set rows [read_buffer $spec $corner $folder]}
+        mim {set rows [read_mim $corner $text]}
+        gate {set rows [read_gate $spec $corner $text $biases]}
     }
     dict set results $kind $corner $rows
 }
@@ -784,13 +1081,22 @@ proc extract::run {spec options} {
     variable fet_columns
     variable resistor_columns
     variable buffer_columns
+    variable gate_columns
     variable models
+    variable mim_sides
+    variable ac_temp
+    variable gate_ic
 
     set library [ngspice::library]
     set sections [ngspice::sections $library]
     dict for {corner setting} [dict get $spec corners] {
+        try {
+            set rescap [rescap_section [dict get $setting res] [dict get $setting cap]]
+        } trap {MULTAT} {message} {
+            fail "corner $corner: $message"
+        }
         foreach needed [list [dict get $setting process] \
-                            [dict get $res_sections [dict get $setting res]]] {
+                            [dict get $res_sections [dict get $setting res]] $rescap] {
             if {$needed ni $sections} {
                 fail "corner $corner: the model library $library has no section '$needed'"
             }
@@ -801,7 +1107,7 @@ proc extract::run {spec options} {
     set jobs {}
     set kinds {}
     # long runs first, so the short ones fill the gaps at the end
-    foreach kind {nfet pfet xhigh_po buffer} {
+    foreach kind {nfet pfet xhigh_po buffer mim} {
         foreach corner [dict keys [dict get $spec corners]] {
             set name ${kind}_$corner
             set folder [file join $work $name]
@@ -809,6 +1115,7 @@ proc extract::run {spec options} {
                 nfet - pfet {set deck [fet_deck $spec $kind $corner $library]}
                 xhigh_po {set deck [resistor_deck $spec $corner $library]}
                 buffer {set deck [buffer_deck $spec $corner $library]}
+                mim {set deck [mim_deck $spec $corner $library]}
             }
             ngspice::prepare $folder $deck
             lappend jobs [list $name $folder]
@@ -822,9 +1129,11 @@ proc extract::run {spec options} {
 
     set processes {}
     set levels {}
+    set cap_levels {}
     dict for {corner setting} [dict get $spec corners] {
         dict set processes $corner [dict get $setting process]
         dict set levels $corner [dict get $setting res]
+        dict set cap_levels $corner [dict get $setting cap]
     }
     foreach device {nfet pfet} {
         set by_length {}
@@ -840,6 +1149,21 @@ proc extract::run {spec options} {
     }
     check_resistors [dict get $results xhigh_po] $levels
     check_buffers [dict get $results buffer] [dict get $spec supply_v] $processes
+    check_mims [dict get $results mim] $cap_levels
+
+    # gate decks are biased from the device rows, so they run once those are in
+    set jobs {}
+    set kinds {}
+    foreach corner [dict keys [dict get $spec corners]] {
+        set biases [gate_biases $spec $corner $results]
+        set folder [file join $work gate_$corner]
+        ngspice::prepare $folder [gate_deck $spec $corner $library $biases]
+        lappend jobs [list gate_$corner $folder]
+        dict set kinds gate_$corner [list gate $corner $folder $biases]
+    }
+    ngspice::run_all $jobs [dict get $options jobs] \
+        [list [namespace current]::finish_job $spec $kinds]
+    check_gates [dict get $results gate]
 
     set title "generated by [dict get $options command]"
     set out [dict get $options out]
@@ -856,19 +1180,29 @@ proc extract::run {spec options} {
             }
             continue
         }
-        switch $kind {
-            xhigh_po {
-                set columns $resistor_columns
-                set what "[dict get $models xhigh_po], rsh per drawn square, card_tc1 and card_tc2 as the model card states them"
-            }
-            buffer {
-                set columns $buffer_columns
-                set n [dict get $spec buffer nfet]
-                set p [dict get $spec buffer pfet]
-                set what "nfet W [dict get $n w_um] L [dict get $n l_um], pfet W [dict get $p w_um] L [dict get $p l_um] um, starved at [dict get $spec buffer starve_na] nA"
-            }
-        }
         dict for {corner rows} $corners {
+            set setting [dict get $spec corners $corner]
+            switch $kind {
+                xhigh_po {
+                    set columns $resistor_columns
+                    set what "[dict get $models xhigh_po], rsh per drawn square, card_tc1 and card_tc2 as the model card states them"
+                }
+                buffer {
+                    set columns $buffer_columns
+                    set n [dict get $spec buffer nfet]
+                    set p [dict get $spec buffer pfet]
+                    set what "nfet W [dict get $n w_um] L [dict get $n l_um], pfet W [dict get $p w_um] L [dict get $p l_um] um, starved at [dict get $spec buffer starve_na] nA"
+                }
+                mim {
+                    set columns [mim_columns]
+                    set section [rescap_section [dict get $setting res] [dict get $setting cap]]
+                    set what "[dict get $models mim] squares of [join $mim_sides {, }] um, section $section, $ac_temp C"
+                }
+                gate {
+                    set columns $gate_columns
+                    set what "Cgg at $ac_temp C, Vds [dict get $spec extract vds_v] V, source on bulk, gate at IC $gate_ic (vgs_v) and at 0 V"
+                }
+            }
             set path [file join $out ${kind}_$corner.tsv]
             lappend tables $path "$title ($what, corner $corner)" $columns $rows
         }

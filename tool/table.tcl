@@ -3,21 +3,34 @@
 package require Tcl 8.6
 package provide multat::table 0.1
 
-namespace eval table {}
+# Every column holds numbers except one named device, which holds device names
+# (nfet, pfet)
+namespace eval table {
+    variable word_column device
+    variable word_pattern {^[a-z][a-z0-9_]*$}
+}
 
 proc table::fail {message} {
     return -code error -errorcode {MULTAT TABLE} $message
 }
 
 proc table::text {title columns rows} {
+    variable word_column
+    variable word_pattern
     set lines [list "# $title" [join $columns \t]]
     foreach row $rows {
         if {[llength $row] != [llength $columns]} {
             fail "row '$row' has [llength $row] values for [llength $columns] columns"
         }
         set cells {}
-        foreach value $row {
-            lappend cells [format %.6g $value]
+        foreach value $row column $columns {
+            if {$column ne $word_column} {
+                lappend cells [format %.6g $value]
+            } elseif {[regexp $word_pattern $value]} {
+                lappend cells $value
+            } else {
+                fail "row '$row': '$value' is not a device name"
+            }
         }
         lappend lines [join $cells \t]
     }
@@ -51,6 +64,8 @@ proc table::write_all {tables} {
 }
 
 proc table::read {path} {
+    variable word_column
+    variable word_pattern
     if {![file isfile $path] || ![file readable $path]} {
         fail "$path: no such table"
     }
@@ -73,8 +88,12 @@ proc table::read {path} {
         if {[llength $row] != [llength $columns]} {
             fail "$path line $number: [llength $row] values for [llength $columns] columns"
         }
-        foreach value $row {
-            if {![string is double -strict $value] || $value != $value} {
+        foreach value $row column $columns {
+            if {$column eq $word_column} {
+                if {![regexp $word_pattern $value]} {
+                    fail "$path line $number: '$value' is not a device name"
+                }
+            } elseif {![string is double -strict $value] || $value != $value} {
                 fail "$path line $number: '$value' is not a number"
             }
         }

@@ -21,7 +21,11 @@ set small_run [catch {
 proc same_rows {first second} {
     foreach row_first $first row_second $second {
         foreach a $row_first b $row_second {
-            if {abs($a - $b) > 1e-6 * max(abs($a), abs($b)) + 1e-12} {
+            if {![string is double -strict $a] || ![string is double -strict $b]} {
+                if {$a ne $b} {
+                    return "$row_first differs from $row_second"
+                }
+            } elseif {abs($a - $b) > 1e-6 * max(abs($a), abs($b)) + 1e-12} {
                 return "$row_first differs from $row_second"
             }
         }
@@ -29,7 +33,7 @@ proc same_rows {first second} {
     return same
 }
 
-set small_tables {nfet_l1 nfet_l4 pfet_l1 pfet_l4 xhigh_po buffer}
+set small_tables {nfet_l1 nfet_l4 pfet_l1 pfet_l4 xhigh_po buffer mim gate}
 
 foreach kind $small_tables {
     test ngspice-reproduce-$kind "the committed $kind table is reproduced" -body {
@@ -50,7 +54,7 @@ test ngspice-reproduce-rows {row counts agree} -body {
         lappend counts [llength [dict get [table::read [file join $small out ${kind}_tt.tsv]] rows]]
     }
     list $counts [lsort [glob -directory [file join $small out] -tails *.tsv]]
-} -result {{105 105 105 105 3 3} {buffer_tt.tsv nfet_l1_tt.tsv nfet_l4_tt.tsv pfet_l1_tt.tsv pfet_l4_tt.tsv xhigh_po_tt.tsv}}
+} -result {{105 105 105 105 3 3 1 4} {buffer_tt.tsv gate_tt.tsv mim_tt.tsv nfet_l1_tt.tsv nfet_l4_tt.tsv pfet_l1_tt.tsv pfet_l4_tt.tsv xhigh_po_tt.tsv}}
 
 # Real ngspice output, garbled or cut after the run
 
@@ -93,6 +97,24 @@ test ngspice-garbled-4 {a real output cut short names the temperature} -body {
     write_file $path [join [lrange $lines 0 end-300] \n]
     failure {extract::read_fet [small_spec] nfet tt $folder}
 } -match glob -result {nfet tt at -13 C: vsb 1.2 V: * points, expected 1203}
+
+test ngspice-garbled-5 {a garbled line in a real MIM log fails} -body {
+    set text [ngspice::read_log [file join $small run mim_tt]]
+    if {![regsub -line {^(imag\(i\(vmim_20\)\) = -\S)} $text {\1!} text]} {
+        error "the MIM log holds no print of the 20 um square"
+    }
+    failure {extract::read_mim tt $text}
+} -match glob -result {mim tt at 27 C: cannot read 'imag(i(vmim_20)) = -*!*'}
+
+test ngspice-garbled-6 {a real gate log without one print fails} -body {
+    set folder [file join $small run gate_tt]
+    set text [ngspice::read_log $folder]
+    if {![regsub -line {^imag\(i\(vzero_pfet_l4\)\) = .*\n} $text "" text]} {
+        error "the gate log holds no print of the pfet at 0 V"
+    }
+    set biases {nfet {1 0.65 4 0.65} pfet {1 0.85 4 0.86}}
+    failure {extract::read_gate [small_spec] tt $text $biases}
+} -result {gate tt at 27 C: ngspice printed no imag(i(vzero_pfet_l4))}
 
 # Runs that fail, and the thread count
 
@@ -178,7 +200,45 @@ test ngspice-full-1 {the full tables pass the physics checks at every corner} -b
     }
     extract::check_resistors [full_rows xhigh_po] $levels
     extract::check_buffers [full_rows buffer] [dict get $spec supply_v] $processes
+    extract::check_mims [full_rows mim] [dict map {corner setting} $corners {dict get $setting cap}]
+    extract::check_gates [full_rows gate]
 } -result {}
+
+test ngspice-full-3 {every unit is biased at the gate voltage of its table at IC 0.01 and 27 C} -body {
+    set misses {}
+    set count 0
+    dict for {corner rows} [full_rows gate] {
+        foreach row $rows {
+            lassign $row device - length vgs
+            set table [device_table::load [device_table::path $full $device $length $corner]]
+            set expected [device_table::gate $table 27 0 0.01]
+            if {abs($vgs - $expected) > 1e-4} {
+                lappend misses [format "%s L %s um %s: %.5f V against %.5f V" $device $length $corner $vgs $expected]
+            }
+            incr count
+        }
+    }
+    list $count $misses
+} -result [list [expr {[dict size $corners] * ([llength [dict get $spec unit nfet l_um]] + [llength [dict get $spec unit pfet l_um]])}] {}]
+
+# The kit's MIM card is C = ca (w + dw) (l + dw), with ca and dw from the cap
+# parameters of each section (sw_cap_mim_ca, sw_cap_mim_dw):
+#   nominal (tt)  ca 2.00 fF/um2, dw 0.150 um: C(10 um) = 2.00 x 10.150^2 = 206.045 fF
+#   high (hh)     ca 2.23 fF/um2, dw 0.245 um: C(10 um) = 2.23 x 10.245^2 = 234.061 fF
+#   low (ll)      ca 1.78 fF/um2, dw 0.055 um: C(10 um) = 1.78 x 10.055^2 = 179.963 fF
+# The fitted area term must be ca within 1 percent. The perimeter term also
+# takes up the constant ca dw^2, so it is left to the fit check.
+test ngspice-mim-hand-1 {MIM area term and the 10 um square against the kit's parameters by hand} -body {
+    set hand {nominal {2.00 206.045} high {2.23 234.061} low {1.78 179.963}}
+    set result {}
+    dict for {corner rows} [full_rows mim] {
+        lassign [dict get $hand [dict get $corners $corner cap]] area c10
+        set row [lindex $rows 0]
+        lappend result $corner [format %.4f [lindex $row 0]] [format %.3f [lindex $row 3]] \
+            [expr {abs([lindex $row 0] / $area - 1) < 0.01 && abs([lindex $row 3] / $c10 - 1) < 0.001}]
+    }
+    set result
+} -match glob -result {tt 1.99* 206.04* 1 ss 2.2* 234.0* 1 ff 1.7* 179.9* 1}
 
 # A starved stage switches where its input device carries the starving
 # current, so its threshold is a second reading of the device tables: the nfet
