@@ -487,6 +487,16 @@ proc delay::evaluate {spec sizes folder corner rows set} {
         lappend currents [list [expr {$charge / $cycle}] $temp $cycle]
     }
     dict set result current [largest $currents]
+
+    # start-up sum at the bench temperatures
+    set sums {}
+    foreach temp $bench {
+        lassign [startup $spec $sizes $folder $corner $temp $vdd [dict get $cores [key $temp]]] slowest
+        lappend sums [concat $slowest $temp]
+    }
+    lassign [largest $sums] sum chain temp
+    dict set result startup [list $sum $chain]
+    dict set result startup_temp $temp
     return $result
 }
 
@@ -645,4 +655,177 @@ proc delay::note {found key badness text} {
         return [dict set found $key [list $badness $text $count]]
     }
     return [dict set found $key [list $worst $old $count]]
+}
+
+# Start-up
+
+# Gate capacitance of one unit of a type and length at the IC 0.01 bias (F)
+proc delay::gate_capacitance {folder corner type l} {
+    variable tables
+    set path [file join $folder gate_$corner.tsv]
+    if {![dict exists $tables $path]} {
+        if {![file exists $path]} {
+            fail "no gate table for corner $corner ($path); run multat extract"
+        }
+        set table [table::read $path]
+        set loaded {}
+        foreach device [table::column $table device] length [table::column $table l_um] \
+                capacitance [table::column $table cgg_ff] {
+            dict set loaded [list $device [format %g $length]] [expr {$capacitance * 1e-15}]
+        }
+        dict set tables $path $loaded
+    }
+    set key [list $type [format %g $l]]
+    if {![dict exists $tables $path $key]} {
+        fail "the gate table for corner $corner has no $type of L $l um"
+    }
+    return [dict get $tables $path $key]
+}
+
+# Drain current of units driven hard (gate-source voltage vgs, well above
+# threshold) by the EKV interpolation from the table's threshold, slope
+# factor and specific current: the kick current of a line
+proc delay::drive {table temp units vgs} {
+    lassign [lindex [solve::points $table $temp 0.0] 0] - - - eta - ispec vth
+    set vt [solve::thermal_voltage $temp]
+    set ic [expr {log(1 + exp(($vgs - $vth) / (2 * $eta * $vt))) ** 2}]
+    return [expr {$units * $ispec * $ic}]
+}
+
+# Gate lines of the sizes: "net" for the shared bias lines, "cell/net"
+# for the rest -> capacitance of every gate on it
+proc delay::lines {sizes folder corner} {
+    set result {}
+    dict for {cell devices} $sizes {
+        dict for {name size} $devices {
+            lassign $size type w l units nets
+            if {$type ni {nfet pfet}} {
+                continue
+            }
+            set gate [lindex $nets 1]
+            if {$gate in {VDD VSS}} {
+                continue
+            }
+            set line [expr {$gate in {vbp vbn} ? $gate : "$cell/$gate"}]
+            set add [expr {$units * $w / $solve::unit_w * [gate_capacitance $folder $corner $type $l]}]
+            dict set result $line [expr {[dict exists $result $line] ? [dict get $result $line] + $add : $add}]
+        }
+    }
+    return $result
+}
+
+# Start-up sum of each chain from the start of the rail ramp. When the rail
+# is up the start-up pulls vbp to VSS, so every device on vbp conducts hard
+# and every line it feeds is charged at that kick current, all at once
+# (C dV / I); the lines then settle along the chain with their time
+# constants C n VT / I at the operating current. The diode line of a first
+# stage settles faster by 1 + gm_A / gms_B, because A pulls B's source down
+# as the line rises. Returns {sum chain} of the slowest chain, every
+# chain's {sum name}, and the lines.
+proc delay::startup {spec sizes folder corner temp vdd point} {
+    variable settle_constants
+    set settings [dict get $spec delay]
+    set vt [solve::thermal_voltage $temp]
+    set lines [lines $sizes $folder $corner]
+    set bias [dict get $point bias]
+    set mirror_l [dict get $spec size mirror_l_um]
+    set pfet_mirror [solve::table $folder pfet [dict get $mirror_l pfet] $corner]
+    set nfet_mirror [solve::table $folder nfet [dict get $mirror_l nfet] $corner]
+    set kick_unit [drive $pfet_mirror $temp 1 $vdd]
+    set nfet_eta [lindex [solve::operating $nfet_mirror $temp 0.0 [dict get $bias istack] 1] 1]
+    set pfet_eta [lindex [solve::operating $pfet_mirror $temp 0.0 [dict get $bias i0] 1] 1]
+
+    # bias lines: vbn and vc through the kicked MbP1, vbp pulled from the
+    # rail by MS1
+    set ms1 [dict get $sizes tsense_bias MS1]
+    set ms1_table [solve::table $folder nfet [lindex $ms1 2] $corner]
+    set p1 [solve::effective [dict get $sizes tsense_bias MbP1]]
+    set nodes [dict create \
+        vbn [list [dict get $lines vbn] [dict get $bias vbn] [expr {$p1 * $kick_unit}] [dict get $bias istack] $nfet_eta 1.0] \
+        vbp [list [dict get $lines vbp] [expr {$vdd - [dict get $bias vbp]}] [drive $ms1_table $temp [solve::effective $ms1] $vdd] [dict get $bias i0] $pfet_eta 1.0] \
+        vc [list [dict get $lines tsense_bias/vc] [dict get $bias vc] [expr {$p1 * $kick_unit}] [dict get $bias istack] $nfet_eta 1.0]]
+    set chains [dict create bias {vbn vbp vc}]
+
+    # chain gate lines, fed from the kicked mirrors
+    foreach kind {ptat ctat} cell {tsense_ptat tsense_ctat} prefix {g h} type {nfet pfet} {
+        if {![dict exists $point $kind]} {
+            continue
+        }
+        set chain [dict get $point $kind]
+        set stages [solve::stage_count $sizes $cell]
+        set names [solve::chain_names $kind $stages]
+        set unit [expr {$kind eq "ptat" ? [dict get $bias punit] : [dict get $bias nunit]}]
+        set feeds {}
+        foreach stage $names {
+            lappend feeds [expr {[solve::effective [dict get $sizes $cell [lindex $stage 2]]] * $unit}]
+        }
+        lappend feeds 0.0
+        set members {vbn vbp vc}
+        for {set index 0} {$index < $stages} {incr index} {
+            lassign [lindex $names $index] a b feed
+            set line $cell/$prefix[expr {$index + 1}]
+            set depth [lindex [dict get $chain nodes] $index 0]
+            set swing [expr {$kind eq "ptat" ? $depth : $vdd - $depth}]
+            set feed_size [dict get $sizes $cell $feed]
+            set feed_table [solve::table $folder [lindex $feed_size 0] [lindex $feed_size 2] $corner]
+            set kick [drive $feed_table $temp [solve::effective $feed_size] $vdd]
+            set diode [expr {$index == 0 ? $b : $a}]
+            set current [lindex $feeds $index]
+            set size [dict get $sizes $cell $diode]
+            set table [solve::table $folder $type [lindex $size 2] $corner]
+            lassign [solve::operating $table $temp 0.0 $current [solve::effective $size]] - eta m
+            set boost 1.0
+            if {$index == 0} {
+                set current_a [expr {[lindex $feeds 0] + [lindex $feeds 1]}]
+                set boost [expr {1 + ($current_a / $eta) / ($current / $m)}]
+            }
+            dict set nodes $line [list [dict get $lines $line] $swing $kick $current $eta $boost]
+            lappend members $line
+        }
+        dict set chains $kind $members
+
+        # the follower's gate line after its chain
+        set path [expr {$kind eq "ptat" ? "p" : "c"}]
+        if {[dict exists $sizes tsense_delay_$path]} {
+            set names [converter::names $path]
+            set devices [dict get $sizes tsense_delay_$path]
+            set replica [dict get $devices [dict get $names replica]]
+            set feed [dict get $devices [dict get $names feed]]
+            set current [expr {[solve::effective $feed] * [dict get $bias punit]}]
+            set table [solve::table $folder nfet [lindex $replica 2] $corner]
+            set vin [dict get $chain output]
+            set eta [lindex [solve::operating $table $temp [expr {min($vin, [lindex [dict get $table vsbs] end])}] $current [solve::effective $replica]] 1]
+            set gate [expr {$vin + [converter::vgs $table $temp $vin $current [solve::effective $replica]]}]
+            set line tsense_delay_$path/gate
+            dict set nodes $line [list [dict get $lines $line] $gate [expr {[solve::effective $feed] * $kick_unit}] $current $eta 1.0]
+            dict set chains "$kind follower" [concat $members $line]
+        }
+    }
+
+    # the kick charges every line at once; the settling runs along a chain
+    set kick 0.0
+    dict for {line node} $nodes {
+        lassign $node capacitance swing drive
+        set kick [expr {max($kick, $capacitance * abs($swing) / $drive)}]
+    }
+    set ramp [expr {[dict get $settings ramp_us] * 1e-6}]
+    set sums {}
+    dict for {name members} $chains {
+        set constants {}
+        foreach line $members {
+            lassign [dict get $nodes $line] capacitance - - current slope boost
+            lappend constants [expr {$capacitance * $slope * $vt / ($current * $boost)}]
+        }
+        lappend sums [list [expr {$ramp + $kick + [settle $constants]}] $name]
+    }
+    return [list [largest $sums] $sums $nodes]
+}
+
+# 1 percent settling of lines in cascade: the sum of their time constants
+# (where the response has got to on average) and then the largest one's
+# decay for the rest of the 4.6 time constants a single line needs
+proc delay::settle {constants} {
+    variable settle_constants
+    set largest [::tcl::mathfunc::max {*}$constants]
+    return [expr {[::tcl::mathop::+ {*}$constants] + ($settle_constants - 1) * $largest}]
 }

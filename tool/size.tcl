@@ -110,7 +110,10 @@ proc size::temps {spec} {
     for {set temp $from} {$temp <= $to + 1e-9} {set temp [expr {$temp + $wide_step}]} {
         lappend result $temp
     }
-    foreach temp [concat [bench $spec] [mid_temp $spec] [dict get [settings $spec] design_c]] {
+    # eq. 9 takes the delays' slopes about the middle of the range
+    set mid [mid_temp $spec]
+    set slopes [list [expr {$mid - $delay::slope_step}] [expr {$mid + $delay::slope_step}]]
+    foreach temp [concat [bench $spec] $mid $slopes [dict get [settings $spec] design_c]] {
         if {[lsearch -exact -real $result $temp] < 0} {
             lappend result $temp
         }
@@ -1109,19 +1112,21 @@ proc size::delay_summary {spec sizes results} {
     lappend lines [format "currents, threshold and C at %g C; highest gate and least follower Vds at the buffer threshold over %s C" \
         $middle [join [lmap temp $bench {format %g $temp}] ", "]]
     foreach set {extracted card} title {"extracted resistors (flat, as ngspice simulates)" "the card's resistor tc1 and tc2"} {
-        lappend lines "" "delay path, $title" [format "%-6s %7s %11s %8s %-24s %9s %9s %8s %8s" corner "Tx C" \
-            "gain c/K" "eq.9" "codes" "trim2 C" "trim1 C" "late us" "I nA"]
+        lappend lines "" "delay path, $title" [format "%-6s %7s %11s %8s %-24s %9s %9s %8s %8s %s" corner "Tx C" \
+            "gain c/K" "eq.9" "codes" "trim2 C" "trim1 C" "late us" "I nA" "start-up us"]
         dict for {corner sets} $results {
             set item [dict get $sets $set]
             set tx [dict get $item tx]
-            lappend lines [format "%-6s %7s %6.2f@%-4g %8.2f %-24s %9.3f %9.3f %8.1f %8.1f" $corner \
+            lassign [dict get $item startup] sum chain
+            lappend lines [format "%-6s %7s %6.2f@%-4g %8.2f %-24s %9.3f %9.3f %8.1f %8.1f %5.1f %s at %g C" $corner \
                 [expr {$tx eq "" ? "none" : [format %.2f $tx]}] \
                 {*}[dict get $item gain] [dict get $item eq9 gain] [join [dict get $item codes] " "] \
                 [lindex [dict get $item residual_two] 0] [lindex [dict get $item residual_one] 0] \
-                [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}]]
+                [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}] \
+                [expr {$sum * 1e6}] $chain [dict get $item startup_temp]]
         }
     }
-    lappend lines [format "least gain over the 7.5 K steps (at its cold end), eq. 9 gain about %g C, codes at %s C, residuals after the two-point trim at the range ends and the one-point trim at %g C, latest edge, worst analog current over a repeated cycle" \
+    lappend lines [format "least gain over the 7.5 K steps (at its cold end), eq. 9 gain about %g C, codes at %s C, residuals after the two-point trim at the range ends and the one-point trim at %g C, latest edge, worst analog current over a repeated cycle, slowest start-up chain" \
         $middle [join [lmap temp $bench {format %g $temp}] ", "] $middle]
     return $lines
 }

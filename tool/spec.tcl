@@ -26,7 +26,7 @@ namespace eval spec {
     variable delay_keys {
         converter buffer_input delay_us replica_units follower_ratio cap_unit_um
         tx_band_c gain_codes_k curvature_c counter_bits timeout_periods
-        precharge_periods startup_us
+        precharge_periods startup_us ramp_us
     }
     variable converters {xhigh_po}
 
@@ -328,11 +328,6 @@ proc spec::check {spec} {
         if {![dict exists $spec size]} {
             fail delay "the delay path is sized from the core, so it needs the size block (key 'size')"
         }
-        lassign [dict get $spec delay tx_band_c] low high
-        set design [dict get $spec size design_c]
-        if {$design < $low || $design > $high} {
-            fail "size design_c" "$design C is outside the Tx band $low to $high C (delay tx_band_c), and Tx is designed at it"
-        }
     }
 
     # cross checks
@@ -352,6 +347,13 @@ proc spec::check {spec} {
         lassign [dict get $extract temp_c] from to
         if {$design < $from || $design > $to} {
             fail "size design_c" "$design C is not inside the extraction temperatures $from to $to C (extract temp_c)"
+        }
+    }
+    if {[dict exists $spec delay]} {
+        lassign [dict get $spec delay tx_band_c] low high
+        set design [dict get $spec size design_c]
+        if {$design < $low || $design > $high} {
+            fail "size design_c" "$design C is outside the Tx band $low to $high C (delay tx_band_c), and Tx is designed at it"
         }
     }
     lassign [dict get $extract vsb_v] from to
@@ -406,7 +408,7 @@ proc spec::delay_block {value} {
     if {[dict get $delay buffer_input] ni {nfet pfet}} {
         fail "delay buffer_input" "'[dict get $delay buffer_input]' is neither nfet nor pfet"
     }
-    foreach key {delay_us gain_codes_k curvature_c startup_us} {
+    foreach key {delay_us gain_codes_k curvature_c startup_us ramp_us} {
         positive "delay $key" [dict get $delay $key]
     }
     foreach key {replica_units follower_ratio counter_bits timeout_periods precharge_periods} {

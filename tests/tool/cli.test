@@ -43,13 +43,17 @@ foreach command {size check} {
         set folder [scratch cli-$command-4]
         file copy spice/sizes.tcl [file join $folder sizes.tcl]
         multat $command -tables [file join $folder nokit] -out $folder -sizes [file join $folder sizes.tcl] \
-            tests/cases/size/small.spec
+            -parts core tests/cases/size/small.spec
     } -match glob -result {1 {multat: no * table for L * um at corner tt (*nokit/*_tt.tsv); run multat extract with that length}}
+
+    test cli-$command-6 "$command refuses a -parts that is neither all nor core" -body {
+        multat $command -parts some tests/cases/size/small.spec
+    } -result "1 {multat: -parts 'some' is neither all nor core}"
 }
 
 test cli-check-5 {check names a missing sizes file} -body {
     set folder [scratch cli-check-5]
-    multat check -tables tests/cases/extract -out $folder -sizes [file join $folder nokit.tcl] tests/cases/size/small.spec
+    multat check -tables tests/cases/extract -out $folder -sizes [file join $folder nokit.tcl] -parts core tests/cases/size/small.spec
 } -match glob -result {1 {multat: *nokit.tcl: no sizes file}}
 
 test cli-2 {an unknown command fails} -body {

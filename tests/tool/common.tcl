@@ -64,3 +64,27 @@ proc failure {script} {
     }
     return "no error"
 }
+
+# A cell of a sizes dict as an ngspice subcircuit, n units as n instances
+proc render_cell {sizes cell ports} {
+    set models {
+        nfet sky130_fd_pr__nfet_g5v0d10v5
+        pfet sky130_fd_pr__pfet_g5v0d10v5
+        xhigh_po sky130_fd_pr__res_xhigh_po
+        mim sky130_fd_pr__cap_mim_m3_1
+    }
+    set lines [list ".subckt $cell $ports"]
+    dict for {name size} [dict get $sizes $cell] {
+        lassign $size type w l units nets
+        if {$type eq "xhigh_po"} {
+            set length [expr {$units * $l + ($units - 1) * $solve::bend_um}]
+            lappend lines "X$name $nets [dict get $models $type] w=$w l=$length"
+            continue
+        }
+        for {set index 1} {$index <= $units} {incr index} {
+            lappend lines "X${name}_$index $nets [dict get $models $type] w=$w l=$l"
+        }
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
+}

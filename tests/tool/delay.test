@@ -337,4 +337,8 @@ test delay-spec-5 {garbled counts stop} -body {
     list [verdict [edited {{delay counter_bits} 9.5}]] [verdict [edited {{delay timeout_periods} 0}]]
 } -result {{key 'delay counter_bits': '9.5' is not a whole number} {key 'delay timeout_periods': 0 is below 1}}
 
+test delay-spec-6 {a delay block without the size block stops} -body {
+    verdict [edited {} {size}]
+} -result {key 'delay': the delay path is sized from the core, so it needs the size block (key 'size')}
+
 cleanupTests

@@ -9,29 +9,9 @@ set spec [spec::read [file join $root spec tsense.spec]]
 set sizes [dict get [size::read_sizes [file join $root spice sizes.tcl]] sizes]
 set folder [scratch size_ngspice]
 
-set models {
-    nfet sky130_fd_pr__nfet_g5v0d10v5
-    pfet sky130_fd_pr__pfet_g5v0d10v5
-    xhigh_po sky130_fd_pr__res_xhigh_po
-}
-
-# one subcircuit per cell, n units as n instances
 proc subcircuit {cell ports} {
-    global sizes models
-    set lines [list ".subckt $cell $ports"]
-    dict for {name size} [dict get $sizes $cell] {
-        lassign $size type w l units nets
-        if {$type eq "xhigh_po"} {
-            set length [expr {$units * $l + ($units - 1) * $solve::bend_um}]
-            lappend lines "X$name $nets [dict get $models $type] w=$w l=$length"
-            continue
-        }
-        for {set index 1} {$index <= $units} {incr index} {
-            lappend lines "X${name}_$index $nets [dict get $models $type] w=$w l=$l"
-        }
-    }
-    lappend lines ".ends"
-    return [join $lines \n]
+    global sizes
+    render_cell $sizes $cell $ports
 }
 
 # node voltages at tt, 1.8 V and 5 C: vptat, vctat, vout, vr

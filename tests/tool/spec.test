@@ -157,7 +157,7 @@ test spec-sweep-3 {two temperatures are too few for the tc fit} -body {
 } -result {key 'extract temp_c': 2 points, at least 3 are needed}
 
 test spec-sweep-4 {three temperatures pass} -body {
-    verdict [edited {{extract temp_c} {-10 20 15}} {size}]
+    verdict [edited {{extract temp_c} {-10 20 15}} {size delay}]
 } -result ok
 
 test spec-sweep-5 {sweep points carry no rounding residue} -body {
@@ -169,7 +169,7 @@ test spec-cross-1 {a sensor range outside the extraction fails} -body {
 } -match glob -result {key 'range_c': -10 to 20 C is not inside*}
 
 test spec-cross-2 {a sensor range on the extraction edges passes} -body {
-    verdict [edited {{extract temp_c} {-10 20 5}} {size}]
+    verdict [edited {{extract temp_c} {-10 20 5}} {size delay}]
 } -result ok
 
 test spec-cross-3 {source-bulk plus drain voltage at the supply passes} -body {
@@ -239,7 +239,7 @@ foreach {name path value expected} {
     8 {buffer pfet l_um} 0.5  ok
 } {
     test spec-device-$name "[join $path] of $value" -body {
-        verdict [edited [list $path $value] {size}]
+        verdict [edited [list $path $value] {size delay}]
     } -result $expected
 }
 
@@ -262,7 +262,7 @@ foreach {name path value expected} {
     14 {buffer nfet l_um} {1 4}       {key 'buffer nfet l_um': '1 4' is not a number}
 } {
     test spec-length-$name "[join $path] of {$value}" -body {
-        verdict [edited [list $path $value] {size}]
+        verdict [edited [list $path $value] {size delay}]
     } -result $expected
 }
 
