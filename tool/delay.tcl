@@ -659,7 +659,9 @@ proc delay::note {found key badness text} {
 
 # Start-up
 
-# Gate capacitance of one unit of a type and length at the IC 0.01 bias (F)
+# Gate capacitance of one unit of a type and length at the IC 0.01 bias (F),
+# straight between the extracted lengths, since a unit's gate is its area
+# and two overlaps
 proc delay::gate_capacitance {folder corner type l} {
     variable tables
     set path [file join $folder gate_$corner.tsv]
@@ -671,15 +673,21 @@ proc delay::gate_capacitance {folder corner type l} {
         set loaded {}
         foreach device [table::column $table device] length [table::column $table l_um] \
                 capacitance [table::column $table cgg_ff] {
-            dict set loaded [list $device [format %g $length]] [expr {$capacitance * 1e-15}]
+            dict lappend loaded $device [list $length [expr {$capacitance * 1e-15}]]
         }
-        dict set tables $path $loaded
+        dict set tables $path [dict map {device rows} $loaded {lsort -real -index 0 $rows}]
     }
-    set key [list $type [format %g $l]]
-    if {![dict exists $tables $path $key]} {
-        fail "the gate table for corner $corner has no $type of L $l um"
+    if {![dict exists $tables $path $type]} {
+        fail "the gate table for corner $corner has no $type"
     }
-    return [dict get $tables $path $key]
+    set rows [dict get $tables $path $type]
+    set lengths [lmap row $rows {lindex $row 0}]
+    if {$l < [lindex $lengths 0] - 1e-9 || $l > [lindex $lengths end] + 1e-9} {
+        fail "the gate table for corner $corner holds $type lengths [lindex $lengths 0] to [lindex $lengths end] um, not $l um"
+    }
+    lassign [device_table::bracket $lengths $l length] index weight
+    set next [expr {min($index + 1, [llength $rows] - 1)}]
+    return [expr {(1 - $weight) * [lindex $rows $index 1] + $weight * [lindex $rows $next 1]}]
 }
 
 # Drain current of units driven hard (gate-source voltage vgs, well above
@@ -693,8 +701,8 @@ proc delay::drive {table temp units vgs} {
 }
 
 # Gate lines of the sizes: "net" for the shared bias lines, "cell/net"
-# for the rest -> capacitance of every gate on it
-proc delay::lines {sizes folder corner} {
+# for the rest -> capacitance of every gate on it; wanted names the lines
+proc delay::lines {sizes folder corner wanted} {
     set result {}
     dict for {cell devices} $sizes {
         dict for {name size} $devices {
@@ -707,6 +715,9 @@ proc delay::lines {sizes folder corner} {
                 continue
             }
             set line [expr {$gate in {vbp vbn} ? $gate : "$cell/$gate"}]
+            if {$line ni $wanted} {
+                continue
+            }
             set add [expr {$units * $w / $solve::unit_w * [gate_capacitance $folder $corner $type $l]}]
             dict set result $line [expr {[dict exists $result $line] ? [dict get $result $line] + $add : $add}]
         }
@@ -716,7 +727,8 @@ proc delay::lines {sizes folder corner} {
 
 # Start-up sum of each chain from the start of the rail ramp. When the rail
 # is up the start-up pulls vbp to VSS, so every device on vbp conducts hard
-# and every line it feeds is charged at that kick current, all at once
+# and every line it feeds (vbp itself through MbP2) is charged at that kick
+# current, all at once
 # (C dV / I); the lines then settle along the chain with their time
 # constants C n VT / I at the operating current. The diode line of a first
 # stage settles faster by 1 + gm_A / gms_B, because A pulls B's source down
@@ -726,7 +738,15 @@ proc delay::startup {spec sizes folder corner temp vdd point} {
     variable settle_constants
     set settings [dict get $spec delay]
     set vt [solve::thermal_voltage $temp]
-    set lines [lines $sizes $folder $corner]
+    set wanted {vbn vbp tsense_bias/vc tsense_delay_p/gate tsense_delay_c/gate}
+    foreach cell {tsense_ptat tsense_ctat} prefix {g h} {
+        if {[dict exists $sizes $cell]} {
+            for {set stage 1} {$stage <= [solve::stage_count $sizes $cell]} {incr stage} {
+                lappend wanted $cell/$prefix$stage
+            }
+        }
+    }
+    set lines [lines $sizes $folder $corner $wanted]
     set bias [dict get $point bias]
     set mirror_l [dict get $spec size mirror_l_um]
     set pfet_mirror [solve::table $folder pfet [dict get $mirror_l pfet] $corner]
@@ -735,14 +755,13 @@ proc delay::startup {spec sizes folder corner temp vdd point} {
     set nfet_eta [lindex [solve::operating $nfet_mirror $temp 0.0 [dict get $bias istack] 1] 1]
     set pfet_eta [lindex [solve::operating $pfet_mirror $temp 0.0 [dict get $bias i0] 1] 1]
 
-    # bias lines: vbn and vc through the kicked MbP1, vbp pulled from the
-    # rail by MS1
-    set ms1 [dict get $sizes tsense_bias MS1]
-    set ms1_table [solve::table $folder nfet [lindex $ms1 2] $corner]
+    # bias lines: vbn and vc through the kicked MbP1; vbp, pulled to VSS by
+    # the start-up, comes back up through the diode MbP2
     set p1 [solve::effective [dict get $sizes tsense_bias MbP1]]
+    set p2 [solve::effective [dict get $sizes tsense_bias MbP2]]
     set nodes [dict create \
         vbn [list [dict get $lines vbn] [dict get $bias vbn] [expr {$p1 * $kick_unit}] [dict get $bias istack] $nfet_eta 1.0] \
-        vbp [list [dict get $lines vbp] [expr {$vdd - [dict get $bias vbp]}] [drive $ms1_table $temp [solve::effective $ms1] $vdd] [dict get $bias i0] $pfet_eta 1.0] \
+        vbp [list [dict get $lines vbp] [dict get $bias vbp] [expr {$p2 * $kick_unit}] [dict get $bias i0] $pfet_eta 1.0] \
         vc [list [dict get $lines tsense_bias/vc] [dict get $bias vc] [expr {$p1 * $kick_unit}] [dict get $bias istack] $nfet_eta 1.0]]
     set chains [dict create bias {vbn vbp vc}]
 

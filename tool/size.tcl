@@ -1117,9 +1117,13 @@ proc size::delay_summary {spec sizes results} {
         dict for {corner sets} $results {
             set item [dict get $sets $set]
             set tx [dict get $item tx]
+            if {$tx ne ""} {
+                set tx [format %.2f $tx]
+            } else {
+                set tx none
+            }
             lassign [dict get $item startup] sum chain
-            lappend lines [format "%-6s %7s %6.2f@%-4g %8.2f %-24s %9.3f %9.3f %8.1f %8.1f %5.1f %s at %g C" $corner \
-                [expr {$tx eq "" ? "none" : [format %.2f $tx]}] \
+            lappend lines [format "%-6s %7s %6.2f@%-4g %8.2f %-24s %9.3f %9.3f %8.1f %8.1f %5.1f %s at %g C" $corner $tx \
                 {*}[dict get $item gain] [dict get $item eq9 gain] [join [dict get $item codes] " "] \
                 [lindex [dict get $item residual_two] 0] [lindex [dict get $item residual_one] 0] \
                 [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}] \
@@ -1171,8 +1175,11 @@ proc size::delay_tables {spec results folder title} {
         foreach set {extracted card} index {0 1} {
             set item [dict get $sets $set]
             set tx [dict get $item tx]
+            if {$tx eq ""} {
+                fail "no Tx at $corner to write"
+            }
             lappend figures [list [lsearch -exact [dict keys $results] $corner] $index \
-                [expr {$tx eq "" ? "nan" : $tx}] [lindex [dict get $item gain] 0] [dict get $item eq9 gain] \
+                $tx [lindex [dict get $item gain] 0] [dict get $item eq9 gain] \
                 [lindex [dict get $item residual_two] 0] [lindex [dict get $item residual_one] 0] \
                 [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}]]
         }
