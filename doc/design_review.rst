@@ -12,9 +12,10 @@ the reference paper ("A 0.5 V, 112 nW CMOS Temperature Sensor for RFID Food
 Monitoring Application", section II) unless the 2-T reference ("Temperature
 Sensors and Interface For Ultra-Low Power Microsystems") is named. The
 project now contains tsense_bias and tsense_ptat with their benches and the
-drc, lvs and pex signoff, the multat extractor with its device, resistor
-and buffer tables, and the solver that sizes both cells, so the last column
-says which cover exists now and which part brings the rest.
+drc, lvs and pex signoff, the multat extractor with its device, resistor,
+buffer, MIM and gate capacitance tables, and the solver that sizes both
+cells and predicts the delay path, so the last column says which cover
+exists now and which part brings the rest.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +36,11 @@ says which cover exists now and which part brings the rest.
        count), and the resistor mix is the second one. multat predicts the
        residual from tc1, tc2 and the buffer threshold drift and holds it as
        an invariant.
-     - Comes with the solver (feasibility map of the delay design point) and
-       the transfer bench at three corners.
+     - The case holds in the solver's prediction of today's point: 1.25 C
+       after the two-point trim at every corner with VCTAT at 1.37 V, and
+       the residual invariant stops multat size (doc/solver.md). The choice
+       of the point comes with the feasibility map, and the transfer bench at
+       three corners.
    * - R2
      - Body effect was ignored. A two-stage NMOS PTAT gives 283 mV in ngspice
        against 402 mV by eq. 4. A CTAT stage with its well at VDD gives
@@ -66,8 +70,11 @@ says which cover exists now and which part brings the rest.
        530 us after R17). The time-out is 4096 periods from st and fires
        when either edge is missing. The late edge must stay under two thirds
        of the time-out, which multat holds as an invariant.
-     - Comes with the solver (invariant test) and the transfer bench at
-       ss_cold.
+     - Covered now by the late-edge and gain invariants of multat size and
+       their tests just past each limit (delay.test). At today's point they
+       cannot both hold: 6.7 codes/K at ff needs about 850 us at tt, the late
+       edge allows about 640 us. The transfer bench at ss_cold comes with
+       tsense_top.
    * - R4
      - The CTAT converter cannot be built as drawn. An NMOS follower with its
        source at VCTAT = 1.27 V needs a gate of 1.9 to 2.3 V at ss -10 C,
@@ -77,8 +84,11 @@ says which cover exists now and which part brings the rest.
      - The low VCTAT puts the follower gate at 1.43 to 1.63 V. Rc/Rp is set
        from VCTAT/VPTAT at Tx. An amplifier can replace the replica, and its
        mirrors then count in the matching budget.
-     - Comes with the delay generators (headroom figures of the delay bench
-       and proof_delay).
+     - The case holds: with VCTAT at 1.37 V the solver puts the CTAT
+       follower's gate at 2.2 to 2.3 V against 1.709 V, and the gate and
+       follower Vds invariants stop multat size. Three CTAT stages cannot
+       reach the low VCTAT of the fix (0.96 V with six). The delay bench's
+       headroom figures and proof_delay come with the delay generators.
    * - R5
      - The eq. 9 check could not fail. A tolerance of 5 percent of tp + tc is
        45 us against a window of 20 to 53 us, so a window twice too wide, a
@@ -104,8 +114,10 @@ says which cover exists now and which part brings the rest.
      - Every branch is budgeted (185 nA at tt, about 240 nA at ff_hot), and
        multat sums them at every corner and temperature.
      - Covered now for the bias cell's own share by i_total_na and
-       i_branch_na of the bias bench. The analog_current row comes with the
-       transfer bench and the current invariant with the solver.
+       i_branch_na of the bias bench, and by the current invariant of multat
+       size, which sums every branch over a repeated cycle at every corner
+       and bench temperature (115 to 158 nA at today's point). The
+       analog_current row comes with the transfer bench.
    * - R8
      - Start-up is slew-limited. A 1.5 pF gate line at 10 nA passes the 8 us
        time-constant rule but needs 116 us to climb 0.775 V (156 us for a
@@ -116,8 +128,11 @@ says which cover exists now and which part brings the rest.
        power-up and holds the sum under 60 us at ss_cold. The start-up
        circuit kicks every large gate line.
      - Covered now for the bias cell by the t_start_us row of the bias bench
-       (60 us at most). The start-up row of the whole sensor at -10 and 20 C
-       comes with tsense_top, and the start-up sum with the solver.
+       (60 us at most), and by the start-up sum of multat size (35 to 44 us
+       at today's point), which delay_ngspice.test holds against a transient
+       of the current source and PTAT generator (38.2 against 26.2 us at tt).
+       The start-up row of the whole sensor at -10 and 20 C comes with
+       tsense_top.
    * - R9
      - CI time grows with the longer conversions. The 43 transfer runs take
        65 to 90 CPU minutes, which is over 60 minutes on 2 cores once the
@@ -169,9 +184,11 @@ says which cover exists now and which part brings the rest.
        circuit. The startup bench compares the first code after a 10 us ramp
        with the code of a settled run, and the two must agree within 1 code.
      - The bias bench alone needs 44.0 us at ss_cold to settle after the
-       ramp, far beyond the old 3.2 us, so the case held. The cover comes
-       with tsense_top (startup bench rows) and the solver (start-up sum).
-       Until then the pending row review:first_conversion holds it.
+       ramp, far beyond the old 3.2 us, so the case held. The solver's
+       start-up sum now counts the follower gates, which the start-up kicks
+       through their feeds on vbp. The rest comes with tsense_top (startup
+       bench rows); until then the pending row review:first_conversion holds
+       it.
    * - R14
      - Mismatch of Tx can overflow or close the window without a failing
        row. Tx at 28 C plus 5 K at ss_cold (12 codes/K) gives code 516 at
@@ -193,9 +210,11 @@ says which cover exists now and which part brings the rest.
      - i_analog_na is the supply charge over one whole repeated cycle
        (conversion, precharge and the next st rise) divided by the cycle
        length.
-     - Comes with the transfer bench (analog_current row and its short test
-       against a hand sum of C dV over the cycle). Until then the pending row
-       review:current_refill holds it.
+     - The solver's current invariant is the supply charge over the repeated
+       cycle, refill included, and its test holds it against a hand sum of
+       C dV (delay.test). The analog_current row and its short test come with
+       the transfer bench; until then the pending row review:current_refill
+       holds it.
    * - R16
      - Cutting the mismatch samples to three temperatures eases the row.
        Two of the three are trim points and carry no residual. A sample with
@@ -226,8 +245,9 @@ says which cover exists now and which part brings the rest.
      - Covered now by the resistor table of the extractor, in which the
        fitted tc1 of the simulated body is zero while the card states
        -2.47e-3/K. The extractor tests list this as the miss
-       extract-kit-tc-1. The residual for both sets comes with the solver,
-       and the resistor study with the transfer bench.
+       extract-kit-tc-1. multat size prints the residual, gain and Tx for
+       both sets (1.25 C flat, 1.70 C with the card's tc at tt today). The
+       resistor study comes with the transfer bench.
    * - R18
      - Tx moves by about 9 K each way between ss and ff. The kit shifts the
        NMOS threshold at the corners by an amount that depends on L, so the
@@ -295,6 +315,7 @@ says which cover exists now and which part brings the rest.
        review.
      - The drift is measured now by the extractor's starved-stage
        thresholds at 10 nA (at tt from -10 to 20 C, -2.1 mV/K with an nfet
-       input and +2.4 mV/K with a pfet input). The residual invariant and the
-       converter choice come with the solver and its feasibility note, then
-       the transfer bench and the resistor study.
+       input and +2.4 mV/K with a pfet input), and the solver carries it into
+       both delays and prints the residual for both resistor sets. The
+       invariant on the card's set and the converter choice come with the
+       feasibility map, then the transfer bench and the resistor study.
