@@ -815,8 +815,6 @@ proc extract::rescap_section {res cap} {
 proc extract::mim_deck {spec corner library} {
     variable models
     variable mim_sides
-    variable ac_frequency
-    variable ac_temp
     set setting [dict get $spec corners $corner]
     set section [rescap_section [dict get $setting res] [dict get $setting cap]]
 
@@ -827,9 +825,16 @@ proc extract::mim_deck {spec corner library} {
         append text "vmim_$side top_$side 0 dc 0 ac 1\n"
         lappend vectors "imag(i(vmim_$side))"
     }
-    append text [control [list "option temp=$ac_temp" "echo multat temp = $ac_temp" \
-        "ac lin 1 $ac_frequency $ac_frequency" "print [join $vectors]" "echo multat done = $ac_temp"]]
+    append text [ac_control $vectors]
     return $text
+}
+
+# One AC point at ac_frequency and ac_temp, printing vectors
+proc extract::ac_control {vectors} {
+    variable ac_frequency
+    variable ac_temp
+    return [control [list "option temp=$ac_temp" "echo multat temp = $ac_temp" \
+        "ac lin 1 $ac_frequency $ac_frequency" "print [join $vectors]" "echo multat done = $ac_temp"]]
 }
 
 # Instance and source names of one gate reading (bias or zero)
@@ -842,8 +847,6 @@ proc extract::gate_name {reading device length} {
 # gate on its own AC source.
 proc extract::gate_deck {spec corner library biases} {
     variable models
-    variable ac_frequency
-    variable ac_temp
     set process [dict get $spec corners $corner process]
 
     set text [deck_head "multat extract: gate capacitance of the unit devices at corner $corner" $library $process]
@@ -862,8 +865,7 @@ proc extract::gate_deck {spec corner library biases} {
             }
         }
     }
-    append text [control [list "option temp=$ac_temp" "echo multat temp = $ac_temp" \
-        "ac lin 1 $ac_frequency $ac_frequency" "print [join $vectors]" "echo multat done = $ac_temp"]]
+    append text [ac_control $vectors]
     return $text
 }
 

@@ -30,7 +30,7 @@ namespace eval spec {
     }
     variable converters {xhigh_po}
 
-    # side of a MIM unit in um: the kit's limits
+    # side of a MIM unit in um, up to the kit's largest square
     variable mim_side {2 30}
 }
 
