@@ -258,7 +258,7 @@ The hand calculations sit in tests/tool/delay.test: the code against a count of 
 - The CTAT search keeps the 0.5 um pfet, which gives the most voltage per unit but has the largest drain-induced shift. The tables are taken at one Vds (0.5 V), and the CTAT devices work at 0.4 to 1.6 V, so VDD - VCTAT comes out 8 percent short. The feasibility map and tsense_ctat (with proof_ctat at 3 percent) will settle the CTAT point, its length and, if needed, a second Vds in the tables.
 - The 2-T element is predicted at 70 mV at tt and 5 C, but with 4 um units its current is about 0.14 pA, and at that level the kit's leakage and the simulator's gmin carry as much current as the channel: ngspice gives 0.16 mV. The element needs a larger current before its proof (proof_sense2t) can hold; that is for its cell's issue.
 - The solver does not model Vds in the mirrors or the drain term of a diode whose Vds is under 4 VT (M2 of the 2-T element).
-- The start-up sum is a bound, about 1.5 times the simulated settling at tt (38.2 against 26.2 us). In ngspice the kick drives every line above its operating point within 0.1 us of the rail reaching its top, and the lines then settle together with the current source's tail rather than one after another. The sum was compared at tt only, because the combined library's ss and ff sections carry nominal resistors and capacitors while the tool's ss and ff corners do not; the bias bench measures the current source's own start-up at every corner (doc/bias_ptat.md).
+- The start-up sum is a bound, about 1.5 times the simulated settling at tt (38.2 against 26.2 us). In transients of the two cells after a rail ramp (the deck of delay_ngspice.test, and a longer measurement at three corners that is not kept in the project) the kick drives every line past its operating point as soon as the rail is up, and the lines then settle together with the current source's tail rather than one after another. The sum was compared at tt only, because the combined library's ss and ff sections carry nominal resistors and capacitors while the tool's ss and ff corners do not; the bias bench measures the current source's own start-up at every corner (doc/bias_ptat.md).
 - The follower's drain-induced shift is outside the one-Vds tables, like the CTAT pfet's (delay-ngspice-converter-1 and -2). A second Vds in the tables, or a longer follower once a point exists, would close it.
 - The capacitor node's junction and wiring capacitance, the second buffer stage and the precharge switch are not in the delay or the current.
 
