@@ -284,6 +284,28 @@ test delay-converter-3 {Ip is the follower's source over Rp, and the card's set 
         [expr {[dict get $card current] < [dict get $flat current]}] [dict get $flat injected]
 } -result {ok 1 0.0}
 
+# The whole path on the small tables
+
+test delay-design-1 {Tx lands at design_c at tt, eq. 9 meets eq. 6 at T0, and the follower chains start up after their own} -body {
+    solve::forget
+    delay::forget
+    set small [spec::read [file join $root tests cases size small.spec]]
+    lassign [size::design $small $tables] core
+    lassign [delay::design $small $tables $core] sizes
+    set predictions [size::predict $small $sizes $tables]
+    set results [delay::predict $small $sizes $tables $predictions]
+    set item [dict get $results tt extracted]
+    set eq9 [dict get $item eq9]
+    set t0 [dict get $eq9 t0]
+    set w6 [dict get [delay::point $item $t0] window]
+    set point [size::point $sizes $tables tt 7 1.8]
+    lassign [delay::startup $small $sizes $tables tt 7 1.8 $point] slowest sums
+    set by [dict create {*}[concat {*}[lmap sum $sums {list [lindex $sum 1] [lindex $sum 0]}]]]
+    list [format %.2f [dict get $item tx]] [expr {abs([dict get $eq9 offset] - $w6) < 1e-12}] \
+        [lsort [dict keys $by]] \
+        [expr {[dict get $by {ptat follower}] > [dict get $by ptat] && [dict get $by ptat] > [dict get $by bias]}]
+} -result {26.00 1 {bias ctat {ctat follower} ptat {ptat follower}} 1}
+
 # Invariants, each just inside and just past its limit
 
 test delay-check-1 {results inside every limit pass} -body {
