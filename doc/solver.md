@@ -264,7 +264,7 @@ The hand calculations sit in tests/tool/delay.test: the code against a count of 
 
 ## Run times
 
-CPU seconds (user and system, children included) from `/usr/bin/time` on this machine. The first six rows at commit f4358e7, while other jobs shared the machine; the rest at commit 75dcb29.
+CPU seconds (user and system, children included) from `/usr/bin/time` on this machine. The first six rows at commit f4358e7, while other jobs shared the machine; the size_ngspice row at commit 75dcb29.
 
 | Run | CPU s | Wall s |
 |---|---|---|
@@ -275,4 +275,4 @@ CPU seconds (user and system, children included) from `/usr/bin/time` on this ma
 | `tclsh tests/tool/delay_ngspice.test` (three ngspice decks) | 16.2 | 16.2 |
 | `tclsh tests/tool/size.test` | 10.4 | 10.4 |
 | `tclsh tests/tool/size_ngspice.test` | 6.8 | 6.8 |
-| `.ci/run` on a fresh clone of dc004c5 with an empty HOME, whole | 344 | 134 |
+| `.ci/run` on a fresh clone of 0be26c3 with an empty HOME, whole | 481 | 230 |
