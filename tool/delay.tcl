@@ -625,12 +625,10 @@ proc delay::check {spec results} {
                 [expr {$current * 1e9}] [size::where $corner $temp] [dict get $spec current_budget_na]]]
         }
 
-        if {[dict exists $item startup]} {
-            lassign [dict get $item startup] sum chain
-            if {$sum * 1e6 > [dict get $settings startup_us]} {
-                set found [note $found "startup $corner" 1 [format "start-up: %.1f us along the %s chain at %s, over %g us" \
-                    [expr {$sum * 1e6}] $chain [size::where $corner [dict get $item startup_temp]] [dict get $settings startup_us]]]
-            }
+        lassign [dict get $item startup] sum chain
+        if {$sum * 1e6 > [dict get $settings startup_us]} {
+            set found [note $found "startup $corner" 1 [format "start-up: %.1f us along the %s chain at %s, over %g us" \
+                [expr {$sum * 1e6}] $chain [size::where $corner [dict get $item startup_temp]] [dict get $settings startup_us]]]
         }
     }
     set failures {}

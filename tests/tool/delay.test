@@ -291,7 +291,7 @@ test delay-design-1 {Tx lands at design_c at tt, eq. 9 meets eq. 6 at T0, and th
     delay::forget
     set small [spec::read [file join $root tests cases size small.spec]]
     lassign [size::design $small $tables] core
-    lassign [delay::design $small $tables $core] sizes
+    lassign [delay::design $small $tables $core] sizes notes
     set predictions [size::predict $small $sizes $tables]
     set results [delay::predict $small $sizes $tables $predictions]
     set item [dict get $results tt extracted]
@@ -303,8 +303,15 @@ test delay-design-1 {Tx lands at design_c at tt, eq. 9 meets eq. 6 at T0, and th
     set by [dict create {*}[concat {*}[lmap sum $sums {list [lindex $sum 1] [lindex $sum 0]}]]]
     list [format %.2f [dict get $item tx]] [expr {abs([dict get $eq9 offset] - $w6) < 1e-12}] \
         [lsort [dict keys $by]] \
-        [expr {[dict get $by {ptat follower}] > [dict get $by ptat] && [dict get $by ptat] > [dict get $by bias]}]
-} -result {26.00 1 {bias ctat {ctat follower} ptat {ptat follower}} 1}
+        [expr {[dict get $by {ptat follower}] > [dict get $by ptat] && [dict get $by ptat] > [dict get $by bias]}] \
+        [lindex [dict get $sizes tsense_delay_c MFC] 2] $notes
+} -result {26.00 1 {bias ctat {ctat follower} ptat {ptat follower}} 1 1 {{delay: no nfet unit length keeps both follower gates 50 mV under VDD less 4 VT; the shortest, 1 um, gives the lowest gates}}}
+
+test delay-check-14 {results without a start-up sum fail rather than pass} -body {
+    set item [dict get [results] ss extracted]
+    dict unset item startup
+    expr {[catch {delay::check $spec [dict create ss [dict create extracted $item]]}] == 1}
+} -result 1
 
 # Invariants, each just inside and just past its limit
 
