@@ -32,9 +32,26 @@ proc device_table::tag {length} {
     return l$name
 }
 
-# Table of one unit length at one corner (nfet_l0p5_tt.tsv)
-proc device_table::path {folder device length corner} {
-    return [file join $folder ${device}_[tag $length]_$corner.tsv]
+# Drain-source voltage in V as it appears in table and file names (1.5
+# gives vds1p5)
+proc device_table::vds_tag {vds} {
+    if {![string is double -strict $vds] || $vds <= 0} {
+        fail "drain-source voltage '$vds' is not a positive number"
+    }
+    set name [string map {. p} [format %.6g $vds]]
+    if {![regexp {^[0-9p]+$} $name]} {
+        fail "drain-source voltage $vds cannot name a table"
+    }
+    return vds$name
+}
+
+# Table of one unit length at one corner (nfet_l0p5_tt.tsv), or at a further
+# drain-source voltage (nfet_l0p5_vds1p5_tt.tsv)
+proc device_table::path {folder device length corner {vds ""}} {
+    if {$vds eq ""} {
+        return [file join $folder ${device}_[tag $length]_$corner.tsv]
+    }
+    return [file join $folder ${device}_[tag $length]_[vds_tag $vds]_$corner.tsv]
 }
 
 proc device_table::load {path} {
@@ -166,4 +183,69 @@ proc device_table::gate {table temp vsb ic} {
     set first [lindex $points $low]
     set second [lindex $points [expr {min($low + 1, [llength $points] - 1)}]]
     return [expr {(1 - $weight) * [lindex $first 2] + $weight * [lindex $second 2]}]
+}
+
+# Gate-source voltage at a drain current, linear in ln IC inside the table.
+# Past the table's end rows the weak-inversion line of the end row carries
+# it, but no further than a factor of two in current.
+proc device_table::gate_at {table temp vsb id} {
+    set points [at $table $temp $vsb]
+    set ics [dict get $table ics]
+    set ispec [lindex $points 0 5]
+    set ic [expr {$id / $ispec}]
+    set lowest [lindex $ics 0]
+    set highest [lindex $ics end]
+    if {$ic >= $lowest && $ic <= $highest} {
+        return [gate $table $temp $vsb $ic]
+    }
+    if {$ic < $lowest / 2.0 || $ic > 2.0 * $highest} {
+        fail "[dict get $table path]: [format %.4g $id] A is IC [format %.3g $ic] at $temp C, more than a factor of two outside the table ($lowest to $highest)"
+    }
+    set end [lindex $points [expr {$ic < $lowest ? 0 : "end"}]]
+    lassign $end - id_end vgs eta
+    return [expr {$vgs + $eta * [thermal_voltage $temp] * log($id / $id_end)}]
+}
+
+# Tables of one unit at the spec's drain-source voltages, the reference
+# first: a list {vds table vds table ...}
+proc device_table::drain_tables {folder device length corner voltages} {
+    set tables {}
+    foreach vds $voltages index [lsearch -all $voltages *] {
+        if {$index == 0} {
+            set path [path $folder $device $length $corner]
+        } else {
+            set path [path $folder $device $length $corner $vds]
+        }
+        lappend tables $vds [load $path]
+    }
+    return $tables
+}
+
+# Change of the gate-source voltage at vsb 0 when the drain moves from the
+# reference Vds to vds, for the current of IC ic at the reference: negative
+# above the reference. Piecewise linear in Vds between the tables and
+# carried on along the end segments outside them.
+proc device_table::drain_shift {tables temp ic vds} {
+    if {[llength $tables] < 4} {
+        fail "a drain shift needs tables at two drain-source voltages or more"
+    }
+    set reference [lindex $tables 1]
+    set id [expr {$ic * [lindex [at $reference $temp 0] 0 5]}]
+    set base [gate $reference $temp 0 $ic]
+    set voltages {}
+    set shifts {}
+    foreach {drain table} $tables {
+        if {[llength $voltages] && $drain <= [lindex $voltages end]} {
+            fail "drain-source voltages of the tables must rise, $drain follows [lindex $voltages end]"
+        }
+        lappend voltages $drain
+        lappend shifts [expr {[gate_at $table $temp 0 $id] - $base}]
+    }
+    set index [lsearch -sorted -real -bisect $voltages $vds]
+    set index [expr {min(max($index, 0), [llength $voltages] - 2)}]
+    set v0 [lindex $voltages $index]
+    set v1 [lindex $voltages [expr {$index + 1}]]
+    set s0 [lindex $shifts $index]
+    set s1 [lindex $shifts [expr {$index + 1}]]
+    return [expr {$s0 + ($s1 - $s0) * double($vds - $v0) / ($v1 - $v0)}]
 }

@@ -50,10 +50,47 @@ namespace eval extract {
     variable mim_fit_tolerance 0.01
     variable gate_area_band {0.5 4.0}
 
+    # The drain conductance raises the whole gate sweep, knee included, so
+    # ispec rises with Vds: by 1.3 percent per volt for the 8 um nfet and
+    # 19.5 percent for the 0.5 um nfet at ss. We allow up to 25 percent per
+    # volt above the reference.
+    variable drain_ispec_rise 0.25
+
+    # switch charge: clock period, phase edges and the dead time at each end
+    # of a phase (s), cycles left to settle and cycles averaged
+    variable switch_period 1e-6
+    variable switch_edge 10e-9
+    variable switch_gap 50e-9
+    variable switch_settle 2
+    variable switch_cycles 4
+
+    # The switch edges need steps of 0.5 ns or less: at 2 ns the charge per
+    # cycle moves by up to 1.3 percent.
+    variable switch_step 0.5e-9
+
+    # a voltage passes when the switched node ends phase 1 this close to it
+    variable switch_pass 1e-3
+
+    # The model card gives a switch no drain or source area, which would
+    # leave its junctions out. We draw both 0.29 um long, as the kit's
+    # schematic symbols do.
+    variable switch_diffusion 0.29
+
+    # Each source feeds a copy of its current into a 1 fF meter capacitor,
+    # whose voltage then falls by 1 V for every fC the source delivers.
+    variable switch_meter 1e-15
+
+    # Largest q per volt of the node, per um2 of drawn gate of the switch
+    # pair (fF). The oxide holds 3 fF/um2 (toxe 11.6 nm), and the junctions
+    # and overlaps on the switched node add less than 1 fF for a pair 1 um
+    # wide, so the kit's readings of 1 to 2 fF/V stay well under it.
+    variable switch_bound 5.0
+
     variable fet_columns {temp_c vsb_v ic id_a vgs_v eta m ispec_a vth_v}
     variable resistor_columns {temp_c rsh_ohm r_end_ohm rsh_fit_ohm rsh25_ohm tc1 tc2 card_tc1 card_tc2}
     variable buffer_columns {temp_c vm_v vm_n_v vm_p_v}
     variable gate_columns {device w_um l_um vgs_v cgg_ff cgg_off_ff}
+    variable switch_columns {device w_um l_um temp_c v_v q_fc}
 }
 
 proc extract::fail {message} {
@@ -508,6 +545,60 @@ proc extract::check_lengths {device results} {
     }
 }
 
+# results: Vds -> rows of one length and corner, the reference among them.
+# The drain current rises with Vds at a fixed gate, so a higher Vds must
+# need less gate voltage for the same current. The rows of a higher Vds carry
+# a little more current at the same IC, as their ispec is higher, and the
+# lower table is carried to that current along its own weak-inversion slope.
+proc extract::check_drains {label results reference} {
+    variable drain_ispec_rise
+    set points {}
+    dict for {vds rows} $results {
+        foreach row $rows {
+            lassign $row temp vsb ic id vgs eta - ispec
+            if {$vsb == 0} {
+                dict set points $vds [list $temp $ic] [list $id $vgs $eta $ispec]
+            }
+        }
+    }
+    if {![dict exists $points $reference]} {
+        fail "$label: no rows at the reference Vds $reference V"
+    }
+    set voltages [lsort -real [dict keys $points]]
+    foreach low [lrange $voltages 0 end-1] high [lrange $voltages 1 end] {
+        dict for {key point} [dict get $points $high] {
+            lassign $key temp ic
+            if {![dict exists $points $low $key]} {
+                fail "$label at $temp C, IC $ic: no row at Vds $low V to compare with Vds $high V"
+            }
+            lassign $point id vgs
+            lassign [dict get $points $low $key] id_low vgs_low eta_low
+            set other [expr {$vgs_low + $eta_low * [thermal_voltage $temp] * log($id / $id_low)}]
+            if {$vgs >= $other} {
+                fail "$label at $temp C, IC $ic: Vgs [format %.4f $vgs] V at Vds $high V is not below [format %.4f $other] V at Vds $low V for the same [format %.4g $id] A"
+            }
+        }
+    }
+    foreach vds $voltages {
+        if {$vds == $reference} {
+            continue
+        }
+        dict for {key point} [dict get $points $vds] {
+            lassign $key temp ic
+            if {![dict exists $points $reference $key]} {
+                fail "$label at $temp C, IC $ic: no row at the reference Vds $reference V"
+            }
+            set ispec [lindex $point 3]
+            set other [lindex [dict get $points $reference $key] 3]
+            set rise [expr {$ispec / $other - 1}]
+            set limit [expr {$drain_ispec_rise * ($vds - $reference)}]
+            if {$rise <= 0 || $rise > $limit} {
+                fail "$label at $temp C: ispec [format %.4g $ispec] A at Vds $vds V is [format %+.1f [expr {100 * $rise}]] percent from [format %.4g $other] A at Vds $reference V, outside 0 to [format %.3g [expr {100 * $limit}]] percent"
+            }
+        }
+    }
+}
+
 # results: corner -> rows; levels: corner -> res level
 proc extract::check_resistors {results levels} {
     variable fit_tolerance
@@ -680,8 +771,11 @@ proc extract::check_buffers {results supply processes} {
 
 # Decks
 
-proc extract::temperature_file {index} {
-    return [format t%02d.dat $index]
+proc extract::temperature_file {index {vds ""}} {
+    if {$vds eq ""} {
+        return [format t%02d.dat $index]
+    }
+    return [format t%02d_%s.dat $index [device_table::vds_tag $vds]]
 }
 
 proc extract::deck_head {title library section} {
@@ -704,7 +798,9 @@ proc extract::drain_vectors {lengths} {
 }
 
 # Every unit length sits in one deck with its own drain source, and the gate,
-# source and bulk sources are shared, so one sweep measures them all
+# source and bulk sources are shared, so one sweep measures them all. After
+# the reference sweeps of a temperature the drain sources are moved to each
+# further Vds for one more sweep at vsb 0, and then back.
 proc extract::fet_deck {spec device corner library} {
     variable models
     variable gate_stop
@@ -714,7 +810,8 @@ proc extract::fet_deck {spec device corner library} {
     set w [dict get $spec unit $device w_um]
     set lengths [dict get $spec unit $device l_um]
     set sign [expr {$device eq "pfet" ? -1 : 1}]
-    set vds [expr {$sign * [dict get $spec extract vds_v]}]
+    set further [lassign [dict get $spec extract vds_v] reference]
+    set vds [expr {$sign * $reference}]
 
     set text [deck_head "multat extract: $device unit devices at corner $corner" $library $process]
     foreach length $lengths {
@@ -724,21 +821,42 @@ proc extract::fet_deck {spec device corner library} {
     }
     append text "vb b 0 0\nvs s 0 0\nvgs g s 0\n"
 
+    set vectors [join [drain_vectors $lengths]]
     set body {}
     set temps [spec::sweep_points [dict get $spec extract temp_c]]
     foreach temp $temps index [indices $temps] {
         lappend body "option temp=$temp" "echo multat temp = $temp"
         foreach vsb [spec::sweep_points [dict get $spec extract vsb_v]] {
-            set from [format %.6g [expr {$sign * ($vsb - $source_step)}]]
-            set to [format %.6g [expr {$sign * ($vsb + $source_step)}]]
-            set step [format %.6g [expr {$sign * $source_step}]]
-            lappend body "dc vgs 0 [expr {$sign * $gate_stop}] [expr {$sign * $gate_step}] vs $from $to $step" \
-                "wrdata [temperature_file $index] [join [drain_vectors $lengths]]" "destroy all"
+            lappend body [gate_sweep $sign $vsb] \
+                "wrdata [temperature_file $index] $vectors" "destroy all"
+        }
+        foreach drain $further {
+            foreach length $lengths {
+                lappend body "alter vds_[device_table::tag $length] dc=[expr {$sign * $drain}]"
+            }
+            lappend body [gate_sweep $sign 0] \
+                "wrdata [temperature_file $index $drain] $vectors" "destroy all"
+        }
+        if {[llength $further]} {
+            foreach length $lengths {
+                lappend body "alter vds_[device_table::tag $length] dc=$vds"
+            }
         }
         lappend body "echo multat done = $temp"
     }
     append text [control $body]
     return $text
+}
+
+# Gate sweep at three source voltages about vsb
+proc extract::gate_sweep {sign vsb} {
+    variable gate_stop
+    variable gate_step
+    variable source_step
+    set from [format %.6g [expr {$sign * ($vsb - $source_step)}]]
+    set to [format %.6g [expr {$sign * ($vsb + $source_step)}]]
+    set step [format %.6g [expr {$sign * $source_step}]]
+    return "dc vgs 0 [expr {$sign * $gate_stop}] [expr {$sign * $gate_step}] vs $from $to $step"
 }
 
 proc extract::resistor_deck {spec corner library} {
@@ -837,6 +955,92 @@ proc extract::ac_control {vectors} {
         "ac lin 1 $ac_frequency $ac_frequency" "print [join $vectors]" "echo multat done = $ac_temp"]]
 }
 
+# Times of the phases within a period (s): phase 1 rises at its start, phase
+# 1 falls at its end, phase 2 rises and phase 2 falls, each edge taking
+# switch_edge
+proc extract::phase_times {} {
+    variable switch_period
+    variable switch_edge
+    variable switch_gap
+    set half [expr {$switch_period / 2.0}]
+    return [list $switch_gap [expr {$half - $switch_gap - $switch_edge}] \
+        [expr {$half + $switch_gap}] [expr {$switch_period - $switch_gap - $switch_edge}]]
+}
+
+proc extract::switch_device {spec device} {
+    variable models
+    variable switch_diffusion
+    set w [dict get $spec switch $device w_um]
+    set l [dict get $spec switch $device l_um]
+    set area [format %.6g [expr {$w * $switch_diffusion}]]
+    set perimeter [format %.6g [expr {2 * ($w + $switch_diffusion)}]]
+    return "[dict get $models $device] w=$w l=$l ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
+# Every node voltage has a pair of switches per S1 type, each fed by its own
+# source, so one transient per temperature reads them all. We read the
+# charge from a meter capacitor rather than integrating the saved current,
+# because the meter is integrated with the simulator's own steps, while the
+# trapezoid rule over the saved points missed by up to 4 percent at 0.2 ns
+# steps. The transient starts from zero (uic), and the first cycles are left
+# out for that.
+proc extract::switch_deck {spec corner library temps volts} {
+    variable switch_period
+    variable switch_edge
+    variable switch_settle
+    variable switch_cycles
+    variable switch_step
+    variable switch_gap
+    variable switch_meter
+    set process [dict get $spec corners $corner process]
+    set supply [dict get $spec supply_v]
+    lassign [phase_times] rise1 fall1 rise2 fall2
+    set width [format %.6g [expr {$fall1 - $rise1 - $switch_edge}]]
+    set pulse "$switch_edge $switch_edge $width $switch_period"
+
+    set text [deck_head "multat extract: switch charge at corner $corner" $library $process]
+    append text "vdd vdd 0 $supply\n"
+    append text "vphase1 phase1 0 pulse(0 $supply $rise1 $pulse)\n"
+    append text "vphase1b phase1b 0 pulse($supply 0 $rise1 $pulse)\n"
+    append text "vphase2 phase2 0 pulse(0 $supply $rise2 $pulse)\n"
+    set s2 [switch_device $spec nfet]
+    foreach {device gate bulk} {nfet phase1 0 pfet phase1b vdd} {
+        set s1 [switch_device $spec $device]
+        foreach v $volts index [indices $volts] {
+            set name ${device}_$index
+            append text "va_$name a_$name 0 $v\n"
+            append text "xs1_$name a_$name $gate x_$name $bulk $s1\n"
+            append text "xs2_$name x_$name phase2 0 0 $s2\n"
+            append text "fmeter_$name 0 meter_$name va_$name 1\n"
+            append text "cmeter_$name meter_$name 0 $switch_meter\n"
+        }
+    }
+
+    set start [expr {$switch_settle * $switch_period}]
+    set end [expr {($switch_settle + $switch_cycles) * $switch_period}]
+    set last [expr {$end - $switch_period}]
+    set times [list start $start end $end high [expr {$last + $fall1}] low [expr {$last + $fall2}]]
+    set body {}
+    foreach temp $temps {
+        lappend body "option temp=$temp" "echo multat temp = $temp" \
+            "tran $switch_step [format %.6g [expr {$end + $switch_gap}]] 0 $switch_step uic"
+        set names {}
+        foreach device {nfet pfet} {
+            foreach index [indices $volts] {
+                set name ${device}_$index
+                foreach {reading time} $times {
+                    set vector [expr {$reading in {start end} ? "v(meter_$name)" : "v(x_$name)"}]
+                    lappend body "meas tran ${reading}_$name find $vector at=[format %.6g $time]"
+                    lappend names ${reading}_$name
+                }
+            }
+        }
+        lappend body "print [join $names]" "destroy all" "echo multat done = $temp"
+    }
+    append text [control $body]
+    return $text
+}
+
 # Instance and source names of one gate reading (bias or zero)
 proc extract::gate_name {reading device length} {
     return ${reading}_${device}_[device_table::tag $length]
@@ -854,7 +1058,7 @@ proc extract::gate_deck {spec corner library biases} {
     foreach device {nfet pfet} {
         set sign [expr {$device eq "pfet" ? -1 : 1}]
         set w [dict get $spec unit $device w_um]
-        append text "vd_$device d_$device 0 [expr {$sign * [dict get $spec extract vds_v]}]\n"
+        append text "vd_$device d_$device 0 [expr {$sign * [lindex [dict get $spec extract vds_v] 0]}]\n"
         foreach length [dict get $spec unit $device l_um] {
             set bias [expr {$sign * [dict get $biases $device $length]}]
             foreach reading {bias zero} gate [list $bias 0] {
@@ -892,7 +1096,8 @@ proc extract::gate_biases {spec corner results} {
 
 # Readers of one finished run; every error names device, corner and temperature
 
-proc extract::read_fet {spec device corner folder} {
+# Rows of every length at the reference Vds, or at a further vds at vsb 0
+proc extract::read_fet {spec device corner folder {vds ""}} {
     variable gate_stop
     variable gate_step
     set sign [expr {$device eq "pfet" ? -1 : 1}]
@@ -901,7 +1106,13 @@ proc extract::read_fet {spec device corner folder} {
     for {set index 0} {$index < $count} {incr index} {
         lappend gate [expr {$index * $gate_step}]
     }
-    set vsbs [spec::sweep_points [dict get $spec extract vsb_v]]
+    if {$vds eq ""} {
+        set vsbs [spec::sweep_points [dict get $spec extract vsb_v]]
+        set label "$device $corner"
+    } else {
+        set vsbs 0
+        set label "$device $corner Vds $vds V"
+    }
     set ics [dict get $spec extract ic]
     set lengths [dict get $spec unit $device l_um]
 
@@ -911,9 +1122,9 @@ proc extract::read_fet {spec device corner folder} {
     }
     set temps [spec::sweep_points [dict get $spec extract temp_c]]
     foreach temp $temps index [indices $temps] {
-        set where "$device $corner at $temp C"
+        set where "$label at $temp C"
         try {
-            set blocks [ngspice::read_blocks [file join $folder [temperature_file $index]] \
+            set blocks [ngspice::read_blocks [file join $folder [temperature_file $index $vds]] \
                 [list v-sweep {*}[drain_vectors $lengths]]]
             if {[llength $blocks] != [llength $vsbs]} {
                 fail "[llength $blocks] sweeps for [llength $vsbs] source-bulk voltages"
@@ -1055,25 +1266,150 @@ proc extract::read_gate {spec corner text biases} {
     return $rows
 }
 
+# Rows {device w l temp v q} of the voltages each S1 passes, q in fC. The
+# switched node must end phase 1 within switch_pass of the source and phase 2
+# within switch_pass of VSS. The voltages an S1 passes must be one run of
+# the sweep, and at least one.
+proc extract::read_switch {spec corner text} {
+    variable switch_meter
+    variable switch_cycles
+    variable switch_pass
+    set values [ngspice::read_prints "switch $corner" $text]
+    set volts [spec::sweep_points [dict get $spec extract switch_v]]
+    set rows {}
+    foreach temp [spec::sweep_points [dict get $spec extract switch_temp_c]] {
+        foreach device {nfet pfet} {
+            set where "switch $corner $device at $temp C"
+            set passed {}
+            foreach v $volts index [indices $volts] {
+                set readings {}
+                foreach reading {start end high low} {
+                    set name ${reading}_${device}_$index
+                    if {![dict exists $values $temp $name]} {
+                        fail "switch $corner at $temp C: ngspice printed no $name"
+                    }
+                    dict set readings $reading [dict get $values $temp $name]
+                }
+                if {abs([dict get $readings low]) > $switch_pass} {
+                    fail "$where, $v V: S2 leaves the switched node at [format %.2f [expr {1e3 * [dict get $readings low]}]] mV at the end of phase 2"
+                }
+                if {abs([dict get $readings high] - $v) > $switch_pass} {
+                    continue
+                }
+                set q [expr {([dict get $readings start] - [dict get $readings end]) *
+                             $switch_meter / $switch_cycles * 1e15}]
+                lappend passed $index
+                lappend rows [list $device [dict get $spec switch $device w_um] \
+                    [dict get $spec switch $device l_um] $temp $v $q]
+            }
+            if {![llength $passed]} {
+                fail "$where: the switched node ends phase 1 within [format %.6g [expr {1e3 * $switch_pass}]] mV of none of the voltages [lindex $volts 0] to [lindex $volts end] V"
+            }
+            for {set index [lindex $passed 0]} {$index <= [lindex $passed end]} {incr index} {
+                if {$index ni $passed} {
+                    fail "$where: the switched node settles on both sides of [lindex $volts $index] V but not at it"
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+# results: corner -> rows {device w l temp v q}; bounds: S1 device -> largest
+# q per volt in fC. q must be positive, rise with V and stay under the bound.
+proc extract::check_switches {results bounds} {
+    dict for {corner rows} $results {
+        set groups {}
+        foreach row $rows {
+            lassign $row device - - temp v q
+            set where "switch $corner $device at $temp C, $v V"
+            if {$q <= 0} {
+                fail "$where: q [format %.4g $q] fC is not positive"
+            }
+            set bound [expr {[dict get $bounds $device] * $v}]
+            if {$q >= $bound} {
+                fail "$where: q [format %.4g $q] fC is not below [format %.4g $bound] fC, [dict get $bounds $device] fF times V"
+            }
+            dict lappend groups [list $device $temp] [list $v $q]
+        }
+        dict for {key points} $groups {
+            lassign $key device temp
+            set previous {}
+            foreach point [lsort -real -index 0 $points] {
+                lassign $point v q
+                if {[llength $previous]} {
+                    lassign $previous last_v last_q
+                    if {$q <= $last_q} {
+                        fail "switch $corner $device at $temp C, $v V: q [format %.4g $q] fC is not above [format %.4g $last_q] fC at $last_v V"
+                    }
+                }
+                set previous $point
+            }
+        }
+    }
+}
+
+# What a switch table holds, for its generator line
+proc extract::switch_title {spec} {
+    variable switch_period
+    variable switch_edge
+    variable switch_settle
+    variable switch_cycles
+    variable switch_pass
+    lassign [phase_times] rise1 fall1 rise2 fall2
+    set ns [lmap time [list $rise1 [expr {$fall1 + $switch_edge}] $rise2 [expr {$fall2 + $switch_edge}]] {
+        format %.6g [expr {$time * 1e9}]
+    }]
+    set n [dict get $spec switch nfet]
+    set p [dict get $spec switch pfet]
+    return [join [list \
+        "S1 nfet W [dict get $n w_um] L [dict get $n l_um] um or pfet W [dict get $p w_um] L [dict get $p l_um] um, S2 nfet" \
+        "phases 0 to [dict get $spec supply_v] V with [format %.6g [expr {$switch_edge * 1e9}]] ns edges in a period of [format %.6g [expr {$switch_period * 1e6}]] us" \
+        "phase 1 from [lindex $ns 0] to [lindex $ns 1] ns and phase 2 from [lindex $ns 2] to [lindex $ns 3] ns" \
+        "q averaged over cycles [expr {$switch_settle + 1}] to [expr {$switch_settle + $switch_cycles}]" \
+        "voltages where the switched node ends phase 1 within [format %.6g [expr {$switch_pass * 1e3}]] mV"] ", "]
+}
+
+# Largest q per volt (fC) of each S1 type, from the drawn gate of its pair
+proc extract::switch_bounds {spec} {
+    variable switch_bound
+    set s2 [expr {[dict get $spec switch nfet w_um] * [dict get $spec switch nfet l_um]}]
+    set bounds {}
+    foreach device {nfet pfet} {
+        set s1 [expr {[dict get $spec switch $device w_um] * [dict get $spec switch $device l_um]}]
+        dict set bounds $device [format %.4g [expr {$switch_bound * ($s1 + $s2)}]]
+    }
+    return $bounds
+}
+
 # Whole extraction
 
 proc extract::finish_job {spec kinds name status} {
     variable results
+    variable drains
     variable ac_temp
     lassign [dict get $kinds $name] kind corner folder biases
     if {$kind in {mim gate}} {
         set temps [list $ac_temp]
+    } elseif {$kind eq "switch"} {
+        set temps [spec::sweep_points [dict get $spec extract switch_temp_c]]
     } else {
         set temps [spec::sweep_points [dict get $spec extract temp_c]]
     }
     set text [ngspice::read_log $folder]
     ngspice::check_log "$kind $corner" $text $temps $status
     switch $kind {
-        nfet - pfet {set rows [read_fet $spec $kind $corner $folder]}
+        nfet - pfet {
+            set rows [read_fet $spec $kind $corner $folder]
+            foreach vds [lrange [dict get $spec extract vds_v] 1 end] {
+                dict set drains $kind $corner $vds [read_fet $spec $kind $corner $folder $vds]
+            }
+        }
         xhigh_po {set rows [read_resistor $spec $corner $text]}
         buffer {set rows [read_buffer $spec $corner $folder]}
         mim {set rows [read_mim $corner $text]}
         gate {set rows [read_gate $spec $corner $text $biases]}
+        switch {set rows [read_switch $spec $corner $text]}
     }
     dict set results $kind $corner $rows
 }
@@ -1084,6 +1420,7 @@ proc extract::run {spec options} {
     variable resistor_columns
     variable buffer_columns
     variable gate_columns
+    variable switch_columns
     variable models
     variable mim_sides
     variable ac_temp
@@ -1109,12 +1446,17 @@ proc extract::run {spec options} {
     set jobs {}
     set kinds {}
     # long runs first, so the short ones fill the gaps at the end
-    foreach kind {nfet pfet xhigh_po buffer mim} {
+    foreach kind {nfet pfet switch xhigh_po buffer mim} {
         foreach corner [dict keys [dict get $spec corners]] {
             set name ${kind}_$corner
             set folder [file join $work $name]
             switch $kind {
                 nfet - pfet {set deck [fet_deck $spec $kind $corner $library]}
+                switch {
+                    set deck [switch_deck $spec $corner $library \
+                        [spec::sweep_points [dict get $spec extract switch_temp_c]] \
+                        [spec::sweep_points [dict get $spec extract switch_v]]]
+                }
                 xhigh_po {set deck [resistor_deck $spec $corner $library]}
                 buffer {set deck [buffer_deck $spec $corner $library]}
                 mim {set deck [mim_deck $spec $corner $library]}
@@ -1126,6 +1468,7 @@ proc extract::run {spec options} {
     }
 
     variable results {}
+    variable drains {}
     ngspice::run_all $jobs [dict get $options jobs] \
         [list [namespace current]::finish_job $spec $kinds]
 
@@ -1149,6 +1492,25 @@ proc extract::run {spec options} {
         }
         check_lengths $device $by_length
     }
+    set further [lassign [dict get $spec extract vds_v] reference]
+    foreach device {nfet pfet} {
+        foreach length [dict get $spec unit $device l_um] {
+            foreach vds $further {
+                set corners [dict map {corner voltages} [dict get $drains $device] {
+                    dict get $voltages $vds $length
+                }]
+                check_fets $device $corners $processes "$device L $length um Vds $vds V"
+            }
+            dict for {corner rows} [dict get $results $device] {
+                set by_vds [dict create $reference [dict get $rows $length]]
+                foreach vds $further {
+                    dict set by_vds $vds [dict get $drains $device $corner $vds $length]
+                }
+                check_drains "$device L $length um $corner" $by_vds $reference
+            }
+        }
+    }
+    check_switches [dict get $results switch] [switch_bounds $spec]
     check_resistors [dict get $results xhigh_po] $levels
     check_buffers [dict get $results buffer] [dict get $spec supply_v] $processes
     check_mims [dict get $results mim] $cap_levels
@@ -1178,6 +1540,11 @@ proc extract::run {spec options} {
                     set what "[dict get $models $kind] W $w um L [format %.6g $length] um"
                     lappend tables [device_table::path $out $kind $length $corner] \
                         "$title ($what, corner $corner)" $fet_columns $rows
+                    foreach vds $further {
+                        lappend tables [device_table::path $out $kind $length $corner $vds] \
+                            "$title ($what, Vds $vds V, vsb 0, corner $corner)" $fet_columns \
+                            [dict get $drains $kind $corner $vds $length]
+                    }
                 }
             }
             continue
@@ -1202,7 +1569,11 @@ proc extract::run {spec options} {
                 }
                 gate {
                     set columns $gate_columns
-                    set what "Cgg at $ac_temp C, Vds [dict get $spec extract vds_v] V, source on bulk, gate at IC $gate_ic (vgs_v) and at 0 V"
+                    set what "Cgg at $ac_temp C, Vds $reference V, source on bulk, gate at IC $gate_ic (vgs_v) and at 0 V"
+                }
+                switch {
+                    set columns $switch_columns
+                    set what [switch_title $spec]
                 }
             }
             set path [file join $out ${kind}_$corner.tsv]

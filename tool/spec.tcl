@@ -8,7 +8,8 @@ namespace eval spec {
     variable levels {low nominal high}
 
     # W and L floors in um: the kit's thick-oxide minimum, and 5 um for a
-    # unit device because narrower ones shift the threshold
+    # unit device because narrower ones shift the threshold. The switches
+    # take the buffer's floor.
     variable device_floor {
         unit   {w_um 5    l_um 0.5}
         buffer {w_um 0.42 l_um 0.5}
@@ -16,7 +17,7 @@ namespace eval spec {
     variable ic_max 0.1
     variable top_keys {
         range_c clock_mhz supply_v current_budget_na lsb_c
-        corners stages unit buffer extract
+        corners stages unit buffer switch extract
     }
     variable optional_keys {size delay}
     variable size_keys {
@@ -260,6 +261,28 @@ proc spec::lengths {key value floor} {
     return $value
 }
 
+# Drain-source voltages of the device tables, the first being the reference
+proc spec::drain_voltages {key value supply} {
+    if {[catch {llength $value} size]} {
+        fail $key "'$value' is not a list of voltages"
+    }
+    if {$size == 0} {
+        fail $key "no drain-source voltage given"
+    }
+    set previous ""
+    foreach vds $value {
+        positive $key $vds
+        if {$previous ne "" && [format %.6g $vds] <= [format %.6g $previous]} {
+            fail $key "voltages must rise, $vds follows $previous"
+        }
+        if {$previous ne "" && $vds > $supply + 1e-9} {
+            fail $key "$vds V is above supply_v $supply V"
+        }
+        set previous $vds
+    }
+    return $value
+}
+
 proc spec::unit_device {key value floor} {
     set device [pairs $key $value]
     exactly $key $device {w_um l_um}
@@ -294,7 +317,7 @@ proc spec::check {spec} {
     }
     dict set spec stages $stages
 
-    foreach group {unit buffer} {
+    foreach group {unit buffer switch} {
         set devices [pairs $group [dict get $spec $group]]
         if {$group eq "buffer"} {
             exactly $group $devices {nfet pfet starve_na}
@@ -303,21 +326,23 @@ proc spec::check {spec} {
             exactly $group $devices {nfet pfet}
         }
         set reader [expr {$group eq "unit" ? "unit_device" : "device"}]
+        set floor [dict get $device_floor [expr {$group eq "unit" ? "unit" : "buffer"}]]
         foreach name {nfet pfet} {
-            dict set devices $name [$reader "$group $name" [dict get $devices $name] \
-                [dict get $device_floor $group]]
+            dict set devices $name [$reader "$group $name" [dict get $devices $name] $floor]
         }
         dict set spec $group $devices
     }
 
     set extract [pairs extract [dict get $spec extract]]
-    exactly extract $extract {temp_c vsb_v vds_v ic resistor_l_um}
+    exactly extract $extract {temp_c vsb_v vds_v ic resistor_l_um switch_v switch_temp_c}
     sweep "extract temp_c" [dict get $extract temp_c] 3
     sweep "extract vsb_v" [dict get $extract vsb_v] 1
-    positive "extract vds_v" [dict get $extract vds_v]
+    drain_voltages "extract vds_v" [dict get $extract vds_v] [dict get $spec supply_v]
     ic_list "extract ic" [dict get $extract ic]
     range "extract resistor_l_um" [dict get $extract resistor_l_um]
     positive "extract resistor_l_um" [lindex [dict get $extract resistor_l_um] 0]
+    sweep "extract switch_v" [dict get $extract switch_v] 2
+    sweep "extract switch_temp_c" [dict get $extract switch_temp_c] 2
     dict set spec extract $extract
 
     if {[dict exists $spec size]} {
@@ -360,9 +385,23 @@ proc spec::check {spec} {
     if {$from < 0} {
         fail "extract vsb_v" "$from V would forward-bias the source junction"
     }
-    set top [expr {$to + [dict get $extract vds_v]}]
-    if {$top > [dict get $spec supply_v] + 1e-9} {
-        fail "extract vsb_v" "source-bulk $to V plus vds_v [dict get $extract vds_v] V is above supply_v [dict get $spec supply_v] V"
+    set reference [lindex [dict get $extract vds_v] 0]
+    if {$to + $reference > [dict get $spec supply_v] + 1e-9} {
+        fail "extract vsb_v" "source-bulk $to V plus vds_v $reference V is above supply_v [dict get $spec supply_v] V"
+    }
+
+    # the switched node sits between VSS and the supply
+    lassign [dict get $extract switch_v] from to
+    if {$from <= 0} {
+        fail "extract switch_v" "$from V must be above 0, where no charge flows"
+    }
+    if {$to > [dict get $spec supply_v] + 1e-9} {
+        fail "extract switch_v" "$to V is above supply_v [dict get $spec supply_v] V"
+    }
+    lassign [dict get $extract switch_temp_c] from to
+    lassign [dict get $extract temp_c] low high
+    if {$from < $low || $to > $high} {
+        fail "extract switch_temp_c" "$from to $to C is not inside the extraction temperatures $low to $high C (extract temp_c)"
     }
     return $spec
 }

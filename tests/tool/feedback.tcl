@@ -32,11 +32,15 @@ proc feedback::predictions {table} {
 
 # predictions: length -> list from feedback::predictions. Every length has
 # its own gate and drain source and shares the source, so one run covers all.
-proc feedback::deck {spec device corner library predictions} {
+# The drain sits at the reference Vds unless drain gives another.
+proc feedback::deck {spec device corner library predictions {drain ""}} {
     set sign [expr {$device eq "pfet" ? -1 : 1}]
     set process [dict get $spec corners $corner process]
     set w [dict get $spec unit $device w_um]
-    set vds [expr {$sign * [dict get $spec extract vds_v]}]
+    if {$drain eq ""} {
+        set drain [lindex [dict get $spec extract vds_v] 0]
+    }
+    set vds [expr {$sign * $drain}]
     set text "* multat feedback: $device units at corner $corner\n.lib $library $process\n"
     dict for {length -} $predictions {
         set tag [device_table::tag $length]

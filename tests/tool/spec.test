@@ -157,7 +157,7 @@ test spec-sweep-3 {two temperatures are too few for the tc fit} -body {
 } -result {key 'extract temp_c': 2 points, at least 3 are needed}
 
 test spec-sweep-4 {three temperatures pass} -body {
-    verdict [edited {{extract temp_c} {-10 20 15}} {size delay}]
+    verdict [edited {{extract temp_c} {-10 20 15} {extract switch_temp_c} {-10 20 30}} {size delay}]
 } -result ok
 
 test spec-sweep-5 {sweep points carry no rounding residue} -body {
@@ -169,7 +169,7 @@ test spec-cross-1 {a sensor range outside the extraction fails} -body {
 } -match glob -result {key 'range_c': -10 to 20 C is not inside*}
 
 test spec-cross-2 {a sensor range on the extraction edges passes} -body {
-    verdict [edited {{extract temp_c} {-10 20 5}} {size delay}]
+    verdict [edited {{extract temp_c} {-10 20 5} {extract switch_temp_c} {-10 20 30}} {size delay}]
 } -result ok
 
 test spec-cross-3 {source-bulk plus drain voltage at the supply passes} -body {
