@@ -995,8 +995,12 @@ proc extract::switch_deck {spec corner library temps volts} {
     set process [dict get $spec corners $corner process]
     set supply [dict get $spec supply_v]
     lassign [phase_times] rise1 fall1 rise2 fall2
-    set width [format %.6g [expr {$fall1 - $rise1 - $switch_edge}]]
-    set pulse "$switch_edge $switch_edge $width $switch_period"
+    set edge [format %.6g $switch_edge]
+    set pulse [join [list $edge $edge [format %.6g [expr {$fall1 - $rise1 - $switch_edge}]] \
+        [format %.6g $switch_period]]]
+    set rise1 [format %.6g $rise1]
+    set rise2 [format %.6g $rise2]
+    set step [format %.6g $switch_step]
 
     set text [deck_head "multat extract: switch charge at corner $corner" $library $process]
     append text "vdd vdd 0 $supply\n"
@@ -1023,7 +1027,7 @@ proc extract::switch_deck {spec corner library temps volts} {
     set body {}
     foreach temp $temps {
         lappend body "option temp=$temp" "echo multat temp = $temp" \
-            "tran $switch_step [format %.6g [expr {$end + $switch_gap}]] 0 $switch_step uic"
+            "tran $step [format %.6g [expr {$end + $switch_gap}]] 0 $step uic"
         set names {}
         foreach device {nfet pfet} {
             foreach index [indices $volts] {
@@ -1266,18 +1270,18 @@ proc extract::read_gate {spec corner text biases} {
     return $rows
 }
 
-# Rows {device w l temp v q} of the voltages each S1 passes, q in fC. The
+# Rows {device w l temp v q} of the voltages each S1 passes, q in fC, from
+# the log of a switch deck of the same temperatures and voltages. The
 # switched node must end phase 1 within switch_pass of the source and phase 2
 # within switch_pass of VSS. The voltages an S1 passes must be one run of
 # the sweep, and at least one.
-proc extract::read_switch {spec corner text} {
+proc extract::read_switch {spec corner text temps volts} {
     variable switch_meter
     variable switch_cycles
     variable switch_pass
     set values [ngspice::read_prints "switch $corner" $text]
-    set volts [spec::sweep_points [dict get $spec extract switch_v]]
     set rows {}
-    foreach temp [spec::sweep_points [dict get $spec extract switch_temp_c]] {
+    foreach temp $temps {
         foreach device {nfet pfet} {
             set where "switch $corner $device at $temp C"
             set passed {}
@@ -1409,7 +1413,10 @@ proc extract::finish_job {spec kinds name status} {
         buffer {set rows [read_buffer $spec $corner $folder]}
         mim {set rows [read_mim $corner $text]}
         gate {set rows [read_gate $spec $corner $text $biases]}
-        switch {set rows [read_switch $spec $corner $text]}
+        switch {
+            set rows [read_switch $spec $corner $text $temps \
+                [spec::sweep_points [dict get $spec extract switch_v]]]
+        }
     }
     dict set results $kind $corner $rows
 }
