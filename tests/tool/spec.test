@@ -42,7 +42,8 @@ foreach key $spec::top_keys {
 }
 
 foreach path {{corners ss cap} {stages ctat} {unit nfet w_um} {buffer pfet} {buffer starve_na}
-              {extract ic} {extract resistor_l_um}} {
+              {extract ic} {extract resistor_l_um} {switch nfet} {switch pfet l_um}
+              {extract vds_v} {extract switch_v} {extract switch_temp_c}} {
     test "spec-missing-[join $path -]" "a missing [join $path] is named" -body {
         verdict [edited {} [list $path]]
     } -result "key '[join $path]': missing"
@@ -269,6 +270,79 @@ foreach {name path value expected} {
 test spec-length-15 {lengths that are not a list fail} -body {
     verdict [edited [list {unit pfet l_um} "1 \{2"]]
 } -result "key 'unit pfet l_um': '1 \{2' is not a list of lengths"
+
+# Drain-source voltages: the first is the reference, the rest rise up to the
+# supply
+
+foreach {name value expected} {
+    1  {}          {key 'extract vds_v': no drain-source voltage given}
+    2  {0.5}       ok
+    3  {0.5 1.8}   ok
+    4  {0.5 1.801} {key 'extract vds_v': 1.801 V is above supply_v 1.8 V}
+    5  {1.5 0.5}   {key 'extract vds_v': voltages must rise, 0.5 follows 1.5}
+    6  {0.5 0.5}   {key 'extract vds_v': voltages must rise, 0.5 follows 0.5}
+    7  {0.5 1.0000001 1} {key 'extract vds_v': voltages must rise, 1 follows 1.0000001}
+    8  {0.5 x}     {key 'extract vds_v': 'x' is not a number}
+    9  {0.5 -1}    {key 'extract vds_v': -1 must be above 0}
+    10 {0.5 1 1.5} ok
+} {
+    test spec-vds-$name "drain-source voltages {$value}" -body {
+        verdict [edited [list {extract vds_v} $value]]
+    } -result $expected
+}
+
+test spec-vds-11 {a list that is no list fails} -body {
+    verdict [edited [list {extract vds_v} "0.5 \{1"]]
+} -result "key 'extract vds_v': '0.5 \{1' is not a list of voltages"
+
+test spec-vds-12 {only the reference counts against the source-bulk sweep} -body {
+    list [verdict [edited {{extract vsb_v} {0 1.3 0.1} {extract vds_v} {0.5 1.8}}]] \
+        [verdict [edited {{extract vsb_v} {0 1.3 0.1} {extract vds_v} {0.51 1.8}}]]
+} -result {ok {key 'extract vsb_v': source-bulk 1.3 V plus vds_v 0.51 V is above supply_v 1.8 V}}
+
+# Switches and their sweeps
+
+foreach {name path value expected} {
+    1 {switch nfet w_um} 0.41 {key 'switch nfet w_um': 0.41 is below the minimum of 0.42}
+    2 {switch nfet w_um} 0.42 ok
+    3 {switch pfet l_um} 0.49 {key 'switch pfet l_um': 0.49 is below the minimum of 0.5}
+    4 {switch pfet l_um} 0.5  ok
+    5 {switch pfet w_um} 1um  {key 'switch pfet w_um': '1um' is not a number}
+    6 {switch nokit}     {w_um 1 l_um 0.5} {key 'switch nokit': unknown key (expected one of: nfet pfet)}
+    7 {switch nfet l_um} {}   {key 'switch nfet l_um': '' is not a number}
+} {
+    test spec-switch-$name "[join $path] of {$value}" -body {
+        verdict [edited [list $path $value]]
+    } -result $expected
+}
+
+foreach {name value expected} {
+    1 {0.1 1.7 0.1}      ok
+    2 {0.1 1.8 0.1}      ok
+    3 {0.1 1.805 0.005}  {key 'extract switch_v': 1.805 V is above supply_v 1.8 V}
+    4 {0 1.7 0.1}        {key 'extract switch_v': 0 V must be above 0, where no charge flows}
+    5 {0.01 1.7 0.01}    ok
+    6 {0.1 1.7}          {key 'extract switch_v': '0.1 1.7' must be three numbers {from to step}}
+    7 {0.1 1.7 x}        {key 'extract switch_v': 'x' is not a number}
+    8 {1.7 0.1 0.1}      {key 'extract switch_v': reversed range 1.7 to 0.1 (from must be below to)}
+} {
+    test spec-switch-v-$name "node voltages {$value}" -body {
+        verdict [edited [list {extract switch_v} $value]]
+    } -result $expected
+}
+
+foreach {name value expected} {
+    1 {-40 85 62.5}       ok
+    2 {-40.5 85 62.75}    {key 'extract switch_temp_c': -40.5 to 85 C is not inside the extraction temperatures -40 to 85 C (extract temp_c)}
+    3 {-40 85.5 62.75}    {key 'extract switch_temp_c': -40 to 85.5 C is not inside the extraction temperatures -40 to 85 C (extract temp_c)}
+    4 {27 27 1}           {key 'extract switch_temp_c': reversed range 27 to 27 (from must be below to)}
+    5 {-40 85}            {key 'extract switch_temp_c': '-40 85' must be three numbers {from to step}}
+    6 {-40 85 62.5C}      {key 'extract switch_temp_c': '62.5C' is not a number}
+} {
+    test spec-switch-temp-$name "switch temperatures {$value}" -body {
+        verdict [edited [list {extract switch_temp_c} $value]]
+    } -result $expected
+}
 
 # Inversion coefficients
 
