@@ -33,7 +33,8 @@ proc same_rows {first second} {
     return same
 }
 
-set small_tables {nfet_l1 nfet_l4 pfet_l1 pfet_l4 xhigh_po buffer mim gate}
+set small_tables {nfet_l1 nfet_l4 pfet_l1 pfet_l4 nfet_l1_vds1p5 nfet_l4_vds1p5 pfet_l1_vds1p5
+    pfet_l4_vds1p5 xhigh_po buffer mim gate switch}
 
 foreach kind $small_tables {
     test ngspice-reproduce-$kind "the committed $kind table is reproduced" -body {
@@ -54,7 +55,7 @@ test ngspice-reproduce-rows {row counts agree} -body {
         lappend counts [llength [dict get [table::read [file join $small out ${kind}_tt.tsv]] rows]]
     }
     list $counts [lsort [glob -directory [file join $small out] -tails *.tsv]]
-} -result {{105 105 105 105 3 3 1 4} {buffer_tt.tsv gate_tt.tsv mim_tt.tsv nfet_l1_tt.tsv nfet_l4_tt.tsv pfet_l1_tt.tsv pfet_l4_tt.tsv xhigh_po_tt.tsv}}
+} -match glob -result {{105 105 105 105 15 15 15 15 3 3 1 4 *} {buffer_tt.tsv gate_tt.tsv mim_tt.tsv nfet_l1_tt.tsv nfet_l1_vds1p5_tt.tsv nfet_l4_tt.tsv nfet_l4_vds1p5_tt.tsv pfet_l1_tt.tsv pfet_l1_vds1p5_tt.tsv pfet_l4_tt.tsv pfet_l4_vds1p5_tt.tsv switch_tt.tsv xhigh_po_tt.tsv}}
 
 # Real ngspice output, garbled or cut after the run
 
@@ -116,6 +117,22 @@ test ngspice-garbled-6 {a real gate log without one print fails} -body {
     failure {extract::read_gate [small_spec] tt $text $biases}
 } -result {gate tt at 27 C: ngspice printed no imag(i(vzero_pfet_l4))}
 
+test ngspice-garbled-7 {a garbled charge reading in a real switch log names corner and temperature} -body {
+    set text [ngspice::read_log [file join $small run switch_tt]]
+    if {![regsub -line {^(end_pfet_12 = -\S)} $text {\1#} text]} {
+        error "the switch log holds no reading of the pfet at 1.3 V"
+    }
+    set spec [small_spec]
+    failure {extract::read_switch $spec tt $text {-13 7 27} [spec::sweep_points [dict get $spec extract switch_v]]}
+} -match glob -result {switch tt at -13 C: cannot read 'end_pfet_12 = -*#*'}
+
+test ngspice-garbled-8 {a real switch log that stops before its last temperature fails} -body {
+    set text [ngspice::read_log [file join $small run switch_tt]]
+    set text [string range $text 0 [string first "multat temp = 27" $text]-1]
+    list [failure {ngspice::check_log "switch tt" $text {-13 7 27} 0}] \
+        [failure {extract::read_switch [small_spec] tt $text {-13 7 27} [spec::sweep_points {0.1 1.7 0.1}]}]
+} -result {{switch tt at 27 C: ngspice printed no result} {switch tt at 27 C: ngspice printed no start_nfet_0}}
+
 # Runs that fail, and the thread count
 
 proc run_one {folder context} {
@@ -168,12 +185,13 @@ test ngspice-fail-2 {a deck that never reaches its result names the temperature}
 set spec [spec::read [file join $root spec tsense.spec]]
 set corners [dict get $spec corners]
 
-# corner -> rows of one kind; a device needs its length
-proc full_rows {kind {length ""}} {
+# corner -> rows of one kind; a device needs its length, and a further
+# table its Vds
+proc full_rows {kind {length ""} {vds ""}} {
     set results {}
     dict for {corner -} $::corners {
         if {$kind in {nfet pfet}} {
-            set path [device_table::path $::full $kind $length $corner]
+            set path [device_table::path $::full $kind $length $corner $vds]
         } else {
             set path [file join $::full ${kind}_$corner.tsv]
         }
@@ -202,6 +220,28 @@ test ngspice-full-1 {the full tables pass the physics checks at every corner} -b
     extract::check_buffers [full_rows buffer] [dict get $spec supply_v] $processes
     extract::check_mims [full_rows mim] [dict map {corner setting} $corners {dict get $setting cap}]
     extract::check_gates [full_rows gate]
+    extract::check_switches [full_rows switch] [extract::switch_bounds $spec]
+} -result {}
+
+test ngspice-full-4 {the tables at the further Vds pass the physics and drain checks} -body {
+    set processes [dict map {corner setting} $corners {dict get $setting process}]
+    set further [lassign [dict get $spec extract vds_v] reference]
+    foreach device {nfet pfet} {
+        foreach length [dict get $spec unit $device l_um] {
+            set by_corner {}
+            foreach vds $further {
+                set rows [full_rows $device $length $vds]
+                extract::check_fets $device $rows $processes "$device L $length um Vds $vds V"
+                dict for {corner table} $rows {
+                    dict set by_corner $corner $vds $table
+                }
+            }
+            dict for {corner reference_rows} [full_rows $device $length] {
+                extract::check_drains "$device L $length um $corner" \
+                    [dict merge [dict create $reference $reference_rows] [dict get $by_corner $corner]] $reference
+            }
+        }
+    }
 } -result {}
 
 test ngspice-full-3 {every unit is biased at the gate voltage of its table at IC 0.01 and 27 C} -body {
@@ -243,16 +283,23 @@ test ngspice-mim-hand-1 {MIM area term and the 10 um square against the kit's pa
 # A starved stage switches where its input device carries the starving
 # current, so its threshold is a second reading of the device tables: the nfet
 # gate voltage at that current, and the supply less the pfet's
-test ngspice-full-2 {every unit length has a full table at every corner} -body {
+test ngspice-full-2 {every unit length has a full table at every corner and Vds, and every corner a switch table} -body {
     set missing {}
     foreach device {nfet pfet} {
         foreach length [dict get $spec unit $device l_um] {
             dict for {corner -} $corners {
-                set path [device_table::path $full $device $length $corner]
-                if {![file exists $path]} {
-                    lappend missing [file tail $path]
+                foreach vds [concat {{}} [lrange [dict get $spec extract vds_v] 1 end]] {
+                    set path [device_table::path $full $device $length $corner $vds]
+                    if {![file exists $path]} {
+                        lappend missing [file tail $path]
+                    }
                 }
             }
+        }
+    }
+    dict for {corner -} $corners {
+        if {![file exists [switch_table::path $full $corner]]} {
+            lappend missing switch_$corner.tsv
         }
     }
     set missing
@@ -381,6 +428,140 @@ test ngspice-feedback-count {every device, corner and length was simulated} -bod
     }
     set count
 } -result [expr {3 * [llength [dict keys $corners]] * ([llength [dict get $spec unit nfet l_um]] + [llength [dict get $spec unit pfet l_um]])}]
+
+# Feedback at other drain voltages: three points at vsb 0 per device, corner
+# and length, at the further table's Vds from that table, and at 1 V and
+# 0.35 V from the reference moved by the drain shift. One run per device and
+# corner holds every length and drain voltage.
+set drain_error ""
+set drain_simulated {}
+set drain_predicted {}
+set drain_voltages [list [lindex [dict get $spec extract vds_v] end] 1.0 0.35]
+try {
+    set library [ngspice::library]
+    set jobs {}
+    foreach device {nfet pfet} {
+        dict for {corner -} $corners {
+            foreach length [dict get $spec unit $device l_um] {
+                set tables [device_table::drain_tables $full $device $length $corner [dict get $spec extract vds_v]]
+                foreach drain $drain_voltages {
+                    dict set drain_predicted $device $corner $length $drain \
+                        [feedback::drain_predictions $tables $drain]
+                }
+            }
+            set folder [scratch feedback_drain/${device}_$corner]
+            ngspice::prepare $folder [feedback::drain_deck $spec $device $corner $library \
+                [dict get $drain_predicted $device $corner]]
+            lappend jobs [list "$device $corner" $folder]
+        }
+    }
+    ngspice::run_all $jobs [expr {min([ngspice::processors], 4)}] [list apply {{name status} {
+        lassign $name device corner
+        set folder [file join $::root build extract test feedback_drain ${device}_$corner]
+        set text [ngspice::read_log $folder]
+        set temps [lmap point $feedback::drain_points {lindex $point 0}]
+        ngspice::check_log $name $text $temps $status
+        dict set ::drain_simulated $device $corner [ngspice::read_prints $name $text]
+    }}]
+} on error message {
+    set drain_error $message
+}
+
+# Gate voltage misses in mV of the drain feedback points of one unit, as
+# "corner Vds temperature miss" for those over 1 mV
+proc drain_misses {device length drains} {
+    if {$::drain_error ne ""} {
+        error $::drain_error
+    }
+    set sign [expr {$device eq "pfet" ? 1 : -1}]
+    set misses {}
+    dict for {corner -} $::corners {
+        set table [device_table::load [device_table::path $::full $device $length $corner]]
+        foreach drain $drains {
+            set name [device_table::tag $length]_[device_table::vds_tag $drain]
+            foreach point [dict get $::drain_predicted $device $corner $length $drain] {
+                lassign $point temp vgs prediction
+                set current [expr {$sign * [dict get $::drain_simulated $device $corner $temp i(vds_$name)]}]
+                set eta [lindex [device_table::at $table $temp 0] 1 3]
+                set miss [expr {1e3 * [feedback::gate_miss $prediction $current $eta $temp]}]
+                if {abs($miss) > 1.0} {
+                    lappend misses [format "%s Vds %s V %s C: %.2f mV" $corner $drain $temp $miss]
+                }
+            }
+        }
+    }
+    return $misses
+}
+
+foreach device {nfet pfet} {
+    foreach length [dict get $spec unit $device l_um] {
+        set tag [device_table::tag $length]
+        set further [lindex $drain_voltages 0]
+        test ngspice-drain-table-$device-$tag "$device L $length um at Vds $further V within 1 mV of the further table at every corner" -body {
+            drain_misses $device $length [list $further]
+        } -result {}
+        test ngspice-drain-shift-$device-$tag "$device L $length um at Vds 1 and 0.35 V within 1 mV of the drain shift at every corner" -body {
+            drain_misses $device $length {1.0 0.35}
+        } -result {}
+    }
+}
+
+# Second simulation of the switch charge: the same pairs at tt and 27 C, once
+# bare and once with an ideal 100 fF capacitor on every switched node, which
+# must draw 100 fF times V more per cycle
+set switch_error ""
+set switch_rows {}
+set switch_volts {0.2 0.4 1.4 1.6}
+try {
+    set library [ngspice::library]
+    set bare [extract::switch_deck $spec tt $library 27 $switch_volts]
+    set loads {}
+    foreach device {nfet pfet} {
+        foreach index [extract::indices $switch_volts] {
+            append loads "cload_${device}_$index x_${device}_$index 0 100f\n"
+        }
+    }
+    set loaded [string map [list "\n.control\n" "\n$loads.control\n"] $bare]
+    if {$loaded eq $bare} {
+        error "the switch deck has no control section to put the loads before"
+    }
+    set jobs {}
+    foreach name {bare loaded} {
+        set folder [scratch switch_load/$name]
+        ngspice::prepare $folder [set $name]
+        lappend jobs [list $name $folder]
+    }
+    ngspice::run_all $jobs 2 [list apply {{name status} {
+        set folder [file join $::root build extract test switch_load $name]
+        set text [ngspice::read_log $folder]
+        ngspice::check_log "switch $name" $text {27} $status
+        dict set ::switch_rows $name [extract::read_switch $::spec tt $text {27} $::switch_volts]
+    }}]
+} on error message {
+    set switch_error $message
+}
+
+test ngspice-switch-load-1 {100 fF on the switched node draws 100 fF times V more, within 1 percent} -body {
+    if {$switch_error ne ""} {
+        error $switch_error
+    }
+    set bare {}
+    foreach row [dict get $switch_rows bare] {
+        lassign $row device - - - v q
+        dict set bare $device $v $q
+    }
+    set result {}
+    foreach row [dict get $switch_rows loaded] {
+        lassign $row device - - - v q
+        if {![dict exists $bare $device $v]} {
+            continue
+        }
+        set added [expr {$q - [dict get $bare $device $v]}]
+        set expected [expr {100.0 * $v}]
+        lappend result $device $v [expr {abs($added / $expected - 1) < 0.01}]
+    }
+    set result
+} -result {nfet 0.2 1 nfet 0.4 1 pfet 1.4 1 pfet 1.6 1}
 
 # The card's columns against the card by hand: tc1 = -1.47e-3 - 5e-7 rsh with
 # rsh 2000, 2300 or 1700 ohm/sq at the nominal, high and low sections
