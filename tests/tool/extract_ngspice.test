@@ -508,10 +508,48 @@ foreach device {nfet pfet} {
 
 # Second simulation of the switch charge: the same pairs at tt and 27 C, once
 # bare and once with an ideal 100 fF capacitor on every switched node, which
-# must draw 100 fF times V more per cycle
+# must draw 100 fF times V more per cycle. Three more runs of the deck at
+# other voltages read the meters at every cycle end, and the saved current's
+# trapezoid integral beside them, at steps of 2, 0.5 and 0.2 ns.
 set switch_error ""
 set switch_rows {}
+set switch_texts {}
 set switch_volts {0.2 0.4 1.4 1.6}
+set study_volts {0.1 0.4 1.0 1.5}
+set study_steps {coarse 2e-9 kept 0.5e-9 fine 0.2e-9}
+
+proc study_deck {library step} {
+    set saved $extract::switch_step
+    set extract::switch_step $step
+    try {
+        set deck [extract::switch_deck $::spec tt $library 27 $::study_volts]
+    } finally {
+        set extract::switch_step $saved
+    }
+    set lines {}
+    set names {}
+    foreach device {nfet pfet} {
+        foreach index [extract::indices $::study_volts] {
+            set name ${device}_$index
+            set last [expr {$extract::switch_settle + $extract::switch_cycles}]
+            for {set cycle 1} {$cycle <= $last} {incr cycle} {
+                set time [format %.6g [expr {$cycle * $extract::switch_period}]]
+                lappend lines "meas tran cycle${cycle}_$name find v(meter_$name) at=$time"
+                lappend names cycle${cycle}_$name
+            }
+            set from [format %.6g [expr {$extract::switch_settle * $extract::switch_period}]]
+            set to [format %.6g [expr {$last * $extract::switch_period}]]
+            lappend lines "meas tran integral_$name integ i(va_$name) from=$from to=$to"
+            lappend names integral_$name
+        }
+    }
+    set study [string map [list "\nprint " "\n[join $lines \n]\nprint [join $names] "] $deck]
+    if {$study eq $deck} {
+        error "the switch deck prints nothing to add the cycle readings to"
+    }
+    return $study
+}
+
 try {
     set library [ngspice::library]
     set bare [extract::switch_deck $spec tt $library 27 $switch_volts]
@@ -531,15 +569,82 @@ try {
         ngspice::prepare $folder [set $name]
         lappend jobs [list $name $folder]
     }
-    ngspice::run_all $jobs 2 [list apply {{name status} {
+    foreach {name step} $study_steps {
+        set folder [scratch switch_load/$name]
+        ngspice::prepare $folder [study_deck $library $step]
+        lappend jobs [list $name $folder]
+    }
+    ngspice::run_all $jobs 3 [list apply {{name status} {
         set folder [file join $::root build extract test switch_load $name]
         set text [ngspice::read_log $folder]
         ngspice::check_log "switch $name" $text {27} $status
-        dict set ::switch_rows $name [extract::read_switch $::spec tt $text {27} $::switch_volts]
+        set volts [expr {$name in {bare loaded} ? $::switch_volts : $::study_volts}]
+        dict set ::switch_rows $name [extract::read_switch $::spec tt $text {27} $volts]
+        dict set ::switch_texts $name $text
     }}]
 } on error message {
     set switch_error $message
 }
+
+# Charge of every cycle in fC of each passed study point: device -> v -> list
+proc cycle_charges {name} {
+    set values [ngspice::read_prints "switch $name" [dict get $::switch_texts $name]]
+    set result {}
+    foreach row [dict get $::switch_rows $name] {
+        lassign $row device - - - v
+        set index [lsearch -exact -real $::study_volts $v]
+        set previous 0.0
+        set charges {}
+        for {set cycle 1} {[dict exists $values 27 cycle${cycle}_${device}_$index]} {incr cycle} {
+            set meter [dict get $values 27 cycle${cycle}_${device}_$index]
+            lappend charges [expr {($previous - $meter) * $extract::switch_meter * 1e15}]
+            set previous $meter
+        }
+        dict set result $device $v $charges
+    }
+    return $result
+}
+
+test ngspice-switch-settle-1 {after the first cycle every cycle draws the averaged charge within 0.001 fC} -body {
+    if {$switch_error ne ""} {
+        error $switch_error
+    }
+    set charges [cycle_charges kept]
+    set misses {}
+    foreach row [dict get $switch_rows kept] {
+        lassign $row device - - - v q
+        set cycles [dict get $charges $device $v]
+        if {[llength $cycles] != $extract::switch_settle + $extract::switch_cycles} {
+            lappend misses "$device $v V: [llength $cycles] cycles read"
+            continue
+        }
+        foreach cycle [lrange $cycles 1 end] {
+            if {abs($cycle - $q) > 0.001} {
+                lappend misses [format "%s %s V: %.5f fC against %.5f fC" $device $v $cycle $q]
+            }
+        }
+    }
+    list [llength [dict get $switch_rows kept]] $misses
+} -result {5 {}}
+
+test ngspice-switch-step-1 {the charge at the kept step agrees with 0.2 ns within 0.005 fC} -body {
+    if {$switch_error ne ""} {
+        error $switch_error
+    }
+    set fine {}
+    foreach row [dict get $switch_rows fine] {
+        lassign $row device - - - v q
+        dict set fine $device $v $q
+    }
+    set misses {}
+    foreach row [dict get $switch_rows kept] {
+        lassign $row device - - - v q
+        if {![dict exists $fine $device $v] || abs($q - [dict get $fine $device $v]) > 0.005} {
+            lappend misses "$device $v V"
+        }
+    }
+    set misses
+} -result {}
 
 test ngspice-switch-load-1 {100 fF on the switched node draws 100 fF times V more, within 1 percent} -body {
     if {$switch_error ne ""} {
