@@ -51,9 +51,9 @@ namespace eval extract {
     variable gate_area_band {0.5 4.0}
 
     # The drain conductance raises the whole gate sweep, knee included, so
-    # ispec rises with Vds: by 1.3 percent per volt for the 8 um nfet and
-    # 19.5 percent for the 0.5 um nfet at ss. We allow up to 25 percent per
-    # volt above the reference.
+    # ispec rises with Vds: by 1.2 percent per volt for the 8 um nfet and up
+    # to 19.5 percent for the 0.5 um nfet at ss. We allow up to 25 percent
+    # per volt above the reference.
     variable drain_ispec_rise 0.25
 
     # switch charge: clock period, phase edges and the dead time at each end
@@ -65,8 +65,8 @@ namespace eval extract {
     variable switch_cycles 4
 
     # The switch edges need steps of 0.5 ns or less. At 2 ns the charge per
-    # cycle moves by up to 0.03 fC, a quarter of the reading at 0.1 V, and at
-    # 0.2 ns by 0.0011 fC.
+    # cycle moves by up to 0.034 fC, a quarter of the reading at 0.1 V, and at
+    # 0.2 ns by 0.001 fC.
     variable switch_step 0.5e-9
 
     # a voltage passes when the switched node ends phase 1 this close to it
@@ -982,7 +982,7 @@ proc extract::switch_device {spec device} {
 # source, so one transient per temperature reads them all. We read the
 # charge from a meter capacitor rather than integrating the saved current,
 # because the meter is integrated with the simulator's own steps, while the
-# trapezoid rule over the saved points missed by up to 0.045 fC even at 0.2 ns
+# trapezoid rule over the saved points missed by up to 0.034 fC even at 0.2 ns
 # steps. The transient starts from zero (uic), and the first cycles are left
 # out for that.
 proc extract::switch_deck {spec corner library temps volts} {
