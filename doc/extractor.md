@@ -326,6 +326,6 @@ With the tables at 1.5 V and the switch decks, on the 8-core machine, at the com
 | `bin/multat extract -jobs 3 -out tests/cases/extract tests/cases/extract/small.spec`, commit 2d3419a | 36.2 | 16.8 |
 | ngspice, nfet deck at tt with five lengths and the sweeps at 1.5 V, commit 128a81e | 20.9 | 20.9 |
 | ngspice, switch deck at tt, three temperatures, commit 128a81e | 13.6 | 13.6 |
-| `tclsh tests/all.tcl -ngspice` (tables present), held to 3 cores with taskset, commit 11b4f00 | 182.2 | 103.0 |
+| `tclsh tests/all.tcl -ngspice` (tables present), held to 3 cores with taskset, commit 27e5a40 | 186.4 | 105.9 |
 
-The sweeps at 1.5 V add about 1.4 s to each of the six device decks. The three switch decks add about 14 s each and start with the long runs, so the whole extraction grows by a third in CPU time and by 22 s of wall time at `-jobs 3`. The ngspice tests add the drain feedback runs, six of a few seconds, and the two switch decks with and without the 100 fF loads.
+The sweeps at 1.5 V add about 1.4 s to each of the six device decks. The three switch decks add about 14 s each and start with the long runs, so the whole extraction grows by a third in CPU time and by 22 s of wall time at `-jobs 3`. The ngspice tests add the drain feedback runs, six of a few seconds, the switch deck with and without the 100 fF loads, and the three runs of the settle and step tests.
