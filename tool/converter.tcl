@@ -1,28 +1,75 @@
-# multat converters: the input voltage of a delay path to its discharge current
+# multat converters: the input voltage of a delay path to the current that
+# moves its ramp
 
 package require Tcl 8.6
 package provide multat::converter 0.1
 
 namespace eval converter {
-    variable kinds {xhigh_po}
+    variable kinds {switched xhigh_po}
 
     # the card states tc1 and tc2 about this temperature (C)
     variable tnom 25.0
 
     variable tolerance 1e-6
+
+    # source march of a copy device (V)
+    variable march_step 0.001
+
+    # ramp integration: Simpson intervals from VSS to the threshold
+    variable ramp_steps 16
+
+    # samples per converter period of the node A waveform
+    variable wave_steps 400
+
+    # loaded switch tables, keyed by file
+    variable switches {}
 }
 
 proc converter::fail {message} {
     return -code error -errorcode {MULTAT CONVERTER} $message
 }
 
-# Device names of a path (p or c): follower, replica diode, its feed from
-# vbp, the sink on vbn that takes the feed back out of the input node,
-# resistor, capacitor, buffer input and buffer starve
+# Device names of a path (p or c) for the xhigh_po converter: follower,
+# replica diode, its feed from vbp, the sink on vbn that takes the feed back
+# out of the input node, resistor, capacitor, buffer input and buffer starve
 proc converter::names {path} {
     set tag [string toupper $path]
     return [dict create follower MF$tag replica MR$tag feed MG$tag sink MK$tag \
         resistor R$path capacitor C$path input MB$tag starve MS$tag]
+}
+
+# Device names of the switched converter of a path. PTAT: the copy MD1, the
+# mirror MD2 (diode) and MD3. CTAT: the copy MD6, its bias MD9, the pass MD7,
+# the mirror copy MD8 and the sink MD10 that takes MD6's bias back out of
+# the ramp. Both: the switches to node A and to VSS, the switched and the
+# smoothing capacitor, the ramp capacitor, the precharge switch with the
+# inverter that drives it from st, and the buffer's two stages.
+proc converter::switched_names {path} {
+    set tag [string toupper $path]
+    set names [dict create \
+        pass_switch MW${tag}1 ground_switch MW${tag}2 \
+        switched CW$tag smoothing CA$tag capacitor C$path \
+        precharge MQ$tag st_high MI${tag}1 st_low MI${tag}2 \
+        input MB$tag starve MS$tag out_high MO${tag}1 out_low MO${tag}2]
+    if {$path eq "p"} {
+        dict set names copy MD1
+        dict set names diode MD2
+        dict set names mirror MD3
+    } else {
+        dict set names copy MD6
+        dict set names bias MD9
+        dict set names pass MD7
+        dict set names mirror MD8
+        dict set names sink MD10
+        dict set names phase_high MI${tag}3
+        dict set names phase_low MI${tag}4
+        dict set names zero_resistor RZ$tag
+        dict set names zero_capacitor CZ$tag
+        dict set names hold MH$tag
+        dict set names hold_high MH${tag}1
+        dict set names hold_low MH${tag}2
+    }
+    return $names
 }
 
 # Gate-source voltage of units at a current. Above the table's top
@@ -83,14 +130,30 @@ proc converter::follower_source {table temp gate units resistance {current ""}} 
     return [expr {0.5 * ($low + $high)}]
 }
 
-# One conversion point: voltage in, current and its temperature factor out.
-# kind is the converter type; devices the path cell's sizes; bias the
-# current source's figures at the same corner, temperature and supply.
-proc converter::current {kind path devices folder corner temp vin set bias} {
+# One conversion point: the path's current and the figures that go with it.
+# context holds devices (the path cell's sizes), sizes (every cell), spec,
+# folder, corner, temp, vdd, point (the core's predictions at the same
+# corner, temperature and supply) and set (extracted or card).
+proc converter::current {kind path context} {
     variable kinds
     if {$kind ni $kinds} {
         fail "unknown converter '$kind' (known: $kinds)"
     }
+    if {$kind eq "xhigh_po"} {
+        return [resistor_current $path $context]
+    }
+    if {$path eq "p"} {
+        return [copy_path $context]
+    }
+    return [follower_path $context]
+}
+
+# The comparison case: NMOS follower and replica on an xhigh_po serpentine
+proc converter::resistor_current {path context} {
+    dict with context {}
+    set kind [expr {$path eq "p" ? "ptat" : "ctat"}]
+    set vin [dict get $point $kind output]
+    set bias [dict get $point bias]
     set names [names $path]
     foreach role {follower replica feed sink resistor} {
         set name [dict get $names $role]
@@ -116,5 +179,569 @@ proc converter::current {kind path devices folder corner temp vin set bias} {
     set ic [lindex [solve::operating $table $temp [expr {min($source, [lindex [dict get $table vsbs] end])}] $current $units] 4]
     return [dict create current $current factor $factor resistance $resistance \
         source $source gate $gate replica_current $feed_current \
-        injected [expr {$feed_current - $sink_current}] ic $ic]
+        injected [expr {$feed_current - $sink_current}] ic $ic vin $vin]
+}
+
+# Switched converter: pieces
+
+proc converter::device {devices name role} {
+    if {![dict exists $devices $name]} {
+        fail "the switched converter has no $role $name"
+    }
+    return [dict get $devices $name]
+}
+
+# Source move of a device at fixed gate and bulk from carrying start to
+# carrying target, positive away from the bulk (where the current falls).
+# Each step changes ln I by dV / (m VT), m read from the table at that
+# source-bulk voltage and current.
+proc converter::move {table temp vsb start units target} {
+    variable march_step
+    if {$start <= 0 || $target <= 0} {
+        fail "a copy device needs positive currents ([format %.3g $start] and [format %.3g $target] A) at $temp C"
+    }
+    set vt [solve::thermal_voltage $temp]
+    set wanted [expr {log($start / $target)}]
+    set sign [expr {$wanted >= 0 ? 1 : -1}]
+    set wanted [expr {abs($wanted)}]
+    set done 0.0
+    set v $vsb
+    set current $start
+    set top [lindex [dict get $table vsbs] end]
+    while {$done < $wanted} {
+        set middle [expr {max(0.0, min($top, $v + 0.5 * $sign * $march_step))}]
+        set m [lindex [solve::operating $table $temp $middle $current $units] 2]
+        set change [expr {$march_step / ($m * $vt)}]
+        if {$done + $change >= $wanted} {
+            set v [expr {$v + $sign * $march_step * ($wanted - $done) / $change}]
+            break
+        }
+        set done [expr {$done + $change}]
+        set current [expr {$current * exp(-$sign * $change)}]
+        set v [expr {$v + $sign * $march_step}]
+        if {$v < -0.3} {
+            fail "a copy device's source would pass 0.3 V beyond its bulk at $temp C"
+        }
+        if {abs($v - $vsb) > 1.5} {
+            fail "a copy device's source would move more than 1.5 V at $temp C"
+        }
+    }
+    return [expr {$v - $vsb}]
+}
+
+# Conductance figures of units at a current, source-bulk voltage and
+# drain-source voltage: gate transconductance with the EKV factor for
+# moderate inversion, source transconductance at fixed gate and bulk, and
+# the output conductance from the drain shift of the gate voltage
+proc converter::small_signal {folder type l corner temp vsb current units vds} {
+    set table [solve::table $folder $type $l $corner]
+    lassign [solve::operating $table $temp [expr {min($vsb, [lindex [dict get $table vsbs] end])}] $current $units] vgs eta m ispec ic
+    set vt [solve::thermal_voltage $temp]
+    set moderate [expr {2.0 / (1.0 + sqrt(1.0 + 4.0 * $ic))}]
+    set gm [expr {$current / ($eta * $vt) * $moderate}]
+    set gs [expr {$current / ($m * $vt) * $moderate}]
+    set shift [solve::drain_shift $folder $type $l $corner $temp $ic $vds]
+    set slope [solve::drain_slope $folder $type $l $corner $temp $ic $vds]
+    set gds [expr {-$slope * $gm}]
+    return [dict create vgs [expr {$vgs + $shift}] eta $eta m $m ic $ic gm $gm gs $gs gds $gds shift $shift]
+}
+
+# Current of a mirror output against its reference device on the same gate:
+# ratio of units, and the drain shift between their drain-source voltages
+proc converter::mirrored {folder type l corner temp current units ratio vds vds_reference} {
+    set figures [small_signal $folder $type $l $corner $temp 0.0 $current $units $vds_reference]
+    set ic [dict get $figures ic]
+    set shift [expr {[solve::drain_shift $folder $type $l $corner $temp $ic $vds] - [dict get $figures shift]}]
+    return [expr {$current * $ratio * exp(-$shift * [dict get $figures gm] / $current)}]
+}
+
+# A weak-inversion sink on a bias line: the drain shift against the line's
+# diode, and below a few VT of drain voltage the factor 1 - exp(-Vds / VT)
+proc converter::sink_current {folder type l corner temp unit units vds vds_reference} {
+    if {$units <= 0} {
+        return 0.0
+    }
+    set vt [solve::thermal_voltage $temp]
+    set full [mirrored $folder $type $l $corner $temp [expr {$unit * $units}] $units 1.0 $vds $vds_reference]
+    return [expr {$full * (1.0 - exp(-max($vds, 0.0) / $vt)) / (1.0 - exp(-$vds_reference / $vt))}]
+}
+
+# Charge per cycle of the switched node from node A at v: the capacitor and
+# what the switches take (their junction and overlap capacitance and the
+# channel charge they inject), from the switch table of the pass switch type
+proc converter::charge {folder corner device temp v capacitance} {
+    variable switches
+    set path [switch_table::path $folder $corner]
+    if {![dict exists $switches $path]} {
+        dict set switches $path [switch_table::load $path]
+    }
+    return [expr {$capacitance * $v + [switch_table::charge [dict get $switches $path] $device $temp $v]}]
+}
+
+# Phases: each 1 clock period short of half the converter period, so that
+# one clock period separates them
+proc converter::phases {settings clock} {
+    set division [dict get $settings clock_division]
+    set period [expr {$division / $clock}]
+    set phase [expr {($division / 2 - 1) / $clock}]
+    return [list $period $phase]
+}
+
+# Copy converter over one converter period. The device feeding node A
+# follows I(V) = i0 exp(-(V - v0) / a), so u = exp((V - v0) / a) rises
+# linearly under a constant node capacitance: du/dt = i0 / (a C). Phase 1
+# opens with the switched node (empty) sharing charge with node A.
+# Returns {start v1 v2 mean}: before phase 1, after the sharing, at the end
+# of phase 1 (what the switched node keeps), and the period's mean.
+proc converter::orbit {i0 v0 a switched smoothing period phase} {
+    set share [expr {$smoothing / ($smoothing + $switched)}]
+    set low [expr {$v0 - 40 * $a}]
+    set high [expr {$v0 + 40 * $a}]
+    for {set step 0} {$step < 200 && $high - $low > 1e-9} {incr step} {
+        set start [expr {0.5 * ($low + $high)}]
+        lassign [orbit_pass $i0 $v0 $a $switched $smoothing $period $phase $share $start] v1 v2 v3
+        if {$v3 > $start} {
+            set low $start
+        } else {
+            set high $start
+        }
+    }
+    set start [expr {0.5 * ($low + $high)}]
+    lassign [orbit_pass $i0 $v0 $a $switched $smoothing $period $phase $share $start] v1 v2 v3
+    set mean [expr {([rise_area $v1 $v0 $a [expr {$i0 / ($a * ($smoothing + $switched))}] $phase] + \
+        [rise_area $v2 $v0 $a [expr {$i0 / ($a * $smoothing)}] [expr {$period - $phase}]]) / $period}]
+    return [list $start $v1 $v2 $mean]
+}
+
+proc converter::orbit_pass {i0 v0 a switched smoothing period phase share start} {
+    set v1 [expr {$start * $share}]
+    set u [expr {exp(($v1 - $v0) / $a) + $i0 * $phase / ($a * ($smoothing + $switched))}]
+    set v2 [expr {$v0 + $a * log($u)}]
+    set u [expr {exp(($v2 - $v0) / $a) + $i0 * ($period - $phase) / ($a * $smoothing)}]
+    return [list $v1 $v2 [expr {$v0 + $a * log($u)}]]
+}
+
+# Integral of V over time t while u = exp((V - v0) / a) rises at rate k
+proc converter::rise_area {v v0 a k t} {
+    set u0 [expr {exp(($v - $v0) / $a)}]
+    set u1 [expr {$u0 + $k * $t}]
+    return [expr {$v0 * $t + $a * (($u1 * log($u1) - $u1) - ($u0 * log($u0) - $u0)) / $k}]
+}
+
+# Flipped follower over one converter period: phase 1 pulls node A down by
+# sharing and the loop brings it back with time constant tau. The loop
+# holds MD6's mean current at its bias, so the plateau sits where the mean
+# of exp((V - vreg) / a) over the period is 1.
+# Returns {plateau v2 drop}.
+proc converter::dip {vreg a switched smoothing period phase tau} {
+    variable wave_steps
+    set share [expr {$switched / ($smoothing + $switched)}]
+    set plateau $vreg
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set drop [expr {$plateau * $share}]
+        set sum 0.0
+        for {set index 0} {$index <= $wave_steps} {incr index} {
+            set t [expr {$period * $index / double($wave_steps)}]
+            set weight [expr {$index == 0 || $index == $wave_steps ? 0.5 : 1.0}]
+            set sum [expr {$sum + $weight * exp(($plateau - $drop * exp(-$t / $tau) - $vreg) / $a)}]
+        }
+        set mean [expr {$sum / $wave_steps}]
+        set next [expr {$plateau - $a * log($mean)}]
+        if {abs($next - $plateau) < 1e-7} {
+            set plateau $next
+            break
+        }
+        set plateau $next
+    }
+    set drop [expr {$plateau * $share}]
+    return [list $plateau [expr {$plateau - $drop * exp(-$phase / $tau)}] $drop]
+}
+
+# Flipped follower loop, broken at the gate line x of MD7 and MD8:
+#   L(s) = (gm7 - gds6) (gs6 + gds6) / ((GA + s CA) (gx + s Cx + Yz))
+# with the lead network Yz = s Cz / (1 + s Rz Cz) from x to VDD.
+# Returns {margin crossing slowest}: phase margin in degrees, crossing in
+# rad/s, and the slowest closed-loop decay rate in 1/s.
+proc converter::loop {figures} {
+    dict with figures {}
+    set forward [expr {($gm7 - $gds6) * ($gs6 + $gds6)}]
+    if {$forward <= 0} {
+        fail "the flipped follower's loop has no gain (gm7 [format %.3g $gm7] S)"
+    }
+    set low 1.0
+    set high 1e9
+    if {[magnitude $figures $forward $low] <= 1.0} {
+        fail "the flipped follower's loop gain [format %.3g [magnitude $figures $forward $low]] is under 1 at DC"
+    }
+    for {set step 0} {$step < 200 && $high / $low > 1.0000001} {incr step} {
+        set omega [expr {sqrt($low * $high)}]
+        if {[magnitude $figures $forward $omega] > 1.0} {
+            set low $omega
+        } else {
+            set high $omega
+        }
+    }
+    set omega [expr {sqrt($low * $high)}]
+    set lag [expr {atan2($omega * $ca, $ga) + [node_x_phase $figures $omega]}]
+    set margin [expr {180.0 - $lag * 180.0 / acos(-1)}]
+    return [list $margin $omega [slowest $figures $forward]]
+}
+
+proc converter::node_x {figures omega} {
+    dict with figures {}
+    # Yz = j w Cz / (1 + j w Rz Cz)
+    set tau [expr {$rz * $cz}]
+    set denominator [expr {1.0 + ($omega * $tau) ** 2}]
+    set real [expr {$gx + $omega * $cz * $omega * $tau / $denominator}]
+    set imaginary [expr {$omega * $cx + $omega * $cz / $denominator}]
+    return [list $real $imaginary]
+}
+
+proc converter::node_x_phase {figures omega} {
+    lassign [node_x $figures $omega] real imaginary
+    return [expr {atan2($imaginary, $real)}]
+}
+
+proc converter::magnitude {figures forward omega} {
+    dict with figures {}
+    lassign [node_x $figures $omega] real imaginary
+    return [expr {$forward / (hypot($ga, $omega * $ca) * hypot($real, $imaginary))}]
+}
+
+# Closed-loop poles: (GA + s CA) ((gx + s Cx)(1 + s T) + s Cz) + K (1 + s T)
+# = 0 with T = Rz Cz, a cubic (a quadratic without the lead network)
+proc converter::slowest {figures forward} {
+    dict with figures {}
+    set t [expr {$rz * $cz}]
+    # (gx + s Cx)(1 + s T) + s Cz = gx + s (Cx + gx T + Cz) + s^2 Cx T
+    set b0 $gx
+    set b1 [expr {$cx + $gx * $t + $cz}]
+    set b2 [expr {$cx * $t}]
+    set c0 [expr {$ga * $b0 + $forward}]
+    set c1 [expr {$ga * $b1 + $ca * $b0 + $forward * $t}]
+    set c2 [expr {$ga * $b2 + $ca * $b1}]
+    set c3 [expr {$ca * $b2}]
+    set roots [roots [list $c3 $c2 $c1 $c0]]
+    set slowest ""
+    foreach root $roots {
+        set real [lindex $root 0]
+        if {$real >= 0} {
+            return 0.0
+        }
+        if {$slowest eq "" || -$real < $slowest} {
+            set slowest [expr {-$real}]
+        }
+    }
+    return $slowest
+}
+
+# Roots {re im} of a polynomial of degree 3 or less, highest power first,
+# by Durand-Kerner iteration
+proc converter::roots {coefficients} {
+    while {[llength $coefficients] > 1 && [lindex $coefficients 0] == 0} {
+        set coefficients [lrange $coefficients 1 end]
+    }
+    set degree [expr {[llength $coefficients] - 1}]
+    if {$degree < 1} {
+        fail "no closed-loop pole to find"
+    }
+    set lead [lindex $coefficients 0]
+    set normal [lmap value $coefficients {expr {double($value) / $lead}}]
+    set scale 0.0
+    foreach value [lrange $normal 1 end] {
+        set scale [expr {max($scale, abs($value))}]
+    }
+    set scale [expr {1.0 + $scale}]
+    set roots {}
+    for {set index 0} {$index < $degree} {incr index} {
+        set angle [expr {0.4 + 2 * acos(-1) * $index / $degree}]
+        lappend roots [list [expr {0.5 * $scale * cos($angle)}] [expr {0.5 * $scale * sin($angle)}]]
+    }
+    for {set pass 0} {$pass < 500} {incr pass} {
+        set moved 0.0
+        set next {}
+        foreach root $roots index [lsearch -all $roots *] {
+            lassign [evaluate $normal $root] value_re value_im
+            set denominator {1.0 0.0}
+            foreach other $roots other_index [lsearch -all $roots *] {
+                if {$other_index == $index} {
+                    continue
+                }
+                set denominator [multiply $denominator [list [expr {[lindex $root 0] - [lindex $other 0]}] [expr {[lindex $root 1] - [lindex $other 1]}]]]
+            }
+            lassign [divide [list $value_re $value_im] $denominator] step_re step_im
+            lappend next [list [expr {[lindex $root 0] - $step_re}] [expr {[lindex $root 1] - $step_im}]]
+            set moved [expr {max($moved, hypot($step_re, $step_im) / max(1e-300, hypot([lindex $root 0], [lindex $root 1])))}]
+        }
+        set roots $next
+        if {$moved < 1e-12} {
+            break
+        }
+    }
+    return $roots
+}
+
+proc converter::evaluate {coefficients z} {
+    set value {0.0 0.0}
+    foreach coefficient $coefficients {
+        set value [multiply $value $z]
+        set value [list [expr {[lindex $value 0] + $coefficient}] [lindex $value 1]]
+    }
+    return $value
+}
+
+proc converter::multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc converter::divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        return {0.0 0.0}
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# Overshoot of the closed loop's step response, from its dominant complex
+# pair: exp(-pi zeta / sqrt(1 - zeta^2)); 0 without a complex pair
+proc converter::overshoot {figures} {
+    dict with figures {}
+    set forward [expr {($gm7 - $gds6) * ($gs6 + $gds6)}]
+    set t [expr {$rz * $cz}]
+    set b0 $gx
+    set b1 [expr {$cx + $gx * $t + $cz}]
+    set b2 [expr {$cx * $t}]
+    set roots [roots [list [expr {$ca * $b2}] [expr {$ga * $b2 + $ca * $b1}] \
+        [expr {$ga * $b1 + $ca * $b0 + $forward * $t}] [expr {$ga * $b0 + $forward}]]]
+    set worst 0.0
+    foreach root $roots {
+        lassign $root real imaginary
+        if {abs($imaginary) > 1e-9 * abs($real)} {
+            set zeta [expr {-$real / hypot($real, $imaginary)}]
+            if {$zeta < 1.0} {
+                set worst [expr {max($worst, exp(-acos(-1) * $zeta / sqrt(1 - $zeta * $zeta)))}]
+            }
+        }
+    }
+    return $worst
+}
+
+# Switched converter: the paths
+
+# Copy converter of the PTAT path. MD1 is MP4's unit on g2, bulk on VSS:
+# at MP4's source and drain voltage it would carry MP4's current in the
+# ratio of their units; its source moves from there until it carries what
+# the switched capacitor draws at that source. MD2 takes the current as a
+# diode and MD3 mirrors it onto the ramp.
+proc converter::copy_path {context} {
+    dict with context {}
+    set names [switched_names p]
+    set chain [dict get $point ptat]
+    set bias [dict get $point bias]
+    set stages [solve::stage_count $sizes tsense_ptat]
+    lassign [lindex [solve::chain_names ptat $stages] end] - follower
+    set mp4 [dict get $sizes tsense_ptat $follower]
+    set copy [device $devices [dict get $names copy] copy]
+    set diode [device $devices [dict get $names diode] "mirror diode"]
+    set mirror [device $devices [dict get $names mirror] mirror]
+    set pass [device $devices [dict get $names pass_switch] "pass switch"]
+    set switched [delay::capacitance $folder $corner [device $devices [dict get $names switched] "switched capacitor"]]
+    set smoothing [delay::capacitance $folder $corner [device $devices [dict get $names smoothing] "smoothing capacitor"]]
+    if {[lindex $copy 2] != [lindex $mp4 2] || [lindex $copy 0] ne [lindex $mp4 0]} {
+        fail "[dict get $names copy]: [lindex $copy 0] of L [lindex $copy 2] um is not a copy of $follower ([lindex $mp4 0] of L [lindex $mp4 2] um)"
+    }
+
+    set vptat [dict get $chain output]
+    set gate [lindex [dict get $chain nodes] end 0]
+    set reference [lindex [dict get $chain currents] end 1]
+    set reference_units [solve::effective $mp4]
+    set units [solve::effective $copy]
+    set l [lindex $copy 2]
+    set table [solve::table $folder nfet $l $corner]
+    lassign [phases $settings [expr {[dict get $spec clock_mhz] * 1e6}]] period phase
+    set frequency [expr {1.0 / $period}]
+    set pass_type [lindex $pass 0]
+    set vt [solve::thermal_voltage $temp]
+
+    # MP4's drain is on VDD; MD1's on the mirror diode
+    set reference_ic [expr {$reference / ($reference_units * [lindex [solve::points $table $temp $vptat] 0 5])}]
+    set reference_shift [solve::drain_shift $folder nfet $l $corner $temp $reference_ic [expr {$vdd - $vptat}]]
+    set reference_eta [lindex [solve::operating $table $temp $vptat $reference $reference_units] 1]
+    set node $vptat
+    set current [expr {$frequency * [charge $folder $corner $pass_type $temp $node $switched]}]
+    set diode_vds 1.0
+    for {set pass_count 0} {$pass_count < 40} {incr pass_count} {
+        set diode_vds [dict get [small_signal $folder [lindex $diode 0] [lindex $diode 2] $corner $temp 0.0 \
+            $current [solve::effective $diode] $diode_vds] vgs]
+        set drain [expr {$vdd - $diode_vds}]
+        set shift [expr {[solve::drain_shift $folder nfet $l $corner $temp $reference_ic [expr {$drain - $node}]] - $reference_shift}]
+        set start [expr {$reference * $units / $reference_units * exp(-$shift / ($reference_eta * $vt))}]
+        set next_node [expr {$vptat + [move $table $temp $vptat $start $units $current]}]
+        set next [expr {$frequency * [charge $folder $corner $pass_type $temp $next_node $switched]}]
+        set converged [expr {abs($next - $current) < 1e-7 * $current && abs($next_node - $node) < 1e-7}]
+        set current $next
+        set node $next_node
+        if {$converged} {
+            break
+        }
+    }
+
+    # the ripple of node A over a converter period
+    set m [lindex [solve::operating $table $temp $node $current $units] 2]
+    set effective [expr {[charge $folder $corner $pass_type $temp $node $switched] / $node}]
+    lassign [orbit $current $node [expr {$m * $vt}] $effective $smoothing $period $phase] start low sampled mean
+    set current [expr {$frequency * [charge $folder $corner $pass_type $temp $sampled $switched]}]
+
+    set figures [small_signal $folder nfet $l $corner $temp $mean $current $units [expr {$drain - $mean}]]
+    return [dict create kind switched vin $vptat gate $gate current $current node $mean \
+        sampled $sampled ripple [expr {$start - $low}] high $start drain $drain \
+        frequency $frequency switched $switched smoothing $smoothing ic [dict get $figures ic] \
+        transconductance [dict get $figures gs] \
+        vds [dict create [dict get $names copy] [expr {$drain - $start}]] \
+        ramp [dict create type [lindex $mirror 0] l [lindex $mirror 2] current $current \
+            units [solve::effective $diode] ratio [expr {double([lindex $mirror 3]) / [lindex $diode 3]}] \
+            reference $diode_vds sink {}]]
+}
+
+# Flipped follower of the CTAT path. MD6 is MC6's unit on h3 in a well on
+# MC6's well net c2, biased by MD9 from vbn: at MC6's source and drain
+# voltage it would carry MC6's current in the ratio of their units; its
+# source falls from there until it carries the bias. MD7 feeds node A with
+# the switched capacitor's current and the bias, MD8 copies MD7 onto the
+# ramp and MD10 takes the bias's copy back out of it.
+proc converter::follower_path {context} {
+    dict with context {}
+    set names [switched_names c]
+    set chain [dict get $point ctat]
+    set bias [dict get $point bias]
+    set stages [solve::stage_count $sizes tsense_ctat]
+    lassign [lindex [solve::chain_names ctat $stages] end] - follower
+    set mc6 [dict get $sizes tsense_ctat $follower]
+    set copy [device $devices [dict get $names copy] copy]
+    set bias_device [device $devices [dict get $names bias] bias]
+    set feed [device $devices [dict get $names pass] "pass device"]
+    set mirror [device $devices [dict get $names mirror] mirror]
+    set sink [device $devices [dict get $names sink] sink]
+    set pass [device $devices [dict get $names pass_switch] "pass switch"]
+    set switched [delay::capacitance $folder $corner [device $devices [dict get $names switched] "switched capacitor"]]
+    set smoothing [delay::capacitance $folder $corner [device $devices [dict get $names smoothing] "smoothing capacitor"]]
+    # the lead network is left out where the loop needs none
+    set zero_c 0.0
+    set zero_r 0.0
+    if {[dict exists $devices [dict get $names zero_capacitor]]} {
+        set zero_c [delay::capacitance $folder $corner [dict get $devices [dict get $names zero_capacitor]]]
+        set zero_size [device $devices [dict get $names zero_resistor] "compensation resistor"]
+        set zero_r [solve::resistance [solve::table $folder xhigh_po "" $corner] $temp [lindex $zero_size 1] [resistor_length $zero_size]]
+    }
+    if {[lindex $copy 2] != [lindex $mc6 2] || [lindex $copy 0] ne [lindex $mc6 0]} {
+        fail "[dict get $names copy]: [lindex $copy 0] of L [lindex $copy 2] um is not a copy of $follower ([lindex $mc6 0] of L [lindex $mc6 2] um)"
+    }
+
+    set vctat [dict get $chain output]
+    set nodes [dict get $chain nodes]
+    set gate [expr {$vdd - [lindex $nodes end 0]}]
+    set well [expr {$vdd - [lindex $nodes end-1 1]}]
+    set reference [lindex [dict get $chain currents] end 1]
+    set reference_units [solve::effective $mc6]
+    set units [solve::effective $copy]
+    set l [lindex $copy 2]
+    set table [solve::table $folder pfet $l $corner]
+    set vsb [expr {$well - $vctat}]
+    lassign [phases $settings [expr {[dict get $spec clock_mhz] * 1e6}]] period phase
+    set frequency [expr {1.0 / $period}]
+    set pass_type [lindex $pass 0]
+    set vt [solve::thermal_voltage $temp]
+    set nunit [dict get $bias nunit]
+    set nl [dict get $bias nl]
+    set vbn [dict get $bias vbn]
+    set reference_ic [expr {$reference / ($reference_units * [lindex [solve::points $table $temp $vsb] 0 5])}]
+    set reference_shift [solve::drain_shift $folder pfet $l $corner $temp $reference_ic $vctat]
+    set eta [lindex [solve::operating $table $temp $vsb $reference $reference_units] 1]
+    set feed_units [solve::effective $feed]
+    set gate_lines [expr {[delay::gate_capacitance $folder $corner [lindex $feed 0] [lindex $feed 2]] * $feed_units + \
+        [delay::gate_capacitance $folder $corner [lindex $mirror 0] [lindex $mirror 2]] * [solve::effective $mirror]}]
+
+    set node $vctat
+    set line [expr {$vdd - 0.9}]
+    set current [expr {$frequency * [charge $folder $corner $pass_type $temp $node $switched]}]
+    set tau 0.0
+    set loop {}
+    for {set pass_count 0} {$pass_count < 40} {incr pass_count} {
+        set bias_current [sink_current $folder nfet [lindex $bias_device 2] $corner $temp $nunit \
+            [solve::effective $bias_device] $line $vbn]
+        set shift [expr {[solve::drain_shift $folder pfet $l $corner $temp $reference_ic [expr {$node - $line}]] - $reference_shift}]
+        set start [expr {$reference * $units / $reference_units * exp(-$shift / ($eta * $vt))}]
+        set regulated [expr {$vctat - [move $table $temp $vsb $start $units $bias_current]}]
+        set m [lindex [solve::operating $table $temp [expr {$well - $regulated}] $bias_current $units] 2]
+
+        # the loop at this point, with the switched capacitor on node A in
+        # phase 1, which is the slower case
+        set effective [expr {[charge $folder $corner $pass_type $temp $node $switched] / $node}]
+        set total [expr {$current + $bias_current}]
+        set pass_figures [small_signal $folder [lindex $feed 0] [lindex $feed 2] $corner $temp 0.0 $total $feed_units [expr {$vdd - $node}]]
+        set copy_figures [small_signal $folder pfet $l $corner $temp [expr {$well - $regulated}] $bias_current $units [expr {$node - $line}]]
+        set bias_figures [small_signal $folder nfet [lindex $bias_device 2] $corner $temp 0.0 $bias_current [solve::effective $bias_device] $line]
+        set loop [dict create gm7 [dict get $pass_figures gm] gds7 [dict get $pass_figures gds] \
+            gs6 [dict get $copy_figures gs] gds6 [dict get $copy_figures gds] \
+            ga [expr {$frequency * $effective + [dict get $pass_figures gds] + [dict get $copy_figures gs] + [dict get $copy_figures gds]}] \
+            ca $smoothing gx [expr {[dict get $copy_figures gds] + [dict get $bias_figures gds]}] \
+            cx $gate_lines cz $zero_c rz $zero_r]
+        set phase_loop [dict replace $loop ca [expr {$smoothing + $effective}]]
+        set tau [expr {1.0 / [slowest_decay $phase_loop]}]
+
+        lassign [dip $regulated [expr {$m * $vt}] $effective $smoothing $period $phase $tau] plateau sampled drop
+        set next [expr {$frequency * [charge $folder $corner $pass_type $temp $sampled $switched]}]
+        set vsd [dict get [small_signal $folder [lindex $feed 0] [lindex $feed 2] $corner $temp 0.0 $total $feed_units [expr {$vdd - $plateau}]] vgs]
+        set next_line [expr {$vdd - $vsd}]
+        set converged [expr {abs($next - $current) < 1e-7 * $current && abs($plateau - $node) < 1e-7 && abs($next_line - $line) < 1e-7}]
+        set current $next
+        set node $plateau
+        set line $next_line
+        if {$converged} {
+            break
+        }
+    }
+    set total [expr {$current + $bias_current}]
+    lassign [loop $loop] margin crossing slowest
+    lassign [loop $phase_loop] phase_margin phase_crossing phase_slowest
+    set sink_units [solve::effective $sink]
+    return [dict create kind switched vin $vctat gate $gate well $well current $current \
+        node $node sampled $sampled ripple $drop high $node line $line bias $bias_current \
+        total $total frequency $frequency switched $switched smoothing $smoothing \
+        regulated $regulated density [expr {$start / $bias_current}] \
+        margin [expr {min($margin, $phase_margin)}] crossing $crossing \
+        settle [expr {1.0 / min($slowest, $phase_slowest)}] \
+        overshoot [expr {max([overshoot $loop], [overshoot $phase_loop])}] loop $loop \
+        transconductance [dict get $copy_figures gs] line_capacitance [expr {$gate_lines + $zero_c}] \
+        vds [dict create [dict get $names copy] [expr {$node - $drop - $line}] \
+            [dict get $names pass] [expr {$vdd - $node}] [dict get $names bias] $line] \
+        ramp [dict create type [lindex $mirror 0] l [lindex $mirror 2] current $total \
+            units $feed_units ratio [expr {double([lindex $mirror 3]) / [lindex $feed 3]}] \
+            reference [expr {$vdd - $node}] \
+            sink [dict create l [lindex $sink 2] unit $nunit units $sink_units reference $vbn]]]
+}
+
+proc converter::slowest_decay {figures} {
+    set forward [expr {([dict get $figures gm7] - [dict get $figures gds6]) * ([dict get $figures gs6] + [dict get $figures gds6])}]
+    set rate [slowest $figures $forward]
+    if {$rate <= 0} {
+        fail "the flipped follower's loop is unstable (a closed-loop pole in the right half plane)"
+    }
+    return $rate
+}
+
+# Current into the ramp node at ramp voltage v: the mirror output at its
+# drain voltage, less the sink that takes the bias's copy back out
+proc converter::ramp_current {law folder corner temp vdd v} {
+    dict with law {}
+    set out [mirrored $folder $type $l $corner $temp $current $units $ratio [expr {$vdd - $v}] $reference]
+    if {[llength $sink]} {
+        set out [expr {$out - [sink_current $folder nfet [dict get $sink l] $corner $temp \
+            [dict get $sink unit] [dict get $sink units] $v [dict get $sink reference]]}]
+    }
+    return $out
 }

@@ -15,6 +15,18 @@ namespace eval delay {
 
     # a settling node is within 1 percent after 4.6 time constants
     variable settle_constants 4.6
+
+    # gate lines that the delay cells share with the core through a port
+    variable ports {tsense_delay_p/g2 tsense_ptat/g2 tsense_delay_c/h3 tsense_ctat/h3}
+
+    # Simpson intervals of the ramp from VSS to the threshold
+    variable ramp_steps 16
+
+    # the lead network is sized this far above the phase margin limit
+    # (degrees), from these MIM unit counts and resistances (MOhm)
+    variable margin_design 5.0
+    variable zero_units {0 1 2 3 4 5 6 8 10 12 15 20 25 30 40}
+    variable zero_mohm {1 1.5 2 3 4 5 6 8 10 12 15 20}
 }
 
 proc delay::fail {message} {
@@ -104,15 +116,34 @@ proc delay::path {spec settings sizes folder corner temp vdd point path set} {
         fail "the sizes hold no $cell"
     }
     set devices [dict get $sizes $cell]
-    set names [converter::names $path]
     set kind [expr {$path eq "p" ? "ptat" : "ctat"}]
     if {![dict exists $point $kind]} {
         fail "$cell: no $kind prediction to convert"
     }
-    set vin [dict get $point $kind output]
+    set converter [dict get $settings converter]
+    set context [dict create devices $devices sizes $sizes spec $spec folder $folder \
+        corner $corner temp $temp vdd $vdd point $point set $set \
+        settings [converter_settings $settings]]
+    set result [converter::current $converter $path $context]
     set bias [dict get $point bias]
-    set result [converter::current [dict get $settings converter] $path $devices $folder $corner $temp $vin $set $bias]
+    if {$converter eq "xhigh_po"} {
+        return [resistor_path $spec $settings $devices $folder $corner $temp $vdd $bias $path $result]
+    }
+    return [switched_path $spec $settings $devices $folder $corner $temp $vdd $bias $path $result]
+}
 
+# the knobs of the spec's converter
+proc delay::converter_settings {settings} {
+    set converter [dict get $settings converter]
+    if {![dict exists $settings $converter]} {
+        fail "the delay block has no $converter block for its converter"
+    }
+    return [dict get $settings $converter]
+}
+
+# Follower discharges the capacitor from VDD to the threshold
+proc delay::resistor_path {spec settings devices folder corner temp vdd bias path result} {
+    set names [converter::names $path]
     set input [dict get $settings buffer_input]
     set starve_size [dict get $devices [dict get $names starve]]
     set unit [expr {$input eq "nfet" ? [dict get $bias punit] : [dict get $bias nunit]}]
@@ -120,13 +151,76 @@ proc delay::path {spec settings sizes folder corner temp vdd point path set} {
     set vm [threshold $spec $folder $corner $temp $input $starve]
     set capacitance [capacitance $folder $corner [dict get $devices [dict get $names capacitor]]]
     set current [dict get $result current]
-    dict set result vin $vin
     dict set result threshold $vm
     dict set result starve $starve
     dict set result capacitance $capacitance
     dict set result delay [expr {$capacitance * ($vdd - $vm) / $current}]
     dict set result vds [expr {$vm - [dict get $result source]}]
     dict set result headroom [expr {$vdd - [dict get $result gate]}]
+    return $result
+}
+
+# The mirror charges the ramp node from VSS, against the capacitor hung
+# from VDD, until the pfet-input stage sees the threshold across it
+proc delay::switched_path {spec settings devices folder corner temp vdd bias path result} {
+    variable ramp_steps
+    set names [converter::switched_names $path]
+    set input [dict get $settings buffer_input]
+    if {$input ne "pfet"} {
+        fail "the switched converter's ramp rises from VSS, so its buffer input must be a pfet (delay buffer_input)"
+    }
+    set starve_size [dict get $devices [dict get $names starve]]
+    set starve [converter::sink_current $folder nfet [lindex $starve_size 2] $corner $temp \
+        [dict get $bias nunit] [solve::effective $starve_size] [expr {0.5 * $vdd}] [dict get $bias vbn]]
+    set vm [threshold $spec $folder $corner $temp $input $starve]
+    set input_size [dict get $devices [dict get $names input]]
+    set capacitance [expr {[capacitance $folder $corner [dict get $devices [dict get $names capacitor]]] + \
+        [solve::effective $input_size] * [gate_capacitance $folder $corner pfet [lindex $input_size 2]]}]
+
+    # Simpson's rule over the ramp from VSS to the threshold
+    set law [dict get $result ramp]
+    set sum 0.0
+    for {set index 0} {$index <= $ramp_steps} {incr index} {
+        set v [expr {$vm * $index / double($ramp_steps)}]
+        set current [converter::ramp_current $law $folder $corner $temp $vdd $v]
+        if {$current <= 0} {
+            fail [format "tsense_delay_%s: the ramp current is %.3g A at %.3f V at %s %g C, so the ramp stops short of the threshold" \
+                $path $current $v $corner $temp]
+        }
+        set weight [expr {$index == 0 || $index == $ramp_steps ? 1 : ($index % 2 ? 4 : 2)}]
+        set sum [expr {$sum + $weight / $current}]
+    }
+    set delay [expr {$capacitance * $sum * $vm / (3.0 * $ramp_steps)}]
+    dict set result threshold $vm
+    dict set result starve $starve
+    dict set result capacitance $capacitance
+    dict set result delay $delay
+    dict set result ramp_start [converter::ramp_current $law $folder $corner $temp $vdd 0.0]
+    dict set result ramp_end [converter::ramp_current $law $folder $corner $temp $vdd $vm]
+    dict set result vds [dict get $names mirror] [expr {$vdd - $vm}]
+    dict set result headroom [switch_drive $folder $corner $temp $vdd $devices $path [dict get $result high]]
+    return $result
+}
+
+# Gate drive of each switch over its threshold when it conducts: the pass
+# switch at node A, the ground switch and the precharge switch at VSS
+proc delay::switch_drive {folder corner temp vdd devices path node} {
+    set names [converter::switched_names $path]
+    set result {}
+    foreach {role source} [list pass_switch $node ground_switch 0.0 precharge 0.0] {
+        set name [dict get $names $role]
+        lassign [dict get $devices $name] type w l
+        set table [solve::table $folder $type $l $corner]
+        if {$type eq "nfet"} {
+            set vsb [expr {min($source, [lindex [dict get $table vsbs] end])}]
+            set drive [expr {$vdd - $source}]
+        } else {
+            set vsb [expr {min($vdd - $source, [lindex [dict get $table vsbs] end])}]
+            set drive $source
+        }
+        set vth [lindex [solve::points $table $temp $vsb] 0 6]
+        dict set result $name [expr {$drive - $vth}]
+    }
     return $result
 }
 
@@ -249,6 +343,39 @@ proc delay::cycle_charge {vdd period precharge steady paths input} {
     return [list $cycle $charge]
 }
 
+# Supply charge of one repeated cycle of the switched converters. While
+# the ramp rises, its mirror's current flows back to VDD through the
+# capacitor hung from it, so the supply pays only the sink's share; at the
+# precharge the switch empties the ramp node, the capacitor draws C V_end
+# from VDD, and the mirror's current flows to VSS. A pfet-input stage
+# draws from the precharge to its edge.
+#   paths: per path {capacitance current edge starve sink}, current the
+#   mirror's near the threshold
+# Returns {cycle charge}.
+proc delay::cycle_switched {vdd period precharge steady paths floor} {
+    set late 0.0
+    foreach path $paths {
+        set late [expr {max($late, [lindex $path 2])}]
+    }
+    set done [done $late $period]
+    set cycle [expr {$done + $precharge}]
+    set charge [expr {$steady * $cycle}]
+    foreach path $paths {
+        lassign $path capacitance current edge starve sink
+        set end [expr {min(($current * $done) / $capacitance, $vdd - $floor)}]
+        set charge [expr {$charge + $capacitance * $end + ($current + $sink) * $precharge \
+            + $sink * $done + $starve * ($edge + $precharge)}]
+    }
+    return [list $cycle $charge]
+}
+
+# Current of the ramp's sink near the threshold
+proc delay::sink_draw {folder corner temp law v} {
+    set sink [dict get $law sink]
+    return [converter::sink_current $folder nfet [dict get $sink l] $corner $temp \
+        [dict get $sink unit] [dict get $sink units] $v [dict get $sink reference]]
+}
+
 # Sizing
 
 # Both paths alike: a replica diode of replica_units on as many feed units
@@ -257,15 +384,16 @@ proc delay::cycle_charge {vdd period precharge steady paths input} {
 # same current density at the design point), a resistor that passes the
 # follower's nominal current at Tx, equal capacitors for the delay scale,
 # and a starved buffer. Cp = Cc and Ip = Ic at Tx put Tx at design_c.
-proc delay::design {spec folder sizes} {
+proc delay::design_resistor {spec folder sizes} {
     set settings [dict get $spec delay]
+    set knobs [converter_settings $settings]
     set size_settings [dict get $spec size]
     set typical [size::typical $spec]
     set design_temp [dict get $size_settings design_c]
     set vdd [dict get $spec supply_v]
     set mirror_l [dict get $size_settings mirror_l_um]
-    set replica_units [dict get $settings replica_units]
-    set ratio [dict get $settings follower_ratio]
+    set replica_units [dict get $knobs replica_units]
+    set ratio [dict get $knobs follower_ratio]
     set input [dict get $settings buffer_input]
     set other [expr {$input eq "nfet" ? "pfet" : "nfet"}]
     set starve_units [expr {max(1, round([dict get $spec buffer starve_na] / [dict get $size_settings unit_na]))}]
@@ -348,6 +476,237 @@ proc delay::design {spec folder sizes} {
         dict set sizes tsense_delay_$path $cell
     }
     return [list $sizes $notes]
+}
+
+# Switched converters. The copy MD1 takes mirror units of MP4 at ptat_density
+# times under MP4's current density, the copy MD6 MC6's units at
+# ctat_density (d) times under MC6's at MD6's bias. Each switched
+# capacitor passes its path's current at tt and design_c; Cp and Cc are
+# equal and set the delay; MD6's unit count then trims Tx onto design_c,
+# and the lead network at the gate line of MD7 and MD8 is the least that
+# keeps the loop's phase margin.
+proc delay::design_switched {spec folder sizes} {
+    variable margin_design
+    set settings [dict get $spec delay]
+    set knobs [converter_settings $settings]
+    set size_settings [dict get $spec size]
+    set typical [size::typical $spec]
+    set design_temp [dict get $size_settings design_c]
+    set vdd [dict get $spec supply_v]
+    set mirror_l [dict get $size_settings mirror_l_um]
+    set clock [expr {[dict get $spec clock_mhz] * 1e6}]
+    lassign [converter::phases $knobs $clock] period phase
+    set frequency [expr {1.0 / $period}]
+    set point [size::point $sizes $folder $typical $design_temp $vdd]
+    set bias [dict get $point bias]
+    set side [dict get $settings cap_unit_um]
+    set small [dict get $knobs switched_unit_um]
+    set unit_small [capacitance $folder $typical [list mim $small $small 1 {}]]
+    set unit_large [capacitance $folder $typical [list mim $side $side 1 {}]]
+    set pfet_l [dict get $knobs mirror_l_um]
+    set mirror_units [dict get $knobs mirror_units]
+    set bias_units [dict get $knobs bias_units]
+    set nl [dict get $mirror_l nfet]
+    lassign [switch_size $spec nfet] nw nsl
+    lassign [switch_size $spec pfet] pw psl
+    set buffer [dict get $spec buffer pfet]
+    set out_n [dict get $spec buffer nfet]
+
+    # PTAT copy and its switched capacitor
+    set stages [solve::stage_count $sizes tsense_ptat]
+    lassign [lindex [solve::chain_names ptat $stages] end] - follower
+    set mp4 [dict get $sizes tsense_ptat $follower]
+    set i4 [lindex [dict get $point ptat currents] end 1]
+    set ptat_current [expr {[dict get $knobs ptat_na] * 1e-9}]
+    set copy_units [expr {max(1, round([solve::effective $mp4] * $ptat_current / ($i4 * [dict get $knobs ptat_density])))}]
+    set vptat [dict get $point ptat output]
+    set charge [expr {$ptat_current / $frequency - [converter::charge $folder $typical nfet $design_temp $vptat 0.0]}]
+    set ptat_switched [expr {max(1, round($charge / ($vptat * $unit_small)))}]
+
+    # CTAT copy at d times under MC6's density, and its switched capacitor
+    set stages [solve::stage_count $sizes tsense_ctat]
+    lassign [lindex [solve::chain_names ctat $stages] end] - follower
+    set mc6 [dict get $sizes tsense_ctat $follower]
+    set i6 [lindex [dict get $point ctat currents] end 1]
+    set bias_current [expr {$bias_units * [dict get $bias nunit]}]
+    set follower_units [expr {max(1, round([dict get $knobs ctat_density] * $bias_current * [solve::effective $mc6] / $i6))}]
+    set nodes [dict get $point ctat nodes]
+    set vctat [dict get $point ctat output]
+    set well [expr {$vdd - [lindex $nodes end-1 1]}]
+    set table [solve::table $folder pfet [lindex $mc6 2] $typical]
+    set start [expr {$i6 * $follower_units / [solve::effective $mc6]}]
+    set node [expr {$vctat - [converter::move $table $design_temp [expr {$well - $vctat}] $start $follower_units $bias_current]}]
+    set ctat_current [expr {[dict get $knobs ctat_na] * 1e-9}]
+    set charge [expr {$ctat_current / $frequency - [converter::charge $folder $typical pfet $design_temp $node 0.0]}]
+    set ctat_switched [expr {max(1, round($charge / ($node * $unit_small)))}]
+
+    # equal ramp capacitors for the delay at the mean of both currents
+    set starve [expr {[dict get $knobs starve_units] * [dict get $bias nunit]}]
+    set vm [threshold $spec $folder $typical $design_temp pfet $starve]
+    set capacitance [expr {0.5 * ($ptat_current + $ctat_current) * [dict get $settings delay_us] * 1e-6 / $vm}]
+    set cap_units [expr {max(1, round($capacitance / $unit_large))}]
+    set smoothing_p [expr {max(1, round([dict get $knobs smoothing_pf ptat] * 1e-12 / $unit_small))}]
+    set smoothing_c [expr {max(1, round([dict get $knobs smoothing_pf ctat] * 1e-12 / $unit_small))}]
+
+    foreach path {p c} {
+        set names [converter::switched_names $path]
+        set out [expr {$path eq "p" ? "outp" : "outc"}]
+        set cell [dict create \
+            [dict get $names input] [list pfet [dict get $buffer w_um] [dict get $buffer l_um] 1 {first ramp VDD VDD}] \
+            [dict get $names starve] [list nfet 5 $nl [dict get $knobs starve_units] {first vbn VSS VSS}] \
+            [dict get $names out_high] [list pfet [dict get $buffer w_um] [dict get $buffer l_um] 1 [list $out first VDD VDD]] \
+            [dict get $names out_low] [list nfet [dict get $out_n w_um] [dict get $out_n l_um] 1 [list $out first VSS VSS]] \
+            [dict get $names capacitor] [list mim $side $side $cap_units {ramp VDD}] \
+            [dict get $names precharge] [list nfet $nw $nsl 1 {ramp stb VSS VSS}] \
+            [dict get $names st_high] [list pfet $pw $psl 1 {stb st VDD VDD}] \
+            [dict get $names st_low] [list nfet $nw $nsl 1 {stb st VSS VSS}] \
+            [dict get $names ground_switch] [list nfet $nw $nsl 1 {s phi2 VSS VSS}]]
+        if {$path eq "p"} {
+            dict set cell MD1 [list nfet 5 [lindex $mp4 2] $copy_units {d g2 a VSS}]
+            dict set cell MD2 [list pfet 5 $pfet_l $mirror_units {d d VDD VDD}]
+            dict set cell MD3 [list pfet 5 $pfet_l $mirror_units {ramp d VDD VDD}]
+            dict set cell [dict get $names pass_switch] [list nfet $nw $nsl 1 {a phi1 s VSS}]
+            dict set cell [dict get $names switched] [list mim $small $small $ptat_switched {s VSS}]
+            dict set cell [dict get $names smoothing] [list mim $small $small $smoothing_p {a VSS}]
+        } else {
+            dict set cell MD6 [list pfet 5 [lindex $mc6 2] $follower_units {x h3 a c2}]
+            dict set cell MD9 [list nfet 5 $nl $bias_units {x vbn VSS VSS}]
+            dict set cell MD7 [list pfet 5 $pfet_l $mirror_units {a x VDD VDD}]
+            dict set cell MD8 [list pfet 5 $pfet_l $mirror_units {ramp x VDD VDD}]
+            dict set cell MD10 [list nfet 5 $nl $bias_units {ramp vbn VSS VSS}]
+            dict set cell [dict get $names pass_switch] [list pfet $pw $psl 1 {a phi1b s VDD}]
+            dict set cell [dict get $names phase_high] [list pfet $pw $psl 1 {phi1b phi1 VDD VDD}]
+            dict set cell [dict get $names phase_low] [list nfet $nw $nsl 1 {phi1b phi1 VSS VSS}]
+            dict set cell [dict get $names switched] [list mim $small $small $ctat_switched {s VSS}]
+            dict set cell [dict get $names smoothing] [list mim $small $small $smoothing_c {a VSS}]
+            dict set cell [dict get $names hold] [list nfet $nw $nsl 1 {x hold VSS VSS}]
+            dict set cell [dict get $names hold_high] [list pfet $pw $psl 1 {hold a VDD VDD}]
+            dict set cell [dict get $names hold_low] [list nfet $nw $nsl 1 {hold a VSS VSS}]
+        }
+        dict set sizes tsense_delay_$path $cell
+    }
+
+    set sizes [compensate $spec $folder $sizes]
+    set sizes [trim $spec $folder $sizes $typical $design_temp $vdd]
+    return [list $sizes {}]
+}
+
+proc delay::switch_size {spec type} {
+    if {![dict exists $spec switch $type]} {
+        fail "the spec has no $type switch (key 'switch $type')"
+    }
+    return [list [dict get $spec switch $type w_um] [dict get $spec switch $type l_um]]
+}
+
+# Lead network on the gate line of MD7 and MD8: of the MIM units and
+# xhigh_po lengths tried, the least capacitance (the line's slew) whose
+# phase margin holds at every corner and bench temperature with the design
+# margin, then the shortest resistor. The loop's other figures are taken
+# once without the network.
+proc delay::compensate {spec folder sizes} {
+    variable margin_design
+    variable zero_units
+    variable zero_mohm
+    set settings [dict get $spec delay]
+    set knobs [converter_settings $settings]
+    set vdd [dict get $spec supply_v]
+    set limit [expr {[dict get $settings phase_margin_deg] + $margin_design}]
+    set small [dict get $knobs switched_unit_um]
+    set loops {}
+    foreach corner [dict keys [dict get $spec corners]] {
+        set unit [capacitance $folder $corner [list mim $small $small 1 {}]]
+        set resistors [solve::table $folder xhigh_po "" $corner]
+        foreach temp [size::bench $spec] {
+            set point [size::point $sizes $folder $corner $temp $vdd]
+            set result [path $spec $settings $sizes $folder $corner $temp $vdd $point c extracted]
+            set sheet [solve::resistance $resistors $temp $size::resistor_w 1.0]
+            set head [solve::resistance $resistors $temp $size::resistor_w 0.0]
+            lappend loops [list [dict get $result loop] [expr {[dict get $result switched] + 0.0}] $unit $sheet $head]
+        }
+    }
+    set best ""
+    foreach units $zero_units {
+        foreach mohm $zero_mohm {
+            set worst ""
+            foreach item $loops {
+                lassign $item loop switched unit sheet head
+                set trial [dict replace $loop cz [expr {$units * $unit}] rz [expr {$mohm * 1e6}]]
+                set margin [expr {min([lindex [converter::loop $trial] 0], \
+                    [lindex [converter::loop [dict replace $trial ca [expr {[dict get $trial ca] + $switched}]]] 0])}]
+                if {$worst eq "" || $margin < $worst} {
+                    set worst $margin
+                }
+            }
+            if {$worst >= $limit} {
+                set best [list $units $mohm]
+                break
+            }
+        }
+        if {$best ne ""} {
+            break
+        }
+    }
+    if {$best eq ""} {
+        return $sizes
+    }
+    lassign $best units mohm
+    set typical [size::typical $spec]
+    set resistors [solve::table $folder xhigh_po "" $typical]
+    set mid [size::mid_temp $spec]
+    set sheet [solve::resistance $resistors $mid $size::resistor_w 1.0]
+    set head [solve::resistance $resistors $mid $size::resistor_w 0.0]
+    set length [expr {($mohm * 1e6 - $head) / ($sheet - $head)}]
+    set segments [expr {max(1, int(ceil(($length + $solve::bend_um) / ($size::segment_max + $solve::bend_um))))}]
+    set segment [expr {($length - ($segments - 1) * $solve::bend_um) / $segments}]
+    dict set sizes tsense_delay_c RZC [list xhigh_po $size::resistor_w [format %.2f $segment] $segments {x z VSS}]
+    dict set sizes tsense_delay_c CZC [list mim $small $small $units {z VDD}]
+    return $sizes
+}
+
+# Tx onto design_c at tt: Cc in whole units to the ratio of the delays,
+# then MD6's unit count by bisection, since more units lower node A and
+# lengthen the CTAT delay
+proc delay::trim {spec folder sizes corner temp vdd} {
+    set point [size::point $sizes $folder $corner $temp $vdd]
+    set both [both $spec $sizes $folder $corner $temp $vdd $point extracted]
+    set size [dict get $sizes tsense_delay_c Cc]
+    set units [expr {max(1, round([lindex $size 3] * [dict get $both p delay] / [dict get $both c delay]))}]
+    dict set sizes tsense_delay_c Cc [lreplace $size 3 3 $units]
+    set nominal [lindex [dict get $sizes tsense_delay_c MD6] 3]
+    set low [expr {max(1, $nominal / 4)}]
+    set high [expr {$nominal * 4}]
+    set window_low [trial_window $spec $folder $sizes $corner $temp $vdd $point $low]
+    set window_high [trial_window $spec $folder $sizes $corner $temp $vdd $point $high]
+    if {($window_low > 0) == ($window_high > 0)} {
+        fail [format "Tx: no MD6 unit count from %d to %d puts the window's sign change at %g C at %s (windows %.1f and %.1f us); move delay switched ctat_density or the currents" \
+            $low $high $temp $corner [expr {$window_low * 1e6}] [expr {$window_high * 1e6}]]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set window [trial_window $spec $folder $sizes $corner $temp $vdd $point $middle]
+        if {($window > 0) == ($window_low > 0)} {
+            set low $middle
+            set window_low $window
+        } else {
+            set high $middle
+            set window_high $window
+        }
+    }
+    set units [expr {abs($window_low) <= abs($window_high) ? $low : $high}]
+    dict set sizes tsense_delay_c MD6 [lreplace [dict get $sizes tsense_delay_c MD6] 3 3 $units]
+    return $sizes
+}
+
+proc delay::trial_window {spec folder sizes corner temp vdd point units} {
+    dict set sizes tsense_delay_c MD6 [lreplace [dict get $sizes tsense_delay_c MD6] 3 3 $units]
+    return [dict get [both $spec $sizes $folder $corner $temp $vdd $point extracted] window]
+}
+
+proc delay::design {spec folder sizes} {
+    if {[dict get $spec delay converter] eq "xhigh_po"} {
+        return [design_resistor $spec $folder $sizes]
+    }
+    return [design_switched $spec $folder $sizes]
 }
 
 # Predictions
@@ -478,12 +837,23 @@ proc delay::evaluate {spec sizes folder corner rows set} {
             set steady [expr {$steady + [dict get $core $kind current]}]
         }
         set paths {}
-        foreach path {p c} {
-            set steady [expr {$steady + [dict get $item $path replica_current]}]
-            lappend paths [list [dict get $item $path capacitance] [dict get $item $path current] \
-                [dict get $item $path source] [dict get $item $path delay] [dict get $item $path starve]]
+        if {[dict get $settings converter] eq "xhigh_po"} {
+            foreach path {p c} {
+                set steady [expr {$steady + [dict get $item $path replica_current]}]
+                lappend paths [list [dict get $item $path capacitance] [dict get $item $path current] \
+                    [dict get $item $path source] [dict get $item $path delay] [dict get $item $path starve]]
+            }
+            lassign [cycle_charge $vdd $period $precharge $steady $paths [dict get $settings buffer_input]] cycle charge
+        } else {
+            set steady [expr {$steady + [dict get $item p current] + [dict get $item c total]}]
+            foreach path {p c} {
+                set law [dict get $item $path ramp]
+                set sink [expr {[llength [dict get $law sink]] ? [sink_draw $folder $corner $temp $law [dict get $item $path threshold]] : 0.0}]
+                lappend paths [list [dict get $item $path capacitance] [dict get $item $path ramp_end] \
+                    [dict get $item $path delay] [dict get $item $path starve] $sink]
+            }
+            lassign [cycle_switched $vdd $period $precharge $steady $paths [size::vt_floor $temp]] cycle charge
         }
-        lassign [cycle_charge $vdd $period $precharge $steady $paths [dict get $settings buffer_input]] cycle charge
         lappend currents [list [expr {$charge / $cycle}] $temp $cycle]
     }
     dict set result current [largest $currents]
@@ -491,7 +861,7 @@ proc delay::evaluate {spec sizes folder corner rows set} {
     # start-up sum at the bench temperatures
     set sums {}
     foreach temp $bench {
-        lassign [startup $spec $sizes $folder $corner $temp $vdd [dict get $cores [key $temp]]] slowest
+        lassign [startup $spec $sizes $folder $corner $temp $vdd [dict get $cores [key $temp]] [dict get $points [key $temp]]] slowest
         lappend sums [concat $slowest $temp]
     }
     lassign [largest $sums] sum chain temp
@@ -531,11 +901,17 @@ proc delay::one_point {spec results set} {
 }
 
 # corner -> set -> figures
+# The switched converters hold no resistor, so the card's set is the
+# extracted one and is not evaluated twice
 proc delay::predict {spec sizes folder predictions} {
     set results {}
+    set resistor [expr {[dict get $spec delay converter] eq "xhigh_po"}]
     dict for {corner rows} $predictions {
-        foreach set {extracted card} {
-            dict set results $corner $set [evaluate $spec $sizes $folder $corner $rows $set]
+        dict set results $corner extracted [evaluate $spec $sizes $folder $corner $rows extracted]
+        if {$resistor} {
+            dict set results $corner card [evaluate $spec $sizes $folder $corner $rows card]
+        } else {
+            dict set results $corner card [dict get $results $corner extracted]
         }
     }
     foreach set {extracted card} {
@@ -560,8 +936,12 @@ proc delay::check {spec results} {
     dict for {corner sets} $results {
         set item [dict get $sets extracted]
 
+        if {[dict get $settings converter] eq "switched"} {
+            set found [check_switched $spec $item $corner $found]
+        }
+
         # followers: gate under the rail, Vds at the buffer threshold
-        foreach temp $bench {
+        foreach temp [expr {[dict get $settings converter] eq "xhigh_po" ? $bench : {}}] {
             set floor [size::vt_floor $temp]
             foreach path {p c} {
                 set figures [dict get [point $item $temp] $path]
@@ -642,6 +1022,39 @@ proc delay::check {spec results} {
     return $failures
 }
 
+# Switched converters: every device of the paths keeps Vds 4 VT and the
+# design margin above it (the mirror outputs until the ramp reaches the
+# threshold), every switch its gate drive over threshold by as much, and
+# the flipped follower its phase margin
+proc delay::check_switched {spec item corner found} {
+    set settings [dict get $spec delay]
+    foreach temp [size::bench $spec] {
+        set floor [expr {[size::vt_floor $temp] + $size::margin}]
+        foreach path {p c} {
+            set figures [dict get [point $item $temp] $path]
+            dict for {name vds} [dict get $figures vds] {
+                if {$vds < $floor} {
+                    set found [note $found "$name vds $corner" [expr {$floor - $vds}] [format "%s: Vds %.0f mV under 4 VT and the 50 mV design margin (%.0f mV) at %s" \
+                        $name [expr {$vds * 1e3}] [expr {$floor * 1e3}] [size::where $corner $temp]]]
+                }
+            }
+            dict for {name drive} [dict get $figures headroom] {
+                if {$drive < $floor} {
+                    set found [note $found "$name drive $corner" [expr {$floor - $drive}] [format "%s: gate drive %.0f mV over threshold when on, under 4 VT and the 50 mV design margin (%.0f mV) at %s" \
+                        $name [expr {$drive * 1e3}] [expr {$floor * 1e3}] [size::where $corner $temp]]]
+                }
+            }
+        }
+        set margin [dict get [point $item $temp] c margin]
+        set limit [dict get $settings phase_margin_deg]
+        if {$margin < $limit} {
+            set found [note $found "margin $corner" [expr {$limit - $margin}] [format "MD7: the flipped follower's phase margin is %.1f degrees at %s, under %g" \
+                $margin [size::where $corner $temp] $limit]]
+        }
+    }
+    return $found
+}
+
 # found: key -> {badness text count}, keeping the worst text of a key
 proc delay::note {found key badness text} {
     if {![dict exists $found $key]} {
@@ -701,6 +1114,7 @@ proc delay::drive {table temp units vgs} {
 # Gate lines of the sizes: "net" for the shared bias lines, "cell/net"
 # for the rest -> capacitance of every gate on it; wanted names the lines
 proc delay::lines {sizes folder corner wanted} {
+    variable ports
     set result {}
     dict for {cell devices} $sizes {
         dict for {name size} $devices {
@@ -713,6 +1127,9 @@ proc delay::lines {sizes folder corner wanted} {
                 continue
             }
             set line [expr {$gate in {vbp vbn} ? $gate : "$cell/$gate"}]
+            if {[dict exists $ports $line]} {
+                set line [dict get $ports $line]
+            }
             if {$line ni $wanted} {
                 continue
             }
@@ -732,11 +1149,11 @@ proc delay::lines {sizes folder corner wanted} {
 # stage settles faster by 1 + gm_A / gms_B, because A pulls B's source down
 # as the line rises. Returns {sum chain} of the slowest chain, every
 # chain's {sum name}, and the lines.
-proc delay::startup {spec sizes folder corner temp vdd point} {
+proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
     variable settle_constants
     set settings [dict get $spec delay]
     set vt [solve::thermal_voltage $temp]
-    set wanted {vbn vbp tsense_bias/vc tsense_delay_p/gate tsense_delay_c/gate}
+    set wanted {vbn vbp tsense_bias/vc tsense_delay_p/gate tsense_delay_c/gate tsense_delay_p/d tsense_delay_c/x}
     foreach cell {tsense_ptat tsense_ctat} prefix {g h} {
         if {[dict exists $sizes $cell]} {
             for {set stage 1} {$stage <= [solve::stage_count $sizes $cell]} {incr stage} {
@@ -762,6 +1179,7 @@ proc delay::startup {spec sizes folder corner temp vdd point} {
         vbp [list [dict get $lines vbp] [dict get $bias vbp] [expr {$p2 * $kick_unit}] [dict get $bias i0] $pfet_eta 1.0] \
         vc [list [dict get $lines tsense_bias/vc] [dict get $bias vc] [expr {$p1 * $kick_unit}] [dict get $bias istack] $nfet_eta 1.0]]
     set chains [dict create bias {vbn vbp vc}]
+    set slews {}
 
     # chain gate lines, fed from the kicked mirrors
     foreach kind {ptat ctat} cell {tsense_ptat tsense_ctat} prefix {g h} type {nfet pfet} {
@@ -801,9 +1219,45 @@ proc delay::startup {spec sizes folder corner temp vdd point} {
         }
         dict set chains $kind $members
 
-        # the follower's gate line after its chain
+        # the converter after its chain
         set path [expr {$kind eq "ptat" ? "p" : "c"}]
-        if {[dict exists $sizes tsense_delay_$path]} {
+        if {[dict exists $sizes tsense_delay_$path] && [dict get $settings converter] eq "switched"} {
+            if {![dict exists $paths $path]} {
+                fail "the start-up sum of the switched converters needs their predictions at $corner [format %g $temp] C"
+            }
+            set figures [dict get $paths $path]
+            set devices [dict get $sizes tsense_delay_$path]
+            set names [converter::switched_names $path]
+            set smoothing [dict get $figures smoothing]
+            set conductance [expr {[dict get $figures frequency] * [dict get $figures switched]}]
+            if {$path eq "p"} {
+                # node A is charged by the kicked copy, then settles on its
+                # source transconductance; the mirror line follows as a diode
+                set copy [dict get $devices [dict get $names copy]]
+                set table [solve::table $folder nfet [lindex $copy 2] $corner]
+                set node tsense_delay_p/a
+                dict set nodes $node [list $smoothing [dict get $figures node] \
+                    [drive $table $temp [solve::effective $copy] $vdd] 1 1 1 \
+                    [expr {$smoothing / ([dict get $figures transconductance] + $conductance)}]]
+                set diode [dict get $devices [dict get $names diode]]
+                set diode_table [solve::table $folder pfet [lindex $diode 2] $corner]
+                set eta [lindex [solve::operating $diode_table $temp 0.0 [dict get $figures current] [solve::effective $diode]] 1]
+                dict set nodes tsense_delay_p/d [list [dict get $lines tsense_delay_p/d] [dict get $figures drain] \
+                    [expr {[solve::effective $diode] * [drive $diode_table $temp 1 $vdd]}] [dict get $figures current] $eta 1.0]
+                dict set chains "ptat converter" [concat $members $node tsense_delay_p/d]
+            } else {
+                # the start-up holds the gate line low, so MD7 charges node
+                # A hard; the line then climbs to its operating point at
+                # MD6's bias, and the loop settles
+                set pass [dict get $devices [dict get $names pass]]
+                set table [solve::table $folder pfet [lindex $pass 2] $corner]
+                set node tsense_delay_c/a
+                dict set nodes $node [list $smoothing [dict get $figures node] \
+                    [drive $table $temp [solve::effective $pass] $vdd] 1 1 1 [dict get $figures settle]]
+                dict set slews "ctat converter" [expr {[dict get $figures line_capacitance] * [dict get $figures line] / [dict get $figures bias]}]
+                dict set chains "ctat converter" [concat $members $node]
+            }
+        } elseif {[dict exists $sizes tsense_delay_$path]} {
             set names [converter::names $path]
             set devices [dict get $sizes tsense_delay_$path]
             set replica [dict get $devices [dict get $names replica]]
@@ -830,10 +1284,14 @@ proc delay::startup {spec sizes folder corner temp vdd point} {
     dict for {name members} $chains {
         set constants {}
         foreach line $members {
-            lassign [dict get $nodes $line] capacitance - - current slope boost
-            lappend constants [expr {$capacitance * $slope * $vt / ($current * $boost)}]
+            lassign [dict get $nodes $line] capacitance - - current slope boost tau
+            if {$tau eq ""} {
+                set tau [expr {$capacitance * $slope * $vt / ($current * $boost)}]
+            }
+            lappend constants $tau
         }
-        lappend sums [list [expr {$ramp + $kick + [settle $constants]}] $name]
+        set slew [expr {[dict exists $slews $name] ? [dict get $slews $name] : 0.0}]
+        lappend sums [list [expr {$ramp + $kick + $slew + [settle $constants]}] $name]
     }
     return [list [largest $sums] $sums $nodes]
 }

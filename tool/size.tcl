@@ -25,11 +25,16 @@ namespace eval size {
     variable ratio_groups {
         {PTAT core}         {} {^MP\d+$}
         {CTAT core}         {} {^MC\d+$}
-        {NMOS mirror}       nfet {^(MbN1|MbN2|MN\d+|MCS\d+|MK[PC]|MS[PC])$}
+        {NMOS mirror}       nfet {^(MbN1|MbN2|MN\d+|MCS\d+|MK[PC]|MS[PC]|MD9|MD10)$}
         {PMOS mirror}       pfet {^(MbP1|MbP2|MPS\d+|MCL\d+|MG[PC]|MS[PC])$}
         {2-T element}       {} {^M[12]$}
         {converter follower} {} {^M[FR][PC]$}
+        {converter mirror}  pfet {^MD[2378]$}
     }
+
+    # switches, inverters and buffer stages of the delay cells are not unit
+    # devices
+    variable switch_devices {^M[WQIOH][PC][0-9]*$}
 
     # start-up devices are switches, outside the invariants
     variable startup {^MS\d+$}
@@ -63,6 +68,10 @@ namespace eval size {
         tsense_2t   {VDD VSS vout}
         tsense_delay_p {VDD VSS st vptat vbp vbn outp}
         tsense_delay_c {VDD VSS st vctat vbp vbn outc}
+    }
+    variable switched_ports {
+        tsense_delay_p {VDD VSS st phi1 phi2 g2 vbp vbn outp}
+        tsense_delay_c {VDD VSS st phi1 phi2 h3 c2 vbp vbn outc}
     }
 }
 
@@ -286,7 +295,7 @@ proc size::check_geometry {sizes} {
             if {$type in {xhigh_po mim}} {
                 continue
             }
-            if {$w < $solve::unit_w} {
+            if {$w < $solve::unit_w && ![regexp $size::switch_devices $name]} {
                 fail "$name: W $w um is under the unit width of $solve::unit_w um"
             }
             if {![string is entier -strict $units] || $units < 1} {
@@ -848,7 +857,11 @@ proc size::sizes_text {sizes rows command} {
     }
     lappend lines "\}" "" "# ports, in netlist order" "set ports \{"
     foreach cell [dict keys $sizes] {
-        lappend lines [format "    %-12s {%s}" $cell [dict get $ports $cell]]
+        set list [dict get $ports $cell]
+        if {[dict exists $sizes $cell MD1] || [dict exists $sizes $cell MD6]} {
+            set list [dict get $size::switched_ports $cell]
+        }
+        lappend lines [format "    %-12s {%s}" $cell $list]
     }
     lappend lines "\}" "" "# layout rows, left to right; D is a dummy tied to the row's rail" "set rows \{"
     dict for {cell list} $rows {
@@ -1080,6 +1093,9 @@ proc size::summary {spec sizes predictions notes warnings} {
 # Delay path on stdout and in build/predict
 
 proc size::delay_summary {spec sizes results} {
+    if {[dict get $spec delay converter] eq "switched"} {
+        return [switched_summary $spec $sizes $results]
+    }
     set lines {}
     set vdd [dict get $spec supply_v]
     set middle [mid_temp $spec]
@@ -1135,7 +1151,66 @@ proc size::delay_summary {spec sizes results} {
     return $lines
 }
 
+# The switched converters' figures on stdout: the converters at the
+# middle of the range, the worst headroom and phase margin over the bench
+# temperatures, and the window's figures of the one set
+proc size::switched_summary {spec sizes results} {
+    set lines {}
+    set middle [mid_temp $spec]
+    set bench [bench $spec]
+    lappend lines "" [format "%-6s %7s %7s %8s %8s %9s %9s %7s %7s %7s %9s %s" corner "Ip nA" "Ic nA" \
+        "A p V" "A c V" "ripple p" "ripple c" "vm V" "Cp pF" "PM deg" "settle us" "least headroom over 4 VT + 50 mV"]
+    dict for {corner sets} $results {
+        set item [dict get $sets extracted]
+        set least ""
+        set margin ""
+        set settle ""
+        foreach temp $bench {
+            set at [delay::point $item $temp]
+            set floor [expr {[vt_floor $temp] + $size::margin}]
+            foreach path {p c} {
+                dict for {name value} [dict merge [dict get $at $path vds] [dict get $at $path headroom]] {
+                    if {$least eq "" || $value - $floor < [lindex $least 0]} {
+                        set least [list [expr {$value - $floor}] $name $temp]
+                    }
+                }
+            }
+            set margin [expr {$margin eq "" ? [dict get $at c margin] : min($margin, [dict get $at c margin])}]
+            set settle [expr {$settle eq "" ? [dict get $at c settle] : max($settle, [dict get $at c settle])}]
+        }
+        set at [delay::point $item $middle]
+        lappend lines [format "%-6s %7.2f %7.2f %8.4f %8.4f %6.1f mV %6.1f mV %7.3f %7.2f %7.1f %9.1f %.0f mV %s at %g C" $corner \
+            [expr {[dict get $at p current] * 1e9}] [expr {[dict get $at c current] * 1e9}] \
+            [dict get $at p node] [dict get $at c node] \
+            [expr {[dict get $at p ripple] * 1e3}] [expr {[dict get $at c ripple] * 1e3}] \
+            [dict get $at p threshold] [expr {[dict get $at p capacitance] * 1e12}] \
+            $margin [expr {$settle * 1e6}] [expr {[lindex $least 0] * 1e3}] [lindex $least 1] [lindex $least 2]]
+    }
+    lappend lines [format "currents, node A means, ripple, threshold and Cp at %g C; least phase margin, slowest loop time constant and least headroom over %s C" \
+        $middle [join [lmap temp $bench {format %g $temp}] ", "]]
+    lappend lines "" "delay path, switched converters (no resistor sets a converter current, so both resistor sets are the same)" \
+        [format "%-6s %7s %11s %8s %-24s %9s %9s %8s %8s %s" corner "Tx C" \
+            "gain c/K" "eq.9" "codes" "trim2 C" "trim1 C" "late us" "I nA" "start-up us"]
+    dict for {corner sets} $results {
+        set item [dict get $sets extracted]
+        set tx [dict get $item tx]
+        set tx [expr {$tx ne "" ? [format %.2f $tx] : "none"}]
+        lassign [dict get $item startup] sum chain
+        lappend lines [format "%-6s %7s %6.2f@%-4g %8.2f %-24s %9.3f %9.3f %8.1f %8.1f %5.1f %s at %g C" $corner $tx \
+            {*}[dict get $item gain] [dict get $item eq9 gain] [join [dict get $item codes] " "] \
+            [lindex [dict get $item residual_two] 0] [lindex [dict get $item residual_one] 0] \
+            [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}] \
+            [expr {$sum * 1e6}] $chain [dict get $item startup_temp]]
+    }
+    lappend lines [format "least gain over the 7.5 K steps (at its cold end), eq. 9 gain about %g C, codes at %s C, residuals after the two-point trim at the range ends and the one-point trim at %g C, latest edge, worst analog current over a repeated cycle, slowest start-up chain" \
+        $middle [join [lmap temp $bench {format %g $temp}] ", "] $middle]
+    return $lines
+}
+
 proc size::delay_tables {spec results folder title} {
+    if {[dict get $spec delay converter] eq "switched"} {
+        return [switched_tables $spec $results $folder $title]
+    }
     set tables {}
     set vdd [dict get $spec supply_v]
     set period [expr {1e-6 / [dict get $spec clock_mhz]}]
@@ -1190,6 +1265,44 @@ proc size::delay_tables {spec results folder title} {
     return $tables
 }
 
+proc size::switched_tables {spec results folder title} {
+    set tables {}
+    set vdd [dict get $spec supply_v]
+    set period [expr {1e-6 / [dict get $spec clock_mhz]}]
+    set figures {}
+    dict for {corner sets} $results {
+        set rows {}
+        set item [dict get $sets extracted]
+        set eq9 [dict get $item eq9]
+        foreach temp [dict get $item temps] {
+            set at [delay::point $item $temp]
+            lappend rows [list $temp [dict get $at p vin] [dict get $at p node] [dict get $at c vin] \
+                [dict get $at c node] [dict get $at c line] [dict get $at p threshold] \
+                [expr {[dict get $at p current] * 1e9}] [expr {[dict get $at c current] * 1e9}] \
+                [expr {[dict get $at p delay] * 1e6}] [expr {[dict get $at c delay] * 1e6}] \
+                [expr {[dict get $at window] * 1e6}] \
+                [expr {([dict get $eq9 offset] - [dict get $eq9 slope] * ($temp - [dict get $eq9 t0])) * 1e6}] \
+                [delay::code [dict get $at p delay] [dict get $at c delay] $period] \
+                [dict get $at c margin] [expr {[dict get $at p ripple] * 1e3}] [expr {[dict get $at c ripple] * 1e3}]]
+        }
+        lappend tables [file join $folder delay_$corner.tsv] \
+            "$title (switched converters at $vdd V, corner $corner; node A means, MD7's gate line, currents of the converters)" \
+            {temp_c vptat_v node_p_v vctat_v node_c_v line_c_v vm_v ip_na ic_na tp_us tc_us w_us w9_us code margin_deg ripple_p_mv ripple_c_mv} $rows
+        set tx [dict get $item tx]
+        if {$tx eq ""} {
+            fail "no Tx at $corner to write"
+        }
+        lappend figures [list [lsearch -exact [dict keys $results] $corner] 0 \
+            $tx [lindex [dict get $item gain] 0] [dict get $item eq9 gain] \
+            [lindex [dict get $item residual_two] 0] [lindex [dict get $item residual_one] 0] \
+            [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}]]
+    }
+    lappend tables [file join $folder delay_figures.tsv] \
+        "$title (delay path figures; corner is the index in [join [dict keys $results] {, }], set 0 for the switched converters, which no resistor set changes)" \
+        {corner set tx_c gain_codes_k gain9_codes_k residual2_c residual1_c late_us current_na} $figures
+    return $tables
+}
+
 # Commands
 
 # parts: all sizes the core and the delay path; core the current source,
@@ -1217,6 +1330,7 @@ proc size::delay_stop {spec sizes predictions folder summary} {
 
 proc size::size {spec path folder out sizes_path {parts all}} {
     parts $spec $parts
+    solve::voltages $spec
     set command [expr {$parts eq "all" ? "bin/multat size $path" : "bin/multat size -parts core $path"}]
     lassign [design $spec $folder] sizes notes
     check_geometry $sizes
@@ -1255,6 +1369,7 @@ proc size::size {spec path folder out sizes_path {parts all}} {
 
 proc size::check {spec path folder out sizes_path {parts all}} {
     parts $spec $parts
+    solve::voltages $spec
     set loaded [read_sizes $sizes_path]
     set solve::bend_um [dict get $loaded bend_um]
     set sizes [dict get $loaded sizes]

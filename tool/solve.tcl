@@ -16,6 +16,12 @@ namespace eval solve {
     # loaded tables and cached points, keyed by file
     variable tables {}
     variable points {}
+
+    # drain-source voltages of the tables, the reference first (V), and the
+    # loaded drain shift tables
+    variable drain_voltages {0.5 1.5}
+    variable vds_reference 0.5
+    variable drains {}
 }
 
 proc solve::fail {message} {
@@ -28,11 +34,14 @@ proc solve::thermal_voltage {temp} {
 
 # Tables
 
-# options: tables folder, corner name; type nfet, pfet or xhigh_po
-proc solve::table {folder type l corner} {
+# options: tables folder, corner name; type nfet, pfet or xhigh_po; vds
+# names a drain shift table
+proc solve::table {folder type l corner {vds ""}} {
     variable tables
     if {$type eq "xhigh_po"} {
         set path [file join $folder xhigh_po_$corner.tsv]
+    } elseif {$vds ne ""} {
+        set path [device_table::path $folder $type $l $corner $vds]
     } else {
         set path [device_table::path $folder $type $l $corner]
     }
@@ -62,6 +71,15 @@ proc solve::table {folder type l corner} {
 proc solve::forget {} {
     variable tables {}
     variable points {}
+    variable drains {}
+}
+
+# the spec's drain-source voltages of the tables
+proc solve::voltages {spec} {
+    variable drain_voltages
+    variable vds_reference
+    set drain_voltages [dict get $spec extract vds_v]
+    set vds_reference [lindex $drain_voltages 0]
 }
 
 # Points of a table at a temperature and source-bulk voltage, cached on a
@@ -115,6 +133,29 @@ proc solve::operating {table temp vsb current units} {
             return [concat $result $ispec $ic]
         }
     }
+}
+
+# Change of the gate-source voltage at vsb 0 when the drain moves from the
+# tables' drain-source voltage to vds, at an inversion coefficient held to
+# the tables' grid; negative above the reference
+proc solve::drain_shift {folder type l corner temp ic vds} {
+    variable drains
+    variable drain_voltages
+    set key [list $folder $type $l $corner $drain_voltages]
+    if {![dict exists $drains $key]} {
+        dict set drains $key [device_table::drain_tables $folder $type $l $corner $drain_voltages]
+    }
+    set tables [dict get $drains $key]
+    set ics [dict get [lindex $tables 1] ics]
+    set ic [expr {min(max($ic, [lindex $ics 0]), [lindex $ics end])}]
+    return [device_table::drain_shift $tables $temp $ic $vds]
+}
+
+# dVgs/dVds at vds, over 50 mV either side
+proc solve::drain_slope {folder type l corner temp ic vds} {
+    set high [drain_shift $folder $type $l $corner $temp $ic [expr {$vds + 0.05}]]
+    set low [drain_shift $folder $type $l $corner $temp $ic [expr {$vds - 0.05}]]
+    return [expr {($high - $low) / 0.1}]
 }
 
 proc solve::gate {table temp vsb current units} {
@@ -318,6 +359,7 @@ proc solve::chain {sizes folder corner temp vdd bias kind} {
     set nodes {}
     set devices {}
     set stage_drops {}
+    set currents {}
     for {set index 0} {$index < $stages} {incr index} {
         lassign [lindex $names $index] a b feed load
         set size_a [device $sizes $cell $a]
@@ -327,6 +369,7 @@ proc solve::chain {sizes folder corner temp vdd bias kind} {
         set units_a [effective $size_a]
         set units_b [effective $size_b]
         lassign [stage_currents $feeds $loads $index] current_a current_b
+        lappend currents [list $current_a $current_b]
         if {$current_b <= 0} {
             fail "$cell: $load carries [format %.3g [lindex $loads $index]] A, not more than the [format %.3g [lindex $feeds [expr {$index + 1}]]] A that the next stage takes, so $b has no current at $corner $temp C"
         }
@@ -363,7 +406,7 @@ proc solve::chain {sizes folder corner temp vdd bias kind} {
     set output [expr {$kind eq "ptat" ? $depth : $vdd - $depth}]
     set current [expr {[::tcl::mathop::+ {*}$feeds] + [::tcl::mathop::+ {*}$loads]}]
     return [dict create output $output depth $depth drops $stage_drops nodes $nodes \
-        devices $devices current $current]
+        devices $devices current $current currents $currents]
 }
 
 # Same-type 2-T element: M1 (gate on VSS, source on the output) over the

@@ -25,11 +25,21 @@ namespace eval spec {
         max_units mirror_l_um
     }
     variable delay_keys {
-        converter buffer_input delay_us replica_units follower_ratio cap_unit_um
-        tx_band_c gain_codes_k curvature_c counter_bits timeout_periods
-        precharge_periods startup_us ramp_us
+        converter buffer_input delay_us cap_unit_um tx_band_c gain_codes_k
+        curvature_c counter_bits timeout_periods precharge_periods startup_us
+        ramp_us phase_margin_deg
     }
-    variable converters {xhigh_po}
+    variable converters {switched xhigh_po}
+
+    # knobs of each converter, in a block of the delay block named after it
+    variable converter_keys {
+        switched {
+            clock_division ptat_na ctat_na ptat_density ctat_density
+            bias_units mirror_l_um mirror_units smoothing_pf switched_unit_um
+            starve_units
+        }
+        xhigh_po {replica_units follower_ratio}
+    }
 
     # side of a MIM unit in um, up to the kit's largest square
     variable mim_side {2 30}
@@ -438,11 +448,23 @@ proc spec::size_block {value supply} {
 proc spec::delay_block {value} {
     variable delay_keys
     variable converters
+    variable converter_keys
     variable mim_side
+    variable device_floor
     set delay [pairs delay $value]
-    exactly delay $delay $delay_keys
-    if {[dict get $delay converter] ni $converters} {
-        fail "delay converter" "unknown converter '[dict get $delay converter]' (known: $converters)"
+    set wanted $delay_keys
+    foreach converter $converters {
+        if {[dict exists $delay $converter]} {
+            lappend wanted $converter
+        }
+    }
+    exactly delay $delay $wanted
+    set converter [dict get $delay converter]
+    if {$converter ni $converters} {
+        fail "delay converter" "unknown converter '$converter' (known: $converters)"
+    }
+    if {![dict exists $delay $converter]} {
+        fail "delay $converter" "missing: the knobs of the $converter converter"
     }
     if {[dict get $delay buffer_input] ni {nfet pfet}} {
         fail "delay buffer_input" "'[dict get $delay buffer_input]' is neither nfet nor pfet"
@@ -450,8 +472,12 @@ proc spec::delay_block {value} {
     foreach key {delay_us gain_codes_k curvature_c startup_us ramp_us} {
         positive "delay $key" [dict get $delay $key]
     }
-    foreach key {replica_units follower_ratio counter_bits timeout_periods precharge_periods} {
+    foreach key {counter_bits timeout_periods precharge_periods} {
         count "delay $key" [dict get $delay $key]
+    }
+    set margin [number "delay phase_margin_deg" [dict get $delay phase_margin_deg]]
+    if {$margin <= 0 || $margin >= 90} {
+        fail "delay phase_margin_deg" "$margin must lie between 0 and 90 degrees"
     }
     lassign $mim_side low high
     at_least "delay cap_unit_um" [dict get $delay cap_unit_um] $low
@@ -461,6 +487,43 @@ proc spec::delay_block {value} {
     range "delay tx_band_c" [dict get $delay tx_band_c]
     if {[dict get $delay counter_bits] > 24} {
         fail "delay counter_bits" "[dict get $delay counter_bits] bits is more than 24"
+    }
+
+    foreach name $converters {
+        if {![dict exists $delay $name]} {
+            continue
+        }
+        set key "delay $name"
+        set knobs [pairs $key [dict get $delay $name]]
+        exactly $key $knobs [dict get $converter_keys $name]
+        if {$name eq "xhigh_po"} {
+            foreach item {replica_units follower_ratio} {
+                count "$key $item" [dict get $knobs $item]
+            }
+        } else {
+            set division [count "$key clock_division" [dict get $knobs clock_division]]
+            if {$division < 4 || $division % 2} {
+                fail "$key clock_division" "$division must be even and at least 4, so that both phases last a clock period or more"
+            }
+            foreach item {ptat_na ctat_na ptat_density ctat_density} {
+                positive "$key $item" [dict get $knobs $item]
+            }
+            foreach item {bias_units mirror_units starve_units} {
+                count "$key $item" [dict get $knobs $item]
+            }
+            at_least "$key mirror_l_um" [dict get $knobs mirror_l_um] [dict get $device_floor unit l_um]
+            set smoothing [pairs "$key smoothing_pf" [dict get $knobs smoothing_pf]]
+            exactly "$key smoothing_pf" $smoothing {ptat ctat}
+            dict for {path farads} $smoothing {
+                positive "$key smoothing_pf $path" $farads
+            }
+            dict set knobs smoothing_pf $smoothing
+            at_least "$key switched_unit_um" [dict get $knobs switched_unit_um] $low
+            if {[dict get $knobs switched_unit_um] > $high} {
+                fail "$key switched_unit_um" "[dict get $knobs switched_unit_um] um is above the MIM side limit of $high um"
+            }
+        }
+        dict set delay $name $knobs
     }
     return $delay
 }
