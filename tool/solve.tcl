@@ -22,6 +22,12 @@ namespace eval solve {
     variable drain_voltages {0.5 1.5}
     variable vds_reference 0.5
     variable drains {}
+    variable shifts {}
+
+    # passes of the node voltages that set each device's drain shift, and
+    # the change of the output that ends them (V)
+    variable drain_passes 8
+    variable drain_tolerance 1e-6
 }
 
 proc solve::fail {message} {
@@ -72,6 +78,7 @@ proc solve::forget {} {
     variable tables {}
     variable points {}
     variable drains {}
+    variable shifts {}
 }
 
 # the spec's drain-source voltages of the tables
@@ -149,6 +156,19 @@ proc solve::drain_shift {folder type l corner temp ic vds} {
     set ics [dict get [lindex $tables 1] ics]
     set ic [expr {min(max($ic, [lindex $ics 0]), [lindex $ics end])}]
     return [device_table::drain_shift $tables $temp $ic $vds]
+}
+
+# Current of a device at drain-source voltage vds against the same device
+# at vds_reference, gate and source held: the drain shift over eta VT
+proc solve::drain_factor {folder type l corner temp ic vds vds_reference eta} {
+    variable shifts
+    set key [list $folder $type $l $corner $temp [format %.3g $ic] [format %.4f $vds] [format %.4f $vds_reference]]
+    if {![dict exists $shifts $key]} {
+        set shift [expr {[drain_shift $folder $type $l $corner $temp $ic $vds] - \
+            [drain_shift $folder $type $l $corner $temp $ic $vds_reference]}]
+        dict set shifts $key $shift
+    }
+    return [expr {exp(-[dict get $shifts $key] / ($eta * [thermal_voltage $temp]))}]
 }
 
 # dVgs/dVds at vds, over 50 mV either side
@@ -261,7 +281,27 @@ proc solve::stage_count {sizes cell} {
 
 # Current source: MbN2 carries i0 through Rb; MbP1 mirrors it into the
 # stack MbN1/MbN3. vr is the rise of MbN2's source over MbN1's.
+# Each device carries the drain shift of its drain-source voltage against
+# the mirror diode it copies; the voltages come from the pass before.
 proc solve::bias {sizes folder corner temp vdd} {
+    variable drain_passes
+    variable drain_tolerance
+    set previous {}
+    set result ""
+    for {set pass 0} {$pass < $drain_passes} {incr pass} {
+        set next [bias_pass $sizes $folder $corner $temp $vdd $previous]
+        if {$result ne "" && abs([dict get $next vr] - [dict get $result vr]) < $drain_tolerance &&
+            abs([dict get $next vc] - [dict get $result vc]) < $drain_tolerance} {
+            return $next
+        }
+        set result $next
+        set previous [dict create vbn [dict get $next vbn] vbp [dict get $next vbp] \
+            vr [dict get $next vr] vc [dict get $next vc]]
+    }
+    return $result
+}
+
+proc solve::bias_pass {sizes folder corner temp vdd previous} {
     variable bias_tolerance
     variable bias_iterations
     set cell tsense_bias
@@ -280,12 +320,25 @@ proc solve::bias {sizes folder corner temp vdd} {
     set n3 [effective $MbN3]
     set p1 [effective $MbP1]
     set p2 [effective $MbP2]
-    set mirror [expr {$p1 / $p2}]
+
+    # drain factors of MbP1 against the diode MbP2 and of MbN2 against MbN1
+    set mirror_factor 1.0
+    set nfet_factor 1.0
+    if {[dict size $previous]} {
+        dict with previous {}
+        lassign [operating $pfet $temp 0.0 [expr {$vr / $r}] $p2] - eta_p - - ic_p
+        set mirror_factor [drain_factor $folder pfet [lindex $MbP2 2] $corner $temp $ic_p \
+            [expr {$vdd - $vc}] [expr {$vdd - $vbp}] $eta_p]
+        lassign [operating $nfet $temp 0.0 [expr {$vr / $r}] $n1] - eta_n - - ic_n
+        set nfet_factor [drain_factor $folder nfet [lindex $MbN1 2] $corner $temp $ic_n \
+            [expr {$vbp - $vr}] $vbn $eta_n]
+    }
+    set mirror [expr {$p1 / $p2 * $mirror_factor}]
 
     set i0 1e-9
     for {set k 0} {$k < $bias_iterations} {incr k} {
         set istack [expr {$i0 * $mirror}]
-        set vr [rise $nfet $temp 0.0 [expr {$istack * $n2 / $n1}] $n2 $i0]
+        set vr [rise $nfet $temp 0.0 [expr {$istack * $n2 / $n1 * $nfet_factor}] $n2 $i0]
         set next [expr {$vr / $r}]
         if {abs($next - $i0) < $bias_tolerance * $i0} {
             set i0 $next
@@ -297,7 +350,7 @@ proc solve::bias {sizes folder corner temp vdd} {
         fail "the current source does not converge at $corner $temp C"
     }
     set istack [expr {$i0 * $mirror}]
-    set vr [rise $nfet $temp 0.0 [expr {$istack * $n2 / $n1}] $n2 $i0]
+    set vr [rise $nfet $temp 0.0 [expr {$istack * $n2 / $n1 * $nfet_factor}] $n2 $i0]
 
     set vbn [gate $nfet $temp 0.0 $istack $n1]
     set vc [expr {$vbn + [gate $stack $temp $vbn $istack $n3]}]
@@ -320,6 +373,20 @@ proc solve::bias {sizes folder corner temp vdd} {
         nl [lindex $MbN1 2] pl [lindex $MbP2 2] devices $devices]
 }
 
+# Current of a feed or load of units on a bias line, with its drain shift
+# against the line's diode once a pass has given its drain voltage
+proc solve::mirror_current {folder corner temp previous line name size unit} {
+    set current [expr {[effective $size] * $unit}]
+    if {![dict exists $previous $name]} {
+        return $current
+    }
+    lassign $size type w l
+    set table [table $folder $type $l $corner]
+    lassign [operating $table $temp 0.0 $current [effective $size]] - eta - - ic
+    return [expr {$current * [drain_factor $folder $type $l $corner $temp $ic \
+        [lindex [dict get $previous $name] 0] [dict get $line $type] $eta]}]
+}
+
 # Currents of A and B in a stage; feeds ends with 0 for the stage after the last
 proc solve::stage_currents {feeds loads index} {
     if {$index == 0} {
@@ -334,24 +401,47 @@ proc solve::stage_currents {feeds loads index} {
 # stages 1 and 2, B is the diode on feed 1. Stage i > 1: A is the diode on
 # feed i, B the follower whose source node carries load i less feed i + 1.
 # PTAT bulks sit at VSS; every CTAT stage has its own well on A's source.
+# Each device's drain shift is taken at its drain-source voltage of the
+# pass before, against its stage partner or its bias line's diode, until
+# the output settles.
 proc solve::chain {sizes folder corner temp vdd bias kind} {
+    variable drain_passes
+    variable drain_tolerance
+    set previous {}
+    set result ""
+    for {set pass 0} {$pass < $drain_passes} {incr pass} {
+        set next [chain_pass $sizes $folder $corner $temp $vdd $bias $kind $previous]
+        if {$result ne "" && abs([dict get $next output] - [dict get $result output]) < $drain_tolerance} {
+            return $next
+        }
+        set result $next
+        set previous [dict get $next devices]
+    }
+    return $result
+}
+
+proc solve::chain_pass {sizes folder corner temp vdd bias kind previous} {
     set cell [expr {$kind eq "ptat" ? "tsense_ptat" : "tsense_ctat"}]
     set type [expr {$kind eq "ptat" ? "nfet" : "pfet"}]
     set stages [stage_count $sizes $cell]
     set names [chain_names $kind $stages]
 
-    # feed and load unit currents come from the bias lines
+    # feed and load unit currents come from the bias lines, whose diodes sit
+    # at vbn and at VDD less vbp
     set feed_unit [expr {$kind eq "ptat" ? [dict get $bias punit] : [dict get $bias nunit]}]
     set load_unit [expr {$kind eq "ptat" ? [dict get $bias nunit] : [dict get $bias punit]}]
     set feed_type [expr {$kind eq "ptat" ? "pfet" : "nfet"}]
     set load_type $type
+    set line [dict create nfet [dict get $bias vbn] pfet [expr {$vdd - [dict get $bias vbp]}]]
 
     set feeds {}
     set loads {}
     foreach stage $names {
         lassign $stage a b feed load
-        lappend feeds [expr {[effective [device $sizes $cell $feed]] * $feed_unit}]
-        lappend loads [expr {$load eq "" ? 0.0 : [effective [device $sizes $cell $load]] * $load_unit}]
+        lappend feeds [expr {[mirror_current $folder $corner $temp $previous $line $feed \
+            [device $sizes $cell $feed] $feed_unit]}]
+        lappend loads [expr {$load eq "" ? 0.0 : [mirror_current $folder $corner $temp $previous $line $load \
+            [device $sizes $cell $load] $load_unit]}]
     }
     lappend feeds 0.0
 
@@ -374,7 +464,13 @@ proc solve::chain {sizes folder corner temp vdd bias kind} {
             fail "$cell: $load carries [format %.3g [lindex $loads $index]] A, not more than the [format %.3g [lindex $feeds [expr {$index + 1}]]] A that the next stage takes, so $b has no current at $corner $temp C"
         }
         set vsb [expr {$kind eq "ptat" ? $depth : 0.0}]
-        set drop [rise $core_b $temp $vsb [expr {$current_a * $units_b / $units_a}] $units_b $current_b]
+        set factor 1.0
+        if {[dict exists $previous $a] && [dict exists $previous $b]} {
+            lassign [operating $core $temp $vsb $current_a $units_a] - eta - - ic
+            set factor [drain_factor $folder $type [lindex $size_b 2] $corner $temp $ic \
+                [lindex [dict get $previous $b] 0] [lindex [dict get $previous $a] 0] $eta]
+        }
+        set drop [rise $core_b $temp $vsb [expr {$current_a * $units_b / $units_a * $factor}] $units_b $current_b]
         set gate_depth [expr {$depth + [gate $core $temp $vsb $current_a $units_a]}]
         set next [expr {$depth + $drop}]
         lappend stage_drops $drop

@@ -4,7 +4,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 configure {*}$argv
 
-set spec [spec::read [file join $root spec tsense.spec]]
+# the resistor converter's tests hold its own figures of the first plan
+set spec [spec::check [edited {{delay converter} xhigh_po {delay delay_us} 530 {delay tx_band_c} {25 27}}]]
 set tables [file join $root tests cases extract]
 set period 0.4e-6
 
@@ -33,6 +34,12 @@ proc results {args} {
         dict set item {*}$path $value
     }
     return [dict create ss [dict create extracted $item]]
+}
+
+# context of one resistor path point: the PTAT input at vin
+proc resistor_context {devices folder vin set} {
+    dict create devices $devices sizes {} spec {} folder $folder corner tt temp 7 vdd 1.8 \
+        point [dict create ptat [dict create output $vin] bias {punit 6e-9 nunit 6e-9}] set $set
 }
 
 proc checked {args} {
@@ -261,8 +268,8 @@ test delay-source-1 {the follower's source plus its gate-source voltage at sourc
 } -result ok
 
 test delay-converter-1 {a path without its resistor fails naming it} -body {
-    failure {converter::current xhigh_po p {MFP {nfet 5 1 4 {}} MRP {nfet 5 1 1 {}} MGP {pfet 5 4 1 {}} MKP {nfet 5 1 1 {}}} \
-        $tables tt 7 0.35 extracted {punit 6e-9 nunit 6e-9}}
+    failure {converter::current xhigh_po p [resistor_context {MFP {nfet 5 1 4 {}} MRP {nfet 5 1 1 {}} MGP {pfet 5 4 1 {}} MKP {nfet 5 1 1 {}}} \
+        $tables 0.35 extracted]}
 } -result {the p path has no resistor Rp}
 
 test delay-converter-2 {a missing resistor table fails} -body {
@@ -271,15 +278,15 @@ test delay-converter-2 {a missing resistor table fails} -body {
     foreach name {nfet_l1_tt.tsv pfet_l4_tt.tsv} {
         file copy [file join $tables $name] $folder
     }
-    failure {converter::current xhigh_po p {MFP {nfet 5 1 4 {}} MRP {nfet 5 1 1 {}} MGP {pfet 5 4 1 {}} MKP {nfet 5 1 1 {}} Rp {xhigh_po 0.35 100 10 {}}} \
-        $folder tt 7 0.35 extracted {punit 6e-9 nunit 6e-9}}
+    failure {converter::current xhigh_po p [resistor_context {MFP {nfet 5 1 4 {}} MRP {nfet 5 1 1 {}} MGP {pfet 5 4 1 {}} MKP {nfet 5 1 1 {}} Rp {xhigh_po 0.35 100 10 {}}} \
+        $folder 0.35 extracted]}
 } -match glob -result {no xhigh_po table for corner tt *}
 
 test delay-converter-3 {Ip is the follower's source over Rp, and the card's set at 7 C draws more} -body {
     solve::forget
     set devices {MFP {nfet 5 1 4 {}} MRP {nfet 5 1 1 {}} MGP {pfet 5 4 1 {}} MKP {nfet 5 1 1 {}} Rp {xhigh_po 0.35 100 20 {}}}
-    set flat [converter::current xhigh_po p $devices $tables tt 7 0.35 extracted {punit 6e-9 nunit 6e-9}]
-    set card [converter::current xhigh_po p $devices $tables tt 7 0.35 card {punit 6e-9 nunit 6e-9}]
+    set flat [converter::current xhigh_po p [resistor_context $devices $tables 0.35 extracted]]
+    set card [converter::current xhigh_po p [resistor_context $devices $tables 0.35 card]]
     list [near [expr {[dict get $flat source] / [dict get $flat resistance]}] [dict get $flat current] 1e-15] \
         [expr {[dict get $card current] < [dict get $flat current]}] [dict get $flat injected]
 } -result {ok 1 0.0}
@@ -388,8 +395,8 @@ test delay-spec-1 {a missing delay key stops naming it} -body {
 } -result {key 'delay gain_codes_k': missing}
 
 test delay-spec-2 {an unknown converter or buffer input stops naming the key} -body {
-    list [verdict [edited {{delay converter} switched}]] [verdict [edited {{delay buffer_input} cmos}]]
-} -result {{key 'delay converter': unknown converter 'switched' (known: xhigh_po)} {key 'delay buffer_input': 'cmos' is neither nfet nor pfet}}
+    list [verdict [edited {{delay converter} chopper}]] [verdict [edited {{delay buffer_input} cmos}]]
+} -result {{key 'delay converter': unknown converter 'chopper' (known: switched xhigh_po)} {key 'delay buffer_input': 'cmos' is neither nfet nor pfet}}
 
 test delay-spec-3 {MIM unit side just inside and just past the kit's limits} -body {
     list [verdict [edited {{delay cap_unit_um} 30}]] [verdict [edited {{delay cap_unit_um} 30.01}]] \

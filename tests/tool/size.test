@@ -436,17 +436,30 @@ test size-hand-2 {stage 1 alone, by hand against the tool} -body {
     list [format %.4f $hand] [expr {abs($tool / $hand - 1) < 0.01}]
 } -result {0.1762 1}
 
-test size-hand-3 {the branch current is m VT ln 4 over Rb} -body {
+test size-hand-3 {the branch current is m VT ln 4 over Rb, with the drain shifts of MbN2 and MbP1} -body {
     # Rb of 10 segments of 115.98 um with 9 bends of 0.53 um: 1164.57 um,
     # with the table's sheet resistance and head at 5 C; m of the 1 um nfet
-    # at the middle of vr
+    # at the middle of vr. MbN2 sits at vbp - vr against MbN1's vbn, and
+    # MbP1 at VDD - vc against MbP2's VDD - vbp: each shift of the gate
+    # voltage over eta VT changes the ratio 4.
     set resistor [solve::table $tables xhigh_po "" tt]
     set r [solve::resistance $resistor 5 0.35 1164.57]
     set vt [solve::thermal_voltage 5]
     set bias [solve::bias [small_sizes] $tables tt 5 1.8]
-    set hand [expr {[slope_at 0.025 m nfet_l1_tt.tsv] * $vt * log(4) / $r}]
-    list [expr {abs([dict get $bias i0] / $hand - 1) < 0.02}] [format %.2f [expr {[dict get $bias i0] * 1e9}]]
-} -result {1 6.00}
+    dict with bias {}
+    set ratio 4.0
+    foreach {type vds reference current} [list nfet [expr {$vbp - $vr}] $vbn $istack pfet [expr {1.8 - $vc}] [expr {1.8 - $vbp}] $i0] {
+        set tables_of [device_table::drain_tables $tables $type 1 tt {0.5 1.5}]
+        set reference_table [lindex $tables_of 1]
+        set ic [expr {max(0.001, $current / 2 / [lindex [device_table::at $reference_table 5 0] 0 5])}]
+        set eta [lindex [device_table::at $reference_table 5 0] 0 3]
+        set shift [expr {[device_table::drain_shift $tables_of 5 $ic $vds] - [device_table::drain_shift $tables_of 5 $ic $reference]}]
+        set ratio [expr {$ratio * exp(-$shift / ($eta * $vt))}]
+    }
+    set hand [expr {[slope_at 0.025 m nfet_l1_tt.tsv] * $vt * log($ratio) / $r}]
+    list [expr {abs([dict get $bias i0] / $hand - 1) < 0.005}] [format %.2f [expr {[dict get $bias i0] * 1e9}]] \
+        [expr {abs([dict get $bias i0] / ([slope_at 0.025 m nfet_l1_tt.tsv] * $vt * log(4) / $r) - 1) > 0.01}]
+} -result {1 5.90 1}
 
 # Tables missing or garbled
 
@@ -506,7 +519,7 @@ test size-run-2 {check passes on what size wrote} -body {
     set folder [file join $root build extract test size-run-1]
     solve::forget
     set summary [size::check [spec::read $small] tests/cases/size/small.spec $tables $folder [file join $folder sizes.tcl] core]
-    string match "*tt * 0.3479 *" $summary
+    string match "*tt * 0.3494 *" $summary
 } -result 1
 
 test size-run-3 {with the delay path the small spec stops on the CTAT follower's gate and writes nothing} -body {
