@@ -21,8 +21,9 @@ namespace eval converter {
     # samples per converter period of the node A waveform
     variable wave_steps 400
 
-    # loaded switch tables, keyed by file
+    # loaded switch tables and the switch sizes they hold, keyed by file
     variable switches {}
+    variable sizes_measured {}
 }
 
 proc converter::fail {message} {
@@ -276,6 +277,29 @@ proc converter::charge {folder corner device temp v capacitance} {
         dict set switches $path [switch_table::load $path]
     }
     return [expr {$capacitance * $v + [switch_table::charge [dict get $switches $path] $device $temp $v]}]
+}
+
+# The switch table must hold the pass switch at its drawn size
+proc converter::switch_matches {folder corner name size} {
+    variable sizes_measured
+    set path [switch_table::path $folder $corner]
+    if {![dict exists $sizes_measured $path]} {
+        set table [table::read $path]
+        set measured {}
+        foreach device [table::column $table device] w [table::column $table w_um] l [table::column $table l_um] {
+            dict set measured $device [list $w $l]
+        }
+        dict set sizes_measured $path $measured
+    }
+    lassign $size type w l
+    set measured [dict get $sizes_measured $path]
+    if {![dict exists $measured $type]} {
+        fail "$name: $path holds no $type switch"
+    }
+    lassign [dict get $measured $type] table_w table_l
+    if {abs($table_w - $w) > 1e-9 || abs($table_l - $l) > 1e-9} {
+        fail "$name: a $type switch of [format %g $w]/[format %g $l] um, but $path holds it at [format %g $table_w]/[format %g $table_l] um; run multat extract with the spec's switch block"
+    }
 }
 
 # Phases: each 1 clock period short of half the converter period, so that
@@ -549,6 +573,7 @@ proc converter::copy_path {context} {
     set diode [device $devices [dict get $names diode] "mirror diode"]
     set mirror [device $devices [dict get $names mirror] mirror]
     set pass [device $devices [dict get $names pass_switch] "pass switch"]
+    switch_matches $folder $corner [dict get $names pass_switch] $pass
     set switched [delay::capacitance $folder $corner [device $devices [dict get $names switched] "switched capacitor"]]
     set smoothing [delay::capacitance $folder $corner [device $devices [dict get $names smoothing] "smoothing capacitor"]]
     if {[lindex $copy 2] != [lindex $mp4 2] || [lindex $copy 0] ne [lindex $mp4 0]} {
@@ -627,6 +652,7 @@ proc converter::follower_path {context} {
     set mirror [device $devices [dict get $names mirror] mirror]
     set sink [device $devices [dict get $names sink] sink]
     set pass [device $devices [dict get $names pass_switch] "pass switch"]
+    switch_matches $folder $corner [dict get $names pass_switch] $pass
     set switched [delay::capacitance $folder $corner [device $devices [dict get $names switched] "switched capacitor"]]
     set smoothing [delay::capacitance $folder $corner [device $devices [dict get $names smoothing] "smoothing capacitor"]]
     # the lead network is left out where the loop needs none

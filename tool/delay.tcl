@@ -349,8 +349,9 @@ proc delay::cycle_charge {vdd period precharge steady paths input} {
 # precharge the switch empties the ramp node, the capacitor draws C V_end
 # from VDD, and the mirror's current flows to VSS. A pfet-input stage
 # draws from the precharge to its edge.
-#   paths: per path {capacitance current edge starve sink}, current the
-#   mirror's near the threshold
+#   paths: per path {capacitance current edge starve sink threshold},
+#   current the mirror's near the threshold, where the ramp goes on after
+#   its edge
 # Returns {cycle charge}.
 proc delay::cycle_switched {vdd period precharge steady paths floor} {
     set late 0.0
@@ -361,8 +362,8 @@ proc delay::cycle_switched {vdd period precharge steady paths floor} {
     set cycle [expr {$done + $precharge}]
     set charge [expr {$steady * $cycle}]
     foreach path $paths {
-        lassign $path capacitance current edge starve sink
-        set end [expr {min(($current * $done) / $capacitance, $vdd - $floor)}]
+        lassign $path capacitance current edge starve sink threshold
+        set end [expr {min($threshold + $current * ($done - $edge) / $capacitance, $vdd - $floor)}]
         set charge [expr {$charge + $capacitance * $end + ($current + $sink) * $precharge \
             + $sink * $done + $starve * ($edge + $precharge)}]
     }
@@ -850,7 +851,7 @@ proc delay::evaluate {spec sizes folder corner rows set} {
                 set law [dict get $item $path ramp]
                 set sink [expr {[llength [dict get $law sink]] ? [sink_draw $folder $corner $temp $law [dict get $item $path threshold]] : 0.0}]
                 lappend paths [list [dict get $item $path capacitance] [dict get $item $path ramp_end] \
-                    [dict get $item $path delay] [dict get $item $path starve] $sink]
+                    [dict get $item $path delay] [dict get $item $path starve] $sink [dict get $item $path threshold]]
             }
             lassign [cycle_switched $vdd $period $precharge $steady $paths [size::vt_floor $temp]] cycle charge
         }

@@ -27,7 +27,7 @@ namespace eval solve {
     # passes of the node voltages that set each device's drain shift, and
     # the change of the output that ends them (V)
     variable drain_passes 8
-    variable drain_tolerance 1e-6
+    variable drain_tolerance 1e-5
 }
 
 proc solve::fail {message} {

@@ -380,6 +380,13 @@ proc spec::check {spec} {
         }
         set design [dict get $spec size design_c]
         lassign [dict get $extract temp_c] from to
+        if {[dict exists $spec delay switched]} {
+            set length [dict get $spec delay switched mirror_l_um]
+            set grid [dict get $spec unit pfet l_um]
+            if {[lsearch -exact -real $grid $length] < 0} {
+                fail "delay switched mirror_l_um" "$length um is not one of the extracted pfet unit lengths $grid (unit pfet l_um)"
+            }
+        }
         if {$design < $from || $design > $to} {
             fail "size design_c" "$design C is not inside the extraction temperatures $from to $to C (extract temp_c)"
         }

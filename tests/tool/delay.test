@@ -291,6 +291,284 @@ test delay-converter-3 {Ip is the follower's source over Rp, and the card's set 
         [expr {[dict get $card current] < [dict get $flat current]}] [dict get $flat injected]
 } -result {ok 1 0.0}
 
+# Switched converters: node A over a converter period
+
+# node A by Euler steps of dV/dt = i0 exp(-(V - v0) / a) / C, the sharing at
+# the start of phase 1 included, until the period repeats
+proc orbit_steps {i0 v0 a switched smoothing period phase steps} {
+    set v $v0
+    for {set cycle 0} {$cycle < 400} {incr cycle} {
+        set start $v
+        set v [expr {$v * $smoothing / ($smoothing + $switched)}]
+        set dt [expr {$period / $steps}]
+        set sum 0.0
+        set drawn 0.0
+        for {set k 0} {$k < $steps} {incr k} {
+            set t [expr {$k * $dt}]
+            set c [expr {$t < $phase ? $smoothing + $switched : $smoothing}]
+            if {$t < $phase && $t + $dt >= $phase} {
+                set sampled $v
+            }
+            set current [expr {$i0 * exp(-($v - $v0) / $a)}]
+            set sum [expr {$sum + $v * $dt}]
+            set drawn [expr {$drawn + $current * $dt}]
+            set v [expr {$v + $dt * $current / $c}]
+        }
+        if {abs($v - $start) < 1e-9} {
+            break
+        }
+    }
+    return [list $start $sampled [expr {$sum / $period}] [expr {$drawn / $period}]]
+}
+
+test delay-orbit-1 {node A over a period: the closed form against small steps} -body {
+    # 10 nA at 0.3 V, a = 36 mV, 220 fF switched against 1 pF, 6.4 us with a 2.8 us phase
+    lassign [converter::orbit 10e-9 0.3 0.036 220e-15 1e-12 6.4e-6 2.8e-6] start low sampled mean
+    lassign [orbit_steps 10e-9 0.3 0.036 220e-15 1e-12 6.4e-6 2.8e-6 20000] step_start step_sampled step_mean
+    list [near $start $step_start 2e-5] [near $sampled $step_sampled 2e-5] [near $mean $step_mean 2e-5] \
+        [near $low [expr {$start / 1.22}] 1e-12]
+} -result {ok ok ok ok}
+
+test delay-orbit-2 {the switched capacitor takes exactly what the copy gives over a period} -body {
+    lassign [converter::orbit 10e-9 0.3 0.036 220e-15 1e-12 6.4e-6 2.8e-6] start low sampled mean
+    lassign [orbit_steps 10e-9 0.3 0.036 220e-15 1e-12 6.4e-6 2.8e-6 20000] - - - drawn
+    # charge balance: f Csc V at the end of phase 1 is the device's mean current
+    list [near [expr {220e-15 * $sampled / 6.4e-6}] $drawn [expr {2e-4 * $drawn}]] [expr {$start > $sampled && $sampled > $low}]
+} -result {ok 1}
+
+test delay-rise-area-1 {the area under V while u rises linearly, against small steps} -body {
+    set sum 0.0
+    set steps 100000
+    for {set k 0} {$k < $steps} {incr k} {
+        set t [expr {($k + 0.5) * 1e-6 / $steps}]
+        set sum [expr {$sum + (0.3 + 0.036 * log(exp((0.25 - 0.3) / 0.036) + 2e5 * $t)) * 1e-6 / $steps}]
+    }
+    near [converter::rise_area 0.25 0.3 0.036 2e5 1e-6] $sum 1e-13
+} -result ok
+
+test delay-dip-1 {a fast loop holds node A at its regulated value, a slow one lifts the plateau} -body {
+    lassign [converter::dip 1.4 0.033 55e-15 500e-15 6.4e-6 2.8e-6 1e-9] fast_plateau fast_sampled drop
+    lassign [converter::dip 1.4 0.033 55e-15 500e-15 6.4e-6 2.8e-6 2e-6] slow_plateau slow_sampled
+    list [near $fast_plateau 1.4 1e-4] [near $fast_sampled 1.4 1e-4] [near $drop [expr {1.4 * 55.0 / 555.0}] 1e-4] \
+        [expr {$slow_plateau > 1.4 && $slow_sampled < $slow_plateau}]
+} -result {ok ok ok 1}
+
+test delay-dip-2 {the plateau keeps the mean of exp((V - vreg) / a) at 1} -body {
+    lassign [converter::dip 1.4 0.033 55e-15 500e-15 6.4e-6 2.8e-6 2e-6] plateau sampled drop
+    set sum 0.0
+    set steps 20000
+    for {set k 0} {$k < $steps} {incr k} {
+        set t [expr {($k + 0.5) * 6.4e-6 / $steps}]
+        set sum [expr {$sum + exp(($plateau - $drop * exp(-$t / 2e-6) - 1.4) / 0.033)}]
+    }
+    near [expr {$sum / $steps}] 1.0 1e-3
+} -result ok
+
+# Switched converters: the flipped follower's loop
+
+proc two_poles {args} {
+    set figures [dict create gm7 4e-7 gds7 1e-9 gs6 2e-7 gds6 3e-9 ga 2.2e-7 ca 0.5e-12 gx 4e-9 cx 0.1e-12 cz 0 rz 0]
+    foreach {key value} $args {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+test delay-loop-1 {two poles: crossing and phase margin against the closed form} -body {
+    set figures [two_poles]
+    dict with figures {}
+    set forward [expr {($gm7 - $gds6) * ($gs6 + $gds6)}]
+    # (ga^2 + w^2 ca^2)(gx^2 + w^2 cx^2) = F^2, a quadratic in w^2
+    set a [expr {$ca * $ca * $cx * $cx}]
+    set b [expr {$ga * $ga * $cx * $cx + $gx * $gx * $ca * $ca}]
+    set c [expr {$ga * $ga * $gx * $gx - $forward * $forward}]
+    set omega [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
+    set margin [expr {180 - (atan($omega * $ca / $ga) + atan($omega * $cx / $gx)) * 180 / acos(-1)}]
+    lassign [converter::loop $figures] tool_margin tool_omega
+    list [near $tool_omega $omega [expr {1e-6 * $omega}]] [near $tool_margin $margin 1e-4] [expr {$margin < 60}]
+} -result {ok ok 1}
+
+test delay-loop-2 {the lead network raises the margin of the same loop over 60 degrees, a larger node A lowers it} -body {
+    set bare [lindex [converter::loop [two_poles]] 0]
+    set lead [lindex [converter::loop [two_poles cz 0.5e-12 rz 3e6]] 0]
+    set heavy [lindex [converter::loop [two_poles cz 0.5e-12 rz 3e6 ca 2e-12]] 0]
+    list [expr {$lead > 60 && $bare < 60}] [expr {$heavy < $lead}]
+} -result {1 1}
+
+test delay-loop-3 {a loop without gain fails, and so does one under 1 at DC} -body {
+    list [failure {converter::loop [two_poles gm7 2e-9]}] [failure {converter::loop [two_poles gm7 1e-8 gs6 1e-8 ga 1e-6 gx 1e-7]}]
+} -match glob -result {{the flipped follower's loop has no gain*} {the flipped follower's loop gain * is under 1 at DC}}
+
+test delay-roots-1 {closed-loop poles of (s + 1)(s + 2)(s + 3) and of s^2 + 2 s + 5} -body {
+    set cubic [lsort -real [lmap pole [converter::roots {1 6 11 6}] {format %.9f [lindex $pole 0]}]]
+    set pair [lsort -real [lmap pole [converter::roots {1 2 5}] {format %.9f [lindex $pole 1]}]]
+    list $cubic $pair
+} -result {{-3.000000000 -2.000000000 -1.000000000} {-2.000000000 2.000000000}}
+
+test delay-overshoot-1 {overshoot of a second-order loop against exp(-pi zeta / sqrt(1 - zeta^2))} -body {
+    # gx = 0 and no lead: Cx CA s^2 + Cx GA s + F = 0
+    set figures [two_poles gx 0 gds6 0 gds7 0]
+    dict with figures {}
+    set forward [expr {$gm7 * $gs6}]
+    set omega [expr {sqrt($forward / ($cx * $ca))}]
+    set zeta [expr {$ga / $ca / (2 * $omega)}]
+    near [converter::overshoot $figures] [expr {exp(-acos(-1) * $zeta / sqrt(1 - $zeta * $zeta))}] 1e-6
+} -result ok
+
+# Switched converters: charge, copies and mirrors on the committed tables
+
+test delay-charge-1 {f Csc V plus the switches' charge, against the switch table's row} -body {
+    solve::forget
+    set table [table::read [file join $tables switch_tt.tsv]]
+    set row [lsearch -inline -regexp [dict get $table rows] {^nfet\t1\t0.5\t7\t0.3\t}]
+    set row [lsearch -inline [lmap item [dict get $table rows] {expr {[lindex $item 0] eq "nfet" && [lindex $item 3] == 7 && abs([lindex $item 4] - 0.3) < 1e-9 ? $item : ""}}] nfet*]
+    set q [expr {[lindex $row 5] * 1e-15}]
+    # 200 fF at 0.3 V is 60 fC
+    near [converter::charge $tables tt nfet 7 0.3 200e-15] [expr {60e-15 + $q}] 1e-21
+} -result ok
+
+test delay-charge-2 {a voltage the switch cannot pass, a missing and a garbled switch table fail} -body {
+    set folder [scratch delay_switch_garbled]
+    write_file [file join $folder switch_tt.tsv] "# generated by hand for this test\ndevice\tw_um\tl_um\ttemp_c\tv_v\tq_fc\nnfet\t1\t0.5\t7\t0.3\tmany\n"
+    list [failure {converter::charge $tables tt nfet 7 1.7 200e-15}] \
+        [failure {converter::charge [scratch delay_noswitch] tt nfet 7 0.3 200e-15}] \
+        [failure {converter::charge $folder tt nfet 7 0.3 200e-15}]
+} -match glob -result {{*1.7 V is outside what the nfet switch passes*} {*switch_tt.tsv: no such table} {*switch_tt.tsv line 3: 'many' is not a number}}
+
+test delay-switch-size-1 {a pass switch of another size than the table's fails naming it} -body {
+    list [failure {converter::switch_matches $tables tt MWP1 {nfet 1 0.5 1 {}}}] \
+        [failure {converter::switch_matches $tables tt MWP1 {nfet 2 0.5 1 {}}}]
+} -match glob -result {{no error} {MWP1: a nfet switch of 2/0.5 um, but *tests/cases/extract/switch_tt.tsv holds it at 1/0.5 um; run multat extract with the spec's switch block}}
+
+test delay-move-1 {a copy's source moves up to carry less and back down to carry more} -body {
+    solve::forget
+    solve::voltages $spec
+    set table [solve::table $tables nfet 4 tt]
+    set up [converter::move $table 7 0.3 10e-9 20 5e-9]
+    set down [converter::move $table 7 [expr {0.3 + $up}] 5e-9 20 10e-9]
+    set rise [solve::rise $table 7 0.3 10e-9 20 5e-9]
+    list [near [expr {$up + $down}] 0 1e-5] [near $up $rise 2e-4] [expr {$up > 0}]
+} -result {ok ok 1}
+
+test delay-mirror-1 {a mirror at its diode's drain voltage copies the ratio; higher up it carries more by the drain shift} -body {
+    solve::forget
+    solve::voltages $spec
+    set same [converter::mirrored $tables pfet 4 tt 7 10e-9 1 2.0 0.9 0.9]
+    set high [converter::mirrored $tables pfet 4 tt 7 10e-9 1 2.0 1.5 0.9]
+    set figures [converter::small_signal $tables pfet 4 tt 7 0.0 10e-9 1 0.9]
+    set ic [dict get $figures ic]
+    set shift [expr {[solve::drain_shift $tables pfet 4 tt 7 $ic 1.5] - [solve::drain_shift $tables pfet 4 tt 7 $ic 0.9]}]
+    list [near $same 20e-9 1e-18] [near $high [expr {20e-9 * exp(-$shift * [dict get $figures gm] / 10e-9)}] 1e-18] [expr {$high > $same}]
+} -result {ok ok 1}
+
+test delay-sink-1 {a sink carries nothing at 0 V, 1 - exp(-1) of itself at VT and its copy up high} -body {
+    solve::forget
+    solve::voltages $spec
+    set vt [solve::thermal_voltage 7]
+    set full [converter::mirrored $tables nfet 1 tt 7 12e-9 2 1.0 0.6 0.6]
+    list [converter::sink_current $tables nfet 1 tt 7 6e-9 2 0.0 0.6] \
+        [near [converter::sink_current $tables nfet 1 tt 7 6e-9 2 0.6 0.6] $full 1e-18] \
+        [expr {[converter::sink_current $tables nfet 1 tt 7 6e-9 2 $vt 0.6] < $full}]
+} -result {0.0 ok 1}
+
+test delay-phases-1 {phases one clock period apart in a period of k clock periods} -body {
+    lassign [converter::phases {clock_division 16} 2.5e6] converter_period phase
+    list [format %.2f [expr {$converter_period * 1e6}]] [format %.2f [expr {$phase * 1e6}]]
+} -result {6.40 2.80}
+
+test delay-cycle-3 {cycle charge of the switched converters against a hand sum} -body {
+    # done 400.4 us, cycle 403.6 us, steady 100 nA: 40.36 pC
+    # Cp 8 pF, edge at 300 us at 0.95 V, then 10 nA for 100.4 us: 1.0755 V
+    #   at done, refill 8.604 pC, 10 nA through the precharge 0.032 pC,
+    #   starve 6 nA x (300 + 3.2) us
+    # Cc 8 pF, edge at 400.1 us, 12 nA with a 6 nA sink: 0.95045 V,
+    #   7.6036 pC, 18 nA x 3.2 us, sink 6 nA x 400.4 us, starve 6 nA x 403.3 us
+    lassign [delay::cycle_switched 1.8 $period 3.2e-6 100e-9 \
+        {{8e-12 10e-9 300e-6 6e-9 0 0.95} {8e-12 12e-9 400.1e-6 6e-9 6e-9 0.95}} 0.1] cycle charge
+    set hand [expr {40.36 + 8.604 + 0.032 + 6e-3 * 303.2 + 7.6036 + 18e-3 * 3.2 + 6e-3 * 400.4 + 6e-3 * 403.3}]
+    list [format %.4f [expr {$cycle * 1e6}]] [format %.4f [expr {$charge * 1e12}]] [format %.4f $hand]
+} -result {403.6000 63.2986 63.2986}
+
+test delay-cycle-4 {a ramp that keeps rising after its edge stops 4 VT under VDD} -body {
+    # the first ramp would reach 0.95 + 10 nA x 200.4 us / 1 pF = 2.954 V
+    lassign [delay::cycle_switched 1.8 $period 0 0 {{1e-12 10e-9 100e-6 0 0 0.95} {1e-12 0 300e-6 0 0 0.5}} 0.1] cycle charge
+    format %.4f [expr {$charge * 1e12}]
+} -result 2.2000
+
+# Switched converters: invariants
+
+proc switched_results {args} {
+    set points {}
+    foreach temp {-10 -2.5 5 12.5 20} {
+        dict set points $temp [dict create \
+            p {vds {MD1 0.3 MD3 0.8} headroom {MWP1 0.4 MWP2 0.8 MQP 0.8} delay 500e-6} \
+            c {vds {MD6 0.4 MD7 0.4 MD9 0.7 MD8 0.8} headroom {MWC1 0.3 MWC2 0.8 MQC 0.8} margin 70 delay 400e-6} \
+            window 100e-6]
+    }
+    set item [dict create temps {-10 -2.5 5 12.5 20} points $points \
+        codes {250 200 150 100 50} tx 26.0 gain {8.0 12.5} \
+        late {600e-6 -10} residual_two {0.1 5} current {200e-9 20 500e-6} \
+        startup {30e-6 bias} startup_temp -10]
+    foreach {path value} $args {
+        dict set item {*}$path $value
+    }
+    return [dict create ss [dict create extracted $item]]
+}
+
+set switched_spec [spec::check [edited {{delay tx_band_c} {25 27}}]]
+
+proc switched_checked {args} {
+    delay::check $::switched_spec [switched_results {*}$args]
+}
+
+test delay-switched-check-1 {switched results inside every limit pass} -body {
+    switched_checked
+} -result {}
+
+test delay-switched-check-2 {MD1's Vds just over and just under 4 VT and the design margin at -10 C} -body {
+    # 4 VT at -10 C is 90.7 mV, so the floor is 140.7 mV
+    list [switched_checked {points -10 p vds MD1} 0.141] [switched_checked {points -10 p vds MD1} 0.140]
+} -result {{} {{MD1: Vds 140 mV under 4 VT and the 50 mV design margin (141 mV) at ss -10 C}}}
+
+test delay-switched-check-3 {a switch's gate drive just over and just under the floor at 20 C} -body {
+    # 4 VT at 20 C is 101.0 mV
+    list [switched_checked {points 20 c headroom MWC1} 0.152] [switched_checked {points 20 c headroom MWC1} 0.150]
+} -result {{} {{MWC1: gate drive 150 mV over threshold when on, under 4 VT and the 50 mV design margin (151 mV) at ss 20 C}}}
+
+test delay-switched-check-4 {the phase margin at 60 degrees passes, just under stops} -body {
+    list [switched_checked {points 5 c margin} 60.0] [switched_checked {points 5 c margin} 59.9]
+} -result {{} {{MD7: the flipped follower's phase margin is 59.9 degrees at ss 5 C, under 60}}}
+
+test delay-switched-check-5 {the worst of two failing margins is named, in both orders} -body {
+    list [switched_checked {points -10 c margin} 50 {points 20 c margin} 40] \
+        [switched_checked {points -10 c margin} 40 {points 20 c margin} 50]
+} -result {{{MD7: the flipped follower's phase margin is 40.0 degrees at ss 20 C, under 60 (worst of 2 points)}} {{MD7: the flipped follower's phase margin is 40.0 degrees at ss -10 C, under 60 (worst of 2 points)}}}
+
+test delay-switched-check-6 {the least of two failing Vds is named, in both orders} -body {
+    list [switched_checked {points -10 c vds MD7} 0.12 {points 12.5 c vds MD7} 0.10] \
+        [switched_checked {points -10 c vds MD7} 0.10 {points 12.5 c vds MD7} 0.12]
+} -result {{{MD7: Vds 100 mV under 4 VT and the 50 mV design margin (148 mV) at ss 12.5 C (worst of 2 points)}} {{MD7: Vds 100 mV under 4 VT and the 50 mV design margin (141 mV) at ss -10 C (worst of 2 points)}}}
+
+test delay-switched-spec-1 {the converter's clock division: 4 passes, 2 and an odd one stop} -body {
+    list [verdict [edited {{delay switched clock_division} 4}]] [verdict [edited {{delay switched clock_division} 2}]] \
+        [verdict [edited {{delay switched clock_division} 17}]]
+} -result {ok {key 'delay switched clock_division': 2 must be even and at least 4, so that both phases last a clock period or more} {key 'delay switched clock_division': 17 must be even and at least 4, so that both phases last a clock period or more}}
+
+test delay-switched-spec-2 {a missing converter block, a missing smoothing capacitor and an unknown knob stop naming the key} -body {
+    list [verdict [edited {} {{delay switched}}]] [verdict [edited {} {{delay switched smoothing_pf ctat}}]] \
+        [verdict [edited {{delay switched gain} 2}]]
+} -match glob -result {{key 'delay switched': missing: the knobs of the switched converter} {key 'delay switched smoothing_pf ctat': missing} {key 'delay switched gain': unknown key *}}
+
+test delay-switched-spec-3 {phase margin and the switched MIM unit just inside and just past their limits} -body {
+    list [verdict [edited {{delay phase_margin_deg} 89.9}]] [verdict [edited {{delay phase_margin_deg} 90}]] \
+        [verdict [edited {{delay switched switched_unit_um} 2}]] [verdict [edited {{delay switched switched_unit_um} 1.9}]] \
+        [verdict [edited {{delay switched ctat_density} 0}]]
+} -result {ok {key 'delay phase_margin_deg': 90.0 must lie between 0 and 90 degrees} ok {key 'delay switched switched_unit_um': 1.9 is below the minimum of 2} {key 'delay switched ctat_density': 0 must be above 0}}
+
+test delay-switched-spec-4 {the delay mirrors' length must be an extracted pfet unit} -body {
+    list [verdict [edited {{delay switched mirror_l_um} 4}]] [verdict [edited {{delay switched mirror_l_um} 2}]]
+} -result {ok {key 'delay switched mirror_l_um': 2 um is not one of the extracted pfet unit lengths 0.5 1 4 8 (unit pfet l_um)}}
+
 # The whole path on the small tables
 
 test delay-design-1 {Tx lands at design_c at tt, eq. 9 meets eq. 6 at T0, and the follower chains start up after their own} -body {
