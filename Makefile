@@ -3,28 +3,21 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := tsense_bias tsense_ptat
 
-.PHONY: all sensor sizes delay netlists layout benches tool-test extract extract-test test clean
+.PHONY: all sensor sizes netlists layout benches tool-test extract extract-test test clean
 
 all: sensor
 
 sensor: sizes netlists layout
 
 # the tables are extracted once when missing; make extract renews them
-TABLES := build/extract/xhigh_po_tt.tsv
+TABLES := build/extract/switch_tt.tsv
 
 $(TABLES):
 	bin/multat extract spec/tsense.spec
 
-# rewrites spice/sizes.tcl only when the sizes change. The core is sized
-# alone: no point of the xhigh_po converter meets the delay path's
-# invariants yet (doc/solver.md), and make delay shows why.
+# rewrites spice/sizes.tcl only when the sizes change
 sizes: $(TABLES)
-	bin/multat size -parts core spec/tsense.spec
-
-# the whole sensor with the delay path; stops while the path misses
-delay: $(TABLES)
-	mkdir -p build/predict/delay
-	bin/multat size -out build/predict/delay -sizes build/predict/delay/sizes.tcl spec/tsense.spec
+	bin/multat size spec/tsense.spec
 
 netlists: sizes $(CELLS:%=build/spice/%.spice)
 
