@@ -59,10 +59,13 @@ test size-ngspice-ptat {VPTAT within 3 percent} -body {
 } -result 1
 
 test size-ngspice-ctat {VDD - VCTAT within 3 percent} -body {
+    if {$simulated} {
+        error $values
+    }
     set value [expr {1.8 - [dict get $values vctat]}]
     set depth [expr {1.8 - [dict get $predicted ctat output]}]
-    expr {abs($value - $depth) <= 0.03 * $depth}
-} -result 1
+    list [expr {abs($value - $depth) <= 0.03 * $depth}] [format "solver %.4f ngspice %.4f V" $depth $value]
+} -match glob -result {1 *}
 
 test size-ngspice-bias {vr of the current source within 3 percent} -body {
     lindex [compare xbias.vr [dict get $predicted bias vr] 0.03 0] 0
@@ -73,7 +76,7 @@ test size-ngspice-sense2t-1 {2-T output within 3 percent or 2 mV} -body {
     compare vout [dict get $predicted sense2t output] 0.03 0.002
 } -match glob -result {1 *}
 
-# listed miss while no point of the xhigh_po converter holds the delay path
+# the whole sizing at the committed spec point
 test size-spec-point-1 {multat size spec/tsense.spec meets every invariant, the delay path's included} -body {
     set folder [scratch size_spec_point]
     set errors [file join $folder stderr.txt]
