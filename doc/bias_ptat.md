@@ -51,7 +51,7 @@ The bias bench reads the start-up as the time until the mirrored branch current 
 | 6 nA, 2 and 4 um (MbN3 7 x 5/1) | 1 unit | 54.1, 55.0, 55.5 us |
 | 6 nA, 2 and 4 um, MbN3 by least area (3 x 5/1) | 1 unit | 48.7, 49.6 (at ss_cold, -40 C), rows table below |
 
-The 6 nA unit costs the PTAT generator: its feeds can take only three units within the 30 nA budget, so the size ratios carry more of eq. 4 and MP2 and MP4 grow to 35 units each. There is no 2 um PMOS unit because the extractor refuses the kit's 2 um pfet (doc/extractor.md).
+The 6 nA unit costs the PTAT generator: its feeds can take only three units within the 30 nA budget, so the size ratios carry more of eq. 4 and MP2 and MP4 grow to 34 units each. There is no 2 um PMOS unit because the extractor refuses the kit's 2 um pfet (doc/extractor.md).
 
 ### Headroom at 1.62 V
 
@@ -104,7 +104,7 @@ The two rows with MbN1 at more than one unit were judged on an operating point o
 
 tsense_ptat holds the two cascaded stages of eq. 4 of the reference paper (section II.A). MP1 carries the currents of MP2 and MP3 and its drain is the first-stage output v1. MP4 follows g2 and puts VPTAT on its source, loaded by the sink MN5. MPS1 and MPS2 feed g1 and g2 from vbp. All four core devices are NMOS with their bulk at VSS, so MP2, MP3 and MP4 sit on raised sources and the slope that sets VPTAT is the source-referred one, not eta.
 
-Every ratio of eq. 4 is built from one unit length (finding R18 of the design review): MP1 to MP4 are 5/4 units, the feeds and the sink are units of the bias lines. The solver chose 4 um of the extracted grid. 8 um spreads as little over the corners but loses 13 percent of VPTAT's relative slope (0.29 against 0.335 percent per kelvin predicted), and 0.5 um spreads 1.1 percent between ss and ff. The stage ratios are 140 (MP1 carries four feed units against MP2's one, times 35 units over one) and 105 (MPS2's three units against MN5's one, times 35 over one).
+Every ratio of eq. 4 is built from one unit length (finding R18 of the design review): MP1 to MP4 are 5/4 units, the feeds and the sink are units of the bias lines. The solver chose 4 um of the extracted grid. 8 um spreads as little over the corners but loses 13 percent of VPTAT's relative slope (0.29 against 0.335 percent per kelvin predicted), and 0.5 um spreads 1.1 percent between ss and ff. The stage ratios are 136 (MP1 carries four feed units against MP2's one, times 34 units over one) and 102 (MPS2's three units against MN5's one, times 34 over one).
 
 | Port | Use |
 |---|---|
@@ -115,14 +115,14 @@ Every ratio of eq. 4 is built from one unit length (finding R18 of the design re
 | Device | Type | W/L (um) | Units | Nets (D G S) |
 |---|---|---|---|---|
 | MP1 | nfet | 5/4 | 1 | v1 g1 VSS |
-| MP2 | nfet | 5/4 | 35 | g1 g1 v1 |
+| MP2 | nfet | 5/4 | 34 | g1 g1 v1 |
 | MP3 | nfet | 5/4 | 1 | g2 g2 v1 |
-| MP4 | nfet | 5/4 | 35 | VDD g2 vptat |
+| MP4 | nfet | 5/4 | 34 | VDD g2 vptat |
 | MN5 | nfet | 5/2 | 1 | vptat vbn VSS |
 | MPS1 | pfet | 5/4 | 1 | g1 vbp VDD |
 | MPS2 | pfet | 5/4 | 3 | g2 vbp VDD |
 
-At tt and 5 C the solver predicts 0.3498 V and the extracted cell gives 0.3507 V. The hand calculation and the comparison at every corner and bench temperature are in doc/solver.md. The sizing before the solver built the ratio from L = 1 and L = 16 um units, and its VPTAT at 5 C ran from 0.340 V at ss_cold to 0.385 V at ff_hot; with one unit length it runs from 0.3506 to 0.3508 V.
+At tt and 5 C the solver predicts 0.3490 V and the extracted cell gives 0.3487 V. The hand calculation and the comparison at every corner and bench temperature are in doc/solver.md. The sizing before the solver built the ratio from L = 1 and L = 16 um units, and its VPTAT at 5 C ran from 0.340 V at ss_cold to 0.385 V at ff_hot; with one unit length it runs from 0.3485 to 0.3487 V.
 
 ## Layout
 
@@ -130,7 +130,7 @@ Each cell is drawn by layout/tsense.tcl from spice/sizes.tcl. Every device is a 
 
 ## Rows and figures
 
-The rows below are in signoff/tsense.toml and hold on the extracted netlists at tt (5 C), ss_cold (-10 C) and ff_hot (20 C). bias_headroom_low runs each corner at 1.62 V and bias_startup_cold each corner at -40 C. Figures are from `signoff run signoff/tsense.toml` at commit becf22c.
+The rows below are in signoff/tsense.toml and hold on the extracted netlists at tt (5 C), ss_cold (-10 C) and ff_hot (20 C). bias_headroom_low runs each corner at 1.62 V and bias_startup_cold each corner at -40 C. Figures are from `signoff run signoff/tsense.toml` at commit 804ed90.
 
 | Row | Figure | Limit | Worst | Range over corners |
 |---|---|---|---|---|
@@ -139,11 +139,11 @@ The rows below are in signoff/tsense.toml and hold on the extracted netlists at 
 | bias_headroom | bias.vds_margin_mv | at least 50 mV | 247 mV at ss_cold | 247 to 461 |
 | bias_headroom_low | bias.vds_margin_mv | at least 50 mV | 70.8 mV at ss_cold | 70.8 to 299 |
 | bias_startup_cold | bias.t_start_us | at most 60 us | 49.6 us at ss_cold | 38.6 to 49.6 |
-| ptat_voltage | ptat.vptat_5 | 0.30 to 0.40 V | 0.3508 V at ss_cold | 0.3506 to 0.3508 |
-| ptat_slope | ptat.vptat_slope_uv_k | at least 900 uV/K | 1094 uV/K at ss_cold | 1094 to 1117 |
-| ptat_headroom | ptat.vds_margin_mv | at least 50 mV | 80.0 mV at ff_hot | 80.0 to 80.1 |
-| ptat_shift | ptat.vptat_shift_pct | -2 to 2 percent | 0.26 at ss_cold | 0.22 to 0.26 |
-| proof_ptat | ptat.vptat_err_pct | at most 3 percent | 0.54 at ff_hot | 0.50 to 0.54 |
+| ptat_voltage | ptat.vptat_5 | 0.30 to 0.40 V | 0.3485 V at ff_hot | 0.3485 to 0.3487 |
+| ptat_slope | ptat.vptat_slope_uv_k | at least 900 uV/K | 1089 uV/K at ss_cold | 1089 to 1111 |
+| ptat_headroom | ptat.vds_margin_mv | at least 50 mV | 79.0 mV at ff_hot | 79.0 to 79.1 |
+| ptat_shift | ptat.vptat_shift_pct | -2 to 2 percent | -0.12 at ff_hot | -0.12 to -0.08 |
+| proof_ptat | ptat.vptat_err_pct | at most 3 percent | 0.46 at ss_cold | 0.20 to 0.46 |
 
 Where the limits come from:
 - bias_current is the current-source and start-up line of the current budget in the plan (25 nA), held at every corner rather than only at tt.
@@ -155,7 +155,7 @@ Where the limits come from:
 - ptat_shift holds VPTAT at 5 C within 2 percent of the solver's tt prediction at every corner, so that Tx does not move with process (R18). The figure carries the solver's own error at tt as well.
 - proof_ptat is the plan's tolerance for the PTAT prediction, the largest error over the five bench temperatures against build/predict/ptat_PROCESS.tsv at the corner's supply. Both come from the bench's post script, benches/ptat_proof.tcl.
 
-At tt the mirrored branch current is 5.77 nA and Rb carries 49.3 mV, from the same run; the solver predicts 6.00 nA through Rb and 50.3 mV.
+At tt the mirrored branch current is 5.77 nA and Rb carries 49.3 mV, from the same run. With the drain shifts of the core devices and mirrors (doc/solver.md) the solver predicts 5.90 nA through Rb and 49.4 mV.
 
 ## Run times
 
