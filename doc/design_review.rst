@@ -6,16 +6,17 @@ Three reviewers each hunted one kind of failure (ordinary operation, limits
 and mode changes, budgets) by hand calculation and a few single-device
 ngspice runs, and their findings merged into twelve (R1 to R12). A second
 reading of the plan added R13 to R16, the first runs of the extractor against
-the kit added R17, and a recomputation of the budgets after R17 added R18 to
-R21. The plan was changed for each finding below. Equation numbers refer to
+the kit added R17, a recomputation of the budgets after R17 added R18 to
+R21, and the review of the switched-capacitor delay generators that replaced
+the first converter added R22 to R27. The plan was changed for each finding below. Equation numbers refer to
 the reference paper ("A 0.5 V, 112 nW CMOS Temperature Sensor for RFID Food
 Monitoring Application", section II) unless the 2-T reference ("Temperature
 Sensors and Interface For Ultra-Low Power Microsystems") is named. The
 project now contains tsense_bias and tsense_ptat with their benches and the
 drc, lvs and pex signoff, the multat extractor with its device, resistor,
-buffer, MIM and gate capacitance tables, and the solver that sizes both
-cells and predicts the delay path, so the last column says which cover
-exists now and which part brings the rest.
+buffer, MIM, gate capacitance, drain-shift and switch tables, and the solver
+that sizes the whole sensor with its switched-capacitor delay paths, so the
+last column says which cover exists now and which part brings the rest.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +37,13 @@ exists now and which part brings the rest.
        count), and the resistor mix is the second one. multat predicts the
        residual from tc1, tc2 and the buffer threshold drift and holds it as
        an invariant.
-     - The case holds in the solver's prediction of today's point: 1.25 C
-       after the two-point trim at every corner with VCTAT at 1.37 V, and
-       the residual invariant stops multat size (doc/solver.md). The choice
-       of the point comes with the feasibility map, and the transfer bench at
-       three corners.
+     - The case held in the solver's prediction of the xhigh_po converter:
+       1.25 C after the two-point trim at every corner with VCTAT at 1.37 V
+       (commit f4358e7). With the switched converters the residual invariant
+       holds at the spec point, 0.126, 0.180 and 0.128 C at tt, ss and ff
+       (multat size at commit 4ed3d94), with ctat_density and the starving
+       current as the knobs (R22, R23). The transfer bench at three corners
+       comes with tsense_top.
    * - R2
      - Body effect was ignored. A two-stage NMOS PTAT gives 283 mV in ngspice
        against 402 mV by eq. 4. A CTAT stage with its well at VDD gives
@@ -71,9 +74,10 @@ exists now and which part brings the rest.
        when either edge is missing. The late edge must stay under two thirds
        of the time-out, which multat holds as an invariant.
      - Covered now by the late-edge and gain invariants of multat size and
-       their tests just past each limit (delay.test). At today's point they
-       cannot both hold: 6.7 codes/K at ff needs about 850 us at tt, the late
-       edge allows about 640 us. The transfer bench at ss_cold comes with
+       their tests just past each limit (delay.test). With the xhigh_po
+       converter they could not both hold; at the switched spec point the
+       least gain is 7.60 codes/K (ss) and the late edge 781 us (ff) against
+       1092 us (commit 4ed3d94). The transfer bench at ss_cold comes with
        tsense_top.
    * - R4
      - The CTAT converter cannot be built as drawn. An NMOS follower with its
@@ -84,11 +88,11 @@ exists now and which part brings the rest.
      - The low VCTAT puts the follower gate at 1.43 to 1.63 V. Rc/Rp is set
        from VCTAT/VPTAT at Tx. An amplifier can replace the replica, and its
        mirrors then count in the matching budget.
-     - The case holds: with VCTAT at 1.37 V the solver puts the CTAT
-       follower's gate at 2.2 to 2.3 V against 1.709 V, and the gate and
-       follower Vds invariants stop multat size. Three CTAT stages cannot
-       reach the low VCTAT of the fix (0.96 V with six). The delay bench's
-       headroom figures and proof_delay come with the delay generators.
+     - The case held: with VCTAT at 1.37 V the solver put the CTAT
+       follower's gate at 2.2 to 2.3 V against 1.709 V (commit f4358e7), and
+       three CTAT stages cannot reach the low VCTAT of the fix. R22 replaced
+       the converter. The delay bench's headroom figures and proof_delay come
+       with the delay generators.
    * - R5
      - The eq. 9 check could not fail. A tolerance of 5 percent of tp + tc is
        45 us against a window of 20 to 53 us, so a window twice too wide, a
@@ -116,8 +120,9 @@ exists now and which part brings the rest.
      - Covered now for the bias cell's own share by i_total_na and
        i_branch_na of the bias bench, and by the current invariant of multat
        size, which sums every branch over a repeated cycle at every corner
-       and bench temperature (115 to 158 nA at today's point). The
-       analog_current row comes with the transfer bench.
+       and bench temperature (163 to 194 nA at the switched spec point,
+       commit 4ed3d94). The analog_current row comes with the transfer
+       bench.
    * - R8
      - Start-up is slew-limited. A 1.5 pF gate line at 10 nA passes the 8 us
        time-constant rule but needs 116 us to climb 0.775 V (156 us for a
@@ -128,9 +133,10 @@ exists now and which part brings the rest.
        power-up and holds the sum under 60 us at ss_cold. The start-up
        circuit kicks every large gate line.
      - Covered now for the bias cell by the t_start_us row of the bias bench
-       (60 us at most), and by the start-up sum of multat size (35 to 44 us
-       at today's point), which delay_ngspice.test holds against a transient
-       of the current source and PTAT generator (38.2 against 26.2 us at tt).
+       (60 us at most), and by the start-up sum of multat size (44.6 to
+       56.8 us at the switched spec point, commit 4ed3d94), which
+       delay_ngspice.test holds against a transient of the current source and
+       PTAT generator.
        The start-up row of the whole sensor at -10 and 20 C comes with
        tsense_top.
    * - R9
@@ -245,9 +251,11 @@ exists now and which part brings the rest.
      - Covered now by the resistor table of the extractor, in which the
        fitted tc1 of the simulated body is zero while the card states
        -2.47e-3/K. The extractor tests list this as the miss
-       extract-kit-tc-1. multat size prints the residual, gain and Tx for
-       both sets (1.25 C flat, 1.70 C with the card's tc at tt today). The
-       resistor study comes with the transfer bench.
+       extract-kit-tc-1. With the xhigh_po converter multat size printed the
+       residual for both sets (1.25 C flat, 1.70 C with the card's tc at tt,
+       commit f4358e7). The switched converters carry no resistor in their
+       currents, so both sets give the same figures. The resistor study
+       comes with the transfer bench.
    * - R18
      - Tx moves by about 9 K each way between ss and ff. The kit shifts the
        NMOS threshold at the corners by an amount that depends on L, so the
@@ -264,9 +272,10 @@ exists now and which part brings the rest.
      - Covered now for the PTAT generator: the solver builds every ratio from
        one unit length and stops on a ratio of two lengths, and ptat_shift
        holds VPTAT at 5 C within 2 percent of the tt prediction at every
-       corner (0.22 to 0.26 percent on the rebuilt cell). The Tx invariant
-       comes with the delay path, the ctat rows with tsense_ctat and the code
-       rows with the transfer bench.
+       corner (-0.08 to -0.12 percent on the drawn cell, commit 804ed90).
+       The Tx invariant holds at the switched spec point, 23.5 to 29.5 C in
+       a band of 23 to 30 C. The ctat rows come with tsense_ctat and the
+       code rows with the transfer bench.
    * - R19
      - Matching was under-budgeted. With linear converters a 1 percent error
        in the delay ratio moves Tx by 1/(p + s) = 1.57 K, not 1 K. The 5/2
@@ -319,3 +328,96 @@ exists now and which part brings the rest.
        both delays and prints the residual for both resistor sets. The
        invariant on the card's set and the converter choice come with the
        feasibility map, then the transfer bench and the resistor study.
+   * - R22
+     - The first CTAT converter cannot be built. Three stages of eq. 5 give
+       VCTAT of 1.37 V at 26 C and 1.41 V at -10 C, so an NMOS follower with
+       its source at VCTAT needs a gate of 2.22 to 2.33 V against VDD less
+       4 VT of 1.709 V, and its drain passes under its source half a volt
+       before the pfet-input threshold. Ic falls only 0.1 percent per kelvin,
+       and the two-point residual is 1.25 C (1.70 C with the card's tc).
+     - high
+     - The PTAT path takes its current from MD1, a copy of MP4 on g2. The
+       CTAT path forces node A across its conductance with a flipped voltage
+       follower (MD6, a copy of MC6 on h3, and the PMOS pass MD7), and each
+       path hands its current to the ramp through one PMOS mirror. The
+       conductance is a switched capacitor.
+     - multat size spec/tsense.spec meets every invariant of the delay path
+       with this topology (size-spec-point-1 in size_ngspice.test; figures in
+       the solver notes, commit 4ed3d94). Node A and the currents of both
+       converters are held against ngspice in delay_ngspice.test. The delay
+       bench's headroom rows and proof_delay come with the delay generators.
+   * - R23
+     - The discharge variant of R22 cannot cancel the curvature. With Cp and
+       Cc on VSS and an nfet-input threshold the residual stays near 0.31 C,
+       because the threshold would have to drift 0.224 percent per kelvin.
+     - high
+     - Each capacitor hangs from VDD and is charged to VDD while its ramp
+       node is held at VSS, one PMOS mirror per path charges the ramp node,
+       and the pfet-input first stage sees the capacitor's own voltage. The
+       density offset is m VT ln d.
+     - The solver builds the ramp from VSS with a pfet input and stops on
+       an nfet input with a switched converter (delay-switched-spec tests in
+       delay.test). The two-point residual at the spec point is 0.126 to
+       0.180 C at tt, ss and ff against 0.2 C (commit 4ed3d94). The transfer
+       bench comes with tsense_top.
+   * - R24
+     - The flipped follower neither starts nor settles. After a 10 us ramp
+       the gate line of MD7 and MD8 rises to about 1 V and only MD6's 0.6 nA
+       pulls it back, node A reaches its value after 205 us, overshoots and
+       rings with a 77 us period until about 760 us.
+     - high
+     - The loop's phase margin of 60 degrees or more with the switched load
+       is an invariant at every corner and bench temperature, with the
+       compensation it needs. MD6's bias is sized for the line's slew, the
+       start-up holds the line low until node A is near its value, and the
+       line's slew is in the start-up sum.
+     - The loop is modelled from the tables' small-signal figures with a lead
+       network on the gate line (delay-loop, delay-roots and
+       delay-overshoot tests against closed forms), the margin is an
+       invariant with its tests just inside and past 60 degrees in both
+       orders (delay-switched-check-4 and -5), and MHC holds the line low at
+       start-up. At the spec point the least margin is 67.6 degrees, MD9
+       carries 15 to 21 nA and the CTAT converter's start-up is at most
+       56.8 us. A step of the follower is held against the predicted
+       overshoot in delay_ngspice.test. The settling row and the startup
+       bench come with the delay generators and tsense_top.
+   * - R25
+     - CI time left out the converters' settling. A conversion started
+       20 us after an operating point taken with the switches open came 18.0
+       and 7.5 us late, and 0.8 ms of settling per point makes the transfer
+       bench about 250 CPU minutes.
+     - high
+     - Every transient starts from an operating point with the converter
+       nodes set from the tool's prediction (.ic without uic), k and the
+       capacitors are chosen against the CI budget, and the CPU time per
+       conversion is measured.
+     - The conversion-time run (make conversion-time) starts from the
+       prediction and reports the settling before st, the CPU seconds per
+       microsecond and the projected CI time of the transfer bench (solver
+       notes, Run times).
+   * - R26
+     - Switch parasitics enter the CTAT current. The switch at node A must
+       pass 1.31 to 1.36 V, so it is a PMOS; with 5/0.5 um kit switches the
+       CTAT delay falls 9 to 10 percent, and predicted as f Csc V alone Tx
+       lands about 19 K off.
+     - medium
+     - multat models the switched node's charge, the MIM bottom plate sits on
+       the quiet side, and the parasitic is held near 2 percent.
+     - The extractor measures the charge per cycle of each switch pair per
+       corner, and the converter current is f (Csc V + q(V)) (delay-charge-1
+       against a hand value). With 0.42/0.5 um switches the CTAT switch
+       charge is 1.3 to 1.6 percent of Csc V at a Csc of 53 fF, so the
+       plan's 300 fF Csc was not needed. The converter currents are held
+       against ngspice with the kit's switches in delay_ngspice.test.
+   * - R27
+     - The settling check cannot pass with the switched capacitor's ripple.
+       Each phase drops the PTAT node by 24 mV and node A by 40 mV, and
+       moves VPTAT and VCTAT through the copies' gates, so a settling time
+       against a 1 percent band reads the end of every run.
+     - medium
+     - A node's settling is judged on its average over one period of the
+       converter clock, in the bench and in multat's sum alike.
+     - The solver's start-up sum takes node A and the mirror lines on their
+       means over a converter period, and the ripple is predicted per corner
+       (54 mV PTAT, 144 mV CTAT at tt and 5 C). The startup bench and its
+       short test with a rippling node come with tsense_top.

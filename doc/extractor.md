@@ -231,7 +231,7 @@ The 0.5 um units save 26 to 39 mV per volt, against at most 6.8 mV for any longe
 
 ## Switch charge
 
-The converters of the delay generators switch a MIM capacitor Csc between node A and VSS on two non-overlapping clock phases, and draw f (Csc V + q(V)) from A, where q is the charge per cycle that the switches themselves take from A. The spec's `switch` block sizes the switches (W 1 um, L 0.5 um for both types in spec/tsense.spec, with the buffer's floors). The node voltage sweep `extract switch_v` must start above 0 V and end at most at supply_v, and the temperatures `extract switch_temp_c` must lie inside `extract temp_c`. The switch deck measures q with no capacitor on the switched node:
+The converters of the delay generators switch a MIM capacitor Csc between node A and VSS on two non-overlapping clock phases, and draw f (Csc V + q(V)) from A, where q is the charge per cycle that the switches themselves take from A. The spec's `switch` block sizes the switches (W 0.42 um, L 0.5 um for both types in spec/tsense.spec, the kit's narrowest thick-oxide devices, with the buffer's floors). The node voltage sweep `extract switch_v` must start above 0 V and end at most at supply_v, and the temperatures `extract switch_temp_c` must lie inside `extract temp_c`. The switch deck measures q with no capacitor on the switched node:
 
 | Element | Between | Gate | Bulk |
 |---|---|---|---|
@@ -248,7 +248,7 @@ Both choices were checked on the switch deck at tt and 27 C with the nodes at 0.
 
 An S1 cannot pass every voltage. The nfet's overdrive shrinks as the node rises and the pfet's as it falls, and near the end of its range each switch settles too slowly for phase 1. A voltage passes when the switched node ends phase 1 within 1 mV of it, and the table lists only the voltages each S1 passes at that temperature. The reader also requires S2 to leave the node within 1 mV of VSS at the end of phase 2, the passed voltages to be one run of the sweep and each S1 to pass one voltage at least. `switch_table::load PATH` and `switch_table::charge TABLE DEVICE TEMP V` (package multat::switch_table, path from `switch_table::path DIR CORNER`) return q in coulombs, linear in V and in temperature between the rows. They refuse a temperature outside the table and a voltage the S1 does not pass at either temperature around it.
 
-Figures are from `bin/multat extract -jobs 3 spec/tsense.spec` at commit 128a81e. q at 27 C is interpolated between 22.5 and 85 C.
+Figures are from `bin/multat extract -jobs 3 spec/tsense.spec` at commit 128a81e, when the spec's switches were 1/0.5 um pairs. q at 27 C is interpolated between 22.5 and 85 C. The 0.42/0.5 um pairs of commit 4ed3d94 take about half as much: at 27 C the nfet S1 takes 0.167, 0.188 and 0.144 fC at 0.35 V and the pfet S1 1.051, 1.115 and 0.979 fC at 1.3 V at tt, ss and ff (`bin/multat extract -jobs 5 spec/tsense.spec` at that commit).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

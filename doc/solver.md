@@ -2,7 +2,7 @@
 
 `multat size SPEC` sizes the current source, the PTAT and CTAT generators, the 2-T element and the two delay paths from the extracted tables, predicts every node and delay at every corner, checks the invariants and writes spice/sizes.tcl and build/predict/. `multat check SPEC` reads the current spice/sizes.tcl instead of sizing, runs the same predictions and checks, and renews build/predict/. A failed invariant of the core stops the tool at once with the device, the figure, the corner and the temperature. The delay path's invariants are all evaluated, and the tool prints its figures and stops with one line per failed invariant at its worst point. In both cases nothing is written.
 
-`-parts core` sizes or checks the core alone (current source, PTAT, CTAT and 2-T cells). `make sensor` sizes with it, because no point of the xhigh_po converter meets the delay path's invariants yet (The delay path at today's spec point). `make delay` runs the whole sizing into build/predict/delay and shows where it stops, and the ngspice checks run it as the listed miss size-spec-point-1.
+`-parts core` sizes or checks the core alone (current source, PTAT, CTAT and 2-T cells), which takes about two thirds of the whole sizing's time. `make sensor` runs the whole sizing, and tests/tool/size_ngspice.test runs it again on the full tables (size-spec-point-1).
 
 ## Stage equation
 
@@ -69,107 +69,224 @@ The core is the current source, the PTAT and the CTAT generators. The start-up d
 | build/predict/ctat_CORNER.tsv | VCTAT, the block current and every node |
 | build/predict/sense2t_CORNER.tsv | the 2-T output and its current |
 | build/predict/devices_CORNER.tsv | 4 VT, and Vds and IC of every device |
-| build/predict/delay_CORNER.tsv | per temperature: both inputs, gates, sources, the threshold, the followers' Vds at it, Ip, Ic, tp, tc and W for both resistor sets, W by eq. 9 and the code |
-| build/predict/delay_figures.tsv | per corner and resistor set: Tx, least gain, eq. 9 gain, both residuals, late edge, analog current |
+| build/predict/delay_CORNER.tsv | per temperature: VPTAT, VCTAT, both nodes A (means over a converter period), the gate line of MD7 and MD8, vm, Ip, Ic, tp, tc, W, W by eq. 9, the code, the loop's phase margin and both ripples (the xhigh_po converter writes its own columns for both resistor sets) |
+| build/predict/delay_figures.tsv | per corner (index in the spec's corners) and resistor set (0 for the switched converters): Tx, least gain, eq. 9 gain, both residuals, late edge, analog current |
 
 Every table holds 0.9, 1.0 and 1.1 times supply_v at the extraction's temperatures in steps of 2.5 C (-40 to 85 C for spec/tsense.spec) and at the bench temperatures, which split range_c in four. The wide stretch is reported there and not checked.
 
 ## Delay path
 
-Each path turns its generator's voltage into the current that discharges its capacitor from VDD. The converter sits in tool/converter.tcl behind one call, `converter::current`, which takes the input voltage and returns the discharge current and its temperature factor (the resistor's value against the flat extracted one), so that the switched-capacitor converter of the feasibility map can sit beside it.
+Each path turns its generator's voltage into the current that charges its ramp node, and its buffer switches when the ramp reaches the threshold. The converter sits in tool/converter.tcl behind one call, `converter::current KIND PATH CONTEXT`, where the context holds the path's devices, every cell's sizes, the spec, the tables, the corner, the temperature, the supply and the core's predictions at that point. The spec's converter key selects the kind. `switched` is the design; `xhigh_po`, the NMOS follower on a resistor of the first plan, stays as the comparison case (The xhigh_po converter, below).
 
-| Device (Cp path, Cc path) | Type | Nets (D G S B) | Role |
+### Switched converters
+
+Each converter forces a voltage across a switched capacitor and hands its current to the ramp through one PMOS mirror. The capacitor Csc is switched between node A and VSS on two phases of the clock divided by k (clock_division). Phase 1 connects it to node A and phase 2 empties it to VSS, each one clock period short of half the converter period, so one clock period separates them. A smoothing capacitor holds node A between the phases.
+
+| Device (PTAT path) | Type | Nets (D G S B) | Role |
 |---|---|---|---|
-| MFP, MFC | nfet, unit of the follower length | ramp gate source VSS | follower; its drain discharges the capacitor directly |
-| MRP, MRC | nfet, same length | gate gate vptat (vctat) VSS | replica diode; its source sits on the generator's output |
-| MGP, MGC | pfet, PMOS mirror unit | gate vbp VDD VDD | feed of the replica and the gate line |
-| MKP, MKC | nfet, NMOS mirror unit | vptat (vctat) vbn VSS VSS | takes the replica's current back out of the generator's output |
-| Rp, Rc | xhigh_po, 0.35 um serpentine | source VSS VSS | converter resistor |
-| Cp, Cc | MIM squares, sky130_fd_pr__cap_mim_m3_1 | ramp VSS | ramp capacitor |
-| MBP, MBC | the buffer input type of the spec, 5/1 | first ramp rail rail | input of the starved first stage |
-| MSP, MSC | the other type, mirror unit | first vbp (vbn) rail rail | starving mirror |
+| MD1 | nfet, MP4's unit and length | d g2 a VSS | copy of MP4 on its gate line g2; its source is node A |
+| MD2, MD3 | pfet, mirror unit | d d VDD VDD; ramp d VDD VDD | diode on MD1's drain, and its copy onto the ramp |
+| MWP1, MWP2 | nfet switch | a phi1 s VSS; s phi2 VSS VSS | pass and ground switch of the switched node s |
+| CWP, CAP | MIM, switched_unit_um squares | s VSS; a VSS | Csc and the smoothing capacitor |
 
-The follower has follower_ratio times the replica's units and carries about follower_ratio times its current, so both run at one current density and their gate-source voltages cancel. The follower's source is found by bisection where its gate less its own gate-source voltage at source/R (tables with body effect) meets the source; above the tables' top source-bulk voltage of 1.2 V the body effect is carried on as a straight line from the last two rows, so a source too high still gets a gate to check against the rail. The feed and the sink carry equal mirror units, so the replica adds nothing to the generator's output node in the ideal mirror; the difference is reported.
+| Device (CTAT path) | Type | Nets (D G S B) | Role |
+|---|---|---|---|
+| MD6 | pfet, MC6's unit and length | x h3 a c2 | copy of MC6 on h3 in a well on MC6's well net c2; the flipped follower's input |
+| MD9 | nfet, vbn mirror unit | x vbn VSS VSS | MD6's bias, bias_units units |
+| MD7, MD8 | pfet, mirror unit | a x VDD VDD; ramp x VDD VDD | pass device feeding node A, and its copy onto the ramp |
+| MD10 | nfet, vbn mirror unit | ramp vbn VSS VSS | takes MD9's copy back out of the ramp |
+| MWC1, MWC2 | pfet and nfet switch | a phi1b s VDD; s phi2 VSS VSS | pass and ground switch; node A sits near 1.4 V, so the pass switch is a PMOS |
+| MIC3, MIC4 | switch-size inverter | phi1b phi1 | phase 1's complement for MWC1 |
+| CWC, CAC | MIM, switched_unit_um squares | s VSS; a VSS | Csc and the smoothing capacitor |
+| RZC, CZC | xhigh_po serpentine, MIM squares | x z VSS; z VDD | lead network on the gate line x |
+| MHC, MHC1, MHC2 | switch size | x hold VSS VSS; hold = inverter of a | holds x low at start-up until node A passes the inverter's threshold |
 
-The buffer threshold is the extracted starved threshold (buffer table at the spec's starve_na) moved by eta VT ln(I/starve_na) to the current the cell's starving mirror gets from the bias at that corner and temperature. An nfet input switches higher with more current, a pfet input lower. The capacitor is units times the MIM square's area and perimeter terms from the extractor's mim table.
+| Device (both paths) | Type | Nets (D G S B) | Role |
+|---|---|---|---|
+| Cp, Cc | MIM, cap_unit_um squares | ramp VDD | ramp capacitor, charged to VDD while the ramp node is held at VSS |
+| MQP, MQC with MIP1/MIP2, MIC1/MIC2 | switch size | ramp stb VSS VSS | precharge switch and the inverter that drives it from st |
+| MBP, MSP; MBC, MSC | pfet 5/1; nfet on vbn | first ramp VDD VDD; first vbn VSS VSS | starved first stage with the pfet input on the ramp |
+| MOP1, MOP2; MOC1, MOC2 | inverter | out first | second stage (outp, outc) |
 
-### Figures
+The ports are VDD, VSS, st, phi1, phi2, g2 (h3 and c2 for the CTAT path), vbp, vbn and outp (outc). g2, h3 and c2 are inner lines of tsense_ptat and tsense_ctat that become ports when the delay cells are drawn.
 
-| Figure | As solved |
-|---|---|
-| Ip, Ic | follower source / (R x F(T)), F = 1 for the extracted set and 1 + tc1 (T - 25) + tc2 (T - 25)^2 for the card's |
-| tp, tc | C (VDD - vm(T)) / I, the threshold vm with its drift, st on a clock edge at t = 0 |
-| window, eq. 6 | W(T) = tp - tc, positive below Tx |
-| window, eq. 9 | W(T) = (tp0 - tc0) - (tp0 kp + tc0 kc)(T - T0), T0 the middle of the range, kp = -tp'/tp and kc = tc'/tc from the delays 2.5 C either side |
-| code | floor(late / Tclk) - floor(early / Tclk): the rising clock edges after the early edge up to the late one, so both edges truncate |
-| Tx | where W changes sign over the extraction range, by bisection to 0.001 C |
-| gain | the least of (W(T1) - W(T2)) / ((T2 - T1) Tclk) over the four 7.5 K steps of the bench temperatures, codes/K |
-| two-point residual | the reading through the windows at -10 and 20 C, against T, over -10 to 20 C in 2.5 C steps; the largest magnitude |
-| one-point residual | offset trimmed at 5 C with tt's two-point gain of the same resistor set |
-| late edge | the later of tp and tc over the range |
-| analog current | supply charge over one repeated cycle over its length (below) |
-| start-up | the slowest chain's sum (below) |
+#### Charge per cycle
 
-Every figure is taken at the nominal supply, for the extracted resistor set and for the card's, at every corner and at the extraction's temperatures in 2.5 C steps. The residuals are the window's curvature alone; the counter's truncation adds up to 2 LSB after the trim, which the gain invariant budgets.
+Each phase 1 takes the charge Q(V) = Csc V + q_sw(V) from node A, where q_sw is what the pass and ground switches add at node voltage V: their junction and overlap capacitance on the switched node and the channel charge they inject. `multat extract` measures q_sw per corner for the spec's switch sizes in a deck of its own (doc/extractor.md), and Csc comes from the MIM table with its area and perimeter terms. The converter's current is f Q(V_s), with f the converter clock and V_s the node voltage at the end of phase 1, which is what the switched node keeps.
 
-The repeated cycle runs from the st rise to done (the first clock edge after the late edge), then precharge_periods of precharge, up to the next st rise. Over it the current source, the PTAT and CTAT generators and both replica feeds draw all the time. Each capacitor gives its follower's charge while st is high and is refilled from VDD in the precharge, C (VDD - V_end), where V_end is where the ramp is at done but not under the follower's source, at which the follower stops. During the precharge the followers draw from VDD directly. A starved first stage with an nfet input draws from the precharge to its edge, one with a pfet input from its edge to done. The second buffer stage and the digital part are not in the figure.
+#### PTAT copy converter
 
-The start-up sum follows the transient of the core after a rail ramp. Once the rail is up the start-up pulls vbp to VSS, every device on vbp conducts hard (about 20 uA per 5/4 pfet unit by the EKV interpolation from the table's threshold, slope factor and specific current), and every gate line it feeds is charged at once, in C dV / I of well under a microsecond. The lines then settle along their chain with time constants C n VT / I at the operating current, where C is the sum of the extracted gate capacitances on the line (the gate table at IC 0.01, straight between the extracted lengths). The first-stage diode line of a chain settles faster by 1 + gm_A / gms_B, because A pulls B's source down as the line rises. A cascade of lines settles to 1 percent in about the sum of its time constants plus 3.6 times the largest one, and the sum is
+At MP4's source and drain voltage MD1 would carry MP4's current in the ratio of their units. Its source moves from VPTAT until it carries f Q(V_A), by the same march as the stage equation (source-referred slope m read from the table at each 2 mV step). Its drain sits a diode voltage of MD2 under VDD, against MP4's drain on VDD, and the drain shift between the two (below) is applied before the march. ptat_density sets MD1's units so that its current density is ptat_density times under MP4's at tt and design_c, and node A sits about m VT ln(ptat_density) under VPTAT.
 
-    t = ramp_us + largest C dV / I_kick + sum of tau + 3.6 tau_max
+Between phases MD1 charges node A back up. With I(V) = i0 exp(-(V - v0) / (m VT)) and a constant node capacitance, u = exp((V - v0) / (m VT)) rises linearly in time, so the node's path over one period is closed-form: a step down by charge sharing at the start of phase 1 (node A with the empty Csc), a rise during phase 1 with Csc attached, and a rise during the rest of the period without it. The periodic orbit is found by iteration, and its mean gives MD1's operating point, its end of phase 1 the sampled V_s.
 
-for the chains bias (vbn, vbp, vc), PTAT (bias, g1, g2), CTAT (bias, h1 to h3) and each follower (its chain, then its gate line).
+#### CTAT flipped follower
+
+MD6 runs at MD9's bias, which is bias_units vbn units at MD9's drain voltage (the gate line x). At MC6's source and drain voltage it would carry MC6's current in the ratio of their units, and its source falls from VCTAT until it carries the bias, so node A regulates at about VCTAT - m VT ln d, where d is MD6's current density under MC6's. MD7 feeds node A with f Q(V_A) plus the bias, MD8 copies MD7 onto the ramp and MD10 takes the bias's copy back out. The drain shift of MD6 (its Vds is A - x, MC6's is VCTAT) is applied as for MD1.
+
+Phase 1 pulls node A down by charge sharing, and the loop brings it back with its slowest closed-loop time constant tau. The loop holds MD6's mean current at its bias, so the plateau sits where the mean of exp((V - V_reg) / (m VT)) over a period is 1, and V_s is the node at the end of phase 1 on the way back.
+
+The loop is broken at the gate line x:
+
+    L(s) = (gm7 - gds6) (gs6 + gds6) / ((G_A + s C_A) (g_x + s C_x + Y_z)),   Y_z = s C_z / (1 + s R_z C_z)
+
+with gm7 from MD7's table at its total current, gs6 and gds6 MD6's source and output conductance, G_A = f Csc_eff + gds7 + gs6 + gds6 at node A, C_A the smoothing capacitor (with Csc added during phase 1, the slower case), g_x the output conductance of MD6 and MD9 on the line, C_x the gate capacitance of MD7 and MD8, and R_z, C_z the lead network. The phase margin is taken at the unity crossing of |L|, the slowest decay rate from the closed loop's poles (a cubic, solved by Durand-Kerner iteration), and the step's overshoot from the dominant complex pair, exp(-pi zeta / sqrt(1 - zeta^2)).
+
+Without compensation the loop has two poles near each other at node A and x, and its margin is 15 to 21 degrees at the spec point. A pole at x alone only slows the loop (R24). The lead network puts a zero at 1 / (R_z C_z) under the crossing: of the MIM unit counts and xhigh_po values tried (0 to 40 units, 1 to 20 MOhm), the tool takes the least capacitance, then the shortest resistor, whose margin holds 60 degrees plus 5 degrees of design margin at every corner and bench temperature, with and without Csc on node A.
+
+#### Mirrors and the drain shift
+
+A mirror output works at another Vds than its diode, and the tables at one Vds cannot say what that costs. `multat extract` now also measures every unit at a second Vds (1.5 V), so the gate voltage at fixed current is known at 0.5 and 1.5 V, and the shift between two drain voltages is taken on the straight line through them (doc/extractor.md). A device at Vds_1 carries exp(-(shift(Vds_1) - shift(Vds_0)) / (eta VT)) times its diode's current at Vds_0. The same correction now applies to every core device: the stage equations and the bias loop iterate until the node voltages move less than 10 uV. It moved vr of the current source from 50.3 to 49.4 mV at tt and 5 C (ngspice 49.3 mV), VDD - VCTAT from 0.406 to 0.444 V (ngspice 0.438 V), and the core search now gives MP2 and MP4 34 units instead of 35.
+
+A vbn sink below a few VT of drain voltage also carries the factor 1 - exp(-Vds / VT). MD10 starts the ramp near 0 V, so the CTAT ramp current is largest at the start and settles to the mirror's difference above about 0.1 V.
+
+#### Ramp, buffer and delay
+
+The precharge switch holds the ramp node at VSS while st is low, so the ramp capacitor (hung from VDD) is charged to VDD. After st rises the mirror's current charges the ramp node up, and the pfet-input first stage switches when the ramp reaches its threshold vm measured from VSS. The delay is
+
+    t = C_ramp * integral from 0 to vm of dV / I_ramp(V)
+
+by Simpson's rule in 16 steps, with I_ramp(V) the mirror output at drain voltage VDD - V (less MD10's sink on the CTAT path) and C_ramp the MIM capacitor plus the first stage's gate. vm is the extracted starved threshold moved to the starving current that starve_units vbn units give at that corner and temperature. The threshold rises by about 0.25 percent per kelvin and scales both delays alike, and the CTAT path's r = (VDD - V_A) / V_A against that drift sets the curvature, so ctat_density (d) and the starving current are the knobs that cancel it (the plan's 1 - r = phi T).
+
+#### Analog current and start-up
+
+Over a repeated cycle (st rise to done, then the precharge) the supply pays the core, both converters (the CTAT path's bias included) and the starving currents all the time. While the ramp rises, the mirror's current returns to VDD through the capacitor hung from it, so only MD10's share is drawn from the supply; at the precharge the capacitor draws C V_end from VDD and the mirror's current flows to VSS.
+
+The start-up sum has two new chains. "ptat converter" runs along the PTAT chain to node A (C_A over gs + G_A) and the mirror line d. "ctat converter" runs along the CTAT chain to node A with the loop's slowest time constant, plus the slew of the gate line x, C_x V_x / I_bias, which MHC starts from VSS. Node A and the lines are taken on their means over one converter period (R27).
 
 ### Sizing
 
-Knobs and limits are in the spec's delay block.
+Knobs and limits are in the spec's delay block and its switched sub-block.
 
 | Key | Use |
 |---|---|
-| converter | xhigh_po; the map adds the switched-capacitor converter |
-| buffer_input | nfet or pfet, the input of both first stages |
-| delay_us | each path's delay at Tx at tt |
-| replica_units, follower_ratio | mirror units of the replica's feed, sink and diode; follower units over replica units |
-| cap_unit_um | side of the MIM square, 2 to 30 um |
-| tx_band_c | the band Tx must hold at every corner; size design_c must lie in it |
-| gain_codes_k, curvature_c | least gain over a 7.5 K step; two-point residual of the extracted set |
+| converter | switched, or xhigh_po as the comparison case |
+| buffer_input | pfet (the switched converters' ramp rises from VSS, so nfet stops the tool) |
+| delay_us | each ramp capacitor's delay at the mean of both converter currents at tt and design_c |
+| cap_unit_um | side of the MIM square of Cp and Cc |
+| tx_band_c | the band Tx must hold at every corner |
+| gain_codes_k, curvature_c | least gain over a 7.5 K step; two-point residual |
 | counter_bits, timeout_periods, precharge_periods | counter width, time-out and precharge in clock periods |
 | startup_us, ramp_us | start-up sum limit; rail ramp time |
+| phase_margin_deg | the flipped follower's least phase margin |
+| switched clock_division | k, even and 4 or more |
+| switched ptat_na, ctat_na | each converter's current at tt and design_c |
+| switched ptat_density, ctat_density | MD1's current density under MP4's; MD6's under MC6's (d) before the trim |
+| switched bias_units | MD9 and MD10 in vbn units |
+| switched mirror_l_um, mirror_units | unit length (of the pfet grid) and count of MD2, MD3, MD7, MD8 |
+| switched smoothing_pf | smoothing capacitor of each path |
+| switched switched_unit_um | side of the MIM square of Csc, the smoothing and the lead capacitors |
+| switched starve_units | vbn units of MSP and MSC |
 
-The follower length is the longest nfet unit whose follower gates keep 4 VT and 50 mV under VDD at every corner and bench temperature in both paths, or the shortest (lowest gates) with a note when none does. The follower's nominal current is follower_ratio x replica_units mirror units at tt and design_c. Rp is the follower's source over that current, and Rc the CTAT follower's source over the same current, so Ip = Ic at design_c at tt and Tx lands there. Both resistors are serpentines of at most 100 um segments. Cp and Cc are equal: the nominal current times delay_us over VDD less the threshold, in whole MIM squares. The starving mirror gets round(starve_na / unit_na) units of the other type.
+MD1 gets the mirror units of MP4 that carry ptat_na at ptat_density, and CWP the squares that pass ptat_na at VPTAT less the switch charge. MD6 gets MC6's units at d times under MC6's density at MD9's bias, and CWC the squares for ctat_na at the node A that gives. Cp and Cc start equal, for delay_us at the mean current. The lead network is chosen next (above). Then Tx is trimmed onto design_c at tt: Cc is set in whole squares to the ratio of the two delays, and MD6's unit count is bisected, since more units lower node A and lengthen the CTAT delay. The switches, the precharge device and the inverters take the spec's switch sizes (exempt from the 5 um unit width); the table of switch charge must hold the pass switches at their drawn size, or the tool stops.
 
 ### Invariants
 
 | Invariant | Where | Figure in the stop |
 |---|---|---|
-| follower gate under VDD less 4 VT (the feed's Vds) | each corner and bench temperature, both paths | gate, limit |
-| follower Vds above 4 VT when the ramp reaches the buffer threshold | the same | Vds at the threshold |
-| window positive and code 1 to 2^counter_bits - 1 | the same | both edges, or the code |
+| window positive and code 1 to 2^counter_bits - 1 | each corner and bench temperature | both edges, or the code |
 | Tx within tx_band_c | each corner | Tx |
 | least gain of gain_codes_k or more | each corner | gain and its step |
 | late edge within two thirds of timeout_periods | each corner, over the range | edge |
-| two-point residual of the extracted set within curvature_c | each corner | residual and its temperature |
+| two-point residual within curvature_c | each corner | residual and its temperature |
 | analog current within current_budget_na | each corner and bench temperature | current |
 | start-up sum within startup_us | each corner and bench temperature | sum and chain |
+| Vds of MD1, MD2, MD3, MD6, MD7, MD8 and MD9 above 4 VT plus 50 mV, the mirror outputs until the ramp reaches vm | each corner and bench temperature | device, Vds, limit |
+| gate drive of every switch over its threshold above 4 VT plus 50 mV | the same | switch, drive, limit |
+| the flipped follower's phase margin of phase_margin_deg or more, with and without Csc on node A | the same | margin |
 
-The card set's residual, gain and Tx are printed beside the extracted set's. They become an invariant with the converter the map chooses.
+Every delay-path invariant is evaluated before the tool stops, and the stop lists each failed one at its worst point. With switched converters no resistor sets a current, so the extracted and the card's resistor sets give the same figures and the card set is printed once.
+
+### The xhigh_po converter
+
+The comparison case keeps the first plan's circuit: an NMOS follower (MFP, MFC) on a replica diode (MRP, MRC) fed from vbp, whose source drives an xhigh_po serpentine (Rp, Rc) and whose drain discharges a capacitor on VSS to a starved first stage. Its follower length is the longest nfet unit whose gates keep 4 VT and 50 mV under VDD, Rp and Rc pass follower_ratio times the replica's units at design_c, and the card's tc1 and tc2 give a second resistor set. Its figures at the first spec point show why it cannot serve (The xhigh_po comparison case, below).
 
 ## The sizes for spec/tsense.spec
 
-From `bin/multat size spec/tsense.spec` at commit becf22c, on the tables of `bin/multat extract spec/tsense.spec` at the same commit.
+From `bin/multat size spec/tsense.spec` at commit 4ed3d94, on the tables of `bin/multat extract spec/tsense.spec` at the same commit. The delay cells are in The delay path at the spec point.
 
 | Block | Unit length | Sizes (units) | Stage ratios | Prediction at tt |
 |---|---|---|---|---|
-| tsense_bias | 2 um NMOS mirror, 4 um PMOS mirror | MbN1 1, MbN2 4, MbN3 3 of 5/1, MbP1 1, MbP2 1, Rb 10 x 113.1 um | ln 4 | 6.00 nA, vr 50.3 mV at 5 C |
-| tsense_ptat | 4 um | MP1 1, MP2 35, MP3 1, MP4 35, MPS1 1, MPS2 3, MN5 1 | 140, 105 | 0.3498 V at 5 C, 1171 uV/K |
-| tsense_ctat | 0.5 um | MC1, MC3, MC5 1; MC2, MC4, MC6 48; MCS1, MCS2, MCS3 1; MCL2 2, MCL3 1 | 96, 48, 48 | 1.365 V at 26 C, -1380 uV/K |
+| tsense_bias | 2 um NMOS mirror, 4 um PMOS mirror | MbN1 1, MbN2 4, MbN3 3 of 5/1, MbP1 1, MbP2 1, Rb 10 x 113.1 um | ln 4 | 5.90 nA, vr 49.4 mV at 5 C |
+| tsense_ptat | 4 um | MP1 1, MP2 34, MP3 1, MP4 34, MPS1 1, MPS2 3, MN5 1 | 136, 102 | 0.3490 V at 5 C, 1151 uV/K |
+| tsense_ctat | 0.5 um | MC1, MC3, MC5 1; MC2, MC4, MC6 48; MCS1, MCS2, MCS3 1; MCL2 2, MCL3 1 | 96, 48, 48 | 1.326 V at 26 C, -1421 uV/K |
 | tsense_2t | 4 um | M1 25, M2 1 | - | 70.0 mV at 5 C |
 
 The CTAT generator cannot reach the spec's 0.65 V. VDD - VCTAT of 1.15 V asks for ln of the stage ratios near 32 with body effect (m about 1.4, VT 25.8 mV at 26 C), about 4400 per stage, while 48 units and the current budget give 96 and 48. The solver keeps the nearest sizes and says so; the feasibility map (the next issue) chooses the CTAT point, the stage count and the unit limit. The CTAT and 2-T cells are not drawn yet.
 
-## The delay path at today's spec point
+## The delay path at the spec point
 
-No point of the xhigh_po converter meets the delay path's invariants. The figures below are from `bin/multat size spec/tsense.spec` at commit f4358e7, on the tables `bin/multat extract spec/tsense.spec` writes at that commit (`make delay` runs the same). The tool sizes the follower at 0.5 um (no length fits the CTAT gate), Rp as 20 segments of 98.1 um, Rc as 72 of 99.5 um, Cp and Cc as 83 squares of 10 um, and stops with 11 failed invariants.
+`bin/multat size spec/tsense.spec` meets every invariant of the core and of the delay path at the committed point. The figures below are from that command at commit 4ed3d94 (`make sizes`), on the tables `bin/multat extract -jobs 5 spec/tsense.spec` writes at the same commit.
+
+| Knob | Value |
+|---|---|
+| converter, buffer input | switched, pfet |
+| delay_us, clock_division | 650 us, 16 (converter clock 156.25 kHz, phases of 2.8 us) |
+| ptat_na, ctat_na | 12 nA, 12 nA |
+| ptat_density, ctat_density | 6, 0.33 |
+| bias_units, starve_units | 3, 1 |
+| mirrors | 1 unit of 5/8 um |
+| smoothing_pf | 1 pF (PTAT), 0.5 pF (CTAT) |
+| switches | 0.42/0.5 um, both types |
+| tx_band_c | 23 to 30 C |
+
+| Device | Size | Value at tt |
+|---|---|---|
+| MD1 | 11 x 5/4 um | copy of MP4 (34 x 5/4 um) |
+| MD6 | 36 x 5/0.5 um, after the trim | copy of MC6 (48 x 5/0.5 um) |
+| MD9, MD10 | 3 x 5/2 um | 17.2 nA at 5 C |
+| CWP, CAP | 4 and 19 squares of 5 um | 212 fF, 1.01 pF |
+| CWC, CAC | 1 and 9 squares of 5 um | 53.0 fF, 0.477 pF |
+| Cp, Cc | 38 and 50 squares of 10 um | 7.83 pF, 10.30 pF |
+| RZC, CZC | 6 segments of 89.95 um, 4 squares of 5 um | 4.00 MOhm at 5 C, 212 fF |
+
+| Corner | Ip, Ic at 5 C (nA) | node A, PTAT and CTAT (V) | VPTAT, VCTAT at 5 C (V) | ripple, PTAT and CTAT (mV) | vm (V) | switch charge in Csc V, CTAT | least phase margin (deg) | slowest loop tau (us) | least headroom over 4 VT + 50 mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.62, 11.95 | 0.2909, 1.4235 | 0.3490, 1.3557 | 54.5, 144.3 | 0.951 | 1.47 % | 68.5 | 0.8 | 171 mV, MWC1 at 20 C |
+| ss | 10.76, 13.83 | 0.2814, 1.4308 | 0.3493, 1.3610 | 52.8, 144.8 | 0.912 | 1.34 % | 67.6 | 1.1 | 123 mV, MWC1 at 20 C |
+| ff | 8.55, 10.23 | 0.3014, 1.4170 | 0.3486, 1.3496 | 56.4, 143.8 | 0.989 | 1.60 % | 69.5 | 0.6 | 221 mV, MWC1 at 20 C |
+
+| Corner | Tx (C) | least gain (codes/K) | eq. 9 gain | codes at -10 to 20 C | two-point residual (C) | one-point residual (C) | late edge (us) | current (nA) | start-up (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 25.93 | 7.87 | 8.01 | 287 227 166 106 47 | 0.126 | -0.114 | 765.7 | 175.1 | 50.2, PTAT converter at -10 C |
+| ss | 29.45 | 7.60 | 7.72 | 304 245 187 129 72 | 0.180 | -0.703 | 746.8 | 163.2 | 56.8, CTAT converter at -10 C |
+| ff | 23.52 | 8.15 | 8.27 | 277 214 151 90 28 | 0.128 | -0.618 | 781.4 | 193.7 | 44.6, PTAT converter at -10 C |
+
+The limits are 0.2 C of residual, 6.7 codes/K, a late edge of 1092 us (two thirds of 4096 periods), 300 nA of analog current, 60 us of start-up and 60 degrees of margin. The residual at ss and the start-up at ss are the tightest, with 10 and 5 percent to spare. The one-point residual is the stretch row's figure and is reported only.
+
+Node A of the PTAT path sits 58 mV under VPTAT, as ptat_density asks (m VT ln 6 with m near 1.5). MD6 ended at 36 units after the trim, a density 0.16 times MC6's, so the CTAT node A sits 68 mV above VCTAT. Each phase 1 drops the PTAT node by 54 mV (18 percent of its value) and the CTAT node by 144 mV (10 percent). The follower's loop brings the CTAT node back in about 0.8 us, well inside the 2.8 us phase, so the charge it gives per cycle is taken 2 mV under the plateau. The PTAT copy has no loop and recovers along its exponential, so its sampled node is 1.4 mV under its mean.
+
+### Tx between corners
+
+Tx moves from 23.5 C at ff to 29.5 C at ss, which is why the band is 23 to 30 C and not the first plan's 25 to 27 C. The spread comes from the PTAT copy converter. Its current is f Csc V_A and the ramp capacitor is of the same MIM, so the MIM's corner (212 fF at tt, 245 at ss, 182 at ff) cancels in the delay except through V_A. MD1 must carry the extra current at fixed gate, so its source falls by m VT ln(Csc ratio), and the bias current of MP4 falls at ss (5.10 against 5.90 nA of i0) and does the same again. Together that moves V_A by -9.5 mV at ss and +10.5 mV at ff, about 3.4 percent of the PTAT delay, which is 2.5 to 3.5 K of Tx at the window's slope of about 1 percent per kelvin. The flipped follower holds the CTAT node A against its load, and that node moves only 0.5 percent. A flipped follower on the PTAT side too, or a higher V_A at a lower ptat_density, would cut the spread; ptat_density 1 gives 25.0 to 28.0 C but loses the gain and the start-up (below). The band's final place is set with mismatch by the code range of the feasibility map. At this point the codes leave 201 codes of room under 505 at the top (ss, -10 C) and 27 over the least code of 1 at the bottom (ff, 20 C), so the map will move the band up.
+
+### Knob sweep
+
+Each row moves one knob from the point of commit 7f2ab4b, which differed from today's only by its 1/0.5 um switches, and runs `bin/multat size` on an edited copy of the spec. The worst corner of each figure is given; a figure over its limit is marked with an asterisk.
+
+| Point | Tx, ff to ss (C) | least gain (codes/K) | residual (C) | start-up (us) | least margin (deg) | ripple at tt, PTAT and CTAT (mV) | failed invariants |
+|---|---|---|---|---|---|---|---|
+| 7f2ab4b point | 23.87 to 29.31 | 7.67 | 0.166 | 57.7 | 67.5 | 55, 145 | none |
+| ptat_density 1 | 25.02 to 27.97 | 6.27* | 0.179 | 92.0* | 67.5 | 66, 147 | gain at tt and ss, start-up at every corner |
+| ptat_density 3 | 24.45 to 28.82 | 7.01 | 0.181 | 63.0* | 67.4 | 59, 147 | start-up at ss |
+| ctat_density 1 | 23.79 to 29.30 | 7.80 | 0.146 | 68.4* | 67.7 | 55, 143 | start-up at tt and ss |
+| ctat_density 0.2 | 23.92 to 29.31 | 7.55 | 0.185 | 56.5 | 67.4 | 55, 147 | none |
+| delay_us 550 | 23.83 to 29.28 | 6.48* | 0.164 | 58.1 | 67.6 | 55, 145 | gain at ss |
+| delay_us 750 | 23.78 to 29.22 | 8.87 | 0.168 | 57.6 | 67.5 | 55, 145 | none |
+| clock_division 32 | 23.57 to 29.84 | 7.48 | 0.165 | 57.7 | 66.1 | 98, 259 | none |
+| smoothing 2 pF (PTAT) | 23.95 to 29.15 | 7.64 | 0.179 | 61.0* | 67.5 | 29, 147 | start-up at ss |
+| smoothing 0.5 pF (PTAT) | 23.61 to 29.36 | 7.49 | 0.168 | 57.5 | 67.5 | 102, 145 | none |
+| smoothing 1 pF (CTAT) | 24.11 to 29.13 | 7.67 | 0.166 | 64.5* | 67.9 | 55, 73 | start-up at ss |
+| starve_units 2 | 23.96 to 29.06 | 7.52 | 0.189 | 59.2 | 67.5 | 55, 146 | none |
+| bias_units 2 | 22.42* to 30.45* | 7.58 | 0.173 | 67.7* | 67.9 | 55, 147 | Tx at ss and ff, start-up at ss |
+
+The delay sets the gain and the late edge almost alone, and 650 us keeps 13 percent of gain margin at ss with the late edge about 30 percent under its limit. ptat_density trades the PTAT converter's start-up and the gain against the Tx spread. ctat_density trades the residual against the CTAT converter's start-up. The smoothing capacitors buy ripple with start-up, and the PTAT ripple of 55 mV costs nothing that the charge balance does not already hold. MD9's bias sets the loop's speed and the gate line's slew, and two units lose both the start-up and Tx at the corners. Doubling the clock division doubles each Csc for the same current, so both nodes dip about twice as deep, and costs 1.4 degrees of margin. The switches of 0.42 um instead of 1 um (commit 4ed3d94) halve the CTAT switch charge, from 3.2 to 1.5 percent of Csc V, move Tx by at most 0.35 K and the ss residual from 0.166 to 0.180 C.
+
+The mirrors are in weak to moderate inversion (IC 0.1 to 0.3 for 5/8 um units at 10 to 30 nA), not the strong inversion that the plan asks for their matching. At 10 nA a 5 um wide pfet needs W/L under about 0.008 for IC 10, which is a length near 600 um and about 3100 um2 per device, and its gate would hold about 10 pF on the gate line of MD7 and MD8, which the follower's bias could not slew inside the start-up limit. The mirrors' matching against the area is for the mismatch prediction of the feasibility map.
+
+### The xhigh_po comparison case
+
+No point of the xhigh_po converter meets the delay path's invariants, which is why the switched converters replaced it. The figures below are from `bin/multat size spec/tsense.spec` at commit f4358e7, with the converter key at xhigh_po, on the tables `bin/multat extract spec/tsense.spec` wrote at that commit. The tool sizes the follower at 0.5 um (no length fits the CTAT gate), Rp as 20 segments of 98.1 um, Rc as 72 of 99.5 um, Cp and Cc as 83 squares of 10 um, and stops with 11 failed invariants.
 
 | Corner | Ip, Ic at 5 C (nA) | highest CTAT follower gate (V) | CTAT follower Vds at the threshold (mV) | threshold at 5 C (V) | C (pF) |
 |---|---|---|---|---|---|
@@ -199,7 +316,7 @@ The knobs of the delay block and the CTAT stage count were moved one at a time, 
 | 6 CTAT stages (VCTAT 0.956 V at 26 C) | 1.906 | -173 | 0.940 | 5.73 | 906 |
 | 6 CTAT stages, nfet input | 1.906 | -468 | -0.023 | 5.59 | 719 |
 
-The follower fits under the rail only with VCTAT at or under about 0.85 V at ss and -10 C (0.5 um unit, one 6 nA feed unit), and the ramp must then end above VCTAT + 4 VT, which rules out the nfet-input threshold (0.54 to 0.60 V). The CTAT chain of eq. 5 reaches 1.37 V with three stages of 48 units and 0.96 V with six, so the plan's three-stage point of 0.65 V does not exist. The six-stage nfet-input run shows that the curvature itself can be cancelled (0.02 C) once VCTAT is near 1 V, but not with this buffer under that follower. The feasibility map has to move something the delay block does not hold: the CTAT generator (its output referred to VSS), the follower (a lower gate-source voltage, for example a much lower current density), or the converter.
+The follower fits under the rail only with VCTAT at or under about 0.85 V at ss and -10 C (0.5 um unit, one 6 nA feed unit), and the ramp must then end above VCTAT + 4 VT, which rules out the nfet-input threshold (0.54 to 0.60 V). The CTAT chain of eq. 5 reaches 1.37 V with three stages of 48 units and 0.96 V with six, so the plan's three-stage point of 0.65 V does not exist. The six-stage nfet-input run shows that the curvature itself can be cancelled (0.02 C) once VCTAT is near 1 V, but not with this buffer under that follower. The converter had to change: the flipped follower takes the CTAT current from VDD, and the switched capacitor replaces the resistor (R22 to R27 of the design review).
 
 ## Hand calculation
 
@@ -215,17 +332,17 @@ The solver marches m along the source and with the current, which falls from IC 
 
 ## Prediction against ngspice
 
-VPTAT at 1.8 V from build/predict/ptat_CORNER.tsv against the extracted cell on the ptat bench, both at commit becf22c (`bin/multat size spec/tsense.spec`, `signoff run signoff/tsense.toml`). Error is (ngspice - solver) / solver.
+VPTAT at 1.8 V from build/predict/ptat_CORNER.tsv against the extracted cell on the ptat bench, both at commit 804ed90 (`bin/multat size spec/tsense.spec`, `signoff run signoff/tsense.toml`). Error is (ngspice - solver) / solver.
 
 | Temperature | tt solver, ngspice | ss solver, ngspice | ff solver, ngspice |
 |---|---|---|---|
-| -10 C | 0.3321, 0.3338 V (+0.52 %) | 0.3323, 0.3340 V (+0.50 %) | 0.3318, 0.3336 V (+0.54 %) |
-| -2.5 C | 0.3410, 0.3423 V (+0.39 %) | 0.3412, 0.3424 V (+0.35 %) | 0.3407, 0.3421 V (+0.43 %) |
-| 5 C | 0.3498, 0.3507 V (+0.25 %) | 0.3501, 0.3508 V (+0.19 %) | 0.3495, 0.3506 V (+0.31 %) |
-| 12.5 C | 0.3586, 0.3589 V (+0.10 %) | 0.3588, 0.3589 V (+0.02 %) | 0.3583, 0.3589 V (+0.18 %) |
-| 20 C | 0.3672, 0.3670 V (-0.07 %) | 0.3674, 0.3668 V (-0.17 %) | 0.3669, 0.3671 V (+0.04 %) |
+| -10 C | 0.3315, 0.3318 V (+0.09 %) | 0.3319, 0.3320 V (+0.04 %) | 0.3311, 0.3316 V (+0.15 %) |
+| -2.5 C | 0.3403, 0.3403 V (+0.01 %) | 0.3406, 0.3404 V (-0.06 %) | 0.3399, 0.3401 V (+0.08 %) |
+| 5 C | 0.3490, 0.3487 V (-0.09 %) | 0.3493, 0.3487 V (-0.18 %) | 0.3486, 0.3485 V (-0.01 %) |
+| 12.5 C | 0.3576, 0.3568 V (-0.20 %) | 0.3579, 0.3568 V (-0.31 %) | 0.3572, 0.3568 V (-0.10 %) |
+| 20 C | 0.3661, 0.3648 V (-0.33 %) | 0.3664, 0.3647 V (-0.46 %) | 0.3657, 0.3649 V (-0.20 %) |
 
-proof_ptat reads 0.52, 0.50 and 0.54 percent at tt, ss_cold and ff_hot, against 3; ptat_shift reads 0.25, 0.26 and 0.22 percent against 2. The error is larger in the cold and has one sign at every corner. The likely cause is the mirrors: the tables are taken at a Vds of 0.5 V, while MN5 works at VPTAT (0.35 V) against MbN1's 0.61 V and MPS1, MPS2 and MbP1 at other Vds than MbP2, so the feed and load currents and with them the stage ratios differ by a few percent from the unit counts. A few percent of ratio is a few tenths of a millivolt per stage. The branch current shows the same: the solver predicts 50.3 mV on Rb at tt and 5 C and the bench reads 49.3 mV.
+proof_ptat reads 0.33, 0.46 and 0.20 percent at tt, ss_cold and ff_hot, against 3; ptat_shift reads -0.09, -0.08 and -0.12 percent against 2. Before the drain shifts were modelled (commit becf22c, MP2 and MP4 of 35 units) the error was +0.50 to +0.54 percent at -10 C and had one sign at every corner, because MN5 works at VPTAT (0.35 V) against MbN1's 0.61 V and MPS1, MPS2 and MbP1 at other Vds than MbP2. With the shifts the error at -10 C is gone and what is left is a slope: the solver rises 0.35 to 0.50 percent more over the 30 K than ngspice, so its relative slope of VPTAT is about 0.012 to 0.017 percent per kelvin high, a few percent of the window's gain.
 
 The eta_dropped fault (tests/faults/eta_dropped.patch) drops m from the stage equation and renews the predictions with `bin/multat check`; VPTAT is then predicted at 0.232 V and proof_ptat fails at every corner. The mp2_ratio_limit fault sets MP2's width where the product of the stage ratios is 1, and `bin/multat check spec/tsense.spec` stops with "MP2: eq. 4 ratio condition fails in stage 1". Both were caught in the run above (faults 2 of 2).
 
