@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := tsense_bias tsense_ptat
 
-.PHONY: all sensor sizes netlists layout benches tool-test extract extract-test test clean
+.PHONY: all sensor sizes netlists layout benches tool-test extract extract-test conversion-time test clean
 
 all: sensor
 
@@ -45,6 +45,10 @@ extract:
 # reproduction, feedback and starved-stage checks against fresh ngspice runs
 extract-test: extract
 	tclsh tests/all.tcl -ngspice
+
+# CPU time of one conversion of the switched paths in ngspice, outside CI
+conversion-time: $(TABLES)
+	tclsh tests/tool/conversion_time.tcl
 
 test: tool-test extract-test sensor
 	git diff --exit-code --stat -- spice/sizes.tcl || { echo "make test: the committed spice/sizes.tcl is not what multat size writes"; exit 1; }

@@ -1,154 +1,187 @@
-# Delay path predictions against ngspice at tt, for the figures that signoff
-# does not simulate yet: the PTAT converter's operating point, one delay of
-# the Cp path and the start-up of the current source and PTAT generator
+# Switched converters of the committed sizes against ngspice at tt and 5 C
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] switched.tcl]
 configure {*}$argv
 
 set full [file join $root build extract]
 set spec [spec::read [file join $root spec tsense.spec]]
-set core [dict get [size::read_sizes [file join $root spice sizes.tcl]] sizes]
+set sizes [dict get [size::read_sizes [file join $root spice sizes.tcl]] sizes]
 set folder [scratch delay_ngspice]
 set temp 5.0
 set vdd 1.8
 
-# the delay cells the tool would draw, beside the committed core
-lassign [delay::design $spec $full $core] sizes
-set point [size::point $sizes $full tt $temp $vdd]
-set predicted [delay::path $spec [dict get $spec delay] $sizes $full tt $temp $vdd $point p extracted]
-set cell [dict get $sizes tsense_delay_p]
+set predicted [switched::predict $spec $full $sizes tt $temp $vdd]
+lassign [switched::timing $spec] clock period phase
 
-# instances of the named devices of the Cp path, n units as n instances,
-# nets renamed by map
-proc instances {names map} {
-    global cell
-    set models {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5
-        xhigh_po sky130_fd_pr__res_xhigh_po mim sky130_fd_pr__cap_mim_m3_1}
-    set lines {}
-    foreach name $names {
-        lassign [dict get $cell $name] type w l units nets
-        set nets [string map $map $nets]
-        if {$type eq "xhigh_po"} {
-            lappend lines "X$name $nets [dict get $models $type] w=$w l=[converter::resistor_length [dict get $cell $name]]"
-            continue
-        }
-        for {set index 1} {$index <= $units} {incr index} {
-            lappend lines "X${name}_$index $nets [dict get $models $type] w=$w l=$l"
-        }
+# Both converters run from the prediction's .ic with the ramps held at the
+# buffer's threshold for six converter periods, the sixth averaged. The
+# ramps are then let go at a clock edge past the average, precharged for
+# the spec's periods and released by st.
+set held 6
+set average_end [expr {$held * $period + 0.5 * ($clock - $switched::edge)}]
+set release [expr {$held * $period + $clock}]
+set start [expr {$release + [dict get $spec delay precharge_periods] * $clock}]
+set late [expr {max([dict get $predicted p delay], [dict get $predicted c delay])}]
+set running [catch {
+    set control [switched::means $period $average_end held 1]
+    foreach path {p c} {
+        lappend control "meas tran edge_$path when v(out$path)=[expr {$vdd / 2}] rise=1 td=[format %.8g $start]"
     }
-    return $lines
-}
-
-proc run {name lines} {
-    global folder
-    set deck [file join $folder $name.sp]
-    write_file $deck "[join $lines \n]\n"
-    write_file [file join $folder .spiceinit] "set num_threads=1\n"
-    set here [pwd]
-    cd $folder
-    try {
-        return [exec ngspice -b $deck 2>@1]
-    } finally {
-        cd $here
+    set output [switched::run $folder conversion [switched::conversion $spec $sizes $predicted $temp $vdd \
+        [dict get $predicted p threshold] $release $start [expr {$start + 1.15 * $late}] $control]]
+    set simulated {}
+    foreach name {a_p a_c ip i7 i9 rp rc} {
+        dict set simulated $name [switched::value $output ${name}_held]
     }
-}
-
-proc value {output name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output - value] || ![string is double -strict $value]} {
-        error "ngspice printed no $name"
+    foreach path {p c} {
+        dict set simulated delay_$path [expr {[switched::value $output edge_$path] - $start}]
     }
-    return $value
-}
-
-# the converter with its input and the replica's feed ideal, the drain held
-# at 1.2 V, part way down the ramp
-set converter [catch {
-    set output [run converter [concat \
-        [list "* delay check: PTAT converter at tt" ".lib [ngspice::library] tt"] \
-        [instances {MFP MRP Rp} {VDD vdd VSS 0 ramp ramp gate gate source source vptat vptat}] \
-        [list "vin vptat 0 [dict get $point ptat output]" \
-            "ifeed vdd gate [dict get $predicted replica_current]" \
-            "vramp vdd ramp 0.6" "vdd vdd 0 $vdd" \
-            ".control" "set num_threads=1" "option temp=$temp" "op" \
-            "let ip = i(vramp)" "let vs = v(source)" "let vg = v(gate)" \
-            "print ip vs vg" ".endc" ".end"]]]
-    dict create ip [value $output ip] vs [value $output vs] vg [value $output vg]
+    set simulated
 } simulated]
 
-test delay-ngspice-converter-1 {Ip of the PTAT converter within 2 percent} -body {
-    if {$converter} {
+proc within {simulated expected tolerance unit scale} {
+    list [expr {abs($simulated - $expected) <= $tolerance}] \
+        [format "solver %.5g ngspice %.5g %s" [expr {$expected * $scale}] [expr {$simulated * $scale}] $unit]
+}
+
+proc share {simulated expected tolerance unit scale} {
+    within $simulated $expected [expr {$tolerance * abs($expected)}] $unit $scale
+}
+
+# Tolerances sit under the smallest fault each figure should show. Node A of
+# the PTAT path moves 18 mV for twice CWP and 21 mV for half, and its
+# current differs by 25 percent from the CTAT path's; its switches carry
+# only 0.5 percent of CWP's charge, under the tables' error. The CTAT node
+# A's mean moves 10 mV for twice CWC and 19 mV for twice MD9, and its pfet
+# switch carries 3.2 percent of CWC's charge. The ramp currents move
+# 8 percent without the mirror's drain shift and 2.3 times without MD10.
+test delay-ngspice-node-p {mean of the PTAT node A over a converter period within 3 mV} -body {
+    if {$running} {
         error $simulated
     }
-    set ip [dict get $simulated ip]
-    set expected [dict get $predicted current]
-    list [expr {abs($ip - $expected) <= 0.02 * $expected}] [format "solver %.4g ngspice %.4g A" $expected $ip]
+    within [dict get $simulated a_p] [dict get $predicted p node] 0.003 mV 1e3
 } -match glob -result {1 *}
 
-test delay-ngspice-converter-2 {follower source within 3 mV and gate within 5 mV} -body {
-    if {$converter} {
+test delay-ngspice-current-p {mean current of MD1 within 2 percent} -body {
+    if {$running} {
         error $simulated
     }
-    list [expr {abs([dict get $simulated vs] - [dict get $predicted source]) <= 0.003}] \
-        [expr {abs([dict get $simulated vg] - [dict get $predicted gate]) <= 0.005}] \
-        [format "source %.4f against %.4f V, gate %.4f against %.4f V" [dict get $simulated vs] \
-            [dict get $predicted source] [dict get $simulated vg] [dict get $predicted gate]]
-} -match glob -result {1 1 *}
+    share [dict get $simulated ip] [dict get $predicted p current] 0.02 nA 1e9
+} -match glob -result {1 *}
 
-# one discharge of Cp from VDD to the starved first stage's switching, the
-# starve mirror fed from an ideal current into a diode of its own size
-set starve [dict get $cell MSP]
-set transient [catch {
-    set delay [dict get $predicted delay]
-    set output [run discharge [concat \
-        [list "* delay check: Cp path discharge at tt" ".lib [ngspice::library] tt"] \
-        [instances {MFP MRP Rp Cp MBP MSP} {VDD vdd VSS 0 ramp ramp gate gate source source vptat vptat first first vbn vbn}] \
-        [list "Xref vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=[lindex $starve 1] l=[lindex $starve 2]" \
-            "iref vdd vbn [expr {[dict get $predicted starve] / [lindex $starve 3]}]" \
-            "vin vptat 0 [dict get $point ptat output]" \
-            "ifeed vdd gate [dict get $predicted replica_current]" \
-            "vdd vdd 0 $vdd" ".ic v(ramp)=$vdd" \
-            ".control" "set num_threads=1" "option temp=$temp" "option method=gear" \
-            "tran 0.2u [format %.6g [expr {1.3 * $delay}]]" \
-            "meas tran edge when v(first)=[expr {$vdd / 2}] rise=1" \
-            "print edge" ".endc" ".end"]]]
-    value $output edge
-} simulated_edge]
-
-test delay-ngspice-delay-1 {Cp delay from the ramp's start to the first stage's edge within 5 percent} -body {
-    if {$transient} {
-        error $simulated_edge
+test delay-ngspice-node-c {mean of the CTAT node A over a converter period within 5 mV} -body {
+    if {$running} {
+        error $simulated
     }
-    set expected [dict get $predicted delay]
-    list [expr {abs($simulated_edge - $expected) <= 0.05 * $expected}] \
-        [format "solver %.2f ngspice %.2f us" [expr {$expected * 1e6}] [expr {$simulated_edge * 1e6}]]
+    within [dict get $simulated a_c] [switched::mean_c $full tt $temp $predicted $period] 0.005 mV 1e3
+} -match glob -result {1 *}
+
+test delay-ngspice-current-c {mean current of MD7 less MD9 within 2.5 percent} -body {
+    if {$running} {
+        error $simulated
+    }
+    share [expr {[dict get $simulated i7] - [dict get $simulated i9]}] [dict get $predicted c current] 0.025 nA 1e9
+} -match glob -result {1 *}
+
+test delay-ngspice-ramp-p {PTAT ramp current at the threshold within 3 percent} -body {
+    if {$running} {
+        error $simulated
+    }
+    share [dict get $simulated rp] [dict get $predicted p ramp_end] 0.03 nA 1e9
+} -match glob -result {1 *}
+
+test delay-ngspice-ramp-c {CTAT ramp current at the threshold within 3 percent} -body {
+    if {$running} {
+        error $simulated
+    }
+    share [dict get $simulated rc] [dict get $predicted c ramp_end] 0.03 nA 1e9
+} -match glob -result {1 *}
+
+test delay-ngspice-delay-p {Cp delay from the st rise to the buffer's edge within 3 percent} -body {
+    if {$running} {
+        error $simulated
+    }
+    share [dict get $simulated delay_p] [dict get $predicted p delay] 0.03 us 1e6
+} -match glob -result {1 *}
+
+test delay-ngspice-delay-c {Cc delay from the st rise to the buffer's edge within 3 percent} -body {
+    if {$running} {
+        error $simulated
+    }
+    share [dict get $simulated delay_c] [dict get $predicted c delay] 0.03 us 1e6
+} -match glob -result {1 *}
+
+# A step of 5 percent of MD7's current into node A of the CTAT path, in
+# phase 1, answered by MD7. The overshoot must stay under what a pair of
+# poles with the predicted phase margin gives.
+proc implied_overshoot {margin} {
+    set low 0.01
+    set high 0.99
+    for {set step 0} {$step < 60} {incr step} {
+        set zeta [expr {0.5 * ($low + $high)}]
+        set root [expr {sqrt(sqrt(1 + 4 * $zeta ** 4) - 2 * $zeta ** 2)}]
+        if {atan(2 * $zeta / $root) * 180 / acos(-1) < $margin} {
+            set low $zeta
+        } else {
+            set high $zeta
+        }
+    }
+    return [expr {exp(-acos(-1) * $zeta / sqrt(1 - $zeta * $zeta))}]
+}
+
+set stepping [catch {
+    set step [expr {0.05 * [dict get $predicted c total]}]
+    set control [list "meas tran before avg i(vmd7) from=18u to=20u" \
+        "meas tran after avg i(vmd7) from=55u to=60u" "meas tran least min i(vmd7) from=20u to=60u"]
+    set text [switched::step $spec $sizes $full $predicted $temp $vdd $step 20e-6 60e-6 $control]
+    set text [string map {"option method=gear" "option method=gear reltol=1e-5 abstol=1e-15 vntol=1e-9"} $text]
+    set output [switched::run $folder step $text]
+    lassign [lmap name {before after least} {switched::value $output $name}] before after least
+    if {$after >= $before} {
+        error "MD7's current did not fall after the step: [format %.4g $before] to [format %.4g $after] A"
+    }
+    expr {($after - $least) / ($before - $after)}
+} overshoot]
+
+test delay-ngspice-step-1 {the flipped follower's overshoot within what its predicted phase margin implies} -body {
+    if {$stepping} {
+        error $overshoot
+    }
+    set loop [dict get [switched::phase_loop $full tt $temp $predicted] loop]
+    set margin [dict get $predicted c margin]
+    set bound [implied_overshoot $margin]
+    list [expr {$overshoot <= $bound}] [format "ngspice %.2f percent, %.2f percent for %.1f degrees, solver's pole pair %.2f percent in phase 1 (%.2f reported)" \
+        [expr {100 * $overshoot}] [expr {100 * $bound}] $margin [expr {100 * [converter::overshoot $loop]}] \
+        [expr {100 * [dict get $predicted c overshoot]}]]
 } -match glob -result {1 *}
 
 # start-up of the committed current source and PTAT generator after a 10 us
 # rail ramp, against the model's PTAT chain on the same sizes
 set startup [catch {
     set nodes {vbn vbp xbias.vc xbias.vr xptat.g1 xptat.v1 xptat.g2 vptat}
-    set lines [list "* delay check: start-up of the current source and PTAT generator at tt" \
+    set lines [list "* generated by tests/tool/delay_ngspice.test: start-up of the current source and PTAT generator at tt" \
         ".lib [ngspice::library] tt" \
-        [render_cell $core tsense_bias {VDD VSS vbp vbn}] \
-        [render_cell $core tsense_ptat {VDD VSS vbp vbn vptat}] \
+        [render_cell $sizes tsense_bias {VDD VSS vbp vbn}] \
+        [render_cell $sizes tsense_ptat {VDD VSS vbp vbn vptat}] \
         "xbias vdd 0 vbp vbn tsense_bias" "xptat vdd 0 vbp vbn vptat tsense_ptat" \
         "vdd vdd 0 pwl(0 0 [dict get $spec delay ramp_us]u $vdd)" \
-        ".control" "set num_threads=1" "option temp=$temp" "option method=gear" \
+        ".control" "set num_threads=1" "set rndseed=1" "option temp=$temp" "option method=gear" \
         "tran 0.01u 120u 0 0.01u" "let last = length(time) - 1" "let latest = 0"]
     foreach node $nodes {
         lappend lines "let w = v($node)" "let outside = abs(w - w\[last\]) gt 0.01 * abs(w\[last\])" \
             "let settle = maximum(time * outside)" "if settle gt latest" "let latest = settle" "end"
     }
     lappend lines "print latest" ".endc" ".end"
-    value [run startup $lines] latest
+    switched::value [switched::run $folder startup "[join $lines \n]\n"] latest
 } settled]
 
 test delay-ngspice-startup-1 {the PTAT chain's start-up sum bounds the simulated settling from above, within a factor of 2} -body {
     if {$startup} {
         error $settled
     }
-    set core_point [size::point $core $full tt $temp $vdd]
-    set sums [lindex [delay::startup $spec $core $full tt $temp $vdd $core_point] 1]
+    set paths [dict create p [dict get $predicted p] c [dict get $predicted c]]
+    set sums [lindex [delay::startup $spec $sizes $full tt $temp $vdd [dict get $predicted point] $paths] 1]
     set sum [lindex [lsearch -index 1 -inline $sums ptat] 0]
     list [expr {$sum >= $settled && $sum <= 2 * $settled}] \
         [format "sum %.1f us, ngspice %.1f us" [expr {$sum * 1e6}] [expr {$settled * 1e6}]]
