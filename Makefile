@@ -46,9 +46,11 @@ extract:
 extract-test: extract
 	tclsh tests/all.tcl -ngspice
 
-# CPU time of one conversion of the switched paths in ngspice, outside CI
+# CPU time of one conversion of the switched paths in ngspice, outside CI,
+# at a largest step of one clock period and of a quarter
 conversion-time: $(TABLES)
-	tclsh tests/tool/conversion_time.tcl
+	tclsh tests/tool/conversion_time.tcl -step 1 -work build/conversion/step1
+	tclsh tests/tool/conversion_time.tcl -step 0.25 -work build/conversion/step0p25
 
 test: tool-test extract-test sensor
 	git diff --exit-code --stat -- spice/sizes.tcl || { echo "make test: the committed spice/sizes.tcl is not what multat size writes"; exit 1; }

@@ -55,34 +55,34 @@ set sizes {
         MD2   {pfet 5 8 1 {d d VDD VDD}}
         MD3   {pfet 5 8 1 {ramp d VDD VDD}}
         MWP1  {nfet 0.42 0.5 1 {a phi1 s VSS}}
-        CWP   {mim 5 5 4 {s VSS}}
-        CAP   {mim 5 5 19 {a VSS}}
+        CWP   {mim 5 5 8 {s VSS}}
+        CAP   {mim 5 5 23 {a VSS}}
     }
     tsense_delay_c {
         MBC   {pfet 5 1 1 {first ramp VDD VDD}}
         MSC   {nfet 5 2 1 {first vbn VSS VSS}}
         MOC1  {pfet 5 1 1 {outc first VDD VDD}}
         MOC2  {nfet 5 1 1 {outc first VSS VSS}}
-        Cc    {mim 10 10 50 {ramp VDD}}
+        Cc    {mim 10 10 51 {ramp VDD}}
         MQC   {nfet 0.42 0.5 1 {ramp stb VSS VSS}}
         MIC1  {pfet 0.42 0.5 1 {stb st VDD VDD}}
         MIC2  {nfet 0.42 0.5 1 {stb st VSS VSS}}
         MWC2  {nfet 0.42 0.5 1 {s phi2 VSS VSS}}
-        MD6   {pfet 5 0.5 36 {x h3 a c2}}
-        MD9   {nfet 5 2 3 {x vbn VSS VSS}}
+        MD6   {pfet 5 0.5 78 {x h3 a c2}}
+        MD9   {nfet 5 2 5 {x vbn VSS VSS}}
         MD7   {pfet 5 8 1 {a x VDD VDD}}
         MD8   {pfet 5 8 1 {ramp x VDD VDD}}
-        MD10  {nfet 5 2 3 {ramp vbn VSS VSS}}
+        MD10  {nfet 5 2 5 {ramp vbn VSS VSS}}
         MWC1  {pfet 0.42 0.5 1 {a phi1b s VDD}}
         MIC3  {pfet 0.42 0.5 1 {phi1b phi1 VDD VDD}}
         MIC4  {nfet 0.42 0.5 1 {phi1b phi1 VSS VSS}}
-        CWC   {mim 5 5 1 {s VSS}}
-        CAC   {mim 5 5 9 {a VSS}}
+        CWC   {mim 5 5 2 {s VSS}}
+        CAC   {mim 5 5 8 {a VSS}}
         MHC   {nfet 0.42 0.5 1 {x hold VSS VSS}}
         MHC1  {pfet 0.42 0.5 1 {hold a VDD VDD}}
         MHC2  {nfet 0.42 0.5 1 {hold a VSS VSS}}
-        RZC   {xhigh_po 0.35 89.95 6 {x z VSS}}
-        CZC   {mim 5 5 4 {z VDD}}
+        RZC   {xhigh_po 0.35 80.93 5 {x z VSS}}
+        CZC   {mim 5 5 5 {z VDD}}
     }
 }
 

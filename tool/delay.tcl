@@ -23,8 +23,11 @@ namespace eval delay {
     variable ramp_steps 16
 
     # the lead network is sized this far above the phase margin limit
-    # (degrees), from these MIM unit counts and resistances (MOhm)
-    variable margin_design 5.0
+    # (degrees), from these MIM unit counts and resistances (MOhm). The
+    # loop broken at x in ngspice reads 11 degrees under the model at the
+    # spec point (tt, 5 C), from capacitance of MD6 and MD9 at x that the
+    # tables do not hold, so the margin covers that error.
+    variable margin_design 15.0
     variable zero_units {0 1 2 3 4 5 6 8 10 12 15 20 25 30 40}
     variable zero_mohm {1 1.5 2 3 4 5 6 8 10 12 15 20}
 }
@@ -191,15 +194,52 @@ proc delay::switched_path {spec settings devices folder corner temp vdd bias pat
         set sum [expr {$sum + $weight / $current}]
     }
     set delay [expr {$capacitance * $sum * $vm / (3.0 * $ramp_steps)}]
+    set ramp_end [converter::ramp_current $law $folder $corner $temp $vdd $vm]
+    set lag [buffer_lag $folder $corner $temp $vdd $devices $path $starve [expr {$ramp_end / $capacitance}]]
+    set delay [expr {$delay + $lag}]
+    dict set result lag $lag
     dict set result threshold $vm
     dict set result starve $starve
     dict set result capacitance $capacitance
     dict set result delay $delay
     dict set result ramp_start [converter::ramp_current $law $folder $corner $temp $vdd 0.0]
-    dict set result ramp_end [converter::ramp_current $law $folder $corner $temp $vdd $vm]
+    dict set result ramp_end $ramp_end
     dict set result vds [dict get $names mirror] [expr {$vdd - $vm}]
     dict set result headroom [switch_drive $folder $corner $temp $vdd $devices $path [dict get $result high]]
     return $result
+}
+
+# Time from the ramp's crossing of vm to the first stage's output at half
+# the supply. The ramp climbs slowly, so the net current into the stage's
+# output, starve (1 - exp(-(v - vm) / (eta VT))), builds over eta VT / rate,
+# and it must move the second stage's gates by half the supply:
+#   starve (t - tau (1 - exp(-t / tau))) = C_first VDD / 2,  tau = eta VT / rate
+proc delay::buffer_lag {folder corner temp vdd devices path starve rate} {
+    if {$rate <= 0 || $starve <= 0} {
+        fail [format "tsense_delay_%s: the buffer lag needs a rising ramp and a starving current (%.3g V/s, %.3g A)" $path $rate $starve]
+    }
+    set names [converter::switched_names $path]
+    set load 0.0
+    foreach role {out_high out_low} {
+        lassign [dict get $devices [dict get $names $role]] type w l
+        set load [expr {$load + [solve::effective [dict get $devices [dict get $names $role]]] * [gate_capacitance $folder $corner $type $l]}]
+    }
+    lassign [dict get $devices [dict get $names input]] type w l
+    set table [solve::table $folder $type $l $corner]
+    set eta [lindex [solve::operating $table $temp 0.0 $starve [solve::effective [dict get $devices [dict get $names input]]]] 1]
+    set tau [expr {$eta * [solve::thermal_voltage $temp] / $rate}]
+    set charge [expr {$load * 0.5 * $vdd}]
+    set low 0.0
+    set high [expr {$charge / $starve + $tau}]
+    for {set pass 0} {$pass < 80} {incr pass} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {$starve * ($middle - $tau * (1.0 - exp(-$middle / $tau))) < $charge} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
 }
 
 # Gate drive of each switch over its threshold when it conducts: the pass

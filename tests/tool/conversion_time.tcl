@@ -10,10 +10,10 @@ foreach part {spec table ngspice device_table switch extract solve converter del
 source [file join $root tests tool switched.tcl]
 
 set options [dict create -spec [file join $root spec tsense.spec] \
-    -sizes [file join $root spice sizes.tcl] -work [file join $root build conversion]]
+    -sizes [file join $root spice sizes.tcl] -work [file join $root build conversion] -step 0.25]
 foreach {option value} $argv {
     if {![dict exists $options $option]} {
-        puts stderr "usage: tclsh tests/tool/conversion_time.tcl ?-spec SPEC? ?-sizes FILE? ?-work DIR?"
+        puts stderr "usage: tclsh tests/tool/conversion_time.tcl ?-spec SPEC? ?-sizes FILE? ?-work DIR? ?-step CLOCKS?"
         exit 2
     }
     dict set options $option $value
@@ -23,6 +23,11 @@ set full [file join $root build extract]
 set spec [spec::read [dict get $options -spec]]
 set sizes [dict get [size::read_sizes [dict get $options -sizes]] sizes]
 set work [dict get $options -work]
+set switched::step_clocks [dict get $options -step]
+if {![string is double -strict $switched::step_clocks] || $switched::step_clocks <= 0} {
+    puts stderr "conversion_time: -step must be a positive number of clock periods"
+    exit 2
+}
 file mkdir $work
 set temp 5.0
 set vdd 1.8

@@ -377,13 +377,16 @@ proc two_poles {args} {
 test delay-loop-1 {two poles: crossing and phase margin against the closed form} -body {
     set figures [two_poles]
     dict with figures {}
-    set forward [expr {($gm7 - $gds6) * ($gs6 + $gds6)}]
-    # (ga^2 + w^2 ca^2)(gx^2 + w^2 cx^2) = F^2, a quadratic in w^2
+    set forward [expr {$gm7 * ($gs6 + $gds6)}]
+    # |(ga + j w ca)(gx + j w cx) - gds6 (gs6 + gds6)| = F: with P the real
+    # part at DC and Q the slope of the imaginary part, a quadratic in w^2
+    set p [expr {$ga * $gx - $gds6 * ($gs6 + $gds6)}]
+    set q [expr {$ga * $cx + $ca * $gx}]
     set a [expr {$ca * $ca * $cx * $cx}]
-    set b [expr {$ga * $ga * $cx * $cx + $gx * $gx * $ca * $ca}]
-    set c [expr {$ga * $ga * $gx * $gx - $forward * $forward}]
+    set b [expr {$q * $q - 2 * $p * $ca * $cx}]
+    set c [expr {$p * $p - $forward * $forward}]
     set omega [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
-    set margin [expr {180 - (atan($omega * $ca / $ga) + atan($omega * $cx / $gx)) * 180 / acos(-1)}]
+    set margin [expr {180 - atan2($q * $omega, $p - $omega * $omega * $ca * $cx) * 180 / acos(-1)}]
     lassign [converter::loop $figures] tool_margin tool_omega
     list [near $tool_omega $omega [expr {1e-6 * $omega}]] [near $tool_margin $margin 1e-4] [expr {$margin < 60}]
 } -result {ok ok 1}
@@ -395,9 +398,16 @@ test delay-loop-2 {the lead network raises the margin of the same loop over 60 d
     list [expr {$lead > 60 && $bare < 60}] [expr {$heavy < $lead}]
 } -result {1 1}
 
-test delay-loop-3 {a loop without gain fails, and so does one under 1 at DC} -body {
-    list [failure {converter::loop [two_poles gm7 2e-9]}] [failure {converter::loop [two_poles gm7 1e-8 gs6 1e-8 ga 1e-6 gx 1e-7]}]
-} -match glob -result {{the flipped follower's loop has no gain*} {the flipped follower's loop gain * is under 1 at DC}}
+test delay-loop-3 {a loop without gain fails, so does one under 1 at DC, and one whose cascode term passes GA gx} -body {
+    list [failure {converter::loop [two_poles gm7 2e-9]}] [failure {converter::loop [two_poles gm7 1e-8 gs6 1e-8 ga 1e-6 gx 1e-7]}] \
+        [failure {converter::loop [two_poles gx 2.7e-9]}]
+} -match glob -result {{the flipped follower's loop has no gain*} {the flipped follower's loop gain * is under 1 at DC} {the flipped follower's loop has no DC operating point*}}
+
+test delay-loop-4 {the cascode term: DC gain against gm7 (gs6 + gds6) / (GA gx - gds6 (gs6 + gds6)) by hand} -body {
+    set figures [two_poles]
+    # 4e-7 * 2.03e-7 / (2.2e-7 * 4e-9 - 3e-9 * 2.03e-7) = 8.12e-14 / 2.71e-16
+    near [converter::magnitude $figures [expr {4e-7 * 2.03e-7}] 0.0] [expr {8.12e-14 / 2.71e-16}] 1e-6
+} -result ok
 
 test delay-roots-1 {closed-loop poles of (s + 1)(s + 2)(s + 3) and of s^2 + 2 s + 5} -body {
     set cubic [lsort -real [lmap pole [converter::roots {1 6 11 6}] {format %.9f [lindex $pole 0]}]]
@@ -414,6 +424,55 @@ test delay-overshoot-1 {overshoot of a second-order loop against exp(-pi zeta / 
     set zeta [expr {$ga / $ca / (2 * $omega)}]
     near [converter::overshoot $figures] [expr {exp(-acos(-1) * $zeta / sqrt(1 - $zeta * $zeta))}] 1e-6
 } -result ok
+
+test delay-overshoot-2 {overshoot with the lead network against a step of the three-node circuit by RK4} -body {
+    set figures [two_poles cz 0.5e-12 rz 3e6]
+    dict with figures {}
+    # C_A a' = 1 - ga a + (gds6 - gm7) x; C_x x' = (gs6 + gds6) a - gx x - (x - z) / rz; C_z z' = (x - z) / rz
+    proc derivative {figures state} {
+        dict with figures {}
+        lassign $state a x z
+        list [expr {(1.0 - $ga * $a + ($gds6 - $gm7) * $x) / $ca}] \
+            [expr {(($gs6 + $gds6) * $a - $gx * $x - ($x - $z) / $rz) / $cx}] \
+            [expr {($x - $z) / ($rz * $cz)}]
+    }
+    set step 1e-9
+    set state {0.0 0.0 0.0}
+    set peak 0.0
+    for {set index 0} {$index < 40000} {incr index} {
+        set k1 [derivative $figures $state]
+        set k2 [derivative $figures [lmap v $state d $k1 {expr {$v + 0.5 * $step * $d}}]]
+        set k3 [derivative $figures [lmap v $state d $k2 {expr {$v + 0.5 * $step * $d}}]]
+        set k4 [derivative $figures [lmap v $state d $k3 {expr {$v + $step * $d}}]]
+        set state [lmap v $state d1 $k1 d2 $k2 d3 $k3 d4 $k4 {expr {$v + $step / 6.0 * ($d1 + 2 * $d2 + 2 * $d3 + $d4)}}]
+        set peak [expr {max($peak, [lindex $state 1])}]
+    }
+    set final [expr {($gs6 + $gds6) / ($ga * $gx + ($gm7 - $gds6) * ($gs6 + $gds6))}]
+    set simulated [expr {$peak / $final - 1.0}]
+    set tool [converter::overshoot $figures]
+    list [expr {abs($tool - $simulated) <= 0.002 + 0.01 * $simulated}] [expr {$tool > 0.01}] [format "tool %.4f, RK4 %.4f" $tool $simulated]
+} -match glob -result {1 1 *}
+
+test delay-lag-1 {buffer lag against its limits: Q / I + tau for a fast ramp, sqrt(2 tau Q / I) for a slow one} -body {
+    delay::forget
+    solve::forget
+    set devices [dict create MBP {pfet 5 1 1 {first ramp VDD VDD}} MOP1 {pfet 5 1 1 {outp first VDD VDD}} \
+        MOP2 {nfet 5 1 1 {outp first VSS VSS}}]
+    set load [expr {[delay::gate_capacitance $tables tt pfet 1] + [delay::gate_capacitance $tables tt nfet 1]}]
+    set eta [lindex [solve::operating [solve::table $tables pfet 1 tt] 5.0 0.0 6e-9 1] 1]
+    set charge [expr {$load * 0.9}]
+    set results {}
+    foreach rate {1e6 1e2} {
+        set tau [expr {$eta * [solve::thermal_voltage 5.0] / $rate}]
+        set lag [delay::buffer_lag $tables tt 5.0 1.8 $devices p 6e-9 $rate]
+        if {$rate > 1e3} {
+            lappend results [near $lag [expr {$charge / 6e-9 + $tau}] [expr {1e-3 * $lag}]]
+        } else {
+            lappend results [near $lag [expr {sqrt(2 * $tau * $charge / 6e-9)}] [expr {0.02 * $lag}]]
+        }
+    }
+    lappend results [failure {delay::buffer_lag $tables tt 5.0 1.8 $devices p 0.0 1e3}]
+} -match glob -result {ok ok {*needs a rising ramp and a starving current*}}
 
 # Switched converters: charge, copies and mirrors on the committed tables
 

@@ -49,13 +49,13 @@ proc share {simulated expected tolerance unit scale} {
     within $simulated $expected [expr {$tolerance * abs($expected)}] $unit $scale
 }
 
-# Tolerances sit under the smallest fault each figure should show. Node A of
-# the PTAT path moves 18 mV for twice CWP and 21 mV for half, and its
-# current differs by 25 percent from the CTAT path's; its switches carry
-# only 0.5 percent of CWP's charge, under the tables' error. The CTAT node
-# A's mean moves 10 mV for twice CWC and 19 mV for twice MD9, and its pfet
-# switch carries 3.2 percent of CWC's charge. The ramp currents move
+# Tolerances sit under the smallest fault each figure should show, as
+# measured on the first switched point (commit f43c743). Node A of the PTAT
+# path moves 18 mV for twice CWP and 21 mV for half, and its current
+# differs by 25 percent from the CTAT path's. The CTAT node A's mean moves
+# 10 mV for twice CWC and 19 mV for twice MD9. The ramp currents move
 # 8 percent without the mirror's drain shift and 2.3 times without MD10.
+# The switches' own charge is checked by the charge balance below.
 test delay-ngspice-node-p {mean of the PTAT node A over a converter period within 3 mV} -body {
     if {$running} {
         error $simulated
@@ -82,6 +82,58 @@ test delay-ngspice-current-c {mean current of MD7 less MD9 within 2.5 percent} -
         error $simulated
     }
     share [expr {[dict get $simulated i7] - [dict get $simulated i9]}] [dict get $predicted c current] 0.025 nA 1e9
+} -match glob -result {1 *}
+
+# Charge balance of each switched node: node A held by a source at the
+# predicted end of phase 1, the switches and Csc running for six periods,
+# the last four counted on a meter capacitor. A mean of the source's
+# current would miss the 10 ns spikes of each phase edge by several
+# percent at the transient's steps. The table's switch charge is 1.5 percent of
+# Csc V on the CTAT path and 0.2 percent on the PTAT path, so the CTAT
+# figure is held to 0.7 percent and would show a missing switch charge;
+# on the PTAT path it is under the tolerance and the test holds the MIM
+# and the phase timing.
+proc balance {path} {
+    global spec sizes predicted full folder temp vdd period
+    set names [converter::switched_names $path]
+    set keep [list [dict get $names pass_switch] [dict get $names ground_switch] [dict get $names switched]]
+    if {[dict exists $names phase_high]} {
+        lappend keep [dict get $names phase_high] [dict get $names phase_low]
+    }
+    set skip [lmap name [dict keys [dict get $sizes tsense_delay_$path]] {
+        expr {$name in $keep ? [continue] : $name}
+    }]
+    set v [dict get $predicted $path sampled]
+    set lines [concat [switched::cell $sizes $path $skip] [switched::phases $spec $vdd] \
+        [list "vnode a_$path 0 [format %.6g $v]" "vdd vdd 0 $vdd" "fmeter 0 meter vnode 1" "cmeter meter 0 1p" "rmeter meter 0 1e15"]]
+    set control {}
+    foreach {name cycles} {first 2 last 6} {
+        lappend control [format "meas tran %s find v(meter) at=%.8g" $name [expr {$cycles * $period}]]
+    }
+    set output [switched::run $folder balance_$path [switched::deck $spec "switched node of path $path at a fixed node A" \
+        $temp $lines [expr {6.2 * $period}] $control]]
+    set type [lindex [dict get $sizes tsense_delay_$path [dict get $names pass_switch]] 0]
+    set expected [expr {[converter::charge $full tt $type $temp $v [dict get $predicted $path switched]] / $period}]
+    set charge [expr {abs([switched::value $output last] - [switched::value $output first]) * 1e-12}]
+    list [expr {$charge / (4 * $period)}] $expected
+}
+
+foreach path {p c} {
+    set balancing($path) [catch {balance $path} balanced($path)]
+}
+
+test delay-ngspice-charge-p {PTAT switched node: f (Csc V + q) at the end of phase 1 within 0.7 percent} -body {
+    if {$balancing(p)} {
+        error $balanced(p)
+    }
+    share {*}$balanced(p) 0.007 nA 1e9
+} -match glob -result {1 *}
+
+test delay-ngspice-charge-c {CTAT switched node: f (Csc V + q) at the end of phase 1 within 0.7 percent} -body {
+    if {$balancing(c)} {
+        error $balanced(c)
+    }
+    share {*}$balanced(c) 0.007 nA 1e9
 } -match glob -result {1 *}
 
 test delay-ngspice-ramp-p {PTAT ramp current at the threshold within 3 percent} -body {
@@ -114,7 +166,8 @@ test delay-ngspice-delay-c {Cc delay from the st rise to the buffer's edge withi
 
 # A step of 5 percent of MD7's current into node A of the CTAT path, in
 # phase 1, answered by MD7. The overshoot must stay under what a pair of
-# poles with the predicted phase margin gives.
+# poles with the predicted phase margin gives, and the tool's own step
+# response is printed beside it.
 proc implied_overshoot {margin} {
     set low 0.01
     set high 0.99
@@ -151,9 +204,36 @@ test delay-ngspice-step-1 {the flipped follower's overshoot within what its pred
     set loop [dict get [switched::phase_loop $full tt $temp $predicted] loop]
     set margin [dict get $predicted c margin]
     set bound [implied_overshoot $margin]
-    list [expr {$overshoot <= $bound}] [format "ngspice %.2f percent, %.2f percent for %.1f degrees, solver's pole pair %.2f percent in phase 1 (%.2f reported)" \
+    list [expr {$overshoot <= $bound}] [format "ngspice %.2f percent, %.2f percent for %.1f degrees, solver's step response %.2f percent in phase 1 (%.2f reported)" \
         [expr {100 * $overshoot}] [expr {100 * $bound}] $margin [expr {100 * [converter::overshoot $loop]}] \
         [expr {100 * [dict get $predicted c overshoot]}]]
+} -match glob -result {1 *}
+
+# The loop broken at x in held phase 1: ngspice's margin must meet the
+# spec's, and the tool's must lie within 3 degrees of it
+set breaking [catch {
+    switched::run $folder loop [switched::loop_break $spec $sizes $full $predicted $temp $vdd]
+    switched::margin $folder loop
+} broken]
+
+test delay-ngspice-margin-1 {the flipped follower's phase margin in ngspice at or over the spec's} -body {
+    if {$breaking} {
+        error $broken
+    }
+    lassign $broken margin crossing
+    list [expr {$margin >= [dict get $spec delay phase_margin_deg]}] \
+        [format "ngspice %.1f degrees at %.1f kHz, limit %g" $margin [expr {$crossing / 1e3}] [dict get $spec delay phase_margin_deg]]
+} -match glob -result {1 *}
+
+test delay-ngspice-margin-2 {the tool's phase margin in held phase 1 within 3 degrees of ngspice's} -body {
+    if {$breaking} {
+        error $broken
+    }
+    lassign $broken margin crossing
+    lassign [converter::loop [dict get [switched::phase_loop $full tt $temp $predicted] loop]] tool tool_crossing
+    list [expr {abs($tool - $margin) <= 3.0}] \
+        [format "solver %.1f degrees at %.1f kHz, ngspice %.1f degrees at %.1f kHz" $tool \
+            [expr {$tool_crossing / (2 * acos(-1)) / 1e3}] $margin [expr {$crossing / 1e3}]]
 } -match glob -result {1 *}
 
 # start-up of the committed current source and PTAT generator after a 10 us

@@ -10,7 +10,7 @@ tsense is a delay-line temperature sensor for passive UHF cold-chain tags (-10 t
 | `make extract` | runs `bin/multat extract spec/tsense.spec` into build/extract: one table per unit device, length and corner (nfet_l0p5_tt.tsv, pfet_l4_ss.tsv) and one at each further drain-source voltage (nfet_l0p5_vds1p5_tt.tsv), and the xhigh_po, buffer, MIM, gate capacitance and switch charge tables per corner |
 | `make tool-test` | the tool's tests on the committed small extraction, without ngspice |
 | `make extract-test` | the extraction, then the checks that run ngspice (`tclsh tests/all.tcl -ngspice`) |
-| `make conversion-time` | outside CI: one conversion of both switched paths with the core in ngspice at tt and 5 C, from the prediction's node voltages, printed as `name = number` lines (CPU seconds per microsecond, settling before st, projected CI time of the transfer bench) |
+| `make conversion-time` | outside CI: one conversion of both switched paths with the core in ngspice at tt and 5 C, from the prediction's node voltages, at a largest step of one clock period and of a quarter, printed as `name = number` lines (CPU seconds per microsecond, settling before st, projected CI time of the transfer bench) |
 | `make test` | everything CI runs: the tool's tests, the extraction and its checks, `make sensor`, a check that the committed spice/sizes.tcl is what multat writes, and `signoff run signoff/tsense.toml` |
 
 ## Tools
