@@ -63,12 +63,12 @@ set sizes {
         MSC   {nfet 5 2 1 {first vbn VSS VSS}}
         MOC1  {pfet 5 1 1 {outc first VDD VDD}}
         MOC2  {nfet 5 1 1 {outc first VSS VSS}}
-        Cc    {mim 10 10 51 {ramp VDD}}
+        Cc    {mim 10 10 52 {ramp VDD}}
         MQC   {nfet 0.42 0.5 1 {ramp stb VSS VSS}}
         MIC1  {pfet 0.42 0.5 1 {stb st VDD VDD}}
         MIC2  {nfet 0.42 0.5 1 {stb st VSS VSS}}
         MWC2  {nfet 0.42 0.5 1 {s phi2 VSS VSS}}
-        MD6   {pfet 5 0.5 78 {x h3 a c2}}
+        MD6   {pfet 5 0.5 50 {x h3 a c2}}
         MD9   {nfet 5 2 5 {x vbn VSS VSS}}
         MD7   {pfet 5 8 1 {a x VDD VDD}}
         MD8   {pfet 5 8 1 {ramp x VDD VDD}}
@@ -81,7 +81,7 @@ set sizes {
         MHC   {nfet 0.42 0.5 1 {x hold VSS VSS}}
         MHC1  {pfet 0.42 0.5 1 {hold a VDD VDD}}
         MHC2  {nfet 0.42 0.5 1 {hold a VSS VSS}}
-        RZC   {xhigh_po 0.35 80.93 5 {x z VSS}}
+        RZC   {xhigh_po 0.35 90.04 3 {x z VSS}}
         CZC   {mim 5 5 5 {z VDD}}
     }
 }

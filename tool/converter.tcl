@@ -657,6 +657,9 @@ proc converter::copy_path {context} {
     switch_matches $folder $corner [dict get $names pass_switch] $pass
     set switched [delay::capacitance $folder $corner [device $devices [dict get $names switched] "switched capacitor"]]
     set smoothing [delay::capacitance $folder $corner [device $devices [dict get $names smoothing] "smoothing capacitor"]]
+    # node A also holds MD1's sources
+    set node_capacitance [expr {$smoothing + [solve::effective $copy] * \
+        [delay::terminal_capacitance $folder $corner nfet [lindex $copy 2] css_ff]}]
     if {[lindex $copy 2] != [lindex $mp4 2] || [lindex $copy 0] ne [lindex $mp4 0]} {
         fail "[dict get $names copy]: [lindex $copy 0] of L [lindex $copy 2] um is not a copy of $follower ([lindex $mp4 0] of L [lindex $mp4 2] um)"
     }
@@ -699,13 +702,13 @@ proc converter::copy_path {context} {
     # the ripple of node A over a converter period
     set m [lindex [solve::operating $table $temp $node $current $units] 2]
     set effective [expr {[charge $folder $corner $pass_type $temp $node $switched] / $node}]
-    lassign [orbit $current $node [expr {$m * $vt}] $effective $smoothing $period $phase] start low sampled mean
+    lassign [orbit $current $node [expr {$m * $vt}] $effective $node_capacitance $period $phase] start low sampled mean
     set current [expr {$frequency * [charge $folder $corner $pass_type $temp $sampled $switched]}]
 
     set figures [small_signal $folder nfet $l $corner $temp $mean $current $units [expr {$drain - $mean}]]
     return [dict create kind switched vin $vptat gate $gate current $current node $mean \
         sampled $sampled ripple [expr {$start - $low}] high $start drain $drain \
-        frequency $frequency switched $switched smoothing $smoothing ic [dict get $figures ic] \
+        frequency $frequency switched $switched smoothing $smoothing node_capacitance $node_capacitance ic [dict get $figures ic] \
         transconductance [dict get $figures gs] \
         vds [dict create [dict get $names copy] [expr {$drain - $start}]] \
         ramp [dict create type [lindex $mirror 0] l [lindex $mirror 2] current $current \
@@ -771,6 +774,13 @@ proc converter::follower_path {context} {
     set feed_units [solve::effective $feed]
     set gate_lines [expr {[delay::gate_capacitance $folder $corner [lindex $feed 0] [lindex $feed 2]] * $feed_units + \
         [delay::gate_capacitance $folder $corner [lindex $mirror 0] [lindex $mirror 2]] * [solve::effective $mirror]}]
+    # the line also holds the drains of MD6 and MD9, and node A the sources
+    # of MD6 and the drain of MD7 for the loop. Phase 1 pulls node A down
+    # far enough to cut MD6 off, so the sharing sees the capacitors alone.
+    set gate_lines [expr {$gate_lines + $units * [delay::terminal_capacitance $folder $corner pfet $l cdd_ff] + \
+        [solve::effective $bias_device] * [delay::terminal_capacitance $folder $corner nfet [lindex $bias_device 2] cdd_ff]}]
+    set node_capacitance [expr {$smoothing + $units * [delay::terminal_capacitance $folder $corner pfet $l css_ff] + \
+        $feed_units * [delay::terminal_capacitance $folder $corner [lindex $feed 0] [lindex $feed 2] cdd_ff]}]
 
     set node $vctat
     set line [expr {$vdd - 0.9}]
@@ -783,6 +793,10 @@ proc converter::follower_path {context} {
         set shift [expr {[solve::drain_shift $folder pfet $l $corner $temp $reference_ic [expr {$node - $line}]] - $reference_shift}]
         set start [expr {$reference * $units / $reference_units * exp(-$shift / ($eta * $vt))}]
         set regulated [expr {$vctat - [move $table $temp $vsb $start $units $bias_current]}]
+        if {$well - $regulated < 1e-4} {
+            fail [format "%s: node A at %.4f V would sit at or above MD6's well c2 (%.4f V) at %s %g C; raise delay switched ctat_density or lower bias_units" \
+                [dict get $names copy] $regulated $well $corner $temp]
+        }
         set m [lindex [solve::operating $table $temp [expr {$well - $regulated}] $bias_current $units] 2]
 
         # the loop at this point, with the switched capacitor on node A in
@@ -795,9 +809,9 @@ proc converter::follower_path {context} {
         set loop [dict create gm7 [dict get $pass_figures gm] gds7 [dict get $pass_figures gds] \
             gs6 [dict get $copy_figures gs] gds6 [dict get $copy_figures gds] \
             ga [expr {$frequency * $effective + [dict get $pass_figures gds] + [dict get $copy_figures gs] + [dict get $copy_figures gds]}] \
-            ca $smoothing gx [expr {[dict get $copy_figures gds] + [dict get $bias_figures gds]}] \
+            ca $node_capacitance gx [expr {[dict get $copy_figures gds] + [dict get $bias_figures gds]}] \
             cx $gate_lines cz $zero_c rz $zero_r]
-        set phase_loop [dict replace $loop ca [expr {$smoothing + $effective}]]
+        set phase_loop [dict replace $loop ca [expr {$node_capacitance + $effective}]]
         set tau [expr {1.0 / [slowest_decay $phase_loop]}]
 
         lassign [dip $regulated [expr {$m * $vt}] $effective $smoothing $period $phase $tau] plateau sampled drop
@@ -818,7 +832,7 @@ proc converter::follower_path {context} {
     set sink_units [solve::effective $sink]
     return [dict create kind switched vin $vctat gate $gate well $well current $current \
         node $node sampled $sampled ripple $drop high $node line $line bias $bias_current \
-        total $total frequency $frequency switched $switched smoothing $smoothing \
+        total $total frequency $frequency switched $switched smoothing $smoothing node_capacitance $node_capacitance \
         regulated $regulated density [expr {$start / $bias_current}] \
         margin [expr {min($margin, $phase_margin)}] crossing $crossing \
         settle [expr {1.0 / min($slowest, $phase_slowest)}] \

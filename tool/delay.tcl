@@ -23,11 +23,8 @@ namespace eval delay {
     variable ramp_steps 16
 
     # the lead network is sized this far above the phase margin limit
-    # (degrees), from these MIM unit counts and resistances (MOhm). The
-    # loop broken at x in ngspice reads 11 degrees under the model at the
-    # spec point (tt, 5 C), from capacitance of MD6 and MD9 at x that the
-    # tables do not hold, so the margin covers that error.
-    variable margin_design 15.0
+    # (degrees), from these MIM unit counts and resistances (MOhm)
+    variable margin_design 5.0
     variable zero_units {0 1 2 3 4 5 6 8 10 12 15 20 25 30 40}
     variable zero_mohm {1 1.5 2 3 4 5 6 8 10 12 15 20}
 }
@@ -1115,6 +1112,12 @@ proc delay::note {found key badness text} {
 # straight between the extracted lengths, since a unit's gate is its area
 # and two overlaps
 proc delay::gate_capacitance {folder corner type l} {
+    return [terminal_capacitance $folder $corner $type $l cgg_ff]
+}
+
+# Drain (cdd_ff) or source (css_ff) capacitance of one unit at the same
+# bias, the other terminals held (F)
+proc delay::terminal_capacitance {folder corner type l column} {
     variable tables
     set path [file join $folder gate_$corner.tsv]
     if {![dict exists $tables $path]} {
@@ -1123,16 +1126,28 @@ proc delay::gate_capacitance {folder corner type l} {
         }
         set table [table::read $path]
         set loaded {}
-        foreach device [table::column $table device] length [table::column $table l_um] \
-                capacitance [table::column $table cgg_ff] {
-            dict lappend loaded $device [list $length [expr {$capacitance * 1e-15}]]
+        foreach name {cgg_ff cdd_ff css_ff} {
+            if {$name ni [dict get $table columns]} {
+                continue
+            }
+            foreach device [table::column $table device] length [table::column $table l_um] \
+                    capacitance [table::column $table $name] {
+                set rows [expr {[dict exists $loaded $name $device] ? [dict get $loaded $name $device] : {}}]
+                lappend rows [list $length [expr {$capacitance * 1e-15}]]
+                dict set loaded $name $device $rows
+            }
         }
-        dict set tables $path [dict map {device rows} $loaded {lsort -real -index 0 $rows}]
+        dict set tables $path [dict map {name devices} $loaded {
+            dict map {device rows} $devices {lsort -real -index 0 $rows}
+        }]
     }
-    if {![dict exists $tables $path $type]} {
+    if {![dict exists $tables $path $column]} {
+        fail "the gate table for corner $corner has no column $column; run multat extract"
+    }
+    if {![dict exists $tables $path $column $type]} {
         fail "the gate table for corner $corner has no $type"
     }
-    set rows [dict get $tables $path $type]
+    set rows [dict get $tables $path $column $type]
     set lengths [lmap row $rows {lindex $row 0}]
     if {$l < [lindex $lengths 0] - 1e-9 || $l > [lindex $lengths end] + 1e-9} {
         fail "the gate table for corner $corner holds $type lengths [lindex $lengths 0] to [lindex $lengths end] um, not $l um"
@@ -1269,7 +1284,7 @@ proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
             set figures [dict get $paths $path]
             set devices [dict get $sizes tsense_delay_$path]
             set names [converter::switched_names $path]
-            set smoothing [dict get $figures smoothing]
+            set smoothing [dict get $figures node_capacitance]
             set conductance [expr {[dict get $figures frequency] * [dict get $figures switched]}]
             if {$path eq "p"} {
                 # node A is charged by the kicked copy, then settles on its

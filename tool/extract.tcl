@@ -50,6 +50,11 @@ namespace eval extract {
     variable mim_fit_tolerance 0.01
     variable gate_area_band {0.5 4.0}
 
+    # drain capacitance per um of unit width (fF/um), and source capacitance
+    # per um2 of drawn gate (fF/um2), which in weak inversion follows the gate
+    variable drain_band {0.1 1.0}
+    variable source_band {0.1 4.0}
+
     # The drain conductance raises the whole gate sweep, knee included, so
     # ispec rises with Vds: by 1.2 percent per volt for the 8 um nfet and up
     # to 19.5 percent for the 0.5 um nfet at ss. We allow up to 25 percent
@@ -90,7 +95,7 @@ namespace eval extract {
     variable fet_columns {temp_c vsb_v ic id_a vgs_v eta m ispec_a vth_v}
     variable resistor_columns {temp_c rsh_ohm r_end_ohm rsh_fit_ohm rsh25_ohm tc1 tc2 card_tc1 card_tc2}
     variable buffer_columns {temp_c vm_v vm_n_v vm_p_v}
-    variable gate_columns {device w_um l_um vgs_v cgg_ff cgg_off_ff}
+    variable gate_columns {device w_um l_um vgs_v cgg_ff cgg_off_ff cdd_ff css_ff}
     variable switch_columns {device w_um l_um temp_c v_v q_fc}
 }
 
@@ -685,19 +690,32 @@ proc extract::check_mims {results levels} {
     }
 }
 
-# results: corner -> rows {device w l vgs cgg cgg_off}. Every reading must
-# lie in the band of capacitance per drawn gate area and grow with L.
+# results: corner -> rows {device w l vgs cgg cgg_off cdd css}. Every gate
+# reading must lie in the band of capacitance per drawn gate area and grow
+# with L, and the drain and source readings in the band per um of width.
 proc extract::check_gates {results} {
     variable gate_area_band
+    variable drain_band
+    variable source_band
     lassign $gate_area_band low high
     dict for {corner rows} $results {
         foreach row $rows {
-            lassign $row device w length - on off
+            lassign $row device w length - on off drain source
             foreach name {cgg cgg_off} value [list $on $off] {
                 set density [expr {double($value) / ($w * $length)}]
                 if {$density < $low || $density > $high} {
                     fail "gate $device $corner: $name at L $length um is [format %.3f $density] fF/um2 of gate, outside $low to $high"
                 }
+            }
+            lassign $drain_band drain_low drain_high
+            set density [expr {double($drain) / $w}]
+            if {$density < $drain_low || $density > $drain_high} {
+                fail "gate $device $corner: cdd at L $length um is [format %.3f $density] fF/um of width, outside $drain_low to $drain_high"
+            }
+            lassign $source_band source_low source_high
+            set density [expr {double($source) / ($w * $length)}]
+            if {$density < $source_low || $density > $source_high} {
+                fail "gate $device $corner: css at L $length um is [format %.3f $density] fF/um2 of gate, outside $source_low to $source_high"
             }
         }
         foreach short $rows {
@@ -1052,8 +1070,9 @@ proc extract::gate_name {reading device length} {
 }
 
 # biases: device -> length -> gate-source voltage magnitude. Every unit sits
-# twice in the deck, once at its bias and once with the gate at 0 V, each
-# gate on its own AC source.
+# four times in the deck: at its bias and with the gate at 0 V, each gate on
+# its own AC source, and at its bias with the AC source on its own drain
+# and on its own source, the other terminals held.
 proc extract::gate_deck {spec corner library biases} {
     variable models
     set process [dict get $spec corners $corner process]
@@ -1072,6 +1091,16 @@ proc extract::gate_deck {spec corner library biases} {
                 append text "v$name g_$name 0 dc $gate ac 1\n"
                 lappend vectors "imag(i(v$name))"
             }
+            set name [gate_name drain $device $length]
+            append text "x$name t_$name b_$name 0 0 [dict get $models $device] w=$w l=$length\n"
+            append text "vb_$name b_$name 0 dc $bias\n"
+            append text "v$name t_$name 0 dc [expr {$sign * [lindex [dict get $spec extract vds_v] 0]}] ac 1\n"
+            lappend vectors "imag(i(v$name))"
+            set name [gate_name source $device $length]
+            append text "x$name d_$device b_$name t_$name 0 [dict get $models $device] w=$w l=$length\n"
+            append text "vb_$name b_$name 0 dc $bias\n"
+            append text "v$name t_$name 0 dc 0 ac 1\n"
+            lappend vectors "imag(i(v$name))"
         }
     }
     append text [ac_control $vectors]
@@ -1257,7 +1286,7 @@ proc extract::read_gate {spec corner text biases} {
     foreach device {nfet pfet} {
         foreach length [dict get $spec unit $device l_um] {
             set readings {}
-            foreach reading {bias zero} {
+            foreach reading {bias zero drain source} {
                 set name "imag(i(v[gate_name $reading $device $length]))"
                 if {![dict exists $values $ac_temp $name]} {
                     fail "gate $corner at $ac_temp C: ngspice printed no $name"
@@ -1577,7 +1606,7 @@ proc extract::run {spec options} {
                 }
                 gate {
                     set columns $gate_columns
-                    set what "Cgg at $ac_temp C, Vds $reference V, source on bulk, gate at IC $gate_ic (vgs_v) and at 0 V"
+                    set what "Cgg at $ac_temp C, Vds $reference V, source on bulk, gate at IC $gate_ic (vgs_v) and at 0 V, drain and source capacitance at IC $gate_ic"
                 }
                 switch {
                     set columns $switch_columns

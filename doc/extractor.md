@@ -9,7 +9,7 @@
 | build/extract/xhigh_po_CORNER.tsv | temperature | temp_c rsh_ohm r_end_ohm rsh_fit_ohm rsh25_ohm tc1 tc2 card_tc1 card_tc2 |
 | build/extract/buffer_CORNER.tsv | temperature | temp_c vm_v vm_n_v vm_p_v |
 | build/extract/mim_CORNER.tsv | one | area_ff_um2 perimeter_ff_um c5_ff c10_ff c20_ff c30_ff fit_miss_pct |
-| build/extract/gate_CORNER.tsv | device and unit length | device w_um l_um vgs_v cgg_ff cgg_off_ff |
+| build/extract/gate_CORNER.tsv | device and unit length | device w_um l_um vgs_v cgg_ff cgg_off_ff cdd_ff css_ff |
 | build/extract/switch_CORNER.tsv | S1 type, temperature, node voltage the S1 passes | device w_um l_um temp_c v_v q_fc |
 
 In a device table name, L is the unit length in um with the point written as p, so the 0.5 um nfet at tt is nfet_l0p5_tt.tsv and the 4 um pfet at ss is pfet_l4_ss.tsv. A table at a further drain-source voltage carries that voltage the same way after the length, so the 0.5 um nfet at 1.5 V and tt is nfet_l0p5_vds1p5_tt.tsv. `device_table::path DIR DEVICE L CORNER ?VDS?` returns either path (the reference's without VDS), and the solver should call it rather than build the name itself. Every table starts with a line naming the command that wrote it, and a device table's line also gives W and L (for example `(sky130_fd_pr__nfet_g5v0d10v5 W 5 um L 4 um, corner tt)`). Voltages and currents of the pfet are magnitudes.
@@ -49,7 +49,7 @@ and writes nothing. The 2 um pfet's gm/Id has no weak-inversion plateau. It keep
 | resistors | two xhigh_po_0p35 bodies, 20 and 200 um long, at 0.1 V |
 | buffer input | 0 to 1.8 V in 1 mV steps |
 | MIM squares | 5, 10, 20 and 30 um on a side, at 27 C |
-| gate capacitance | every unit length, at 27 C, Vds 0.5 V, gate at IC 0.01 and at 0 V |
+| gate capacitance | every unit length, at 27 C, Vds 0.5 V, gate at IC 0.01 and at 0 V; drain and source capacitance at IC 0.01 |
 | switch node voltage | 0.1 to 1.7 V in 0.1 V steps |
 | switch temperatures | -40, 22.5 and 85 C |
 
@@ -195,6 +195,8 @@ The area term is the card's ca (2.00, 2.23 and 1.78 fF/um2) within 0.06 percent,
 | pfet L 8 | 0.867 | 45.74 | 45.63 | 45.86 | 51.61 | 53.82 | 49.70 |
 
 Cgg at the bias moves less than 4 percent between corners, so the MIM corners dominate any ratio of the two. Per drawn gate area it runs from 2.80 fF/um2 (nfet 0.5 um, where the overlaps weigh most) down to 1.14 fF/um2 (pfet 8 um), all below the oxide's 3.0 fF/um2 (toxe 11.6 nm in the nfet card), because in weak inversion the depletion layer sits in series with the oxide. The nfet reads a quarter to a third less at 0 V than at its bias. The pfet reads more at 0 V (13 percent at 8 um and tt), and its cgg_off spreads 8 percent between corners at 8 um. Note that a line charging from 0 V passes through every gate voltage in between, and the two columns are only its ends.
+
+Two more copies of every unit sit at the same bias with the AC source moved to the unit's own drain (cdd_ff) and to its own source (css_ff), the other terminals held. The flipped follower's loop needs them, because MD6's drains and MD9's drains sit on the gate line of MD7 and MD8 and MD6's sources on node A, and MD6 has tens of units. The drain reads 1.73 to 1.98 fF per 5 um unit at every length, and the source follows the gate area like Cgg does, from 2.6 fF (pfet 0.5 um) to 57 fF (nfet 8 um) at tt, because in weak inversion a step of the source moves the channel's charge against the gate as well as the bulk. The readings are held to 0.1 to 1 fF per um of width for the drain and 0.1 to 4 fF per um2 of gate for the source. The test ngspice-terminal-* reads cdd of the pfet at 0.5 um and css of the pfet at 0.5 um and the nfet at 4 um again from a deck of one unit at ten times the frequency and finds the table's figures. These are small-signal figures at IC 0.01 and vsb 0. At MD6's own bias (vsb -0.07 V, a lower IC) an AC run of one unit gave 1.68 fF of drain and 1.92 fF of source capacitance against the table's 1.73 and 2.62 fF.
 
 ## Drain-source voltage
 
