@@ -40,8 +40,8 @@ last column says which cover exists now and which part brings the rest.
      - The case held in the solver's prediction of the xhigh_po converter:
        1.25 C after the two-point trim at every corner with VCTAT at 1.37 V
        (commit f4358e7). With the switched converters the residual invariant
-       holds at the spec point, 0.130, 0.181 and 0.095 C at tt, ss and ff
-       (multat size at commit 7086a67), with ctat_density and the starving
+       holds at the spec point, 0.137, 0.191 and 0.106 C at tt, ss and ff
+       (multat size at commit 0812c8b), with ctat_density and the starving
        current as the knobs (R22, R23). The transfer bench at three corners
        comes with tsense_top.
    * - R2
@@ -76,8 +76,8 @@ last column says which cover exists now and which part brings the rest.
      - Covered now by the late-edge and gain invariants of multat size and
        their tests just past each limit (delay.test). With the xhigh_po
        converter they could not both hold; at the switched spec point the
-       least gain is 7.61 codes/K (ss) and the late edge 782 us (ff) against
-       1092 us (commit 7086a67). The transfer bench at ss_cold comes with
+       least gain is 7.61 codes/K (ss) and the late edge 789 us (ff) against
+       1092 us (commit 0812c8b). The transfer bench at ss_cold comes with
        tsense_top.
    * - R4
      - The CTAT converter cannot be built as drawn. An NMOS follower with its
@@ -121,7 +121,7 @@ last column says which cover exists now and which part brings the rest.
        i_branch_na of the bias bench, and by the current invariant of multat
        size, which sums every branch over a repeated cycle at every corner
        and bench temperature (185 to 223 nA at the switched spec point,
-       commit 7086a67). The analog_current row comes with the transfer
+       commit 0812c8b). The analog_current row comes with the transfer
        bench.
    * - R8
      - Start-up is slew-limited. A 1.5 pF gate line at 10 nA passes the 8 us
@@ -133,8 +133,8 @@ last column says which cover exists now and which part brings the rest.
        power-up and holds the sum under 60 us at ss_cold. The start-up
        circuit kicks every large gate line.
      - Covered now for the bias cell by the t_start_us row of the bias bench
-       (60 us at most), and by the start-up sum of multat size (45.9 to
-       58.2 us at the switched spec point, commit 7086a67), which
+       (60 us at most), and by the start-up sum of multat size (48.4 to
+       59.5 us at the switched spec point, commit 0812c8b), which
        delay_ngspice.test holds against a transient of the current source and
        PTAT generator.
        The start-up row of the whole sensor at -10 and 20 C comes with
@@ -273,8 +273,8 @@ last column says which cover exists now and which part brings the rest.
        one unit length and stops on a ratio of two lengths, and ptat_shift
        holds VPTAT at 5 C within 2 percent of the tt prediction at every
        corner (-0.08 to -0.12 percent on the drawn cell, commit 804ed90).
-       The Tx invariant holds at the switched spec point, 26.0 to 27.8 C in
-       a band of 23 to 30 C (commit 7086a67). The ctat rows come with tsense_ctat and the
+       The Tx invariant holds at the switched spec point, 26.0 to 27.5 C in
+       a band of 23 to 30 C (commit 0812c8b). The ctat rows come with tsense_ctat and the
        code rows with the transfer bench.
    * - R19
      - Matching was under-budgeted. With linear converters a 1 percent error
@@ -343,7 +343,7 @@ last column says which cover exists now and which part brings the rest.
        conductance is a switched capacitor.
      - multat size spec/tsense.spec meets every invariant of the delay path
        with this topology (size-spec-point-1 in size_ngspice.test; figures in
-       the solver notes, commit 7086a67). Node A and the currents of both
+       the solver notes, commit 0812c8b). Node A and the currents of both
        converters are held against ngspice in delay_ngspice.test. The delay
        bench's headroom rows and proof_delay come with the delay generators.
    * - R23
@@ -357,8 +357,8 @@ last column says which cover exists now and which part brings the rest.
        density offset is m VT ln d.
      - The solver builds the ramp from VSS with a pfet input and stops on
        an nfet input with a switched converter (delay-switched-spec tests in
-       delay.test). The two-point residual at the spec point is 0.095 to
-       0.181 C at tt, ss and ff against 0.2 C (commit 7086a67). The transfer
+       delay.test). The two-point residual at the spec point is 0.106 to
+       0.191 C at tt, ss and ff against 0.2 C (commit 0812c8b). The transfer
        bench comes with tsense_top.
    * - R24
      - The flipped follower neither starts nor settles. After a 10 us ramp
@@ -376,14 +376,16 @@ last column says which cover exists now and which part brings the rest.
        delay-roots and delay-overshoot tests against closed forms and an RK4
        step), the margin is an invariant with its tests just inside and past
        60 degrees in both orders (delay-switched-check-4 and -5), and MHC
-       holds the line low at start-up. The loop broken at x in ngspice
-       reads 67.1 degrees at tt and 5 C (delay-ngspice-margin-1), 9 degrees
-       under the model, whose lead network is sized with 15 degrees of
-       design margin for that reason; the model's margin and step are listed
-       misses (delay-ngspice-margin-2, delay-ngspice-step-1). MD9 carries 25
-       to 34 nA and the CTAT converter's start-up is at most 58.2 us
-       (commit 7086a67). The settling row and the startup bench come with
-       the delay generators and tsense_top.
+       holds the line low at start-up. The loop holds the drain and source
+       capacitance of its devices from the extractor's gate table. The loop
+       broken at x in ngspice reads 62.7 degrees at tt and 5 C
+       (delay-ngspice-margin-1), 3.9 degrees under the model, whose lead
+       network is sized with 5 degrees of design margin. The model's margin
+       and step are listed misses (delay-ngspice-margin-2,
+       delay-ngspice-step-1). MD9 carries 25 to 34 nA and the CTAT
+       converter's start-up is at most 59.5 us (commit 0812c8b). The
+       settling row and the startup bench come with the delay generators and
+       tsense_top.
    * - R25
      - CI time left out the converters' settling. A conversion started
        20 us after an operating point taken with the switches open came 18.0
@@ -396,10 +398,10 @@ last column says which cover exists now and which part brings the rest.
        conversion is measured.
      - The conversion-time run (make conversion-time) starts from the
        prediction: the nodes are within their ripple from the first period,
-       and one conversion takes 18.6 CPU s at k = 32 with a largest step of
-       one clock period, 33 minutes for the transfer bench on 2 cores
+       and one conversion takes 17.2 CPU s at k = 32 with a largest step of
+       one clock period, 31 minutes for the transfer bench on 2 cores
        (117.6 minutes at k = 16 with a quarter-clock step), so k is 32
-       (solver notes, Run times, commit 7086a67).
+       (solver notes, Run times, commit 0812c8b).
    * - R26
      - Switch parasitics enter the CTAT current. The switch at node A must
        pass 1.31 to 1.36 V, so it is a PMOS; with 5/0.5 um kit switches the
@@ -413,7 +415,7 @@ last column says which cover exists now and which part brings the rest.
        against a hand value). With 0.42/0.5 um switches and k = 32 the CTAT
        switch charge is 0.68 to 0.81 percent of Csc V at a Csc of 106 fF, and
        the charge balance of each switched node is held against ngspice
-       within 0.7 percent (delay-ngspice-charge-p and -c, commit 7086a67).
+       within 0.7 percent (delay-ngspice-charge-p and -c, commit 0812c8b).
    * - R27
      - The settling check cannot pass with the switched capacitor's ripple.
        Each phase drops the PTAT node by 24 mV and node A by 40 mV, and
@@ -424,6 +426,6 @@ last column says which cover exists now and which part brings the rest.
        converter clock, in the bench and in multat's sum alike.
      - The solver's start-up sum takes node A and the mirror lines on their
        means over a converter period, and the ripple is predicted per corner
-       (84 mV PTAT, 285 mV CTAT at tt and 5 C; 73 and 272 mV in ngspice,
-       commit 7086a67). The startup bench and its
+       (69 mV PTAT, 287 mV CTAT at tt and 5 C; 73 and 293 mV in ngspice,
+       commit 0812c8b). The startup bench and its
        short test with a rippling node come with tsense_top.
