@@ -1128,27 +1128,33 @@ proc size::delay_summary {spec sizes results} {
     lappend lines [format "currents, threshold and C at %g C; highest gate and least follower Vds at the buffer threshold over %s C" \
         $middle [join [lmap temp $bench {format %g $temp}] ", "]]
     foreach set {extracted card} title {"extracted resistors (flat, as ngspice simulates)" "the card's resistor tc1 and tc2"} {
-        lappend lines "" "delay path, $title" [format "%-6s %7s %11s %8s %-24s %9s %9s %8s %8s %s" corner "Tx C" \
-            "gain c/K" "eq.9" "codes" "trim2 C" "trim1 C" "late us" "I nA" "start-up us"]
-        dict for {corner sets} $results {
-            set item [dict get $sets $set]
-            set tx [dict get $item tx]
-            if {$tx ne ""} {
-                set tx [format %.2f $tx]
-            } else {
-                set tx none
-            }
-            lassign [dict get $item startup] sum chain
-            lappend lines [format "%-6s %7s %6.2f@%-4g %8.2f %-24s %9.3f %9.3f %8.1f %8.1f %5.1f %s at %g C" $corner $tx \
-                {*}[dict get $item gain] [dict get $item eq9 gain] [join [dict get $item codes] " "] \
-                [lindex [dict get $item residual_two] 0] [lindex [dict get $item residual_one] 0] \
-                [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}] \
-                [expr {$sum * 1e6}] $chain [dict get $item startup_temp]]
-        }
+        lappend lines "" "delay path, $title" {*}[window_rows $results $set]
     }
-    lappend lines [format "least gain over the 7.5 K steps (at its cold end), eq. 9 gain about %g C, codes at %s C, residuals after the two-point trim at the range ends and the one-point trim at %g C, latest edge, worst analog current over a repeated cycle, slowest start-up chain" \
-        $middle [join [lmap temp $bench {format %g $temp}] ", "] $middle]
+    lappend lines [window_legend $middle $bench]
     return $lines
+}
+
+# The window's figures per corner for one resistor set, with their header
+proc size::window_rows {results set} {
+    set lines [list [format "%-6s %7s %11s %8s %-24s %9s %9s %8s %8s %s" corner "Tx C" \
+        "gain c/K" "eq.9" "codes" "trim2 C" "trim1 C" "late us" "I nA" "start-up us"]]
+    dict for {corner sets} $results {
+        set item [dict get $sets $set]
+        set tx [dict get $item tx]
+        set tx [expr {$tx ne "" ? [format %.2f $tx] : "none"}]
+        lassign [dict get $item startup] sum chain
+        lappend lines [format "%-6s %7s %6.2f@%-4g %8.2f %-24s %9.3f %9.3f %8.1f %8.1f %5.1f %s at %g C" $corner $tx \
+            {*}[dict get $item gain] [dict get $item eq9 gain] [join [dict get $item codes] " "] \
+            [lindex [dict get $item residual_two] 0] [lindex [dict get $item residual_one] 0] \
+            [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}] \
+            [expr {$sum * 1e6}] $chain [dict get $item startup_temp]]
+    }
+    return $lines
+}
+
+proc size::window_legend {middle bench} {
+    return [format "least gain over the 7.5 K steps (at its cold end), eq. 9 gain about %g C, codes at %s C, residuals after the two-point trim at the range ends and the one-point trim at %g C, latest edge, worst analog current over a repeated cycle, slowest start-up chain" \
+        $middle [join [lmap temp $bench {format %g $temp}] ", "] $middle]
 }
 
 # The switched converters' figures on stdout: the converters at the
@@ -1189,21 +1195,7 @@ proc size::switched_summary {spec sizes results} {
     lappend lines [format "currents, node A means, ripple, threshold and Cp at %g C; least phase margin, slowest loop time constant and least headroom over %s C" \
         $middle [join [lmap temp $bench {format %g $temp}] ", "]]
     lappend lines "" "delay path, switched converters (no resistor sets a converter current, so both resistor sets are the same)" \
-        [format "%-6s %7s %11s %8s %-24s %9s %9s %8s %8s %s" corner "Tx C" \
-            "gain c/K" "eq.9" "codes" "trim2 C" "trim1 C" "late us" "I nA" "start-up us"]
-    dict for {corner sets} $results {
-        set item [dict get $sets extracted]
-        set tx [dict get $item tx]
-        set tx [expr {$tx ne "" ? [format %.2f $tx] : "none"}]
-        lassign [dict get $item startup] sum chain
-        lappend lines [format "%-6s %7s %6.2f@%-4g %8.2f %-24s %9.3f %9.3f %8.1f %8.1f %5.1f %s at %g C" $corner $tx \
-            {*}[dict get $item gain] [dict get $item eq9 gain] [join [dict get $item codes] " "] \
-            [lindex [dict get $item residual_two] 0] [lindex [dict get $item residual_one] 0] \
-            [expr {[lindex [dict get $item late] 0] * 1e6}] [expr {[lindex [dict get $item current] 0] * 1e9}] \
-            [expr {$sum * 1e6}] $chain [dict get $item startup_temp]]
-    }
-    lappend lines [format "least gain over the 7.5 K steps (at its cold end), eq. 9 gain about %g C, codes at %s C, residuals after the two-point trim at the range ends and the one-point trim at %g C, latest edge, worst analog current over a repeated cycle, slowest start-up chain" \
-        $middle [join [lmap temp $bench {format %g $temp}] ", "] $middle]
+        {*}[window_rows $results extracted] [window_legend $middle $bench]
     return $lines
 }
 
