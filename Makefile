@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := tsense_bias tsense_ptat
 
-.PHONY: all sensor sizes netlists layout benches tool-test extract extract-test conversion-time crossings digital digital-test test clean
+.PHONY: all sensor sizes netlists layout benches tool-test extract extract-test conversion-time crossings digital digital-test mismatch-test test clean
 
 all: sensor
 
@@ -76,7 +76,12 @@ digital: build/digital/tsense_digital.so
 digital-test: digital
 	tclsh tests/digital/digital.test
 
-test: tool-test extract-test digital-test sensor
+# the mismatch prediction's VPTAT and VCTAT sigma against 30 fixed-seed
+# samples of signoff sim, after the layouts
+mismatch-test: sensor
+	tclsh tests/tool/mismatch_signoff.tcl
+
+test: tool-test extract-test digital-test sensor mismatch-test
 	git diff --exit-code --stat -- spice/sizes.tcl || { echo "make test: the committed spice/sizes.tcl is not what multat size writes"; exit 1; }
 	signoff run signoff/tsense.toml
 

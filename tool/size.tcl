@@ -653,9 +653,10 @@ proc size::search_length {spec folder bias_devices kind l} {
         }
     }
 
-    # A units: the fewest that stay under ic_design everywhere
+    # A units: the fewest from least_a_units up that stay under ic_design
+    # everywhere
     set units_a 0
-    for {set count 1} {$count <= $max} {incr count} {
+    for {set count [dict get $settings least_a_units $kind]} {$count <= $max} {incr count} {
         set sizes [dict create tsense_bias $bias_devices \
             $cell [chain_devices $kind $stages $l $count $max $feed $mirror_l]]
         set ics {}
@@ -1410,6 +1411,78 @@ proc size::delay_stop {spec sizes predictions folder summary} {
     return $results
 }
 
+# Mismatch figures of the typical corner and their invariants; a failure
+# prints the figures and stops
+proc size::mismatch_stop {spec sizes folder results summary} {
+    set figures [mismatch::predict $spec $sizes $folder $results]
+    lassign [mismatch::split_listed $spec [mismatch::check $spec $results $figures]] failures listed
+    dict set figures listed $listed
+    if {[llength $failures]} {
+        puts [join [concat [list $summary] [mismatch_summary $spec $results $figures]] \n]
+        fail "the mismatch misses [llength $failures] invariant[expr {[llength $failures] > 1 ? "s" : ""}]:\n  [join $failures "\n  "]"
+    }
+    return $figures
+}
+
+proc size::mismatch_summary {spec results figures} {
+    set lines {}
+    set corner [dict get $figures corner]
+    lappend lines "" [format "mismatch at %s, Tx %.2f C, p + s %.3f percent per K" $corner [dict get $figures tx] \
+        [expr {[dict get $figures slope] * 100}]]
+    lappend lines [format "%-16s %9s %9s %9s %9s %11s %9s %9s" group "3s Tx K" "ratio %" "cold us" "hot us" "3s resid C" "VPTAT mV" "VCTAT mV"]
+    foreach {group item} [concat [dict get $figures groups] [list total [dict get $figures total]]] {
+        lappend lines [format "%-16s %9.2f %9.3f %9.2f %9.2f %11.3f %9.2f %9.2f" $group \
+            [expr {3 * [dict get $item tx]}] [expr {[dict get $item ratio] * 100}] \
+            [expr {[dict get $item cold] * 1e6}] [expr {[dict get $item hot] * 1e6}] \
+            [expr {3 * [dict get $item residual]}] [expr {[dict get $item vptat] * 1e3}] [expr {[dict get $item vctat] * 1e3}]]
+    }
+    set runs [dict get $figures runs]
+    lappend lines [format "bad sample %.3g percent (overflow %.3g, closed %.3g), runs of %d samples with one %.3g percent" \
+        [expr {[dict get $runs sample] * 100}] [expr {[dict get $runs over] * 100}] [expr {[dict get $runs closed] * 100}] \
+        [dict get $spec delay mismatch samples] [expr {[dict get $runs runs] * 100}]]
+    lassign [mismatch::residual $spec $results $figures] total nominal spread quantisation
+    lappend lines [format "two-point residual %.3f C, 3 sigma %.3f C, 2 LSB %.3f C, together %.3f C" $nominal $spread $quantisation $total]
+    set sigma [dict get $figures total tx]
+    set codes {}
+    dict for {name sets} $results {
+        lassign [mismatch::code_range $spec [dict get $sets extracted] $sigma] cold hot
+        lappend codes "$name $cold, $hot"
+    }
+    lappend lines "codes at the range's ends with Tx at the band's edges and 3 sigma: [join $codes {; }]"
+    if {[dict exists $figures listed]} {
+        foreach line [dict get $figures listed] {
+            lappend lines "listed miss: $line"
+        }
+    }
+    return $lines
+}
+
+proc size::mismatch_tables {spec results figures folder title} {
+    set rows {}
+    foreach {group item} [concat [dict get $figures groups] [list total [dict get $figures total]]] {
+        lappend rows [list $group [expr {3 * [dict get $item tx]}] [expr {[dict get $item ratio] * 100}] \
+            [expr {[dict get $item cold] * 1e6}] [expr {[dict get $item hot] * 1e6}] \
+            [expr {3 * [dict get $item residual]}] [expr {[dict get $item vptat] * 1e3}] [expr {[dict get $item vctat] * 1e3}]]
+    }
+    set corner [dict get $figures corner]
+    set tables [list [file join $folder mismatch.tsv] \
+        "$title (mismatch per device group at $corner: 3 sigma of Tx, sigma of the delay ratio at Tx, of the window at the range's ends, 3 sigma of the two-point error, sigma of VPTAT and VCTAT at [format %g [mid_temp $spec]] C)" \
+        {group tx_3sigma_c ratio_sigma_pct cold_sigma_us hot_sigma_us residual_3sigma_c vptat_sigma_mv vctat_sigma_mv} $rows]
+    set sigma [dict get $figures total tx]
+    set rows {}
+    dict for {name sets} $results {
+        lassign [mismatch::code_range $spec [dict get $sets extracted] $sigma] cold hot
+        lappend rows [list [lsearch -exact [dict keys $results] $name] [dict get $sets extracted tx] $cold $hot]
+    }
+    set runs [dict get $figures runs]
+    lassign [mismatch::residual $spec $results $figures] total nominal spread quantisation
+    lappend tables [file join $folder mismatch_figures.tsv] \
+        "$title (mismatch figures; corner is the index in [join [dict keys $results] {, }]; codes at the range's ends with Tx at the band's top plus and bottom less 3 sigma; bad-sample shares and the residual of $corner repeated on every row)" \
+        {corner tx_c cold_code hot_code sample_pct runs_pct residual_c residual_3sigma_c quantisation_c residual_total_c} \
+        [lmap row $rows {concat $row [expr {[dict get $runs sample] * 100}] [expr {[dict get $runs runs] * 100}] $nominal $spread $quantisation $total}]
+    return $tables
+}
+
 proc size::size {spec path folder out sizes_path {parts all}} {
     parts $spec $parts
     solve::voltages $spec
@@ -1424,9 +1497,13 @@ proc size::size {spec path folder out sizes_path {parts all}} {
         lassign [delay::design $spec $folder $sizes] sizes more
         lappend notes {*}$more
         check_geometry $sizes
-        set results [delay_stop $spec $sizes $predictions $folder [summary $spec $sizes $predictions $notes $warnings]]
+        set summary [summary $spec $sizes $predictions $notes $warnings]
+        set results [delay_stop $spec $sizes $predictions $folder $summary]
         set extra [delay_summary $spec $sizes $results]
+        set figures [mismatch_stop $spec $sizes $folder $results [join [concat [list $summary] $extra] \n]]
+        lappend extra {*}[mismatch_summary $spec $results $figures]
         lappend tables {*}[delay_tables $spec $results $out "generated by $command"]
+        lappend tables {*}[mismatch_tables $spec $results $figures $out "generated by $command"]
     }
     set rows [rows $sizes]
     set text [sizes_text $sizes $rows $command]
@@ -1472,9 +1549,13 @@ proc size::check {spec path folder out sizes_path {parts all}} {
     set tables [tables $spec $sizes $predictions $out $title]
     set extra {}
     if {$parts eq "all"} {
-        set results [delay_stop $spec $sizes $predictions $folder [summary $spec $sizes $predictions {} $warnings]]
+        set summary [summary $spec $sizes $predictions {} $warnings]
+        set results [delay_stop $spec $sizes $predictions $folder $summary]
         set extra [delay_summary $spec $sizes $results]
+        set figures [mismatch_stop $spec $sizes $folder $results [join [concat [list $summary] $extra] \n]]
+        lappend extra {*}[mismatch_summary $spec $results $figures]
         lappend tables {*}[delay_tables $spec $results $out $title]
+        lappend tables {*}[mismatch_tables $spec $results $figures $out $title]
     }
     table::write_all $tables
     return [join [concat [list [summary $spec $sizes $predictions {} $warnings]] $extra] \n]

@@ -19,16 +19,18 @@ namespace eval spec {
         range_c clock_mhz supply_v current_budget_na lsb_c
         corners stages unit buffer switch extract
     }
-    variable optional_keys {size delay}
+    variable optional_keys {size delay map}
     variable size_keys {
         vptat_v vctat_v design_c sense2t_v bias_na unit_na ptat_na ctat_na
-        max_units mirror_l_um
+        max_units mirror_l_um least_a_units
     }
     variable delay_keys {
         converter buffer_input delay_us cap_unit_um tx_band_c gain_codes_k
         curvature_c counter_bits timeout_periods precharge_periods startup_us
-        ramp_us phase_margin_deg
+        ramp_us phase_margin_deg mismatch
     }
+    variable mismatch_keys {samples bad_pct code_range residual_c listed_misses}
+    variable mismatch_invariants {code_range bad_runs residual}
     variable converters {switched xhigh_po}
 
     # knobs of each converter, in a block of the delay block named after it
@@ -36,7 +38,7 @@ namespace eval spec {
         switched {
             clock_division ptat_na ctat_na ptat_density ctat_density
             bias_units mirror_l_um mirror_units smoothing_pf switched_unit_um
-            starve_units
+            starve_units mirror_swap
         }
         xhigh_po {replica_units follower_ratio}
     }
@@ -440,6 +442,15 @@ proc spec::size_block {value supply} {
         at_least "size mirror_l_um $type" $length [dict get $device_floor unit l_um]
     }
     dict set size mirror_l_um $mirrors
+    set least [pairs "size least_a_units" [dict get $size least_a_units]]
+    exactly "size least_a_units" $least {ptat ctat}
+    dict for {kind units} $least {
+        count "size least_a_units $kind" $units
+        if {$units >= [dict get $size max_units]} {
+            fail "size least_a_units $kind" "$units is not below max_units [dict get $size max_units], so no B device could be wider"
+        }
+    }
+    dict set size least_a_units $least
     foreach key {vptat_v vctat_v sense2t_v} {
         if {[dict get $size $key] >= $supply} {
             fail "size $key" "[dict get $size $key] V is not below supply_v $supply V"
@@ -454,6 +465,8 @@ proc spec::size_block {value supply} {
 # Knobs and limits of the delay path
 proc spec::delay_block {value} {
     variable delay_keys
+    variable mismatch_keys
+    variable mismatch_invariants
     variable converters
     variable converter_keys
     variable mim_side
@@ -496,6 +509,30 @@ proc spec::delay_block {value} {
         fail "delay counter_bits" "[dict get $delay counter_bits] bits is more than 24"
     }
 
+    set mismatch [pairs "delay mismatch" [dict get $delay mismatch]]
+    exactly "delay mismatch" $mismatch $mismatch_keys
+    count "delay mismatch samples" [dict get $mismatch samples]
+    set share [number "delay mismatch bad_pct" [dict get $mismatch bad_pct]]
+    if {$share <= 0 || $share >= 100} {
+        fail "delay mismatch bad_pct" "[dict get $mismatch bad_pct] must lie between 0 and 100 percent"
+    }
+    range "delay mismatch code_range" [dict get $mismatch code_range]
+    lassign [dict get $mismatch code_range] least greatest
+    set top [expr {(1 << [dict get $delay counter_bits]) - 1}]
+    if {$least < 1 || $greatest > $top} {
+        fail "delay mismatch code_range" "$least to $greatest is not inside the counter's codes 1 to $top"
+    }
+    positive "delay mismatch residual_c" [dict get $mismatch residual_c]
+    if {[catch {llength [dict get $mismatch listed_misses]}]} {
+        fail "delay mismatch listed_misses" "not a list"
+    }
+    foreach name [dict get $mismatch listed_misses] {
+        if {$name ni $mismatch_invariants} {
+            fail "delay mismatch listed_misses" "unknown invariant '$name' (known: $mismatch_invariants)"
+        }
+    }
+    dict set delay mismatch $mismatch
+
     foreach name $converters {
         if {![dict exists $delay $name]} {
             continue
@@ -517,6 +554,9 @@ proc spec::delay_block {value} {
             }
             foreach item {bias_units mirror_units starve_units} {
                 count "$key $item" [dict get $knobs $item]
+            }
+            if {[dict get $knobs mirror_swap] ni {0 1}} {
+                fail "$key mirror_swap" "'[dict get $knobs mirror_swap]' is neither 0 nor 1"
             }
             at_least "$key mirror_l_um" [dict get $knobs mirror_l_um] [dict get $device_floor unit l_um]
             set smoothing [pairs "$key smoothing_pf" [dict get $knobs smoothing_pf]]

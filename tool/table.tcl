@@ -3,10 +3,10 @@
 package require Tcl 8.6
 package provide multat::table 0.1
 
-# Every column holds numbers except one named device, which holds device names
-# (nfet, pfet)
+# Every column holds numbers except one named device or group, which holds
+# names (nfet, pfet, ptat_mirror)
 namespace eval table {
-    variable word_column device
+    variable word_columns {device group}
     variable word_pattern {^[a-z][a-z0-9_]*$}
 }
 
@@ -15,7 +15,7 @@ proc table::fail {message} {
 }
 
 proc table::text {title columns rows} {
-    variable word_column
+    variable word_columns
     variable word_pattern
     set lines [list "# $title" [join $columns \t]]
     foreach row $rows {
@@ -24,12 +24,12 @@ proc table::text {title columns rows} {
         }
         set cells {}
         foreach value $row column $columns {
-            if {$column ne $word_column} {
+            if {$column ni $word_columns} {
                 lappend cells [format %.6g $value]
             } elseif {[regexp $word_pattern $value]} {
                 lappend cells $value
             } else {
-                fail "row '$row': '$value' is not a device name"
+                fail "row '$row': '$value' is not a $column name"
             }
         }
         lappend lines [join $cells \t]
@@ -64,7 +64,7 @@ proc table::write_all {tables} {
 }
 
 proc table::read {path} {
-    variable word_column
+    variable word_columns
     variable word_pattern
     if {![file isfile $path] || ![file readable $path]} {
         fail "$path: no such table"
@@ -89,9 +89,9 @@ proc table::read {path} {
             fail "$path line $number: [llength $row] values for [llength $columns] columns"
         }
         foreach value $row column $columns {
-            if {$column eq $word_column} {
+            if {$column in $word_columns} {
                 if {![regexp $word_pattern $value]} {
-                    fail "$path line $number: '$value' is not a device name"
+                    fail "$path line $number: '$value' is not a $column name"
                 }
             } elseif {![string is double -strict $value] || $value != $value} {
                 fail "$path line $number: '$value' is not a number"

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
-foreach part {spec table ngspice device_table switch extract solve converter delay size} {
+foreach part {spec table ngspice device_table switch extract solve converter delay size mismatch map} {
     source [file join $root tool $part.tcl]
 }
 source [file join $root tests tool feedback.tcl]
