@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := tsense_bias tsense_ptat
 
-.PHONY: all sensor sizes netlists layout benches tool-test extract extract-test conversion-time crossings digital digital-test mismatch-test test clean
+.PHONY: all sensor sizes netlists layout benches tool-test extract extract-test conversion-time crossings map digital digital-test mismatch-test test clean
 
 all: sensor
 
@@ -60,6 +60,10 @@ signoff/tsense_crossings.toml: signoff/crossings.tcl
 crossings: netlists layout signoff/tsense_crossings.toml
 	git diff --exit-code --stat -- signoff/tsense_crossings.toml || { echo "make crossings: the committed signoff/tsense_crossings.toml is not what signoff/crossings.tcl writes"; exit 1; }
 	signoff run signoff/tsense_crossings.toml
+
+# the feasibility map of the delay path, outside CI; writes doc/feasibility.md
+map: $(TABLES) layout
+	bin/multat map spec/tsense.spec
 
 # the sequencer, counter and phases in one library for ngspice's d_cosim
 DIGITAL := digital/tsense_digital.v digital/tsense_sequencer.v digital/tsense_counter.v digital/tsense_phases.v

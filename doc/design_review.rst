@@ -293,9 +293,18 @@ last column says which cover exists now and which part brings the rest.
        kelvin per percent. multat prints the sigma of Tx per device group and
        the probability of a bad sample. The map trades gain, Tx band and
        matching area, and the area table is closed again at the chosen point.
-     - Comes with the solver (mismatch prediction) and the transfer bench
-       (trim2_error_mc with 40 samples, compared with the prediction). A
-       rerun with a fresh seed guards against a seed that happens to pass.
+     - Covered now by the solver's mismatch prediction (doc/mismatch.md):
+       every ratio-setting group at 1/(p + s) from the kit's coefficients,
+       3 sigma of Tx 11.74 K at the spec point, and runs of 40 tt samples
+       with a bad one at 0.134 percent against a limit of 1 percent
+       (bin/multat size at commit 2c7a6f4). Its sigma of VPTAT and VCTAT
+       holds within 0.9 and 6.4 percent of 30 samples of signoff sim
+       (make mismatch-test). The delay path's mirrors, which the plan left
+       out of reach (116 K without it), swap every converter period. The
+       area table is closed at the chosen point in doc/feasibility.md
+       (bin/multat map). trim2_error_mc with 40 samples against the
+       prediction, and a rerun with a fresh seed, come with the transfer
+       bench.
    * - R20
      - The code range has no margin at the edges of the Tx band. At ff the
        PTAT slope is 0.27 percent per kelvin, so delays of 410 us give
@@ -307,8 +316,13 @@ last column says which cover exists now and which part brings the rest.
        at the top of its band plus 3 sigma, stays at 505 or less. The map
        narrows the Tx band and the 3 sigma where this needs it (for example
        24.5 to 25.5 C and 3.5 K).
-     - Comes with the solver (the invariant and its short test just past
-       505) and the transfer bench (code_max row).
+     - The invariant and its short tests just past 505 and under 1 are in
+       the solver (mismatch.test), at every corner with Tx at the band's
+       edges and 3 sigma. No point of the map meets it: at the spec point
+       fs reads 533 at -10 C against 505 with the band at 32.2 to 39 C and
+       3 sigma of 11.74 K (doc/mismatch.md, Code range). It stands as the
+       listed miss miss:mismatch-code-range, printed by every multat run.
+       The code_max row comes with the transfer bench.
    * - R21
      - The curvature knob cancels only one common factor of the window. The
        buffer threshold drifts by about 2 mV/K and scales both delays by

@@ -51,7 +51,7 @@ set sizes {
         MSP   {nfet 5 2 1 {first vbn VSS VSS}}
         MOP1  {pfet 5 1 1 {outp first VDD VDD}}
         MOP2  {nfet 5 1 1 {outp first VSS VSS}}
-        Cp    {mim 10 10 38 {ramp VDD}}
+        Cp    {mim 10 10 39 {ramp VDD}}
         MQP   {nfet 0.42 0.5 1 {ramp stb VSS VSS}}
         MIP1  {pfet 0.42 0.5 1 {stb st VDD VDD}}
         MIP2  {nfet 0.42 0.5 1 {stb st VSS VSS}}
@@ -68,12 +68,12 @@ set sizes {
         MSC   {nfet 5 2 1 {first vbn VSS VSS}}
         MOC1  {pfet 5 1 1 {outc first VDD VDD}}
         MOC2  {nfet 5 1 1 {outc first VSS VSS}}
-        Cc    {mim 10 10 52 {ramp VDD}}
+        Cc    {mim 10 10 51 {ramp VDD}}
         MQC   {nfet 0.42 0.5 1 {ramp stb VSS VSS}}
         MIC1  {pfet 0.42 0.5 1 {stb st VDD VDD}}
         MIC2  {nfet 0.42 0.5 1 {stb st VSS VSS}}
         MWC2  {nfet 0.42 0.5 1 {s phi2 VSS VSS}}
-        MD6   {pfet 5 0.5 45 {x h3 a c2}}
+        MD6   {pfet 5 0.5 56 {x h3 a c2}}
         MD9   {nfet 5 2 5 {x vbn VSS VSS}}
         MD7   {pfet 5 8 1 {a x VDD VDD}}
         MD8   {pfet 5 8 1 {ramp x VDD VDD}}

@@ -438,7 +438,7 @@ proc map::document {spec command revision results densities} {
         }
         lappend cells [format %.1f [expr {[extreme $result current max] * 1e9}]] \
             [format %.1f [expr {[extreme $result startup max] * 1e6}]] \
-            [join [concat [expr {[llength $kinds] ? $kinds : "none"}] [lmap kind [listed_kinds $result] {format "%s (listed miss)" $kind}]] {, }]
+            [expr {[llength $kinds] || [llength [listed_kinds $result]] ? [join [concat $kinds [lmap kind [listed_kinds $result] {format "%s (listed miss)" $kind}]] {, }] : "none"}]
         lappend lines [row $cells]
     }
     lappend lines "" "The codes are the greatest at -10 C with Tx at the band's top plus 3 sigma and the least at 20 C with Tx at its bottom less 3 sigma, over the corners (limits [join [dict get $spec delay mismatch code_range] { and }]). Bad runs are runs of [dict get $spec delay mismatch samples] samples at tt that hold a closed or overflowing window (limit [dict get $spec delay mismatch bad_pct] percent). The residual with mismatch is the two-point residual at tt plus its 3 sigma plus 2 LSB (limit [dict get $spec delay mismatch residual_c] C)." ""
@@ -464,7 +464,10 @@ proc map::document {spec command revision results densities} {
     if {[dict exists $result listed] && [llength [dict get $result listed]]} {
         lappend lines ""
     }
-    lappend lines [header {Corner "Tx (C)" "least gain (codes/K, limit [dict get $spec delay gain_codes_k])" "residual (C, limit [dict get $spec delay curvature_c])" "late edge (us)" "current (nA, limit [dict get $spec current_budget_na])" "start-up (us, limit [dict get $spec delay startup_us])" "phase margin (deg, limit [dict get $spec delay phase_margin_deg])" "codes -10 to 20 C"}]
+    lappend lines [header [list Corner "Tx (C)" "least gain (codes/K, limit [dict get $spec delay gain_codes_k])" \
+        "residual (C, limit [dict get $spec delay curvature_c])" "late edge (us)" \
+        "current (nA, limit [dict get $spec current_budget_na])" "start-up (us, limit [dict get $spec delay startup_us])" \
+        "phase margin (deg, limit [dict get $spec delay phase_margin_deg])" "codes -10 to 20 C"]]
     dict for {corner sets} [dict get $result corners] {
         set item [dict get $sets extracted]
         lappend lines [row [list $corner [format %.2f [dict get $item tx]] [format %.2f [dict get $item gain]] \

@@ -1446,7 +1446,7 @@ proc size::mismatch_summary {spec results figures} {
     set codes {}
     dict for {name sets} $results {
         lassign [mismatch::code_range $spec [dict get $sets extracted] $sigma] cold hot
-        lappend codes "$name $cold, $hot"
+        lappend codes "$name [expr {$cold eq "" ? "-" : $cold}], [expr {$hot eq "" ? "-" : $hot}]"
     }
     lappend lines "codes at the range's ends with Tx at the band's edges and 3 sigma: [join $codes {; }]"
     if {[dict exists $figures listed]} {

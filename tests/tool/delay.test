@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 configure {*}$argv
 
 # the resistor converter's tests hold its own figures of the first plan
-set spec [spec::check [edited {{delay converter} xhigh_po {delay delay_us} 530 {delay tx_band_c} {25 27}}]]
+set spec [spec::check [edited {{delay converter} xhigh_po {delay delay_us} 530 {delay tx_band_c} {25 27} {size design_c} 26}]]
 set tables [file join $root tests cases extract]
 set period 0.4e-6
 
@@ -592,7 +592,7 @@ proc switched_results {args} {
     return [dict create ss [dict create extracted $item]]
 }
 
-set switched_spec [spec::check [edited {{delay tx_band_c} {25 27}}]]
+set switched_spec [spec::check [edited {{delay tx_band_c} {25 27} {size design_c} 26}]]
 
 proc switched_checked {args} {
     delay::check $::switched_spec [switched_results {*}$args]
@@ -759,8 +759,8 @@ test delay-spec-3 {MIM unit side just inside and just past the kit's limits} -bo
 } -result {ok {key 'delay cap_unit_um': 30.01 um is above the MIM side limit of 30 um} ok {key 'delay cap_unit_um': 1.99 is below the minimum of 2}}
 
 test delay-spec-4 {design_c outside the Tx band stops; a reversed band stops} -body {
-    list [verdict [edited {{delay tx_band_c} {27 28}}]] [verdict [edited {{delay tx_band_c} {27 25}}]]
-} -result {{key 'size design_c': 26 C is outside the Tx band 27 to 28 C (delay tx_band_c), and Tx is designed at it} {key 'delay tx_band_c': reversed range 27 to 25 (the first value must be the lower)}}
+    list [verdict [edited {{delay tx_band_c} {36 37}}]] [verdict [edited {{delay tx_band_c} {27 25}}]]
+} -result {{key 'size design_c': 35.5 C is outside the Tx band 36 to 37 C (delay tx_band_c), and Tx is designed at it} {key 'delay tx_band_c': reversed range 27 to 25 (the first value must be the lower)}}
 
 test delay-spec-5 {garbled counts stop} -body {
     list [verdict [edited {{delay counter_bits} 9.5}]] [verdict [edited {{delay timeout_periods} 0}]]

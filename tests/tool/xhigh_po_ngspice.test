@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 configure {*}$argv
 
 set full [file join $root build extract]
-set spec [spec::check [edited {{delay converter} xhigh_po {delay delay_us} 530 {delay tx_band_c} {25 27}}]]
+set spec [spec::check [edited {{delay converter} xhigh_po {delay delay_us} 530 {delay tx_band_c} {25 27} {size design_c} 26}]]
 set core [dict get [size::read_sizes [file join $root spice sizes.tcl]] sizes]
 set folder [scratch xhigh_po_ngspice]
 set temp 5.0

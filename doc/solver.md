@@ -40,6 +40,7 @@ Targets and budgets are in the spec's size block.
 | ptat_na, ctat_na | block currents at tt |
 | max_units | the most units of any device |
 | mirror_l_um | unit length of the mirrors on vbn (nfet) and on vbp (pfet), each one of the extracted lengths |
+| least_a_units | the fewest units of each chain's A devices (ptat, ctat) |
 
 The current source keeps its architecture. MbP1, MbP2 and MbN1 get bias_na / unit_na units and MbN2 four times as many. Rb is sized by the weak-inversion law and then refined on the full solution until the larger mirror unit carries bias_na at tt and the middle of the range. For MbN3 every extracted NMOS length is tried with the fewest units that leave MbP1 50 mV above 4 VT at the supply's low end (0.9 of supply_v) at every corner and bench temperature; the least gate area wins, because the capacitance on vc slows the loop's tail. The start-up senses a node of its own: MS2 (the shortest pfet unit) pulls x up while vs is low, and vs is a stack of sense diodes fed from vbp by two units of the longest pfet length in series. The diodes are the fewest nfet units, then the shortest length, that hold MS2's current at VDD - vs to a tenth of MS3's at the supply's high end (1.1 of supply_v), at every corner and extracted temperature (doc/bias_ptat.md gives why the start-up changed).
 
@@ -70,6 +71,8 @@ The core is the current source, the PTAT and the CTAT generators. The start-up d
 | build/predict/sense2t_CORNER.tsv | the 2-T output and its current |
 | build/predict/devices_CORNER.tsv | 4 VT, and Vds and IC of every device |
 | build/predict/delay_CORNER.tsv | per temperature: VPTAT, VCTAT, both nodes A (means over a converter period), the gate line of MD7 and MD8, vm, Ip, Ic, tp, tc, W, W by eq. 9, the code, the loop's phase margin and both ripples (the xhigh_po converter writes its own columns for both resistor sets) |
+| build/predict/mismatch.tsv | per device group and in total at tt: 3 sigma of Tx, sigma of the delay ratio at Tx and of the window at the range's ends, 3 sigma of the two-point error, sigma of VPTAT and VCTAT at the middle of the range |
+| build/predict/mismatch_figures.tsv | per corner: Tx and the codes at the range's ends with Tx at the band's edges and 3 sigma; the bad-sample shares and the residual with mismatch |
 | build/predict/delay_figures.tsv | per corner (index in the spec's corners) and resistor set (0 for the switched converters): Tx, least gain, eq. 9 gain, both residuals, late edge, analog current |
 
 Every table holds 0.9, 1.0 and 1.1 times supply_v at the extraction's temperatures in steps of 2.5 C (-40 to 85 C for spec/tsense.spec) and at the bench temperatures, which split range_c in four. The wide stretch is reported there and not checked.
@@ -183,6 +186,10 @@ Knobs and limits are in the spec's delay block and its switched sub-block.
 | switched smoothing_pf | smoothing capacitor of each path |
 | switched switched_unit_um | side of the MIM square of Csc, the smoothing and the lead capacitors |
 | switched starve_units | vbn units of MSP and MSC |
+| switched mirror_swap | 1 when each mirror pair swaps its diode and output every converter period (doc/mismatch.md) |
+| mismatch samples, bad_pct | samples of the mismatch row, and the share of such runs that may hold a closed or overflowing window |
+| mismatch code_range, residual_c | least and greatest code with Tx at the band's edges and 3 sigma; residual with mismatch and 2 LSB |
+| mismatch listed_misses | invariants of the mismatch that stand as listed misses |
 
 MD1 gets the mirror units of MP4 that carry ptat_na at ptat_density, and CWP the squares that pass ptat_na at VPTAT less the switch charge. MD6 gets MC6's units at d times under MC6's density at MD9's bias, and CWC the squares for ctat_na at the node A that gives. Cp and Cc start equal, for delay_us at the mean current. The lead network is chosen next (above). Then Tx is trimmed onto design_c at tt: Cc is set in whole squares to the ratio of the two delays, and MD6's unit count is bisected, since more units lower node A and lengthen the CTAT delay. The switches, the precharge device and the inverters take the spec's switch sizes (exempt from the 5 um unit width); the table of switch charge must hold the pass switches at their drawn size, or the tool stops.
 
@@ -200,8 +207,11 @@ MD1 gets the mirror units of MP4 that carry ptat_na at ptat_density, and CWP the
 | Vds of MD1, MD2, MD3, MD6, MD7, MD8 and MD9 above 4 VT plus 50 mV, the mirror outputs until the ramp reaches vm | each corner and bench temperature | device, Vds, limit |
 | gate drive of every switch over its threshold above 4 VT plus 50 mV | the same | switch, drive, limit |
 | the flipped follower's phase margin of phase_margin_deg or more, with and without Csc on node A | the same | margin |
+| runs of mismatch samples at tt with a closed or overflowing window under bad_pct | tt, over mismatch (doc/mismatch.md) | share of runs |
+| two-point residual, its 3 sigma over mismatch and 2 LSB within residual_c | tt | the three parts |
+| code at -10 C with Tx at the band's top plus 3 sigma, and at 20 C with Tx at its bottom less 3 sigma, within code_range | each corner | code, corner and moved Tx |
 
-Every delay-path invariant is evaluated before the tool stops, and the stop lists each failed one at its worst point. With switched converters no resistor sets a current, so the extracted and the card's resistor sets give the same figures and the card set is printed once.
+An invariant named in the mismatch block's listed_misses is printed as a listed miss on every run and does not stop the tool (the code range, doc/mismatch.md). Every delay-path invariant is evaluated before the tool stops, and the stop lists each failed one at its worst point. With switched converters no resistor sets a current, so the extracted and the card's resistor sets give the same figures and the card set is printed once.
 
 ### The xhigh_po converter
 
@@ -222,7 +232,7 @@ The CTAT generator cannot reach the spec's 0.65 V. VDD - VCTAT of 1.15 V asks fo
 
 ## The delay path at the spec point
 
-`bin/multat size spec/tsense.spec` meets every invariant of the core and of the delay path at the committed point, at tt, ss and ff and at the skewed corners sf and fs. The figures below are from that command at commit b7d3380 (`make sizes`), on the tables `bin/multat extract -jobs 6 spec/tsense.spec` writes at the same commit.
+At commit 2c7a6f4 the spec point moved for the code range with mismatch: Tx at 35.5 C, 680 us, the band 32.2 to 39 C and swapped mirrors. `bin/multat size spec/tsense.spec` meets every invariant there but the listed code range, and doc/feasibility.md (`bin/multat map spec/tsense.spec`) gives its figures at every corner. The figures below are the earlier point (Tx at 26 C, 650 us), from that command at commit b7d3380 (`make sizes`), on the tables `bin/multat extract -jobs 6 spec/tsense.spec` writes at the same commit, where every invariant of the core and of the delay path held.
 
 | Knob | Value |
 |---|---|
@@ -473,6 +483,7 @@ CPU seconds (user and system, children included) from `/usr/bin/time` on this ma
 |---|---|---|
 | `bin/multat extract -jobs 5 spec/tsense.spec` (commit 4ed3d94) | 273 | 82 |
 | `bin/multat size spec/tsense.spec` | 84.4 | 84.5 |
+| `bin/multat size spec/tsense.spec` with the mismatch (commit 2c7a6f4) | 150.6 | 150.6 |
 | `bin/multat size -parts core spec/tsense.spec` | 41.9 | 42.0 |
 | `bin/multat check spec/tsense.spec` | 65.7 | 65.7 |
 | `tclsh tests/tool/delay.test` | 12.7 | 12.8 |
