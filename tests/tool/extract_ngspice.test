@@ -55,7 +55,7 @@ test ngspice-reproduce-rows {row counts agree} -body {
         lappend counts [llength [dict get [table::read [file join $small out ${kind}_tt.tsv]] rows]]
     }
     list $counts [lsort [glob -directory [file join $small out] -tails *.tsv]]
-} -match glob -result {{105 105 105 105 15 15 15 15 3 3 1 4 *} {buffer_tt.tsv gate_tt.tsv mim_tt.tsv nfet_l1_tt.tsv nfet_l1_vds1p5_tt.tsv nfet_l4_tt.tsv nfet_l4_vds1p5_tt.tsv pfet_l1_tt.tsv pfet_l1_vds1p5_tt.tsv pfet_l4_tt.tsv pfet_l4_vds1p5_tt.tsv switch_tt.tsv xhigh_po_tt.tsv}}
+} -match glob -result {{105 105 105 105 15 15 15 15 3 3 1 4 *} {buffer_tt.tsv gate_tt.tsv mim_tt.tsv mismatch.tsv nfet_l1_tt.tsv nfet_l1_vds1p5_tt.tsv nfet_l4_tt.tsv nfet_l4_vds1p5_tt.tsv pfet_l1_tt.tsv pfet_l1_vds1p5_tt.tsv pfet_l4_tt.tsv pfet_l4_vds1p5_tt.tsv switch_tt.tsv xhigh_po_tt.tsv}}
 
 # Real ngspice output, garbled or cut after the run
 
