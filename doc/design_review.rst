@@ -297,7 +297,7 @@ last column says which cover exists now and which part brings the rest.
        every ratio-setting group at 1/(p + s) from the kit's coefficients,
        3 sigma of Tx 11.74 K at the spec point, and runs of 40 tt samples
        with a bad one at 0.134 percent against a limit of 1 percent
-       (bin/multat size at commit 2c7a6f4). Its sigma of VPTAT and VCTAT
+       (bin/multat size at commit 1638f03). Its sigma of VPTAT and VCTAT
        holds within 0.9 and 6.4 percent of 30 samples of signoff sim
        (make mismatch-test). The delay path's mirrors, which the plan left
        out of reach (116 K without it), swap every converter period. The

@@ -1,6 +1,6 @@
 # Mismatch
 
-A tt sample of the sensor differs from the tt prediction by the Vth of every device and the value of every MIM capacitor, each drawn once per instance. The two-point trim takes out the offset and the gain this gives, so mismatch costs accuracy only through the residual's curvature. It costs the code range directly. A sample whose Tx moves up overflows the counter at -10 C, and one whose Tx moves down closes or flips the window at 20 C. Such a sample reads err 30 on the transfer bench. multat predicts the spread of Tx, of the window at the range's ends and of the two-point error, and holds the code range with it. Figures below come from `bin/multat size spec/tsense.spec` at commit 2c7a6f4 unless another run is named.
+A tt sample of the sensor differs from the tt prediction by the Vth of every device and the value of every MIM capacitor, each drawn once per instance. The two-point trim takes out the offset and the gain this gives, so mismatch costs accuracy only through the residual's curvature. It costs the code range directly. A sample whose Tx moves up overflows the counter at -10 C, and one whose Tx moves down closes or flips the window at 20 C. Such a sample reads err 30 on the transfer bench. multat predicts the spread of Tx, of the window at the range's ends and of the two-point error, and holds the code range with it. Figures below come from `bin/multat size spec/tsense.spec` at commit 1638f03 unless another run is named.
 
 ## Coefficients
 
@@ -71,7 +71,7 @@ A sample is bad when its window at 20 C is under one clock period or at -10 C ov
 
 ## Swapped mirrors
 
-Without the swap the delay path's mirrors dominate. `bin/multat check` on spec/tsense.spec with mirror_swap 0 at commit 2c7a6f4 gives a 3 sigma of Tx of 116 K, with 99 K from MD7 and MD8, 49 K from MD9 and MD10 and 34 K from MD2 and MD3, and every run of 40 samples holds a bad one. Each mirror is one 5/8 um pfet unit in weak to moderate inversion, 1.9 mV of Vth each, or about 3.8 percent of current per device. The CTAT ramp gets MD8's copy of the converter current and of MD9's 28.7 nA of bias less MD10's sink, so an error of MD7 against MD8 reaches the ramp about 3.4 times over on its 12 nA. Sizing cannot close this. MD7 has only VDD - V_A (0.37 V) across it, so it cannot run in strong inversion, and in weak inversion a pair at 0.3 percent needs about 12800 um2 per device, whose gates would hold about 29 pF (45.7 fF per 5/8 um unit in the gate table at tt) on the line x that MD6's bias slews (R24). The plan's long strong-inversion mirror (near 800 um2 per device) fits the PTAT path but not MD7.
+Without the swap the delay path's mirrors dominate. `bin/multat check` on spec/tsense.spec with mirror_swap 0 on the sizes of commit 1638f03 gives a 3 sigma of Tx of 116 K, with 99 K from MD7 and MD8, 49 K from MD9 and MD10 and 34 K from MD2 and MD3, and every run of 40 samples holds a bad one. Each mirror is one 5/8 um pfet unit in weak to moderate inversion, 1.9 mV of Vth each, or about 3.8 percent of current per device. The CTAT ramp gets MD8's copy of the converter current and of MD9's 28.7 nA of bias less MD10's sink, so an error of MD7 against MD8 reaches the ramp about 3.4 times over on its 12 nA. Sizing cannot close this. MD7 has only VDD - V_A (0.37 V) across it, so it cannot run in strong inversion, and in weak inversion a pair at 0.3 percent needs about 12800 um2 per device, whose gates would hold about 29 pF (45.7 fF per 5/8 um unit in the gate table at tt) on the line x that MD6's bias slews (R24). The plan's long strong-inversion mirror (near 800 um2 per device) fits the PTAT path but not MD7.
 
 The mirrors therefore swap. Every converter period each pair (MD2 and MD3, MD7 and MD8, MD9 and MD10) exchanges its diode and its output, so the ramp sees the pair's error with one sign for half the time and the other sign for the other half. Over a ramp of t the two roles differ by at most one converter period T, so a ramp keeps at most T / t of the error (12.8 us of about 700 us, 1.8 percent), which is how multat counts these six devices when mirror_swap is 1. The mean current of a swapped pair is that of the pair without the swap, so no other prediction changes. The swap adds four switches per pair and needs a swap phase at half the converter rate from the digital part. Both are for the delay cells, which are not drawn yet. The switches' charge injection at each swap is not modelled, and the delay bench must measure it.
 
@@ -79,7 +79,7 @@ The mirrors therefore swap. Every converter period each pair (MD2 and MD3, MD7 a
 
 No point of the map meets the code range with mismatch (doc/feasibility.md, which `bin/multat map spec/tsense.spec` writes). The constraint is the width of the band that the corners and the mismatch need. Tx spans 32.25 C (fs) to 38.9 C (sf) at the spec point, because the buffer threshold moves the two delays by different amounts at the skewed corners, and 3 sigma adds 11.74 K on either side. The band's bottom less 3 sigma must keep the 20 C window one code open, which puts the bottom at 32.2 C. fs has the greatest gain and sf the least. With the least gain held at 6.7 codes/K at sf, fs then reads about 8.8 codes/K over -10 C to its moved Tx, and the band's top plus 3 sigma gives 533 codes at -10 C against 505. Moving the delay, the band, the converter currents, k, d, the starving units, the bias units, the mirror units, the bias mirrors' length and the CTAT A devices trades one limit against another (doc/feasibility.md).
 
-The sweep of doc/feasibility.md is the last of four. The three before it ran `bin/multat map` with other map blocks on the working tree that became commit 2c7a6f4, the first two with the band rounded out to 0.5 C.
+The sweep of doc/feasibility.md is the last of four. The three before it ran `bin/multat map` with other map blocks on the working tree before commit 2c7a6f4, the first two with the band rounded out to 0.5 C.
 
 | Map round | Best code range (cold, hot) | What failed besides |
 |---|---|---|
@@ -115,5 +115,5 @@ Thirty samples give the sigma within about 13 percent (one standard error), so t
 | Run | CPU s | Wall s |
 |---|---|---|
 | `bin/multat size spec/tsense.spec` (mismatch included) | 150.6 | 150.6 |
-| `tclsh tests/tool/mismatch.test` | 1.0 | 1.0 |
+| `tclsh tests/tool/mismatch.test` | 0.1 | 0.1 |
 | `tclsh tests/tool/mismatch_signoff.tcl` | 31.3 | 6.9 |

@@ -232,7 +232,7 @@ The CTAT generator cannot reach the spec's 0.65 V. VDD - VCTAT of 1.15 V asks fo
 
 ## The delay path at the spec point
 
-At commit 2c7a6f4 the spec point moved for the code range with mismatch: Tx at 35.5 C, 680 us, the band 32.2 to 39 C and swapped mirrors. `bin/multat size spec/tsense.spec` meets every invariant there but the listed code range, and doc/feasibility.md (`bin/multat map spec/tsense.spec`) gives its figures at every corner. The figures below are the earlier point (Tx at 26 C, 650 us), from that command at commit b7d3380 (`make sizes`), on the tables `bin/multat extract -jobs 6 spec/tsense.spec` writes at the same commit, where every invariant of the core and of the delay path held.
+At commit 1638f03 the spec point moved for the code range with mismatch: Tx at 35.5 C, 680 us, the band 32.2 to 39 C and swapped mirrors. `bin/multat size spec/tsense.spec` meets every invariant there but the listed code range, and doc/feasibility.md (`bin/multat map spec/tsense.spec`) gives its figures at every corner. The figures below are the earlier point (Tx at 26 C, 650 us), from that command at commit b7d3380 (`make sizes`), on the tables `bin/multat extract -jobs 6 spec/tsense.spec` writes at the same commit, where every invariant of the core and of the delay path held.
 
 | Knob | Value |
 |---|---|
@@ -483,7 +483,7 @@ CPU seconds (user and system, children included) from `/usr/bin/time` on this ma
 |---|---|---|
 | `bin/multat extract -jobs 5 spec/tsense.spec` (commit 4ed3d94) | 273 | 82 |
 | `bin/multat size spec/tsense.spec` | 84.4 | 84.5 |
-| `bin/multat size spec/tsense.spec` with the mismatch (commit 2c7a6f4) | 150.6 | 150.6 |
+| `bin/multat size spec/tsense.spec` with the mismatch (commit 1638f03) | 150.6 | 150.6 |
 | `bin/multat size -parts core spec/tsense.spec` | 41.9 | 42.0 |
 | `bin/multat check spec/tsense.spec` | 65.7 | 65.7 |
 | `tclsh tests/tool/delay.test` | 12.7 | 12.8 |
