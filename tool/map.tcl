@@ -147,10 +147,7 @@ proc map::evaluate {spec folder} {
             dict lappend result failures {*}$stopping
             dict set result listed $listed
             set sigma [dict get $figures total tx]
-            set codes {}
-            dict for {corner sets} $results {
-                dict set codes $corner [mismatch::code_range $spec [dict get $sets extracted] $sigma]
-            }
+            set codes [mismatch::codes $spec $results $sigma]
             dict set result mismatch [dict create tx_3sigma [expr {3 * $sigma}] \
                 runs [dict get $figures runs runs] sample [dict get $figures runs sample] \
                 residual [mismatch::residual $spec $results $figures] codes $codes \

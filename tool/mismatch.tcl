@@ -411,6 +411,15 @@ proc mismatch::code_range {spec item sigma_tx} {
         [moved_code $item [expr {$bottom - 3 * $sigma_tx}] $high $period min]]
 }
 
+# corner -> {cold code, hot code} of every corner's rows
+proc mismatch::codes {spec results sigma_tx} {
+    set result {}
+    dict for {corner sets} $results {
+        dict set result $corner [code_range $spec [dict get $sets extracted] $sigma_tx]
+    }
+    return $result
+}
+
 # Failing invariants of the mismatch, one {invariant line} pair each
 proc mismatch::check {spec results figures} {
     set limits [dict get $spec delay mismatch]
@@ -418,8 +427,9 @@ proc mismatch::check {spec results figures} {
     set sigma [dict get $figures total tx]
     lassign [dict get $spec delay tx_band_c] bottom top
     set found {}
+    set codes [codes $spec $results $sigma]
     dict for {corner sets} $results {
-        lassign [code_range $spec [dict get $sets extracted] $sigma] cold hot
+        lassign [dict get $codes $corner] cold hot
         set temps [dict get $sets extracted temps]
         foreach code [list $cold $hot] edge [list [expr {$top + 3 * $sigma}] [expr {$bottom - 3 * $sigma}]] {
             if {$code eq ""} {

@@ -1442,10 +1442,9 @@ proc size::mismatch_summary {spec results figures} {
         [dict get $spec delay mismatch samples] [expr {[dict get $runs runs] * 100}]]
     lassign [mismatch::residual $spec $results $figures] total nominal spread quantisation
     lappend lines [format "two-point residual %.3f C, 3 sigma %.3f C, 2 LSB %.3f C, together %.3f C" $nominal $spread $quantisation $total]
-    set sigma [dict get $figures total tx]
     set codes {}
-    dict for {name sets} $results {
-        lassign [mismatch::code_range $spec [dict get $sets extracted] $sigma] cold hot
+    dict for {name pair} [mismatch::codes $spec $results [dict get $figures total tx]] {
+        lassign $pair cold hot
         lappend codes "$name [expr {$cold eq "" ? "-" : $cold}], [expr {$hot eq "" ? "-" : $hot}]"
     }
     lappend lines "codes at the range's ends with Tx at the band's edges and 3 sigma: [join $codes {; }]"
@@ -1468,11 +1467,13 @@ proc size::mismatch_tables {spec results figures folder title} {
     set tables [list [file join $folder mismatch.tsv] \
         "$title (mismatch per device group at $corner: 3 sigma of Tx, sigma of the delay ratio at Tx, of the window at the range's ends, 3 sigma of the two-point error, sigma of VPTAT and VCTAT at [format %g [mid_temp $spec]] C)" \
         {group tx_3sigma_c ratio_sigma_pct cold_sigma_us hot_sigma_us residual_3sigma_c vptat_sigma_mv vctat_sigma_mv} $rows]
-    set sigma [dict get $figures total tx]
     set rows {}
-    dict for {name sets} $results {
-        lassign [mismatch::code_range $spec [dict get $sets extracted] $sigma] cold hot
-        lappend rows [list [lsearch -exact [dict keys $results] $name] [dict get $sets extracted tx] $cold $hot]
+    dict for {name pair} [mismatch::codes $spec $results [dict get $figures total tx]] {
+        lassign $pair cold hot
+        if {$cold eq "" || $hot eq ""} {
+            fail "mismatch: at $name Tx with 3 sigma lies outside the predicted temperatures, so no code can be written for it"
+        }
+        lappend rows [list [lsearch -exact [dict keys $results] $name] [dict get $results $name extracted tx] $cold $hot]
     }
     set runs [dict get $figures runs]
     lassign [mismatch::residual $spec $results $figures] total nominal spread quantisation
