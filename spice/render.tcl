@@ -7,6 +7,7 @@ source [file join $here sizes.tcl]
 set models {
     nfet     sky130_fd_pr__nfet_g5v0d10v5
     pfet     sky130_fd_pr__pfet_g5v0d10v5
+    nvt      sky130_fd_pr__nfet_05v0_nvt
     xhigh_po sky130_fd_pr__res_xhigh_po
 }
 
@@ -17,6 +18,11 @@ proc fail {message} {
 
 proc rail {type} {
     expr {$type eq "pfet" ? "VDD" : "VSS"}
+}
+
+# a row's well net, the rail unless the row names one
+proc well {row} {
+    expr {[llength $row] > 2 ? [lindex $row 2] : [rail [lindex $row 0]]}
 }
 
 # units named in the rows must match the unit counts
@@ -33,6 +39,9 @@ proc check_rows {cell} {
             if {[lindex [dict get $sizes $cell $name] 0] ne $type} {
                 fail "$cell: $name is not a $type but sits in a $type row"
             }
+            if {[lindex [dict get $sizes $cell $name] 4 3] ne [well $row]} {
+                fail "$cell: $name's body is not [well $row], the well net of its row"
+            }
             dict incr counts $name
         }
     }
@@ -46,11 +55,11 @@ proc check_rows {cell} {
     }
 }
 
-# a dummy takes the length of its inner neighbour
-proc dummy_length {cell names position} {
+# a dummy takes the width and length of its inner neighbour
+proc dummy_size {cell names position} {
     global sizes
     set neighbour [lindex $names [expr {$position == 0 ? 1 : $position - 1}]]
-    return [lindex [dict get $sizes $cell $neighbour] 2]
+    return [lrange [dict get $sizes $cell $neighbour] 1 2]
 }
 
 proc netlist {cell} {
@@ -72,7 +81,7 @@ proc netlist {cell} {
         }
     }
 
-    # dummies at the row ends, every terminal on the rail
+    # dummies, every terminal on the row's well net or rail
     set index 0
     foreach row [dict get $rows $cell] {
         lassign $row type names
@@ -81,9 +90,9 @@ proc netlist {cell} {
             incr position
             if {$name ne "D"} continue
             incr index
-            set r [rail $type]
-            set l [dummy_length $cell $names $position]
-            lappend lines "XD$index $r $r $r $r [dict get $models $type] w=5 l=$l"
+            set r [well $row]
+            lassign [dummy_size $cell $names $position] w l
+            lappend lines "XD$index $r $r $r $r [dict get $models $type] w=$w l=$l"
         }
     }
     lappend lines ".ends $cell"

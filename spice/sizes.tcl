@@ -95,13 +95,14 @@ set sizes {
 set ports {
     tsense_bias  {VDD VSS vbp vbn}
     tsense_ptat  {VDD VSS vbp vbn vptat}
-    tsense_ctat  {VDD VSS vbp vbn vctat}
+    tsense_ctat  {VDD VSS vbp vbn vctat h3 c2}
     tsense_2t    {VDD VSS vout}
     tsense_delay_p {VDD VSS st phi1 phi2 g2 vbp vbn outp}
     tsense_delay_c {VDD VSS st phi1 phi2 h3 c2 vbp vbn outc}
 }
 
-# layout rows, left to right; D is a dummy tied to the row's rail
+# layout rows, left to right, with the row's well net where it is not the
+# rail; D is a dummy, every terminal on the row's well net or rail
 set rows {
     tsense_bias {
         {pfet {D MS2 MS5 MS6 D MbP1 MbP2 D}}
@@ -114,6 +115,19 @@ set rows {
         {nfet {D MN5 D}}
         {nfet {D MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP1 MP2 MP3 MP4 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 D}}
         {nfet {D MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 MP4 MP2 D}}
+    }
+    tsense_ctat {
+        {pfet {D MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC1 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 D} VDD}
+        {pfet {D MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 MC2 D} VDD}
+        {pfet {D MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC3 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 D} c1}
+        {pfet {D MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 MC4 D} c1}
+        {pfet {D MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC5 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 D} c2}
+        {pfet {D MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 MC6 D} c2}
+        {pfet {D MCL2 MCL3 MCL2 D}}
+        {nfet {D MCS1 MCS2 MCS3 D}}
+    }
+    tsense_2t {
+        {nfet {D M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M2 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 D}}
     }
 }
 

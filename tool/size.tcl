@@ -70,7 +70,7 @@ namespace eval size {
     variable ports {
         tsense_bias {VDD VSS vbp vbn}
         tsense_ptat {VDD VSS vbp vbn vptat}
-        tsense_ctat {VDD VSS vbp vbn vctat}
+        tsense_ctat {VDD VSS vbp vbn vctat h3 c2}
         tsense_2t   {VDD VSS vout}
         tsense_delay_p {VDD VSS st vptat vbp vbn outp}
         tsense_delay_c {VDD VSS st vctat vbp vbn outc}
@@ -881,8 +881,58 @@ proc size::fold {counts} {
     return $result
 }
 
+# A CTAT stage's pair shares one well, tied to the source of its A device;
+# the loads sit in a row of their own and the sinks in another
+proc size::ctat_rows {devices} {
+    set stages 0
+    foreach name [dict keys $devices] {
+        if {[regexp {^MC\d+$} $name]} {
+            incr stages
+        }
+    }
+    set stages [expr {$stages / 2}]
+    set list {}
+    set loads {}
+    set sinks {}
+    foreach stage [solve::chain_names ctat $stages] {
+        lassign $stage a b feed load
+        set well [lindex [dict get $devices $a] 4 3]
+        foreach name [list $a $b] {
+            if {[lindex [dict get $devices $name] 4 3] ne $well} {
+                fail "tsense_ctat: $name's well is not $a's ($well), and a stage shares one well"
+            }
+        }
+        set counts [dict create $a [lindex [dict get $devices $a] 3] $b [lindex [dict get $devices $b] 3]]
+        foreach part [fold $counts] {
+            lappend list [list pfet [concat D $part D] $well]
+        }
+        dict set sinks $feed [lindex [dict get $devices $feed] 3]
+        if {$load ne ""} {
+            dict set loads $load [lindex [dict get $devices $load] 3]
+        }
+    }
+    if {[dict size $loads]} {
+        lappend list [list pfet [concat D [centroid $loads] D]]
+    }
+    lappend list [list nfet [concat D [centroid $sinks] D]]
+    return $list
+}
+
 proc size::rows {sizes} {
     set rows {}
+    if {[dict exists $sizes tsense_ctat]} {
+        dict set rows tsense_ctat [ctat_rows [dict get $sizes tsense_ctat]]
+    }
+    if {[dict exists $sizes tsense_2t]} {
+        set devices [dict get $sizes tsense_2t]
+        set type [lindex [dict get $devices M1] 0]
+        set counts [dict create M1 [lindex [dict get $devices M1] 3] M2 [lindex [dict get $devices M2] 3]]
+        set list {}
+        foreach part [fold $counts] {
+            lappend list [list $type [concat D $part D]]
+        }
+        dict set rows tsense_2t $list
+    }
     foreach cell {tsense_bias tsense_ptat} {
         set devices [dict get $sizes $cell]
         set groups {}
@@ -922,7 +972,13 @@ proc size::rows {sizes} {
         }
         dict set rows $cell $list
     }
-    return $rows
+    set ordered {}
+    foreach cell {tsense_bias tsense_ptat tsense_ctat tsense_2t} {
+        if {[dict exists $rows $cell]} {
+            dict set ordered $cell [dict get $rows $cell]
+        }
+    }
+    return $ordered
 }
 
 # Sizes file
@@ -953,11 +1009,13 @@ proc size::sizes_text {sizes rows command} {
         }
         lappend lines [format "    %-12s {%s}" $cell $list]
     }
-    lappend lines "\}" "" "# layout rows, left to right; D is a dummy tied to the row's rail" "set rows \{"
+    lappend lines "\}" "" "# layout rows, left to right, with the row's well net where it is not the" \
+        "# rail; D is a dummy, every terminal on the row's well net or rail" "set rows \{"
     dict for {cell list} $rows {
         lappend lines "    $cell \{"
         foreach row $list {
-            lappend lines "        {[lindex $row 0] {[join [lindex $row 1]]}}"
+            set well [expr {[llength $row] > 2 ? " [lindex $row 2]" : ""}]
+            lappend lines "        {[lindex $row 0] {[join [lindex $row 1]]}$well}"
         }
         lappend lines "    \}"
     }
@@ -996,7 +1054,7 @@ proc size::read_sizes {path} {
                 fail "$path: $cell $name: '$size' is not {type w l units nets}"
             }
             lassign $size type w l units nets
-            if {$type ni {nfet pfet xhigh_po mim}} {
+            if {$type ni {nfet pfet nvt xhigh_po mim}} {
                 fail "$path: $cell $name: unknown device type '$type'"
             }
             foreach {what value} [list W $w L $l units $units] {

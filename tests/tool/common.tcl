@@ -70,6 +70,7 @@ proc render_cell {sizes cell ports} {
     set models {
         nfet sky130_fd_pr__nfet_g5v0d10v5
         pfet sky130_fd_pr__pfet_g5v0d10v5
+        nvt sky130_fd_pr__nfet_05v0_nvt
         xhigh_po sky130_fd_pr__res_xhigh_po
         mim sky130_fd_pr__cap_mim_m3_1
     }
