@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 configure {*}$argv
 
-set script [file join $root benches ptat_proof.tcl]
+set script [file join $root benches proof.tcl]
 set cases [file join $root tests cases ptat_proof]
 
 proc fixture {name} {
@@ -60,7 +60,7 @@ proc proof {folder settings} {
     set errors [file join $folder stderr.txt]
     set here [pwd]
     cd $folder
-    set code [catch {exec [info nameofexecutable] $::script 2> $errors} output options]
+    set code [catch {exec [info nameofexecutable] $::script ptat 2> $errors} output options]
     cd $here
     array unset ::env SIGNOFF_*
     array set ::env $saved

@@ -126,7 +126,7 @@ Where the limits come from:
 - ptat_voltage brackets VPTAT at 5 C around the design value, so that Rp of the PTAT converter (about 20 MOhm for 15 nA) can be sized now. The window is about 10 percent either side of the simulated spread.
 - ptat_slope asks for most of the ideal 1/T slope (1260 uV/K at 0.351 V and 278 K), because the window's gain is the sum of the relative slopes of Ip and Ic. With xhigh_po flat as ngspice simulates it (finding R17 of the design review), Ip = VPTAT/Rp rises only with VPTAT, by about 0.32 percent per kelvin at 1105 uV/K and 0.351 V.
 - ptat_shift holds VPTAT at 5 C within 2 percent of the solver's tt prediction at every corner, so that Tx does not move with process (R18). The figure carries the solver's own error at tt as well.
-- proof_ptat is the plan's tolerance for the PTAT prediction, the largest error over the five bench temperatures against build/predict/ptat_PROCESS.tsv at the corner's supply. Both come from the bench's post script, benches/ptat_proof.tcl.
+- proof_ptat is the plan's tolerance for the PTAT prediction, the largest error over the five bench temperatures against build/predict/ptat_PROCESS.tsv at the corner's supply. Both come from the bench's post script, `tclsh benches/proof.tcl ptat`.
 
 At tt the mirrored branch current is 5.93 nA and Rb carries 49.6 mV, from the same run. With the drain shifts of the core devices and mirrors (doc/solver.md) the solver predicts 6.00 nA through Rb, 5.87 nA in the stack branch and 49.7 mV.
 
