@@ -35,8 +35,9 @@ let vctat_m2p5 = vctat_at[1]
 let vctat_5 = vctat_at[2]
 let vctat_12p5 = vctat_at[3]
 let vctat_20 = vctat_at[4]
+let vctat_depth_5 = v(vdd) - vctat_at[2]
 let vctat_slope_uv_k = (vctat_at[4] - vctat_at[0]) / 30 * 1e6
 let vds_margin_mv = minimum(margin) * 1e3
-print vctat_m10 vctat_m2p5 vctat_5 vctat_12p5 vctat_20 vctat_slope_uv_k vds_margin_mv
+print vctat_m10 vctat_m2p5 vctat_5 vctat_12p5 vctat_20 vctat_depth_5 vctat_slope_uv_k vds_margin_mv
 .endc
 .end

@@ -43,8 +43,8 @@ set sizes {
         MCL3  {pfet 5 4 1 {vctat vbp VDD VDD}}
     }
     tsense_2t {
-        M1    {nfet 5 4 25 {VDD VSS vout VSS}}
-        M2    {nfet 5 4 1 {vout vout VSS VSS}}
+        M1    {nvt 5 4 26 {VDD VSS vout VSS}}
+        M2    {nvt 5 4 1 {vout vout VSS VSS}}
     }
     tsense_delay_p {
         MBP   {pfet 5 1 1 {first ramp VDD VDD}}
@@ -127,7 +127,7 @@ set rows {
         {nfet {D MCS1 MCS2 MCS3 D}}
     }
     tsense_2t {
-        {nfet {D M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M2 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 D}}
+        {nvt {D M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M2 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 M1 D}}
     }
 }
 

@@ -8,6 +8,7 @@ namespace eval extract {
     variable models {
         nfet sky130_fd_pr__nfet_g5v0d10v5
         pfet sky130_fd_pr__pfet_g5v0d10v5
+        nvt sky130_fd_pr__nfet_05v0_nvt
         xhigh_po sky130_fd_pr__res_xhigh_po_0p35
         mim sky130_fd_pr__cap_mim_m3_1
     }
@@ -30,6 +31,10 @@ namespace eval extract {
     # gate sweep, source step for m, and the slope step for eta (V)
     variable gate_stop 2.0
     variable gate_step 0.005
+
+    # The native nfet conducts near 1 nA per unit at Vgs 0, so its sweep
+    # starts below zero
+    variable gate_start {nfet 0.0 pfet 0.0 nvt -0.6}
     variable source_step 0.01
     variable slope_step 0.01
     variable buffer_step 0.001
@@ -93,6 +98,11 @@ namespace eval extract {
     variable switch_bound 5.0
 
     variable fet_columns {temp_c vsb_v ic id_a vgs_v eta m ispec_a vth_v}
+    variable floor_columns {device l_um temp_c vds_v floor_a}
+
+    # the kit's thick-oxide native nfet draws its Vth from the thin-oxide
+    # native device's mismatch parameter
+    variable mismatch_names {nvt sky130_fd_pr__nfet_01v8_nat}
     variable resistor_columns {temp_c rsh_ohm r_end_ohm rsh_fit_ohm rsh25_ohm tc1 tc2 card_tc1 card_tc2}
     variable buffer_columns {temp_c vm_v vm_n_v vm_p_v}
     variable gate_columns {device w_um l_um vgs_v cgg_ff cgg_off_ff cdd_ff css_ff}
@@ -451,6 +461,7 @@ proc extract::speed {device process} {
     set table {
         nfet {fs 0 ss 1 tt 2 ff 3 sf 4}
         pfet {sf 0 ss 1 tt 2 ff 3 fs 4}
+        nvt  {fs 0 ss 1 tt 2 ff 3 sf 4}
     }
     return [dict get $table $device $process]
 }
@@ -825,6 +836,7 @@ proc extract::drain_vectors {lengths} {
 # further Vds for one more sweep at vsb 0, and then back.
 proc extract::fet_deck {spec device corner library} {
     variable models
+    variable gate_start
     variable gate_stop
     variable gate_step
     variable source_step
@@ -849,14 +861,14 @@ proc extract::fet_deck {spec device corner library} {
     foreach temp $temps index [indices $temps] {
         lappend body "option temp=$temp" "echo multat temp = $temp"
         foreach vsb [spec::sweep_points [dict get $spec extract vsb_v]] {
-            lappend body [gate_sweep $sign $vsb] \
+            lappend body [gate_sweep $sign $vsb [dict get $gate_start $device]] \
                 "wrdata [temperature_file $index] $vectors" "destroy all"
         }
         foreach drain $further {
             foreach length $lengths {
                 lappend body "alter vds_[device_table::tag $length] dc=[expr {$sign * $drain}]"
             }
-            lappend body [gate_sweep $sign 0] \
+            lappend body [gate_sweep $sign 0 [dict get $gate_start $device]] \
                 "wrdata [temperature_file $index $drain] $vectors" "destroy all"
         }
         if {[llength $further]} {
@@ -871,14 +883,15 @@ proc extract::fet_deck {spec device corner library} {
 }
 
 # Gate sweep at three source voltages about vsb
-proc extract::gate_sweep {sign vsb} {
+proc extract::gate_sweep {sign vsb {start 0.0}} {
     variable gate_stop
     variable gate_step
     variable source_step
     set from [format %.6g [expr {$sign * ($vsb - $source_step)}]]
     set to [format %.6g [expr {$sign * ($vsb + $source_step)}]]
     set step [format %.6g [expr {$sign * $source_step}]]
-    return "dc vgs 0 [expr {$sign * $gate_stop}] [expr {$sign * $gate_step}] vs $from $to $step"
+    set first [expr {$start == 0 ? 0 : [format %.6g [expr {$sign * $start}]]}]
+    return "dc vgs $first [expr {$sign * $gate_stop}] [expr {$sign * $gate_step}] vs $from $to $step"
 }
 
 proc extract::resistor_deck {spec corner library} {
@@ -1135,13 +1148,16 @@ proc extract::gate_biases {spec corner results} {
 
 # Rows of every length at the reference Vds, or at a further vds at vsb 0
 proc extract::read_fet {spec device corner folder {vds ""}} {
+    variable gate_start
     variable gate_stop
     variable gate_step
+    variable floors
     set sign [expr {$device eq "pfet" ? -1 : 1}]
-    set count [expr {round($gate_stop / $gate_step) + 1}]
+    set start [dict get $gate_start $device]
+    set count [expr {round(($gate_stop - $start) / $gate_step) + 1}]
     set gate {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend gate [expr {$index * $gate_step}]
+        lappend gate [expr {$start + $index * $gate_step}]
     }
     if {$vds eq ""} {
         set vsbs [spec::sweep_points [dict get $spec extract vsb_v]]
@@ -1175,7 +1191,7 @@ proc extract::read_fet {spec device corner folder {vds ""}} {
                 set currents [lrepeat [llength $lengths] {{} {} {}}]
                 foreach row $block position [indices $block] {
                     set expected [lindex $gate [expr {$position % $count}]]
-                    if {abs(abs([lindex $row 0]) - $expected) > 1e-9} {
+                    if {abs($sign * [lindex $row 0] - $expected) > 1e-9} {
                         fail "vsb $vsb V: gate [lindex $row 0] V where $expected V was expected"
                     }
                     set part [expr {$position / $count}]
@@ -1186,6 +1202,9 @@ proc extract::read_fet {spec device corner folder {vds ""}} {
 
                 foreach length $lengths sweeps $currents {
                     lassign $sweeps low center high
+                    if {$vds eq "" && $vsb == 0} {
+                        dict set floors $device $corner $length $temp [::tcl::mathfunc::min {*}$center]
+                    }
                     try {
                         dict lappend rows $length {*}[fet_point $gate $low $center $high $temp $vsb $ics]
                     } trap {MULTAT} {message} {
@@ -1436,7 +1455,7 @@ proc extract::finish_job {spec kinds name status} {
     set text [ngspice::read_log $folder]
     ngspice::check_log "$kind $corner" $text $temps $status
     switch $kind {
-        nfet - pfet {
+        nfet - pfet - nvt {
             set rows [read_fet $spec $kind $corner $folder]
             foreach vds [lrange [dict get $spec extract vds_v] 1 end] {
                 dict set drains $kind $corner $vds [read_fet $spec $kind $corner $folder $vds]
@@ -1454,9 +1473,15 @@ proc extract::finish_job {spec kinds name status} {
     dict set results $kind $corner $rows
 }
 
+# FET kinds of the spec's unit block
+proc extract::fet_kinds {spec} {
+    expr {[dict exists $spec unit nvt] ? {nfet pfet nvt} : {nfet pfet}}
+}
+
 proc extract::run {spec options} {
     variable res_sections
     variable fet_columns
+    variable floor_columns
     variable resistor_columns
     variable buffer_columns
     variable gate_columns
@@ -1485,13 +1510,14 @@ proc extract::run {spec options} {
     set work [dict get $options work]
     set jobs {}
     set kinds {}
+    set fets [fet_kinds $spec]
     # long runs first, so the short ones fill the gaps at the end
-    foreach kind {nfet pfet switch xhigh_po buffer mim} {
+    foreach kind [concat $fets switch xhigh_po buffer mim] {
         foreach corner [dict keys [dict get $spec corners]] {
             set name ${kind}_$corner
             set folder [file join $work $name]
             switch $kind {
-                nfet - pfet {set deck [fet_deck $spec $kind $corner $library]}
+                nfet - pfet - nvt {set deck [fet_deck $spec $kind $corner $library]}
                 switch {
                     set deck [switch_deck $spec $corner $library \
                         [spec::sweep_points [dict get $spec extract switch_temp_c]] \
@@ -1509,6 +1535,7 @@ proc extract::run {spec options} {
 
     variable results {}
     variable drains {}
+    variable floors {}
     ngspice::run_all $jobs [dict get $options jobs] \
         [list [namespace current]::finish_job $spec $kinds]
 
@@ -1520,7 +1547,7 @@ proc extract::run {spec options} {
         dict set levels $corner [dict get $setting res]
         dict set cap_levels $corner [dict get $setting cap]
     }
-    foreach device {nfet pfet} {
+    foreach device $fets {
         set by_length {}
         dict for {corner lengths} [dict get $results $device] {
             dict for {length rows} $lengths {
@@ -1533,7 +1560,7 @@ proc extract::run {spec options} {
         check_lengths $device $by_length
     }
     set further [lassign [dict get $spec extract vds_v] reference]
-    foreach device {nfet pfet} {
+    foreach device $fets {
         foreach length [dict get $spec unit $device l_um] {
             foreach vds $further {
                 set corners [dict map {corner voltages} [dict get $drains $device] {
@@ -1574,10 +1601,23 @@ proc extract::run {spec options} {
     set tables {}
     set texts [mismatch_texts $library]
     lappend tables [file join $out mismatch.tsv] \
-        "$title (mismatch coefficients of [dict get $models nfet], [dict get $models pfet] and [dict get $models mim] as the kit's model files state them; nfet and pfet: sigma of one device's Vth in mV um, mim: sigma of its relative capacitance in um, each over sqrt(W L))" \
-        {device coefficient} [mismatch_rows {*}$texts]
+        "$title (mismatch coefficients of [join [lmap kind [concat $fets mim] {dict get $models $kind}] {, }] as the kit's model files state them; nfet, pfet and nvt: sigma of one device's Vth in mV um, mim: sigma of its relative capacitance in um, each over sqrt(W L))" \
+        {device coefficient} [mismatch_rows {*}$texts $fets]
+    dict for {corner setting} [dict get $spec corners] {
+        set rows {}
+        foreach device $fets {
+            foreach length [dict get $spec unit $device l_um] {
+                dict for {temp floor} [dict get $floors $device $corner $length] {
+                    lappend rows [list $device $length $temp $reference $floor]
+                }
+            }
+        }
+        lappend tables [file join $out floor_$corner.tsv] \
+            "$title (least drain current of each unit over its gate sweep at vsb 0, the model's floor, corner $corner)" \
+            $floor_columns $rows
+    }
     dict for {kind corners} $results {
-        if {$kind in {nfet pfet}} {
+        if {$kind in {nfet pfet nvt}} {
             set w [dict get $spec unit $kind w_um]
             dict for {corner lengths} $corners {
                 dict for {length rows} $lengths {
@@ -1648,17 +1688,18 @@ proc extract::mismatch_texts {library} {
 # The kit draws each device's Vth and each MIM capacitor's area term once
 # per instance, with sigma coefficient / sqrt(W L mult). Each coefficient
 # is taken only where the model uses it in that form.
-proc extract::mismatch_rows {global fets capacitors} {
+proc extract::mismatch_rows {global fets capacitors {kinds {nfet pfet}}} {
     variable models
+    variable mismatch_names
     set rows {}
-    foreach kind {nfet pfet mim} {
+    foreach kind [concat $kinds mim] {
         set model [dict get $models $kind]
         if {$kind eq "mim"} {
             set parameter sw_mm_cmim
             set use {sw_mm_cmim/sqrt(wc*lc*mult)}
             set text $capacitors
         } else {
-            set parameter sw_mm_vth0_$model
+            set parameter sw_mm_vth0_[expr {[dict exists $mismatch_names $kind] ? [dict get $mismatch_names $kind] : $model}]
             set use "$parameter*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
             set text $fets
         }

@@ -21,6 +21,9 @@ namespace eval size {
     # sinks
     variable release 0.1
 
+    # the 2-T element's current over the model's floor, at least
+    variable floor_ratio 100
+
     # one unit length per ratio: the groups that set a ratio
     variable ratio_groups {
         {PTAT core}         {} {^MP\d+$}
@@ -315,6 +318,7 @@ proc size::check_geometry {sizes} {
 # supply, and of the current source at the low supply too. Stops at the
 # first failure; returns one warning per device, at its least margin.
 proc size::check_points {spec predictions} {
+    variable floor_ratio
     variable release
     variable margin
     variable ic_limit
@@ -333,6 +337,13 @@ proc size::check_points {spec predictions} {
             if {[dict exists $point bias release] && [dict get $point bias release] > $release} {
                 fail [format "MS2: passes %.3g of MS3's current at %s, more than the %g that lets x fall" \
                     [dict get $point bias release] [where $corner $temp $vdd $nominal] $release]
+            }
+            if {[dict exists $point sense2t]} {
+                set sense [dict get $point sense2t]
+                if {[dict get $sense current] < $floor_ratio * [dict get $sense floor]} {
+                    fail [format "M2: the 2-T element carries %.3g A at %s, under %g times the model's floor of %.3g A" \
+                        [dict get $sense current] [where $corner $temp $vdd $nominal] $floor_ratio [dict get $sense floor]]
+                }
             }
             if {!$full && abs($vdd - $low) > 1e-9} {
                 continue
@@ -764,19 +775,24 @@ proc size::choose {met} {
     return $chosen
 }
 
-proc size::design_2t {spec folder l} {
+# M2 is one unit; M1's units and the unit length come nearest the target,
+# the fewer units on a tie
+proc size::design_2t {spec folder} {
     set settings [settings $spec]
     set target [dict get $settings sense2t_v]
     set temp [mid_temp $spec]
+    set w [dict get $spec unit nvt w_um]
     set best ""
-    for {set count 2} {$count <= [dict get $settings max_units]} {incr count} {
-        set sizes [dict create tsense_2t [dict create \
-            M1 [list nfet 5 $l $count {VDD VSS vout VSS}] \
-            M2 [list nfet 5 $l 1 {vout vout VSS VSS}]]]
-        set output [dict get [solve::sense2t $sizes $folder [typical $spec] $temp [dict get $spec supply_v]] output]
-        set error [expr {abs($output - $target) / $target}]
-        if {$best eq "" || $error < [lindex $best 0]} {
-            set best [list $error $output [dict get $sizes tsense_2t]]
+    foreach l [dict get $spec unit nvt l_um] {
+        for {set count 2} {$count <= [dict get $settings max_units]} {incr count} {
+            set sizes [dict create tsense_2t [dict create \
+                M1 [list nvt $w $l $count {VDD VSS vout VSS}] \
+                M2 [list nvt $w $l 1 {vout vout VSS VSS}]]]
+            set output [dict get [solve::sense2t $sizes $folder [typical $spec] $temp [dict get $spec supply_v]] output]
+            set error [expr {abs($output - $target) / $target}]
+            if {$best eq "" || $error < [lindex $best 0] - 1e-9} {
+                set best [list $error $output [dict get $sizes tsense_2t]]
+            }
         }
     }
     return $best
@@ -800,7 +816,6 @@ proc size::design {spec folder} {
         lappend notes [format "ptat: no unit length spreads less than %.1f percent over the corners" [expr {100 * $size::spread_limit}]]
     }
     dict set sizes tsense_ptat $devices
-    set core_l [lindex [dict get $devices MP1] 2]
 
     lassign [design_chain $spec $folder $bias ctat] met result
     lassign $result error output devices
@@ -810,7 +825,7 @@ proc size::design {spec folder} {
     }
     dict set sizes tsense_ctat $devices
 
-    lassign [design_2t $spec $folder $core_l] error output devices
+    lassign [design_2t $spec $folder] error output devices
     if {$error > $target_tolerance} {
         lappend notes [format "2-T: output %.3f V at tt %g C is out of reach within %d units; sized to the nearest, %.4f V" \
             [dict get $settings sense2t_v] [mid_temp $spec] [dict get $settings max_units] $output]
@@ -1122,7 +1137,8 @@ proc size::tables {spec sizes predictions folder title} {
             }
             if {[dict exists $point sense2t]} {
                 set sense [dict get $point sense2t]
-                lappend sense_rows [list $vdd $temp [dict get $sense output] [expr {[dict get $sense current] * 1e12}]]
+                lappend sense_rows [list $vdd $temp [dict get $sense output] [expr {[dict get $sense current] * 1e12}] \
+                    [expr {[dict get $sense floor] * 1e12}]]
             }
             set floor [vt_floor $temp]
             set values [list $vdd $temp [expr {$floor * 1e3}]]
@@ -1146,7 +1162,7 @@ proc size::tables {spec sizes predictions folder title} {
         }
         if {[llength $sense_rows]} {
             lappend tables [file join $folder sense2t_$corner.tsv] "$title (tsense_2t, $what)" \
-                {vdd_v temp_c vout_v i_pa} $sense_rows
+                {vdd_v temp_c vout_v i_pa floor_pa} $sense_rows
         }
         set columns {vdd_v temp_c vt4_mv}
         foreach name $names {

@@ -16,6 +16,7 @@ namespace eval solve {
     # loaded tables and cached points, keyed by file
     variable tables {}
     variable points {}
+    variable floors {}
 
     # drain-source voltages of the tables, the reference first (V), and the
     # loaded drain shift tables
@@ -77,6 +78,7 @@ proc solve::table {folder type l corner {vds ""}} {
 proc solve::forget {} {
     variable tables {}
     variable points {}
+    variable floors {}
     variable drains {}
     variable shifts {}
 }
@@ -560,32 +562,104 @@ proc solve::sense2t {sizes folder corner temp vdd} {
     set cell tsense_2t
     set m1 [device $sizes $cell M1]
     set m2 [device $sizes $cell M2]
-    set table [table $folder [lindex $m1 0] [lindex $m1 2] $corner]
+    lassign $m1 type - l
+    set table [table $folder $type $l $corner]
     set s1 [effective $m1]
     set s2 [effective $m2]
     if {$s1 <= $s2} {
         fail "$cell: M1 ($s1 units) must be wider than M2 ($s2 units) for a positive output"
     }
     set vt [thermal_voltage $temp]
+
+    # M1: gate on VSS, source on the output, so it sees the body effect; M2:
+    # a diode whose drain sits at the output, well under the tables' Vds,
+    # so its weak-inversion current carries 1 - exp(-Vds / VT)
     set low 0.0
     set high 0.6
     for {set k 0} {$k < 40} {incr k} {
         set vout [expr {0.5 * ($low + $high)}]
-        set i2 [device_current $table $temp $vout $s2]
-        set eta [lindex [operating $table $temp 0.0 $i2 $s2] 1]
-        set i1 [expr {$i2 * $s1 / $s2 * exp(-$vout / ($eta * $vt))}]
-        if {$i1 <= $i2 || [rise $table $temp 0.0 $i1 $s1 $i2] < $vout} {
-            set high $vout
-        } else {
+        lassign [sense2t_currents $folder $table $type $l $corner $temp $vdd $vout $s1 $s2] i1 i2
+        if {$i1 > $i2} {
             set low $vout
+        } else {
+            set high $vout
         }
     }
     set vout [expr {0.5 * ($low + $high)}]
-    set i2 [device_current $table $temp $vout $s2]
+    lassign [sense2t_currents $folder $table $type $l $corner $temp $vdd $vout $s1 $s2] i1 i2
+    set current [expr {sqrt($i1 * $i2)}]
     set devices [dict create \
-        M1 [list [expr {$vdd - $vout}] [lindex [operating $table $temp $vout $i2 $s1] 4]] \
-        M2 [list $vout [lindex [operating $table $temp 0.0 $i2 $s2] 4]]]
-    return [dict create output $vout current $i2 devices $devices]
+        M1 [list [expr {$vdd - $vout}] [lindex [operating $table $temp $vout $current $s1] 4]] \
+        M2 [list $vout [lindex [operating $table $temp 0.0 $current $s2] 4]]]
+    return [dict create output $vout current $current floor [floor $folder $type $l $corner $temp] devices $devices]
+}
+
+# currents of M1 and M2 of the 2-T element at an output voltage
+proc solve::sense2t_currents {folder table type l corner temp vdd vout s1 s2} {
+    variable vds_reference
+    set vt [thermal_voltage $temp]
+    set i1 [current_at $table $temp $vout [expr {-$vout}] $s1]
+    set ic [expr {$i1 / ($s1 * [lindex [points $table $temp $vout] 0 5])}]
+    set shift [expr {[drain_shift $folder $type $l $corner $temp $ic [expr {$vdd - $vout}]] - \
+        [drain_shift $folder $type $l $corner $temp $ic $vds_reference]}]
+    set i1 [current_at $table $temp $vout [expr {-$vout - $shift}] $s1]
+    set i2 [expr {[current_at $table $temp 0.0 $vout $s2] * (1.0 - exp(-$vout / $vt))}]
+    return [list $i1 $i2]
+}
+
+# Drain current of units at a gate-source voltage and source-bulk voltage,
+# the inverse of operating
+proc solve::current_at {table temp vsb vgs units} {
+    set rows [points $table $temp $vsb]
+    lassign [lindex $rows 0] ic0 - vgs0 eta
+    set vt [thermal_voltage $temp]
+    set current [expr {$units * [lindex $rows 0 5] * $ic0 * exp(($vgs - $vgs0) / ($eta * $vt))}]
+    for {set pass 0} {$pass < 60} {incr pass} {
+        lassign [operating $table $temp $vsb $current $units] gate eta
+        set step [expr {($vgs - $gate) / ($eta * $vt)}]
+        set current [expr {$current * exp(max(-5.0, min(5.0, $step)))}]
+        if {abs($vgs - $gate) < 1e-9} {
+            return $current
+        }
+    }
+    fail "no drain current reaches Vgs [format %.4f $vgs] V at vsb [format %.4f $vsb] V and $temp C in [dict get $table path]"
+}
+
+# The model's floor: the least drain current of one unit over the
+# extractor's gate sweep, at vsb 0 and the tables' Vds, gmin included
+proc solve::floor {folder type l corner temp} {
+    variable floors
+    set path [file join $folder floor_$corner.tsv]
+    if {![dict exists $floors $path]} {
+        if {![file exists $path]} {
+            fail "no floor table for corner $corner ($path); run multat extract"
+        }
+        set table [table::read $path]
+        set loaded {}
+        foreach device [table::column $table device] length [table::column $table l_um] \
+            at [table::column $table temp_c] value [table::column $table floor_a] {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "$path: floor '$value' of $device L $length um at $at C is not a positive current"
+            }
+            dict lappend loaded [list $device [format %g $length]] $at $value
+        }
+        dict set floors $path $loaded
+    }
+    set key [list $type [format %g $l]]
+    if {![dict exists $floors $path $key]} {
+        fail "$path: no floor of $type L $l um"
+    }
+    set points [lsort -real -stride 2 -index 0 [dict get $floors $path $key]]
+    if {$temp < [lindex $points 0] || $temp > [lindex $points end-1]} {
+        fail "$path: $temp C is outside the floor's temperatures [lindex $points 0] to [lindex $points end-1] C"
+    }
+    for {set index 2} {$index < [llength $points]} {incr index 2} {
+        lassign [lrange $points [expr {$index - 2}] [expr {$index + 1}]] t0 f0 t1 f1
+        if {$temp <= $t1} {
+            return [expr {exp(log($f0) + (log($f1) - log($f0)) * ($temp - $t0) / ($t1 - $t0))}]
+        }
+    }
+    return [lindex $points 1]
 }
 
 # Drain current of units at a gate-source voltage, source on the bulk, from

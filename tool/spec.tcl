@@ -13,6 +13,7 @@ namespace eval spec {
     variable device_floor {
         unit   {w_um 5    l_um 0.5}
         buffer {w_um 0.42 l_um 0.5}
+        native {w_um 5    l_um 0.9}
     }
     variable ic_max 0.1
     variable top_keys {
@@ -334,6 +335,8 @@ proc spec::check {spec} {
         if {$group eq "buffer"} {
             exactly $group $devices {nfet pfet starve_na}
             positive "buffer starve_na" [dict get $devices starve_na]
+        } elseif {$group eq "unit" && [dict exists $devices nvt]} {
+            exactly $group $devices {nfet pfet nvt}
         } else {
             exactly $group $devices {nfet pfet}
         }
@@ -341,6 +344,9 @@ proc spec::check {spec} {
         set floor [dict get $device_floor [expr {$group eq "unit" ? "unit" : "buffer"}]]
         foreach name {nfet pfet} {
             dict set devices $name [$reader "$group $name" [dict get $devices $name] $floor]
+        }
+        if {$group eq "unit" && [dict exists $devices nvt]} {
+            dict set devices nvt [unit_device "unit nvt" [dict get $devices nvt] [dict get $device_floor native]]
         }
         dict set spec $group $devices
     }
@@ -372,6 +378,9 @@ proc spec::check {spec} {
     lassign [dict get $extract temp_c] from to
     if {$low < $from || $high > $to} {
         fail range_c "$low to $high C is not inside the extraction temperatures $from to $to C (extract temp_c)"
+    }
+    if {[dict exists $spec size] && ![dict exists $spec unit nvt]} {
+        fail "unit nvt" "missing, and the 2-T element of the size block is sized on the native nfet"
     }
     if {[dict exists $spec size]} {
         dict for {type length} [dict get $spec size mirror_l_um] {

@@ -125,7 +125,6 @@ test size-ngspice-sense-2 {the sense stack's height within 3 percent} -body {
     list [expr {abs($height_tool / $height - 1) <= 0.03}] [format "solver %.4f V ngspice %.4f V" $height_tool $height]
 } -match glob -result {1 *}
 
-# listed miss: the 2-T element runs at a fraction of a picoampere
 test size-ngspice-sense2t-1 {2-T output within 3 percent or 2 mV} -body {
     compare vout [dict get $predicted sense2t output] 0.03 0.002
 } -match glob -result {1 *}

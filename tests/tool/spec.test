@@ -49,6 +49,18 @@ foreach path {{corners ss cap} {stages ctat} {unit nfet w_um} {buffer pfet} {buf
     } -result "key '[join $path]': missing"
 }
 
+test spec-native-1 {the size block without a native unit fails} -body {
+    verdict [edited {} {{unit nvt}}]
+} -result {key 'unit nvt': missing, and the 2-T element of the size block is sized on the native nfet}
+
+test spec-native-2 {without the size block the native unit may go} -body {
+    verdict [edited {} {{unit nvt} size delay}]
+} -result ok
+
+test spec-native-3 {a garbled native unit is named} -body {
+    verdict [edited {{unit nvt} {w_um 5 l_um {4} x 1}}]
+} -match glob -result {key 'unit nvt x': unknown key*}
+
 # Unknown keys
 
 test spec-unknown-1 {an unknown top-level key is named} -body {
@@ -238,6 +250,10 @@ foreach {name path value expected} {
     6 {buffer nfet w_um} 0.42 ok
     7 {buffer pfet l_um} 0.49 {key 'buffer pfet l_um': 0.49 is below the minimum of 0.5}
     8 {buffer pfet l_um} 0.5  ok
+    9 {unit nvt l_um}    0.89 {key 'unit nvt l_um': 0.89 is below the minimum of 0.9}
+    10 {unit nvt l_um}   0.9  ok
+    11 {unit nvt w_um}   4.99 {key 'unit nvt w_um': 4.99 is below the minimum of 5}
+    12 {unit nvt l_um}   {4 2} {key 'unit nvt l_um': lengths must rise, 2 follows 4}
 } {
     test spec-device-$name "[join $path] of $value" -body {
         verdict [edited [list $path $value] {size delay}]
