@@ -1,7 +1,7 @@
 # tsense and multat
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := tsense_bias tsense_ptat
+CELLS := tsense_bias tsense_ptat tsense_ctat tsense_2t
 
 .PHONY: all sensor sizes netlists layout benches tool-test extract extract-test conversion-time crossings map digital digital-test mismatch-test test clean
 
@@ -27,9 +27,9 @@ build/spice/%.spice: spice/render.tcl spice/sizes.tcl
 layout: sizes $(CELLS:%=build/gds/%.gds)
 
 # one Magic run folder per cell
-build/gds/%.gds: layout/tsense.tcl spice/sizes.tcl
+build/gds/%.gds: layout/%.tcl layout/cells.tcl spice/sizes.tcl
 	mkdir -p build/mag/$* build/gds
-	cd build/mag/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/tsense.tcl $* ../../gds > magic.log 2>&1
+	cd build/mag/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl ../../gds > magic.log 2>&1
 	grep -q "^magic drc $*: 0$$" build/mag/$*/magic.log || { tail -20 build/mag/$*/magic.log; rm -f $@; exit 1; }
 
 benches: netlists layout

@@ -1,0 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+
+draw_cell tsense_ctat [lindex $argv end]
+quit -noprompt
