@@ -1,6 +1,6 @@
 # tsense and multat
 
-tsense is a delay-line temperature sensor for passive UHF cold-chain tags (-10 to 20 C, 9-bit counter at 2.5 MHz) on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 1.8 V). A nanoampere current source biases a PTAT and a CTAT generator, two delay generators turn their voltages into discharge times, and a counter measures the difference. multat is the Tcl tool that sizes the sensor and predicts every block before simulation. The first two cells, tsense_bias and tsense_ptat, are sized by multat, drawn and run through sign-off in CI. `multat extract SPEC` measures the unit devices at each of their lengths, the converter resistor and the buffer stages in ngspice at every corner and temperature of the spec (spec/tsense.spec: tt, ss, ff, sf and fs), the MIM capacitor and the gate, drain and source capacitance of every unit, the unit devices again at a higher drain-source voltage, and the charge per clock cycle of the converter switches at each corner. `multat size SPEC` sizes the current source, the PTAT and CTAT generators, the 2-T element and both delay paths (converters, capacitors and buffers) from those tables, predicts the delays, the window, the code, Tx, the residuals, the analog current and the start-up at every corner, checks the invariants, and writes spice/sizes.tcl and its predictions to build/predict; `multat check SPEC` re-checks the current spice/sizes.tcl. Both delay paths use switched-capacitor converters clocked from the counter's clock divided by 32. `multat size` also predicts the mismatch spread of Tx, of the window and of the residual from the kit's coefficients and holds the code range with it, and `multat map SPEC` sweeps the delay path's knobs and writes doc/feasibility.md. At the committed point every invariant holds but the code range with mismatch, which is a listed miss (Mismatch). The delay cells are sized and predicted but not drawn yet. The sequencer, the window counter and the converter phases are written in Verilog (digital/), run in Icarus and, through ngspice's d_cosim, beside the analog cells. The design notes under doc are tsense_bias and tsense_ptat, Device extractor, Solver, Mismatch, Feasibility map of the delay path, Crossings study and Digital part.
+tsense is a delay-line temperature sensor for passive UHF cold-chain tags (-10 to 20 C, 9-bit counter at 2.5 MHz) on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 1.8 V). A nanoampere current source biases a PTAT and a CTAT generator, two delay generators turn their voltages into discharge times, and a counter measures the difference. multat is the Tcl tool that sizes the sensor and predicts every block before simulation. The first two cells, tsense_bias and tsense_ptat, are sized by multat, drawn and run through sign-off in CI; the CTAT generator and the 2-T element (tsense_ctat, tsense_2t) are drawn and pass DRC, LVS and extraction, without benches yet. `multat extract SPEC` measures the unit devices at each of their lengths, the converter resistor and the buffer stages in ngspice at every corner and temperature of the spec (spec/tsense.spec: tt, ss, ff, sf and fs), the MIM capacitor and the gate, drain and source capacitance of every unit, the unit devices again at a higher drain-source voltage, and the charge per clock cycle of the converter switches at each corner. `multat size SPEC` sizes the current source, the PTAT and CTAT generators, the 2-T element and both delay paths (converters, capacitors and buffers) from those tables, predicts the delays, the window, the code, Tx, the residuals, the analog current and the start-up at every corner, checks the invariants, and writes spice/sizes.tcl and its predictions to build/predict; `multat check SPEC` re-checks the current spice/sizes.tcl. Both delay paths use switched-capacitor converters clocked from the counter's clock divided by 32. `multat size` also predicts the mismatch spread of Tx, of the window and of the residual from the kit's coefficients and holds the code range with it, and `multat map SPEC` sweeps the delay path's knobs and writes doc/feasibility.md. At the committed point every invariant holds but the code range with mismatch, which is a listed miss (Mismatch). The delay cells are sized and predicted but not drawn yet. The sequencer, the window counter and the converter phases are written in Verilog (digital/), run in Icarus and, through ngspice's d_cosim, beside the analog cells. The design notes under doc are tsense_bias and tsense_ptat, Layout, Device extractor, Solver, Mismatch, Feasibility map of the delay path, Crossings study and Digital part.
 
 ## Commands
 

@@ -99,7 +99,7 @@ At tt and 5 C the solver predicts 0.3508 V and the extracted cell gives 0.3504 V
 
 ## Layout
 
-Each cell is drawn by layout/tsense.tcl from spice/sizes.tcl. Every device is a row of 5 um units from the PDK's generator, with a dummy at each row end tied to the row's rail. The solver writes the rows: the units of each group are spread about the row's centre (half the units in proportion, then their mirror image, odd units in the middle), and a group of more than 40 units is shared out over rows that are each laid out about their own centre. The PTAT core therefore takes two rows of 36 units with MP1 and MP3 at the centre of the first. The bias cell has a PMOS row with MS2, the sense feed and the mirror, one NMOS row with MS1, MS4, MS3 and MbN3, one with MbN2 MbN2 MbN1 MbN2 MbN2, and one with the sense diodes. Each row sits in its own guard ring, a p+ ring on VSS around the NMOS rows and an n+ ring on VDD in the well of the PMOS rows. Channel nets run on metal 2 tracks over the devices, gates on tracks above them, and every net drops onto a metal 3 spine at the left edge, where the ports are labelled.
+Each cell is drawn by its own script under layout from spice/sizes.tcl (doc/layout.md). Every device is a row of 5 um units from the PDK's generator, with a dummy at each row end tied to the row's rail. The solver writes the rows: the units of each group are spread about the row's centre (half the units in proportion, then their mirror image, odd units in the middle), and a group of more than 40 units is shared out over rows that are each laid out about their own centre. The PTAT core therefore takes two rows of 36 units with MP1 and MP3 at the centre of the first. The bias cell has a PMOS row with MS2, the sense feed and the mirror, one NMOS row with MS1, MS4, MS3 and MbN3, one with MbN2 MbN2 MbN1 MbN2 MbN2, and one with the sense diodes. Each row sits in its own guard ring, a p+ ring on VSS around the NMOS rows and an n+ ring on VDD in the well of the PMOS rows. Channel nets run on metal 2 tracks over the devices, gates on tracks above them, and every net drops onto a metal 3 spine, where the ports are labelled. The bias cell's four rows stand side by side above Rb, which lies across, and the PTAT cell's source and sink rows stand side by side above the two core rows.
 
 ## Rows and figures
 
