@@ -8,7 +8,9 @@ ngspice runs, and their findings merged into twelve (R1 to R12). A second
 reading of the plan added R13 to R16, the first runs of the extractor against
 the kit added R17, a recomputation of the budgets after R17 added R18 to
 R21, and the review of the switched-capacitor delay generators that replaced
-the first converter added R22 to R27. The plan was changed for each finding below. Equation numbers refer to
+the first converter added R22 to R27, and a check of the 2-T element's
+listed miss with single-device ngspice runs added R34 (R28 to R33 come with
+the delay path's later work). The plan was changed for each finding below. Equation numbers refer to
 the reference paper ("A 0.5 V, 112 nW CMOS Temperature Sensor for RFID Food
 Monitoring Application", section II) unless the 2-T reference ("Temperature
 Sensors and Interface For Ultra-Low Power Microsystems") is named. The
@@ -446,3 +448,19 @@ last column says which cover exists now and which part brings the rest.
        (69 mV PTAT, 287 mV CTAT at tt and 5 C; 73 and 293 mV in ngspice,
        commit 0812c8b). The startup bench and its
        short test with a rippling node come with tsense_top.
+   * - R34
+     - The same-type 2-T element cannot work on nfet_g5v0d10v5. M1 has its
+       gate on VSS, so at 25 units against one of 5/4 um the pair carries
+       about 0.14 pA at tt and 5 C, under the model's floor, and ngspice
+       reads 0.16 mV where the solver gave 70 mV.
+     - high
+     - Both devices are the kit's thick-oxide native nfet_05v0_nvt, extracted
+       like the other units at every corner; the solver predicts the output
+       with body effect and M2's drain term, and holds the element's current
+       at 100 times the model's floor or more.
+     - The extractor's native tables and floor table (extract-nvt-deck-1,
+       extract-read-floor-1), the floor invariant (size-2t-2 to size-2t-4)
+       and size-ngspice-sense2t-1 (50.12 mV predicted against 49.30 mV in
+       ngspice at tt and 5 C, commit 7d60bdc). proof_sense2t and
+       sense2t_headroom hold the drawn, extracted tsense_2t at tt, ss_cold
+       and ff_hot (CTAT generator and 2-T element).

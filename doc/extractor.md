@@ -11,6 +11,8 @@
 | build/extract/mim_CORNER.tsv | one | area_ff_um2 perimeter_ff_um c5_ff c10_ff c20_ff c30_ff fit_miss_pct |
 | build/extract/gate_CORNER.tsv | device and unit length | device w_um l_um vgs_v cgg_ff cgg_off_ff cdd_ff css_ff |
 | build/extract/switch_CORNER.tsv | S1 type, temperature, node voltage the S1 passes | device w_um l_um temp_c v_v q_fc |
+| build/extract/nvt_lL_CORNER.tsv, nvt_lL_vdsV_CORNER.tsv | as the nfet tables | temp_c vsb_v ic id_a vgs_v eta m ispec_a vth_v |
+| build/extract/floor_CORNER.tsv | device, unit length, temperature | device l_um temp_c vds_v floor_a |
 
 In a device table name, L is the unit length in um with the point written as p, so the 0.5 um nfet at tt is nfet_l0p5_tt.tsv and the 4 um pfet at ss is pfet_l4_ss.tsv. A table at a further drain-source voltage carries that voltage the same way after the length, so the 0.5 um nfet at 1.5 V and tt is nfet_l0p5_vds1p5_tt.tsv. `device_table::path DIR DEVICE L CORNER ?VDS?` returns either path (the reference's without VDS), and the solver should call it rather than build the name itself. Every table starts with a line naming the command that wrote it, and a device table's line also gives W and L (for example `(sky130_fd_pr__nfet_g5v0d10v5 W 5 um L 4 um, corner tt)`). Voltages and currents of the pfet are magnitudes.
 
@@ -25,7 +27,7 @@ unit {
 }
 ```
 
-A single length is still legal. The spec reader refuses an empty list, a length under the 0.5 um floor, a word that is not a number and a list that does not rise, and names the key, for example `key 'unit nfet l_um': lengths must rise, 2 follows 4`. Two lengths that agree to six significant digits count as a repeat, because they would share a table name. The buffer devices keep a single length.
+The 2-T element is built on the kit's thick-oxide native nfet, sky130_fd_pr__nfet_05v0_nvt, which gets a line of its own (`nvt {w_um 5 l_um {4}}`). Its floor is the kit's least length of 0.9 um, and the spec reader asks for it whenever the spec has a size block. A single length is still legal. The spec reader refuses an empty list, a length under the 0.5 um floor, a word that is not a number and a list that does not rise, and names the key, for example `key 'unit nfet l_um': lengths must rise, 2 follows 4`. Two lengths that agree to six significant digits count as a repeat, because they would share a table name. The buffer devices keep a single length.
 
 The pfet has no 2 um unit. The kit's 2 um pfet carries more specific current than its 4 um pfet in the cold, so the extraction refuses a set that holds both. With 2 um added to the pfet list of spec/tsense.spec, `bin/multat extract -jobs 2 SPEC` at commit 3652219 stops with
 
@@ -52,6 +54,8 @@ and writes nothing. The 2 um pfet's gm/Id has no weak-inversion plateau. It keep
 | gate capacitance | every unit length, at 27 C, Vds 0.5 V, gate at IC 0.01 and at 0 V; drain and source capacitance at IC 0.01 |
 | switch node voltage | 0.1 to 1.7 V in 0.1 V steps |
 | switch temperatures | -40, 22.5 and 85 C |
+
+The native nfet conducts about 1.3 nA per 5/4 um unit at Vgs 0 and 5 C (tt), so its gate sweep starts at -0.6 V, where the unit is at the floor. Every other figure of its tables is measured as for the nfet, and its corners rank as the nfet's do (fs slowest, sf fastest). The floor table gives each unit's least drain current over its gate sweep at vsb 0 and the reference Vds, which is the model's off current plus the simulator's gmin, about 0.51 pA at 0.5 V for every unit. The solver holds the 2-T element's current at 100 times the floor or more. The mismatch table gains the native device's Vth coefficient, 6 mV um, which the kit states under the thin-oxide native's name (sw_mm_vth0_sky130_fd_pr__nfet_01v8_nat).
 
 The device deck of one corner holds one instance per unit length. Each instance has its own drain source, and the gate, source and bulk sources are shared, so a single DC sweep measures every length. At tt the nfet deck with all five lengths takes 22.5 s in ngspice, while five decks of one length each take 60.1 s together (Run times), so the extractor keeps the shared deck.
 

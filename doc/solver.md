@@ -25,7 +25,7 @@ Gate voltages come from the table too: the gate-source voltage at the device's i
 
 In a chain of N stages, stage 1's A carries the feeds of stages 1 and 2, B is the diode on feed 1. From stage 2 on, A is the diode on its own feed and B the follower whose node carries its load less the next stage's feed. The PTAT bulks sit on VSS, so its B devices have the body effect of their whole source potential. The CTAT stages have their own wells, tied to A's source, so only B sees a source-bulk voltage, the stage's own drop (finding R2 of the design review).
 
-The 2-T element follows eq. 5 of the 2-T reference with body effect: M1 at M2's gate and source would carry S1/S2 times M2's current; its gate is lower by vout, which costs vout / eta in ln I, and its source is higher by vout, which costs the source rise at m. The output is where both together equal ln(S1/S2), so vout is about (m eta / (m + eta)) VT ln(S1/S2).
+The 2-T element follows eq. 5 of the 2-T reference with body effect, on the kit's thick-oxide native nfet (R34). M1 has its gate on VSS and its source on vout, so its current is read from the native tables at Vgs = -vout and vsb = vout, with the drain shift of its Vds of VDD - vout. M2 is a diode whose Vds is the output itself, tens of millivolts and well under the tables' Vds, so its weak-inversion current is the table's at Vgs = vout times 1 - exp(-vout / VT). The output is where both currents meet, found by bisection. Without the drain term vout would be about (m eta / (m + eta)) VT ln(S1/S2); the term raises it, and with equal devices it alone gives 13 mV at 5 C. The element's current must stay 100 times or more over the model's floor (the floor table of the extractor) at every corner, temperature and supply, or the tool stops naming M2, the corner and both currents. On nfet_g5v0d10v5 the pair carried 0.14 pA against a floor near 0.5 pA, and ngspice read 0.16 mV where the solver gave 70 mV.
 
 ## Sizing
 
@@ -226,9 +226,9 @@ From `bin/multat size spec/tsense.spec` at commit b7d3380, on the tables of `bin
 | tsense_bias | 2 um NMOS mirror, 4 um PMOS mirror | MbN1 1, MbN2 4, MbN3 4 of 5/0.5, MbP1 1, MbP2 1, Rb 10 x 111.73 um; start-up MS2 5/0.5, feed 2 x 5/8, sense diodes 3 x 5/4 | ln 4 | 6.00 nA through Rb, vr 49.7 mV at 5 C |
 | tsense_ptat | 4 um | MP1 1, MP2 35, MP3 1, MP4 35, MPS1 1, MPS2 3, MN5 1 | 140, 105 | 0.3508 V at 5 C, 1158 uV/K |
 | tsense_ctat | 0.5 um | MC1, MC3, MC5 1; MC2, MC4, MC6 48; MCS1, MCS2, MCS3 1; MCL2 2, MCL3 1 | 96, 48, 48 | 1.325 V at 26 C, -1421 uV/K |
-| tsense_2t | 4 um | M1 25, M2 1 | - | 70.0 mV at 5 C |
+| tsense_2t | 4 um native | M1 26, M2 1 | - | 50.1 mV at 5 C, 7.5 nA |
 
-The CTAT generator cannot reach the spec's 0.65 V. VDD - VCTAT of 1.15 V asks for ln of the stage ratios near 32 with body effect (m about 1.4, VT 25.8 mV at 26 C), about 4400 per stage, while 48 units and the current budget give 96 and 48. The solver keeps the nearest sizes and says so; the feasibility map (the next issue) chooses the CTAT point, the stage count and the unit limit. The CTAT and 2-T cells are not drawn yet.
+The CTAT generator cannot reach the spec's 0.65 V. VDD - VCTAT of 1.15 V asks for ln of the stage ratios near 32 with body effect (m about 1.4, VT 25.8 mV at 26 C), about 4400 per stage, while 48 units and the current budget give 96 and 48. The solver keeps the nearest sizes and says so; the feasibility map (the next issue) chooses the CTAT point, the stage count and the unit limit. The native pair's body effect holds the 2-T output near 58 mV at 48 units, so its target is 50 mV. The CTAT and 2-T cells are drawn and proved on their own benches (CTAT generator and 2-T element).
 
 ## The delay path at the spec point
 
@@ -429,7 +429,7 @@ tests/tool/size_ngspice.test (run by `make extract-test`) renders the committed 
 | VPTAT | 0.3508 V | 0.3504 V | 3 percent | met |
 | vr of the current source | 49.66 mV | 49.64 mV | 3 percent | met |
 | VDD - VCTAT | 0.4450 V | 0.4389 V | 3 percent | met (1.4 percent; 8 percent before the drain shifts) |
-| 2-T output | 70.0 mV | 0.16 mV | 3 percent or 2 mV | listed miss size-ngspice-sense2t-1 |
+| 2-T output (native pair, M1 26 units) | 50.12 mV | 49.30 mV | 3 percent or 2 mV | met (0.82 mV, 1.7 percent, commit 7d60bdc) |
 | sense feed's current (sense-1) | 2.247 nA | 2.199 nA | 10 percent | met |
 | sense stack's height (sense-2) | 1.9051 V | 1.9046 V | 3 percent | met |
 | multat size spec/tsense.spec | every invariant met | | | met |
@@ -466,8 +466,7 @@ The hand calculations sit in tests/tool/delay.test: the code against a count of 
 ## Known limits
 
 - The drain shift is the straight line through the tables at 0.5 and 1.5 V. The 0.5 um units bend between them, by up to 3.3 mV for the nfet and 1.2 mV for the pfet (listed misses ngspice-drain-shift-nfet-l0p5 and -pfet-l0p5), which is what is left of the CTAT prediction's error (1.4 percent of VDD - VCTAT).
-- The 2-T element is predicted at 70 mV at tt and 5 C, but with 4 um units its current is about 0.14 pA, and at that level the kit's leakage and the simulator's gmin carry as much current as the channel: ngspice gives 0.16 mV. The element needs a larger current before its proof (proof_sense2t) can hold; that is for its cell's issue.
-- The solver does not model the drain term of a diode whose Vds is under 4 VT (M2 of the 2-T element).
+- The 2-T output reads 1.2 to 2.2 percent over ngspice from -10 to 20 C at tt (0.6 to 1.0 mV). M2's drain shift at its Vds of 50 mV is not modelled, since the drain tables start at 0.5 V.
 - The start-up sum is a bound, 1.9 times the simulated settling of the PTAT chain at tt (47.4 against 25.1 us at commit b7d3380). In transients of the two cells after a rail ramp the kick drives every line past its operating point as soon as the rail is up, and the lines then settle together with the current source's tail rather than one after another. The sum was compared at tt only, because the combined library's ss and ff sections carry nominal resistors and capacitors while the tool's ss and ff corners do not. The converter chains' settling is for the delay generators' bench.
 - The flipped follower's loop takes the drain and source capacitance of its devices from the gate table, at IC 0.01 and vsb 0, so its margin reads 4.6 degrees over ngspice's at tt and 5 C and its step overshoots less than half as much as ngspice's (4.0 against 8.8 percent, commit b7d3380). The 5 degree design margin covers the margin's error. A table at each device's own bias would close it.
 - The PTAT copy converter's orbit assumes a constant node capacitance and one slope factor over the period. At 22 percent ripple its current lands 1.5 percent over ngspice's.
