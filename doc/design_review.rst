@@ -14,8 +14,8 @@ the delay path's later work). The plan was changed for each finding below. Equat
 the reference paper ("A 0.5 V, 112 nW CMOS Temperature Sensor for RFID Food
 Monitoring Application", section II) unless the 2-T reference ("Temperature
 Sensors and Interface For Ultra-Low Power Microsystems") is named. The
-project now contains tsense_bias and tsense_ptat with their benches and the
-drc, lvs and pex signoff, the multat extractor with its device, resistor,
+project now contains tsense_bias, tsense_ptat, tsense_ctat and tsense_2t with
+their benches and the drc, lvs and pex signoff, the multat extractor with its device, resistor,
 buffer, MIM, gate capacitance, drain-shift and switch tables, and the solver
 that sizes the whole sensor with its switched-capacitor delay paths, so the
 last column says which cover exists now and which part brings the rest.
@@ -62,9 +62,11 @@ last column says which cover exists now and which part brings the rest.
        at five temperatures against the extracted cell, within 0.54 percent
        at every corner), the hand calculation with the source-referred slope
        in size.test, and the eta_dropped fault, which proof_ptat catches.
-       proof_ctat and proof_sense2t come with tsense_ctat and tsense_2t; the
-       2-T element's sizes run at fractions of a picoampere, where leakage
-       and gmin take over (doc/solver.md).
+       proof_ctat holds the solver's VDD less VCTAT against the extracted
+       tsense_ctat within 1.25 to 1.58 percent at tt, ss_cold and ff_hot,
+       each stage in its own well, and proof_sense2t the 2-T output on the
+       native pair within 0.38 to 0.66 of its tolerance (commit 3e4562e,
+       CTAT generator and 2-T element).
    * - R3
      - Gain, delays and time-out contradict each other. Delays of 300 to
        400 us give an LSB of 0.29 to 0.38 C at ff_hot. At 400 us the ss_cold
@@ -279,8 +281,9 @@ last column says which cover exists now and which part brings the rest.
        holds VPTAT at 5 C within 2 percent of the tt prediction at every
        corner (-0.08 to -0.12 percent on the drawn cell, commit 804ed90).
        The Tx invariant holds at the switched spec point, 26.0 to 27.5 C in
-       a band of 23 to 30 C (commit 0812c8b). The ctat rows come with tsense_ctat and the
-       code rows with the transfer bench.
+       a band of 23 to 30 C (commit 0812c8b). ctat_shift holds VCTAT at 5 C
+       within -0.06 to 0.90 percent of the tt prediction on the drawn cell
+       (commit 3e4562e); the code rows come with the transfer bench.
    * - R19
      - Matching was under-budgeted. With linear converters a 1 percent error
        in the delay ratio moves Tx by 1/(p + s) = 1.57 K, not 1 K. The 5/2

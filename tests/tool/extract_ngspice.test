@@ -34,7 +34,7 @@ proc same_rows {first second} {
 }
 
 set small_tables {nfet_l1 nfet_l4 pfet_l1 pfet_l4 nfet_l1_vds1p5 nfet_l4_vds1p5 pfet_l1_vds1p5
-    pfet_l4_vds1p5 xhigh_po buffer mim gate switch}
+    pfet_l4_vds1p5 xhigh_po buffer mim gate switch nvt_l4 nvt_l4_vds1p5 floor}
 
 foreach kind $small_tables {
     test ngspice-reproduce-$kind "the committed $kind table is reproduced" -body {
@@ -55,7 +55,7 @@ test ngspice-reproduce-rows {row counts agree} -body {
         lappend counts [llength [dict get [table::read [file join $small out ${kind}_tt.tsv]] rows]]
     }
     list $counts [lsort [glob -directory [file join $small out] -tails *.tsv]]
-} -match glob -result {{105 105 105 105 15 15 15 15 3 3 1 4 *} {buffer_tt.tsv gate_tt.tsv mim_tt.tsv mismatch.tsv nfet_l1_tt.tsv nfet_l1_vds1p5_tt.tsv nfet_l4_tt.tsv nfet_l4_vds1p5_tt.tsv pfet_l1_tt.tsv pfet_l1_vds1p5_tt.tsv pfet_l4_tt.tsv pfet_l4_vds1p5_tt.tsv switch_tt.tsv xhigh_po_tt.tsv}}
+} -match glob -result {{105 105 105 105 15 15 15 15 3 3 1 4 * 105 15 15} {buffer_tt.tsv floor_tt.tsv gate_tt.tsv mim_tt.tsv mismatch.tsv nfet_l1_tt.tsv nfet_l1_vds1p5_tt.tsv nfet_l4_tt.tsv nfet_l4_vds1p5_tt.tsv nvt_l4_tt.tsv nvt_l4_vds1p5_tt.tsv pfet_l1_tt.tsv pfet_l1_vds1p5_tt.tsv pfet_l4_tt.tsv pfet_l4_vds1p5_tt.tsv switch_tt.tsv xhigh_po_tt.tsv}}
 
 # Real ngspice output, garbled or cut after the run
 
@@ -190,7 +190,7 @@ set corners [dict get $spec corners]
 proc full_rows {kind {length ""} {vds ""}} {
     set results {}
     dict for {corner -} $::corners {
-        if {$kind in {nfet pfet}} {
+        if {$kind in {nfet pfet nvt}} {
             set path [device_table::path $::full $kind $length $corner $vds]
         } else {
             set path [file join $::full ${kind}_$corner.tsv]
@@ -207,7 +207,7 @@ proc full_rows {kind {length ""} {vds ""}} {
 test ngspice-full-1 {the full tables pass the physics checks at every corner} -body {
     set processes [dict map {corner setting} $corners {dict get $setting process}]
     set levels [dict map {corner setting} $corners {dict get $setting res}]
-    foreach device {nfet pfet} {
+    foreach device [extract::fet_kinds $spec] {
         set by_length {}
         foreach length [dict get $spec unit $device l_um] {
             set rows [full_rows $device $length]
@@ -226,7 +226,7 @@ test ngspice-full-1 {the full tables pass the physics checks at every corner} -b
 test ngspice-full-4 {the tables at the further Vds pass the physics and drain checks} -body {
     set processes [dict map {corner setting} $corners {dict get $setting process}]
     set further [lassign [dict get $spec extract vds_v] reference]
-    foreach device {nfet pfet} {
+    foreach device [extract::fet_kinds $spec] {
         foreach length [dict get $spec unit $device l_um] {
             set by_corner {}
             foreach vds $further {
@@ -285,7 +285,7 @@ test ngspice-mim-hand-1 {MIM area term and the 10 um square against the kit's pa
 # gate voltage at that current, and the supply less the pfet's
 test ngspice-full-2 {every unit length has a full table at every corner and Vds, and every corner a switch table} -body {
     set missing {}
-    foreach device {nfet pfet} {
+    foreach device [extract::fet_kinds $spec] {
         foreach length [dict get $spec unit $device l_um] {
             dict for {corner -} $corners {
                 foreach vds [concat {{}} [lrange [dict get $spec extract vds_v] 1 end]] {
@@ -362,7 +362,7 @@ set predicted {}
 try {
     set library [ngspice::library]
     set jobs {}
-    foreach device {nfet pfet} {
+    foreach device [extract::fet_kinds $spec] {
         dict for {corner -} $corners {
             foreach length [dict get $spec unit $device l_um] {
                 set table [device_table::load [device_table::path $full $device $length $corner]]
@@ -386,7 +386,7 @@ try {
     set feedback_error $message
 }
 
-foreach device {nfet pfet} {
+foreach device [extract::fet_kinds $spec] {
     foreach corner [dict keys $corners] {
         foreach length [dict get $spec unit $device l_um] {
             set tag [device_table::tag $length]
@@ -427,7 +427,7 @@ test ngspice-feedback-count {every device, corner and length was simulated} -bod
         }
     }
     set count
-} -result [expr {3 * [llength [dict keys $corners]] * ([llength [dict get $spec unit nfet l_um]] + [llength [dict get $spec unit pfet l_um]])}]
+} -result [expr {3 * [llength [dict keys $corners]] * [::tcl::mathop::+ {*}[lmap device [extract::fet_kinds $spec] {llength [dict get $spec unit $device l_um]}]]}]
 
 # Feedback at other drain voltages: three points at vsb 0 per device, corner
 # and length, at the further table's Vds from that table, and at 1 V and
@@ -440,7 +440,7 @@ set drain_voltages [list [lindex [dict get $spec extract vds_v] end] 1.0 0.35]
 try {
     set library [ngspice::library]
     set jobs {}
-    foreach device {nfet pfet} {
+    foreach device [extract::fet_kinds $spec] {
         dict for {corner -} $corners {
             foreach length [dict get $spec unit $device l_um] {
                 set tables [device_table::drain_tables $full $device $length $corner [dict get $spec extract vds_v]]
@@ -493,7 +493,7 @@ proc drain_misses {device length drains} {
     return $misses
 }
 
-foreach device {nfet pfet} {
+foreach device [extract::fet_kinds $spec] {
     foreach length [dict get $spec unit $device l_um] {
         set tag [device_table::tag $length]
         set further [lindex $drain_voltages 0]

@@ -44,6 +44,22 @@ The worst figure of each process, over its temperatures, supplies and sections:
 
 The least headroom and the slowest start-up are over bias_headroom, bias_headroom_low, bias_startup and bias_startup_cold together. The PTAT generator meets every row at every crossing. Its figures do not depend on the crossing's temperature, since its bench sweeps its own, so their places above name the process, supply and sections only.
 
+## CTAT generator and 2-T element
+
+A second run, `make crossings` at commit 928037e with tsense_ctat and tsense_2t drawn, held their rows at every crossing. The bias and PTAT rows held as before on the repacked layouts, with the slowest bias_startup at 51.9 us (57.0 us above), proof_ptat's worst unchanged at 0.49 percent, and the same listed headroom miss at -40 C.
+
+| Row | Limit | Worst | Where | Range over the crossings |
+|---|---|---|---|---|
+| ctat_depth | 0.39 to 0.50 V | 0.4250 V | ss, 1.62 V, high | 0.4250 to 0.4542 |
+| ctat_slope | at most -1000 uV/K | -1379.8 uV/K | sf, 1.62 V, high | -1405.0 to -1379.8 |
+| ctat_headroom | at least 50 mV | 60.4 mV | fs, 1.62 V, high | 60.4 to 66.1 |
+| ctat_shift | -2 to 2 percent | 0.97 percent | ss, 1.62 V, high | -0.06 to 0.97 |
+| proof_ctat | at most 3 percent | 1.75 percent | fs, 1.98 V, high | 1.13 to 1.75 |
+| sense2t_headroom | at least 50 mV | 1464.2 mV | sf, 1.62 V, low | 1464.2 to 1827.8 |
+| proof_sense2t | at most 1 tolerance | 0.834 | fs, 1.98 V, low | 0.217 to 0.834 |
+
+Both benches sweep their own temperatures, so the places name the process, supply and sections only.
+
 ## What was mended
 
 The first run, on the cells of commit e69e4d1 with a configuration of the two failing crossings, found the current source failing twice. Both cases are kept as crossings of the study.

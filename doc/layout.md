@@ -29,4 +29,4 @@ Before is the single column that the earlier script drew for tsense_bias and tse
 | tsense_ctat | 6279 | 4549 | 101.5 x 44.8 | stages 1 and 2 side by side, stage 3 beside the load and sink rows below |
 | tsense_2t | 1567 | 1459 | 145.8 x 10.0 | one row |
 
-Part of the gain in every cell is the spacing between units, now 0.4 um between diffusions, and rows of one well abutting. With the native devices of W 10 and L 4 that the 2-T element will use, tsense_2t drew 2188 um2 and passed DRC, LVS and PEX, tried with the sizes file edited by hand.
+Part of the gain in every cell is the spacing between units, now 0.4 um between diffusions, and rows of one well abutting. At the committed sizes (27 native 5/4 um units and two dummies) tsense_2t is 1509 um2.

@@ -94,12 +94,12 @@ The miss is listed (delay mismatch listed_misses in the spec, miss:mismatch-code
 
 ## Second simulation
 
-tests/tool/mismatch_signoff.tcl (`make mismatch-test`, part of `make test` after the layouts) compares the predicted sigma of VPTAT and VCTAT at tt, 1.8 V and 5 C with 30 fixed-seed samples of `signoff sim`. VPTAT runs on the drawn and extracted cells (the ptat bench). The CTAT cell has no layout yet, so VCTAT runs on the schematics of the current source and the CTAT cell through signoff/tsense_mismatch.toml and benches/ctat_mismatch.sp.
+tests/tool/mismatch_signoff.tcl (`make mismatch-test`, part of `make test` after the layouts) compares the predicted sigma of VPTAT and VCTAT at tt, 1.8 V and 5 C with 30 fixed-seed samples of `signoff sim`. Both run on the drawn and extracted cells, VPTAT through the ptat bench and VCTAT through the ctat bench (CTAT generator and 2-T element). The figures are from `make mismatch-test` at commit 928037e. Before tsense_ctat was drawn, VCTAT ran on the schematics and gave 13.70 mV.
 
 | Figure | Predicted | signoff sim, 30 samples | Limit | Result |
 |---|---|---|---|---|
-| sigma of VPTAT | 4.53 mV | 4.49 mV | 25 percent | met (0.9 percent) |
-| sigma of VCTAT | 12.82 mV | 13.70 mV | 25 percent | met (6.4 percent) |
+| sigma of VPTAT | 4.53 mV | 4.57 mV | 25 percent | met (0.9 percent) |
+| sigma of VCTAT | 12.82 mV | 11.30 mV | 25 percent | met (13.4 percent) |
 
 Thirty samples give the sigma within about 13 percent (one standard error), so the 25 percent limit is about two standard errors. The Tx sigma itself is compared with samples only on the transfer bench (trim2_error_mc), which comes with tsense_top.
 
