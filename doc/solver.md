@@ -25,7 +25,7 @@ Gate voltages come from the table too: the gate-source voltage at the device's i
 
 In a chain of N stages, stage 1's A carries the feeds of stages 1 and 2, B is the diode on feed 1. From stage 2 on, A is the diode on its own feed and B the follower whose node carries its load less the next stage's feed. The PTAT bulks sit on VSS, so its B devices have the body effect of their whole source potential. The CTAT stages have their own wells, tied to A's source, so only B sees a source-bulk voltage, the stage's own drop (finding R2 of the design review).
 
-The 2-T element follows eq. 5 of the 2-T reference with body effect, on the kit's thick-oxide native nfet (R34). M1 has its gate on VSS and its source on vout, so its current is read from the native tables at Vgs = -vout and vsb = vout, with the drain shift of its Vds of VDD - vout. M2 is a diode whose Vds is the output itself, tens of millivolts and well under the tables' Vds, so its weak-inversion current is the table's at Vgs = vout times 1 - exp(-vout / VT). The output is where both currents meet, found by bisection. Without the drain term vout would be about (m eta / (m + eta)) VT ln(S1/S2); the term raises it, and with equal devices it alone gives 13 mV at 5 C. The element's current must stay 100 times or more over the model's floor (the floor table of the extractor) at every corner, temperature and supply, or the tool stops naming M2, the corner and both currents. On nfet_g5v0d10v5 the pair carried 0.14 pA against a floor near 0.5 pA, and ngspice read 0.16 mV where the solver gave 70 mV.
+The 2-T element follows eq. 5 of the 2-T reference with body effect, on the kit's thick-oxide native nfet (R34). M1 has its gate on VSS and its source on vout, so its current is read from the native tables at Vgs = -vout and vsb = vout, with the drain shift of its Vds of VDD - vout. M2 is a diode whose Vds is the output itself, tens of millivolts and well under the tables' Vds, so its weak-inversion current is the table's at Vgs = vout times 1 - exp(-vout / VT). The output is where both currents meet, found by bisection. Without the drain term vout would be about (m eta / (m + eta)) VT ln(S1/S2); the term raises it, and with equal devices it alone gives 13 mV at 5 C. The element's current must stay 100 times or more over the model's floor (the floor table of the extractor) at every corner, bench temperature and supply, or the tool stops naming M2, the corner and both currents. On nfet_g5v0d10v5 the pair carried 0.14 pA against a floor near 0.5 pA, and ngspice read 0.16 mV where the solver gave 70 mV.
 
 ## Sizing
 
