@@ -711,6 +711,50 @@ test size-rows-1 {a current source without sense diodes has no rows} -body {
     failure {size::rows $sizes}
 } -result {tsense_bias: no sense diode MS7 to place}
 
+# the committed CTAT and 2-T sizes
+proc committed_cell {cell} {
+    dict get [size::read_sizes [file join $::root spice sizes.tcl]] sizes $cell
+}
+
+test size-rows-2 {each CTAT stage's rows sit on its A device's source, loads and sinks after them} -body {
+    set rows [size::ctat_rows [committed_cell tsense_ctat]]
+    list [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 2}] \
+        [lsearch -all [join [lmap row [lrange $rows 0 1] {lindex $row 1}]] MC1]
+} -result {{pfet pfet pfet pfet pfet pfet pfet nfet} {VDD VDD c1 c1 c2 c2 {} {}} 13}
+
+test size-rows-3 {a B device in another well than its A device stops with both names} -body {
+    set devices [committed_cell tsense_ctat]
+    dict set devices MC4 {pfet 5 0.5 48 {VSS h2 c2 VDD}}
+    failure {size::ctat_rows $devices}
+} -result {tsense_ctat: MC4's well is not MC3's (c1), and a stage shares one well}
+
+test size-rows-4 {the 2-T rows hold every unit of M1 and M2 about one centre, on the native device} -body {
+    set rows [dict get [size::rows [dict get [size::read_sizes [file join $root spice sizes.tcl]] sizes]] tsense_2t]
+    set names [lindex $rows 0 1]
+    list [llength $rows] [lindex $rows 0 0] [llength [lsearch -all $names M1]] [lsearch -all $names M2] [llength $names]
+} -result {1 nvt 26 14 29}
+
+# render.tcl on a copy of spice/, its sizes edited
+proc render_copy {name edit} {
+    set folder [file join [scratch $name] spice]
+    file mkdir $folder
+    file copy -force [file join $::root spice render.tcl] $folder
+    write_file [file join $folder sizes.tcl] [string map $edit [read_file [file join $::root spice sizes.tcl]]]
+    set status [catch {exec tclsh [file join $folder render.tcl] [file join $folder out] tsense_ctat 2>@1} output]
+    list $status $output $folder
+}
+
+test size-render-1 {the CTAT dummies take their row's well net} -body {
+    lassign [render_copy size-render-1 {}] status output folder
+    set text [read_file [file join $folder out tsense_ctat.spice]]
+    list $status [llength [regexp -all -inline -line {^XD\d+ c1 c1 c1 c1 } $text]] [llength [regexp -all -inline -line {^XD\d+ c2 c2 c2 c2 } $text]]
+} -result {0 4 4}
+
+test size-render-2 {a device whose body is not its row's well net stops with its name} -body {
+    lassign [render_copy size-render-2 {{MC4   {pfet 5 0.5 48 {VSS h2 c2 c1}}} {MC4   {pfet 5 0.5 48 {VSS h2 c2 VDD}}}}] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {render: tsense_ctat: MC4's body is not c1, the well net of its row}}
+
 # Tables missing or garbled
 
 proc table_copy {name} {
