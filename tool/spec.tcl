@@ -413,6 +413,9 @@ proc spec::check {spec} {
     if {$from < 0} {
         fail "extract vsb_v" "$from V would forward-bias the source junction"
     }
+    if {$from > 0} {
+        fail "extract vsb_v" "the sweep starts at $from V, but every source on its bulk and the model's floor are read at 0 V"
+    }
     set reference [lindex [dict get $extract vds_v] 0]
     if {$to + $reference > [dict get $spec supply_v] + 1e-9} {
         fail "extract vsb_v" "source-bulk $to V plus vds_v $reference V is above supply_v [dict get $spec supply_v] V"

@@ -49,6 +49,10 @@ foreach path {{corners ss cap} {stages ctat} {unit nfet w_um} {buffer pfet} {buf
     } -result "key '[join $path]': missing"
 }
 
+test spec-vsb-start-1 {a source-bulk sweep that does not start at 0 V fails} -body {
+    verdict [edited {{extract vsb_v} {0.1 1.2 0.1}}]
+} -result {key 'extract vsb_v': the sweep starts at 0.1 V, but every source on its bulk and the model's floor are read at 0 V}
+
 test spec-native-1 {the size block without a native unit fails} -body {
     verdict [edited {} {{unit nvt}}]
 } -result {key 'unit nvt': missing, and the 2-T element of the size block is sized on the native nfet}
