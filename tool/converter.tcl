@@ -21,8 +21,19 @@ namespace eval converter {
     # samples per converter period of the node A waveform
     variable wave_steps 400
 
+    # cascode sources, diode gates and ramp points are solved to this (V),
+    # over the tables' 0.1 mV grid of source-bulk voltage
+    variable cascode_tolerance 5e-5
+
     # loaded switch tables and the switch sizes they hold, keyed by file
     variable switches {}
+
+    # how far past its ends a switch table is read along its end segment
+    # (V): none at the nominal supply; at the other supplies, where the
+    # table's phases of 1.8 V are themselves a reach, the headroom checks
+    # read it 0.1 V further
+    variable reach 0.0
+    variable off_supply_reach 0.1
     variable sizes_measured {}
 }
 
@@ -40,11 +51,18 @@ proc converter::names {path} {
 }
 
 # Device names of the switched converter of a path. PTAT: the copy MD1, the
-# mirror MD2 (diode) and MD3. CTAT: the copy MD6, its bias MD9, the pass MD7,
-# the mirror copy MD8 and the sink MD10 that takes MD6's bias back out of
-# the ramp. Both: the switches to node A and to VSS, the switched and the
-# smoothing capacitor, the ramp capacitor, the precharge switch with the
-# inverter that drives it from st, and the buffer's two stages.
+# mirror MD2 (diode) and MD3, their cascodes MD4 and MD5, and the cascode
+# line: the diode MD11 under the resistor RKP, the sink MD12. CTAT: the copy
+# MD6, its bias MD9, the pass MD7, the mirror copy MD8 and the sink MD10
+# that takes MD6's bias back out of the ramp; MD13 the cascode of MD8,
+# MD14 and MD15 those of MD9 and MD10; the NMOS cascode line (feed MD17,
+# diode MD16 over the resistor RKC) and the line that holds MD8's drain at
+# node A (feed MD19, MD18 a copy of MD6 on h3, diode MD20, sink MD21). Both:
+# the swap switches MX (1 to 4 of each mirror pair, MXC5 to MXC8 of MD9 and
+# MD10) and the inverter that drives them from sw, the switches to node A and to
+# VSS, the switched and the smoothing capacitor, the ramp capacitor, the
+# precharge switch with the inverter that drives it from st, and the
+# buffer's two stages.
 proc converter::switched_names {path} {
     set tag [string toupper $path]
     set names [dict create \
@@ -52,16 +70,41 @@ proc converter::switched_names {path} {
         switched CW$tag smoothing CA$tag capacitor C$path \
         precharge MQ$tag st_high MI${tag}1 st_low MI${tag}2 \
         input MB$tag starve MS$tag out_high MO${tag}1 out_low MO${tag}2]
+    foreach index {1 2 3 4} {
+        dict set names swap$index MX$tag$index
+    }
     if {$path eq "p"} {
+        dict set names swap_high MXP5
+        dict set names swap_low MXP6
         dict set names copy MD1
         dict set names diode MD2
         dict set names mirror MD3
+        dict set names diode_cascode MD4
+        dict set names mirror_cascode MD5
+        dict set names line_diode MD11
+        dict set names line_sink MD12
+        dict set names line_resistor RKP
     } else {
         dict set names copy MD6
         dict set names bias MD9
         dict set names pass MD7
         dict set names mirror MD8
         dict set names sink MD10
+        dict set names mirror_cascode MD13
+        dict set names bias_cascode MD14
+        dict set names sink_cascode MD15
+        dict set names line_diode MD16
+        dict set names line_feed MD17
+        dict set names line_resistor RKC
+        dict set names replica MD18
+        dict set names replica_feed MD19
+        dict set names replica_diode MD20
+        dict set names replica_sink MD21
+        foreach index {5 6 7 8} {
+            dict set names swap$index MXC$index
+        }
+        dict set names swap_high MXC9
+        dict set names swap_low MXC10
         dict set names phase_high MI${tag}3
         dict set names phase_low MI${tag}4
         dict set names zero_resistor RZ$tag
@@ -267,16 +310,118 @@ proc converter::sink_current {folder type l corner temp unit units vds vds_refer
     return [expr {$full * (1.0 - exp(-max($vds, 0.0) / $vt)) / (1.0 - exp(-$vds_reference / $vt))}]
 }
 
+# Source of a cascode on its gate line at a current: a pfet's source sits
+# its source-gate voltage above the gate, an nfet's its gate-source voltage
+# below, each with the body effect at its own source and the drain shift
+# at its own Vds
+proc converter::cascode_source {folder type l corner temp gate current units bulk drain} {
+    set sign [expr {$type eq "pfet" ? 1.0 : -1.0}]
+    set vgs [fixed_point [list apply {{folder type l corner temp gate current units bulk drain sign vgs} {
+        set source [expr {$gate + $sign * $vgs}]
+        set vsb [expr {max(0.0, $sign * ($bulk - $source))}]
+        set vds [expr {$sign * ($source - $drain)}]
+        return [dict get [converter::small_signal $folder $type $l $corner $temp $vsb $current $units $vds] vgs]
+    }} $folder $type $l $corner $temp $gate $current $units $bulk $drain $sign]]
+    return [expr {$gate + $sign * $vgs}]
+}
+
+# Gate of a diode-connected device whose source sits at source: a pfet's
+# gate its source-gate voltage under the source, an nfet's above
+proc converter::diode_gate {folder type l corner temp source current units bulk} {
+    set vsb [expr {$type eq "pfet" ? max(0.0, $bulk - $source) : max(0.0, $source - $bulk)}]
+    set vgs [fixed_point [list apply {{folder type l corner temp vsb current units vgs} {
+        return [dict get [converter::small_signal $folder $type $l $corner $temp $vsb $current $units $vgs] vgs]
+    }} $folder $type $l $corner $temp $vsb $current $units]]
+    return [expr {$type eq "pfet" ? $source - $vgs : $source + $vgs}]
+}
+
+# x = F(x) by the secant method on F(x) - x from 0.8 V, for the
+# gate-source voltages above
+proc converter::fixed_point {command} {
+    variable cascode_tolerance
+    set x0 0.8
+    set f0 [expr {[{*}$command $x0] - $x0}]
+    set x1 [expr {$x0 + $f0}]
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set f1 [expr {[{*}$command $x1] - $x1}]
+        if {abs($f1) < $cascode_tolerance} {
+            return $x1
+        }
+        set x2 [expr {$f1 == $f0 ? $x1 + $f1 : $x1 - $f1 * ($x1 - $x0) / ($f1 - $f0)}]
+        lassign [list $x1 $f1 $x2] x0 f0 x1
+    }
+    fail [format "a gate-source voltage did not settle (%.4g V left)" $f1]
+}
+
+# Resistance of an xhigh_po size at a corner and temperature (ohm)
+proc converter::resistor_value {folder corner temp size} {
+    return [solve::resistance [solve::table $folder xhigh_po "" $corner] $temp [lindex $size 1] [resistor_length $size]]
+}
+
+# Cascode line of a PMOS pair: the sink on vbn draws the line current
+# through the resistor from VDD to k and the diode from k to the line, so
+# a cascode at the diode's current density has its source I R under VDD
+proc converter::pmos_line {folder corner temp vdd bias diode sink resistor} {
+    set resistance [resistor_value $folder $corner $temp $resistor]
+    set gate [expr {$vdd - 1.2}]
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set current [sink_current $folder [lindex $sink 0] [lindex $sink 2] $corner $temp [dict get $bias nunit] \
+            [solve::effective $sink] $gate [dict get $bias vbn]]
+        set top [expr {$vdd - $current * $resistance}]
+        set next [diode_gate $folder [lindex $diode 0] [lindex $diode 2] $corner $temp $top $current [solve::effective $diode] $vdd]
+        set moved [expr {abs($next - $gate)}]
+        set gate $next
+        if {$moved < 1e-7} {
+            break
+        }
+    }
+    return [dict create gate $gate current $current top $top resistance $resistance]
+}
+
+# Cascode line of an NMOS pair: the feed on vbp drives the line current
+# through the diode from the line to k and the resistor from k to VSS, so
+# a cascode at the diode's current density has its source I R over VSS
+proc converter::nmos_line {folder corner temp vdd bias feed diode resistor} {
+    set resistance [resistor_value $folder $corner $temp $resistor]
+    set gate 0.9
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set current [sink_current $folder [lindex $feed 0] [lindex $feed 2] $corner $temp [dict get $bias punit] \
+            [solve::effective $feed] [expr {$vdd - $gate}] [expr {$vdd - [dict get $bias vbp]}]]
+        set top [expr {$current * $resistance}]
+        set next [diode_gate $folder [lindex $diode 0] [lindex $diode 2] $corner $temp $top $current [solve::effective $diode] 0.0]
+        set moved [expr {abs($next - $gate)}]
+        set gate $next
+        if {$moved < 1e-7} {
+            break
+        }
+    }
+    return [dict create gate $gate current $current top $top resistance $resistance]
+}
+
+# Drain capacitance that a swap carries from one node of a pair to the
+# other: the device's own drain and the diffusion of its two switches,
+# taken from the gate table's unit scaled to the switch's width (F)
+proc converter::swap_capacitance {folder corner device switches} {
+    lassign $device type w l
+    set capacitance [expr {[solve::effective $device] * [delay::terminal_capacitance $folder $corner $type $l cdd_ff]}]
+    foreach switch $switches {
+        lassign $switch type w l
+        set capacitance [expr {$capacitance + [solve::effective $switch] * [delay::terminal_capacitance $folder $corner $type $l cdd_ff]}]
+    }
+    return $capacitance
+}
+
 # Charge per cycle of the switched node from node A at v: the capacitor and
 # what the switches take (their junction and overlap capacitance and the
 # channel charge they inject), from the switch table of the pass switch type
 proc converter::charge {folder corner device temp v capacitance} {
     variable switches
+    variable reach
     set path [switch_table::path $folder $corner]
     if {![dict exists $switches $path]} {
         dict set switches $path [switch_table::load $path]
     }
-    return [expr {$capacitance * $v + [switch_table::charge [dict get $switches $path] $device $temp $v]}]
+    return [expr {$capacitance * $v + [switch_table::charge [dict get $switches $path] $device $temp $v $reach]}]
 }
 
 # The switch table must hold the pass switch at its drawn size
@@ -680,20 +825,32 @@ proc converter::copy_path {context} {
     set reference_ic [expr {$reference / ($reference_units * [lindex [solve::points $table $temp $vptat] 0 5])}]
     set reference_shift [solve::drain_shift $folder nfet $l $corner $temp $reference_ic [expr {$vdd - $vptat}]]
     set reference_eta [lindex [solve::operating $table $temp $vptat $reference $reference_units] 1]
+    # MD2 works through its cascode MD4 and MD3 through MD5, both on vcp,
+    # so both drains sit I R under VDD; MD1 sinks from MD2's gate line d
+    set diode_cascode [device $devices [dict get $names diode_cascode] "diode cascode"]
+    set mirror_cascode [device $devices [dict get $names mirror_cascode] "mirror cascode"]
+    set line_diode [device $devices [dict get $names line_diode] "cascode line diode"]
+    set guard_line [pmos_line $folder $corner $temp $vdd $bias $line_diode \
+        [device $devices [dict get $names line_sink] "cascode line sink"] \
+        [device $devices [dict get $names line_resistor] "cascode line resistor"]]
+    set vcp [dict get $guard_line gate]
+    set upper [expr {$vdd - 0.2}]
     set node $vptat
     set current [expr {$frequency * [charge $folder $corner $pass_type $temp $node $switched]}]
-    set diode_vds 1.0
     for {set pass_count 0} {$pass_count < 40} {incr pass_count} {
-        set diode_vds [dict get [small_signal $folder [lindex $diode 0] [lindex $diode 2] $corner $temp 0.0 \
-            $current [solve::effective $diode] $diode_vds] vgs]
-        set drain [expr {$vdd - $diode_vds}]
+        set diode_vgs [dict get [small_signal $folder [lindex $diode 0] [lindex $diode 2] $corner $temp 0.0 \
+            $current [solve::effective $diode] [expr {$vdd - $upper}]] vgs]
+        set drain [expr {$vdd - $diode_vgs}]
+        set next_upper [cascode_source $folder [lindex $diode_cascode 0] [lindex $diode_cascode 2] $corner $temp \
+            $vcp $current [solve::effective $diode_cascode] $vdd $drain]
         set shift [expr {[solve::drain_shift $folder nfet $l $corner $temp $reference_ic [expr {$drain - $node}]] - $reference_shift}]
         set start [expr {$reference * $units / $reference_units * exp(-$shift / ($reference_eta * $vt))}]
         set next_node [expr {$vptat + [move $table $temp $vptat $start $units $current]}]
         set next [expr {$frequency * [charge $folder $corner $pass_type $temp $next_node $switched]}]
-        set converged [expr {abs($next - $current) < 1e-7 * $current && abs($next_node - $node) < 1e-7}]
+        set converged [expr {abs($next - $current) < 1e-7 * $current && abs($next_node - $node) < 1e-7 && abs($next_upper - $upper) < 1e-7}]
         set current $next
         set node $next_node
+        set upper $next_upper
         if {$converged} {
             break
         }
@@ -706,14 +863,23 @@ proc converter::copy_path {context} {
     set current [expr {$frequency * [charge $folder $corner $pass_type $temp $sampled $switched]}]
 
     set figures [small_signal $folder nfet $l $corner $temp $mean $current $units [expr {$drain - $mean}]]
+    set swap {}
+    if {[dict get $settings mirror_swap]} {
+        set swap [dict create frequency $frequency position $upper capacitance [swap_capacitance $folder $corner $diode \
+            [list [device $devices [dict get $names swap1] "swap switch"] [device $devices [dict get $names swap3] "swap switch"]]]]
+    }
     return [dict create kind switched vin $vptat gate $gate current $current node $mean \
         sampled $sampled ripple [expr {$start - $low}] high $start drain $drain \
         frequency $frequency switched $switched smoothing $smoothing node_capacitance $node_capacitance ic [dict get $figures ic] \
-        transconductance [dict get $figures gs] \
-        vds [dict create [dict get $names copy] [expr {$drain - $start}]] \
+        transconductance [dict get $figures gs] upper $upper guard_line $guard_line lines [dict get $guard_line current] \
+        vds [dict create [dict get $names copy] [expr {$drain - $start}] [dict get $names diode] [expr {$vdd - $upper}] \
+            [dict get $names diode_cascode] [expr {$upper - $drain}] [dict get $names line_sink] $vcp] \
         ramp [dict create type [lindex $mirror 0] l [lindex $mirror 2] current $current \
             units [solve::effective $diode] ratio [expr {double([lindex $mirror 3]) / [lindex $diode 3]}] \
-            reference $diode_vds sink {}]]
+            reference [expr {$vdd - $upper}] \
+            cascode [dict create type [lindex $mirror_cascode 0] l [lindex $mirror_cascode 2] \
+                units [solve::effective $mirror_cascode] gate $vcp bulk $vdd] \
+            swap $swap sink {}]]
 }
 
 # Flipped follower of the CTAT path. MD6 is MC6's unit on h3 in a well on
@@ -723,6 +889,7 @@ proc converter::copy_path {context} {
 # the switched capacitor's current and the bias, MD8 copies MD7 onto the
 # ramp and MD10 takes the bias's copy back out of it.
 proc converter::follower_path {context} {
+    variable cascode_tolerance
     dict with context {}
     set names [switched_names c]
     set chain [dict get $point ctat]
@@ -777,19 +944,33 @@ proc converter::follower_path {context} {
     # the line also holds the drains of MD6 and MD9, and node A the sources
     # of MD6 and the drain of MD7 for the loop. Phase 1 pulls node A down
     # far enough to cut MD6 off, so the sharing sees the capacitors alone.
+    # MD9 reaches x through its cascode MD14, MD10 reaches y through MD15,
+    # both on vcn; MD8 reaches the ramp through MD13 on vcc
+    set bias_cascode [device $devices [dict get $names bias_cascode] "bias cascode"]
+    set sink_cascode [device $devices [dict get $names sink_cascode] "sink cascode"]
+    set mirror_cascode [device $devices [dict get $names mirror_cascode] "mirror cascode"]
+    set guard_line [nmos_line $folder $corner $temp $vdd $bias \
+        [device $devices [dict get $names line_feed] "cascode line feed"] \
+        [device $devices [dict get $names line_diode] "cascode line diode"] \
+        [device $devices [dict get $names line_resistor] "cascode line resistor"]]
+    set vcn [dict get $guard_line gate]
+    set cascode_units [solve::effective $bias_cascode]
+    set cascode_l [lindex $bias_cascode 2]
     set gate_lines [expr {$gate_lines + $units * [delay::terminal_capacitance $folder $corner pfet $l cdd_ff] + \
-        [solve::effective $bias_device] * [delay::terminal_capacitance $folder $corner nfet [lindex $bias_device 2] cdd_ff]}]
+        $cascode_units * [delay::terminal_capacitance $folder $corner nfet $cascode_l cdd_ff]}]
     set node_capacitance [expr {$smoothing + $units * [delay::terminal_capacitance $folder $corner pfet $l css_ff] + \
         $feed_units * [delay::terminal_capacitance $folder $corner [lindex $feed 0] [lindex $feed 2] cdd_ff]}]
 
     set node $vctat
     set line [expr {$vdd - 0.9}]
+    set lower 0.25
     set current [expr {$frequency * [charge $folder $corner $pass_type $temp $node $switched]}]
     set tau 0.0
     set loop {}
     for {set pass_count 0} {$pass_count < 40} {incr pass_count} {
         set bias_current [sink_current $folder nfet [lindex $bias_device 2] $corner $temp $nunit \
-            [solve::effective $bias_device] $line $vbn]
+            [solve::effective $bias_device] $lower $vbn]
+        set next_lower [cascode_source $folder nfet $cascode_l $corner $temp $vcn $bias_current $cascode_units 0.0 $line]
         set shift [expr {[solve::drain_shift $folder pfet $l $corner $temp $reference_ic [expr {$node - $line}]] - $reference_shift}]
         set start [expr {$reference * $units / $reference_units * exp(-$shift / ($eta * $vt))}]
         set regulated [expr {$vctat - [move $table $temp $vsb $start $units $bias_current]}]
@@ -805,11 +986,16 @@ proc converter::follower_path {context} {
         set total [expr {$current + $bias_current}]
         set pass_figures [small_signal $folder [lindex $feed 0] [lindex $feed 2] $corner $temp 0.0 $total $feed_units [expr {$vdd - $node}]]
         set copy_figures [small_signal $folder pfet $l $corner $temp [expr {$well - $regulated}] $bias_current $units [expr {$node - $line}]]
-        set bias_figures [small_signal $folder nfet [lindex $bias_device 2] $corner $temp 0.0 $bias_current [solve::effective $bias_device] $line]
+        set bias_figures [small_signal $folder nfet [lindex $bias_device 2] $corner $temp 0.0 $bias_current [solve::effective $bias_device] $next_lower]
+        set cascode_figures [small_signal $folder nfet $cascode_l $corner $temp $next_lower $bias_current $cascode_units [expr {$line - $next_lower}]]
+        # the cascode divides MD9's output conductance by its own gain
+        set gds9 [dict get $bias_figures gds]
+        set gds14 [dict get $cascode_figures gds]
+        set cascoded [expr {$gds9 * $gds14 / ([dict get $cascode_figures gs] + $gds14 + $gds9)}]
         set loop [dict create gm7 [dict get $pass_figures gm] gds7 [dict get $pass_figures gds] \
             gs6 [dict get $copy_figures gs] gds6 [dict get $copy_figures gds] \
             ga [expr {$frequency * $effective + [dict get $pass_figures gds] + [dict get $copy_figures gs] + [dict get $copy_figures gds]}] \
-            ca $node_capacitance gx [expr {[dict get $copy_figures gds] + [dict get $bias_figures gds]}] \
+            ca $node_capacitance gx [expr {[dict get $copy_figures gds] + $cascoded}] \
             cx $gate_lines cz $zero_c rz $zero_r]
         set phase_loop [dict replace $loop ca [expr {$node_capacitance + $effective}]]
         set tau [expr {1.0 / [slowest_decay $phase_loop]}]
@@ -818,15 +1004,69 @@ proc converter::follower_path {context} {
         set next [expr {$frequency * [charge $folder $corner $pass_type $temp $sampled $switched]}]
         set vsd [dict get [small_signal $folder [lindex $feed 0] [lindex $feed 2] $corner $temp 0.0 $total $feed_units [expr {$vdd - $plateau}]] vgs]
         set next_line [expr {$vdd - $vsd}]
-        set converged [expr {abs($next - $current) < 1e-7 * $current && abs($plateau - $node) < 1e-7 && abs($next_line - $line) < 1e-7}]
+        set converged [expr {abs($next - $current) < 1e-7 * $current && abs($plateau - $node) < 1e-7 && \
+            abs($next_line - $line) < 1e-7 && abs($next_lower - $lower) < 1e-7}]
         set current $next
         set node $plateau
         set line $next_line
+        set lower $next_lower
         if {$converged} {
             break
         }
     }
     set total [expr {$current + $bias_current}]
+
+    # MD18, a copy of MD6 on h3 in a well on c2 with its drain on VSS, fed
+    # by MD19 less what MD21 sinks through the diode MD20: its source r sits
+    # where node A does, and MD13 at MD20's density holds MD8's drain there
+    set replica [device $devices [dict get $names replica] "node A replica"]
+    set replica_feed [device $devices [dict get $names replica_feed] "replica feed"]
+    set replica_diode [device $devices [dict get $names replica_diode] "replica diode"]
+    set replica_sink [device $devices [dict get $names replica_sink] "replica sink"]
+    if {[lindex $replica 2] != [lindex $mc6 2] || [lindex $replica 0] ne [lindex $mc6 0]} {
+        fail "[dict get $names replica]: [lindex $replica 0] of L [lindex $replica 2] um is not a copy of $follower ([lindex $mc6 0] of L [lindex $mc6 2] um)"
+    }
+    set replica_units [solve::effective $replica]
+    set copy_of_a $node
+    set held [expr {$node - 0.9}]
+    for {set pass_count 0} {$pass_count < 40} {incr pass_count} {
+        set feed_current [sink_current $folder pfet [lindex $replica_feed 2] $corner $temp [dict get $bias punit] \
+            [solve::effective $replica_feed] [expr {$vdd - $copy_of_a}] [expr {$vdd - [dict get $bias vbp]}]]
+        set held_current [sink_current $folder nfet [lindex $replica_sink 2] $corner $temp $nunit \
+            [solve::effective $replica_sink] $held $vbn]
+        set replica_current [expr {$feed_current - $held_current}]
+        if {$replica_current <= 0} {
+            fail [format "%s: its feed %s (%.3g A) does not cover the sink %s (%.3g A) at %s %g C" [dict get $names replica] \
+                [dict get $names replica_feed] $feed_current [dict get $names replica_sink] $held_current $corner $temp]
+        }
+        set shift [expr {[solve::drain_shift $folder pfet $l $corner $temp $reference_ic $copy_of_a] - $reference_shift}]
+        set replica_start [expr {$reference * $replica_units / $reference_units * exp(-$shift / ($eta * $vt))}]
+        set next_copy [expr {$vctat - [move $table $temp $vsb $replica_start $replica_units $replica_current]}]
+        if {$well - $next_copy < 1e-4} {
+            fail [format "%s: its source at %.4f V would sit at or above its well c2 (%.4f V) at %s %g C" \
+                [dict get $names replica] $next_copy $well $corner $temp]
+        }
+        set next_held [diode_gate $folder [lindex $replica_diode 0] [lindex $replica_diode 2] $corner $temp \
+            $next_copy $held_current [solve::effective $replica_diode] $vdd]
+        set converged [expr {abs($next_copy - $copy_of_a) < $cascode_tolerance && abs($next_held - $held) < $cascode_tolerance}]
+        set copy_of_a $next_copy
+        set held $next_held
+        if {$converged} {
+            break
+        }
+    }
+
+    # node A where the swap comes, in the gap before phase 2
+    set swap_time [expr {$phase + 0.5 * $period / [dict get $settings clock_division]}]
+    set swap_node [expr {$node - $drop * exp(-$swap_time / $tau)}]
+    set swap {}
+    set swap_sink {}
+    if {[dict get $settings mirror_swap]} {
+        set swap [dict create frequency $frequency position $swap_node capacitance [swap_capacitance $folder $corner $feed \
+            [list [device $devices [dict get $names swap1] "swap switch"] [device $devices [dict get $names swap3] "swap switch"]]]]
+        set swap_sink [dict create frequency $frequency position $lower capacitance [swap_capacitance $folder $corner $bias_device \
+            [list [device $devices [dict get $names swap5] "swap switch"] [device $devices [dict get $names swap7] "swap switch"]]]]
+    }
     lassign [loop $loop] margin crossing slowest
     lassign [loop $phase_loop] phase_margin phase_crossing phase_slowest
     set sink_units [solve::effective $sink]
@@ -838,12 +1078,23 @@ proc converter::follower_path {context} {
         settle [expr {1.0 / min($slowest, $phase_slowest)}] \
         overshoot [expr {max([overshoot $loop], [overshoot $phase_loop])}] loop $loop \
         transconductance [dict get $copy_figures gs] line_capacitance [expr {$gate_lines + $zero_c}] \
+        guard_line $guard_line lower $lower copy_of_a $copy_of_a held $held swap_node $swap_node \
+        replica [dict create current $replica_current sink $held_current feed $feed_current] \
+        lines [expr {[dict get $guard_line current] + $feed_current}] \
         vds [dict create [dict get $names copy] [expr {$node - $drop - $line}] \
-            [dict get $names pass] [expr {$vdd - $node}] [dict get $names bias] $line] \
+            [dict get $names pass] [expr {$vdd - $node}] [dict get $names bias] $lower \
+            [dict get $names bias_cascode] [expr {$line - $lower}] \
+            [dict get $names line_feed] [expr {$vdd - $vcn}] \
+            [dict get $names replica_feed] [expr {$vdd - $copy_of_a}] [dict get $names replica_sink] $held] \
         ramp [dict create type [lindex $mirror 0] l [lindex $mirror 2] current $total \
             units $feed_units ratio [expr {double([lindex $mirror 3]) / [lindex $feed 3]}] \
             reference [expr {$vdd - $node}] \
-            sink [dict create l [lindex $sink 2] unit $nunit units $sink_units reference $vbn]]]
+            cascode [dict create type [lindex $mirror_cascode 0] l [lindex $mirror_cascode 2] \
+                units [solve::effective $mirror_cascode] gate $held bulk $vdd] \
+            swap $swap \
+            sink [dict create l [lindex $sink 2] unit $nunit units $sink_units reference $vbn \
+                cascode [dict create type nfet l [lindex $sink_cascode 2] units [solve::effective $sink_cascode] gate $vcn] \
+                swap $swap_sink]]]
 }
 
 proc converter::slowest_decay {figures} {
@@ -855,14 +1106,60 @@ proc converter::slowest_decay {figures} {
     return $rate
 }
 
-# Current into the ramp node at ramp voltage v: the mirror output at its
-# drain voltage, less the sink that takes the bias's copy back out
-proc converter::ramp_current {law folder corner temp vdd v} {
+# The ramp node at ramp voltage v: the mirror output at its drain, the
+# cascode's source, less the sink that takes the bias's copy back out
+# (through its own cascode), with each swap's charge. A swap lifts a
+# device's drain from the diode side to the output side: the output side
+# gets C (position - source) per swap, and the diode side gives as much,
+# which its device's copy hands on, so the ramp gets twice that at the swap
+# rate. Returns {current source sink_source}.
+proc converter::ramp_point {law folder corner temp vdd v} {
+    variable cascode_tolerance
     dict with law {}
-    set out [mirrored $folder $type $l $corner $temp $current $units $ratio [expr {$vdd - $v}] $reference]
-    if {[llength $sink]} {
-        set out [expr {$out - [sink_current $folder nfet [dict get $sink l] $corner $temp \
-            [dict get $sink unit] [dict get $sink units] $v [dict get $sink reference]]}]
+    set source [expr {[dict get $cascode gate] + ([dict get $cascode type] eq "pfet" ? 0.9 : -0.9)}]
+    set lower ""
+    set net 0.0
+    for {set pass 0} {$pass < 40} {incr pass} {
+        set out [mirrored $folder $type $l $corner $temp $current $units $ratio [expr {$vdd - $source}] $reference]
+        if {[llength $swap]} {
+            set out [expr {$out + 2.0 * [dict get $swap capacitance] * [dict get $swap frequency] * ([dict get $swap position] - $source)}]
+        }
+        if {[llength $sink]} {
+            set guard [dict get $sink cascode]
+            set taken 0.0
+            set lower [expr {[dict get $guard gate] - 0.6}]
+            for {set inner 0} {$inner < 30} {incr inner} {
+                set taken [sink_current $folder nfet [dict get $sink l] $corner $temp \
+                    [dict get $sink unit] [dict get $sink units] $lower [dict get $sink reference]]
+                set next [cascode_source $folder nfet [dict get $guard l] $corner $temp [dict get $guard gate] $taken \
+                    [dict get $guard units] 0.0 $source]
+                set moved [expr {abs($next - $lower)}]
+                set lower $next
+                if {$moved < $cascode_tolerance} {
+                    break
+                }
+            }
+            set out [expr {$out - $taken}]
+            set pair [dict get $sink swap]
+            if {[llength $pair]} {
+                set out [expr {$out + 2.0 * [dict get $pair capacitance] * [dict get $pair frequency] * ([dict get $pair position] - $lower)}]
+            }
+        }
+        if {$out <= 0} {
+            return [list $out $source $lower]
+        }
+        set next [cascode_source $folder [dict get $cascode type] [dict get $cascode l] $corner $temp [dict get $cascode gate] \
+            $out [dict get $cascode units] [dict get $cascode bulk] $v]
+        set moved [expr {abs($next - $source) + abs($out - $net) / $out}]
+        set source $next
+        set net $out
+        if {$moved < $cascode_tolerance} {
+            break
+        }
     }
-    return $out
+    return [list $net $source $lower]
+}
+
+proc converter::ramp_current {law folder corner temp vdd v} {
+    return [lindex [ramp_point $law $folder $corner $temp $vdd $v] 0]
 }

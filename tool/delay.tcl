@@ -25,6 +25,14 @@ namespace eval delay {
     # the lead network is sized this far above the phase margin limit
     # (degrees), from these MIM unit counts and resistances (MOhm)
     variable margin_design 5.0
+
+    # first guess of the drop across each cascode line's resistor (V)
+    variable first_drop 0.22
+
+    # the drains of a swapped pair at most this far apart (V), and tp/tc at
+    # the sf and fs thresholds within this share at the design temperature
+    variable pair_gap 0.020
+    variable skew_limit 0.003
     variable zero_units {0 1 2 3 4 5 6 8 10 12 15 20 25 30 40}
     variable zero_mohm {1 1.5 2 3 4 5 6 8 10 12 15 20}
 }
@@ -124,7 +132,12 @@ proc delay::path {spec settings sizes folder corner temp vdd point path set} {
     set context [dict create devices $devices sizes $sizes spec $spec folder $folder \
         corner $corner temp $temp vdd $vdd point $point set $set \
         settings [converter_settings $settings]]
-    set result [converter::current $converter $path $context]
+    set converter::reach [expr {abs($vdd - [dict get $spec supply_v]) > 1e-9 ? $converter::off_supply_reach : 0.0}]
+    try {
+        set result [converter::current $converter $path $context]
+    } finally {
+        set converter::reach 0.0
+    }
     set bias [dict get $point bias]
     if {$converter eq "xhigh_po"} {
         return [resistor_path $spec $settings $devices $folder $corner $temp $vdd $bias $path $result]
@@ -174,8 +187,10 @@ proc delay::switched_path {spec settings devices folder corner temp vdd bias pat
         [dict get $bias nunit] [solve::effective $starve_size] [expr {0.5 * $vdd}] [dict get $bias vbn]]
     set vm [threshold $spec $folder $corner $temp $input $starve]
     set input_size [dict get $devices [dict get $names input]]
+    set guard [dict get $devices [dict get $names mirror_cascode]]
     set capacitance [expr {[capacitance $folder $corner [dict get $devices [dict get $names capacitor]]] + \
-        [solve::effective $input_size] * [gate_capacitance $folder $corner pfet [lindex $input_size 2]]}]
+        [solve::effective $input_size] * [gate_capacitance $folder $corner pfet [lindex $input_size 2]] + \
+        [solve::effective $guard] * [terminal_capacitance $folder $corner [lindex $guard 0] [lindex $guard 2] cdd_ff]}]
 
     # Simpson's rule over the ramp from VSS to the threshold
     set law [dict get $result ramp]
@@ -191,7 +206,8 @@ proc delay::switched_path {spec settings devices folder corner temp vdd bias pat
         set sum [expr {$sum + $weight / $current}]
     }
     set delay [expr {$capacitance * $sum * $vm / (3.0 * $ramp_steps)}]
-    set ramp_end [converter::ramp_current $law $folder $corner $temp $vdd $vm]
+    lassign [converter::ramp_point $law $folder $corner $temp $vdd 0.0] ramp_start source_start lower_start
+    lassign [converter::ramp_point $law $folder $corner $temp $vdd $vm] ramp_end source_end lower_end
     set lag [buffer_lag $folder $corner $temp $vdd $devices $path $starve [expr {$ramp_end / $capacitance}]]
     set delay [expr {$delay + $lag}]
     dict set result lag $lag
@@ -199,9 +215,37 @@ proc delay::switched_path {spec settings devices folder corner temp vdd bias pat
     dict set result starve $starve
     dict set result capacitance $capacitance
     dict set result delay $delay
-    dict set result ramp_start [converter::ramp_current $law $folder $corner $temp $vdd 0.0]
+    dict set result ramp_start $ramp_start
     dict set result ramp_end $ramp_end
-    dict set result vds [dict get $names mirror] [expr {$vdd - $vm}]
+
+    # the swaps' share of the ramp current at mid-ramp
+    set frozen [dict replace $law swap {}]
+    if {[llength [dict get $law sink]]} {
+        dict set frozen sink swap {}
+    }
+    dict set result swap_current [expr {[converter::ramp_current $law $folder $corner $temp $vdd [expr {0.5 * $vm}]] - \
+        [converter::ramp_current $frozen $folder $corner $temp $vdd [expr {0.5 * $vm}]]}]
+    dict set result source_start $source_start
+    dict set result source_end $source_end
+
+    # the mirror output and its cascode until the buffer switches; the
+    # pairs' drains over the ramp
+    dict set result vds [dict get $names mirror] [expr {$vdd - max($source_start, $source_end)}]
+    dict set result vds [dict get $names mirror_cascode] [expr {$source_end - $vm}]
+    if {$path eq "p"} {
+        set upper [dict get $result upper]
+        dict set result gaps "[dict get $names diode]/[dict get $names mirror]" \
+            [expr {abs($upper - $source_start) > abs($upper - $source_end) ? $upper - $source_start : $upper - $source_end}]
+    } else {
+        dict set result vds [dict get $names sink] [expr {min($lower_start, $lower_end)}]
+        dict set result vds [dict get $names sink_cascode] [expr {min($source_start - $lower_start, $source_end - $lower_end)}]
+        set node [dict get $result swap_node]
+        set lower [dict get $result lower]
+        dict set result gaps "[dict get $names pass]/[dict get $names mirror]" \
+            [expr {abs($node - $source_start) > abs($node - $source_end) ? $node - $source_start : $node - $source_end}]
+        dict set result gaps "[dict get $names bias]/[dict get $names sink]" \
+            [expr {abs($lower - $lower_start) > abs($lower - $lower_end) ? $lower - $lower_start : $lower - $lower_end}]
+    }
     dict set result headroom [switch_drive $folder $corner $temp $vdd $devices $path [dict get $result high]]
     return $result
 }
@@ -549,6 +593,7 @@ proc delay::design_switched {spec folder sizes} {
     lassign [switch_size $spec pfet] pw psl
     set buffer [dict get $spec buffer pfet]
     set out_n [dict get $spec buffer nfet]
+    variable first_drop
 
     # PTAT copy and its switched capacitor
     set stages [solve::stage_count $sizes tsense_ptat]
@@ -586,6 +631,24 @@ proc delay::design_switched {spec folder sizes} {
     set smoothing_p [expr {max(1, round([dict get $knobs smoothing_pf ptat] * 1e-12 / $unit_small))}]
     set smoothing_c [expr {max(1, round([dict get $knobs smoothing_pf ctat] * 1e-12 / $unit_small))}]
 
+    # cascodes and their lines: each line's diode at its cascodes' current
+    # density, its resistor for the first guess of the drop (refined by
+    # centre_lines); MD18 starts at MD6's density, MD13 at MD20's
+    set cascode_pl [dict get $knobs cascode_l_um pfet]
+    set cascode_nl [dict get $knobs cascode_l_um nfet]
+    set pl [dict get $mirror_l pfet]
+    set line_units [dict get $knobs line_units]
+    if {$line_units < 2} {
+        fail "delay switched line_units: $line_units, but the line that holds MD8's drain feeds MD18 from line_units vbp units less one vbn unit, so it needs 2 or more"
+    }
+    set line_current [expr {$line_units * [dict get $bias nunit]}]
+    set line_diode_units [expr {max(1, round($mirror_units * $line_current / $ptat_current))}]
+    set ptat_line_ohm [expr {$first_drop / $line_current}]
+    set ctat_line_ohm [expr {$first_drop / ($line_units * [dict get $bias punit])}]
+    set replica_current [expr {($line_units - 1) * [dict get $bias punit]}]
+    set replica_units [expr {max(1, round($follower_units * $replica_current / $bias_current))}]
+    set held_units [expr {max(1, round($ctat_current / [dict get $bias nunit]))}]
+
     foreach path {p c} {
         set names [converter::switched_names $path]
         set out [expr {$path eq "p" ? "outp" : "outc"}]
@@ -599,19 +662,46 @@ proc delay::design_switched {spec folder sizes} {
             [dict get $names st_high] [list pfet $pw $psl 1 {stb st VDD VDD}] \
             [dict get $names st_low] [list nfet $nw $nsl 1 {stb st VSS VSS}] \
             [dict get $names ground_switch] [list nfet $nw $nsl 1 {s phi2 VSS VSS}]]
+        # swap: with sw low each pair's first device takes the diode side
+        dict set cell [dict get $names swap_high] [list pfet $pw $psl 1 {swb sw VDD VDD}]
+        dict set cell [dict get $names swap_low] [list nfet $nw $nsl 1 {swb sw VSS VSS}]
         if {$path eq "p"} {
             dict set cell MD1 [list nfet 5 [lindex $mp4 2] $copy_units {d g2 a VSS}]
-            dict set cell MD2 [list pfet 5 $pfet_l $mirror_units {d d VDD VDD}]
-            dict set cell MD3 [list pfet 5 $pfet_l $mirror_units {ramp d VDD VDD}]
+            dict set cell MD2 [list pfet 5 $pfet_l $mirror_units {p2 d VDD VDD}]
+            dict set cell MD3 [list pfet 5 $pfet_l $mirror_units {p3 d VDD VDD}]
+            dict set cell MD4 [list pfet 5 $cascode_pl $mirror_units {d vcp e2 VDD}]
+            dict set cell MD5 [list pfet 5 $cascode_pl $mirror_units {ramp vcp e3 VDD}]
+            dict set cell MD11 [list pfet 5 $cascode_pl $line_diode_units {vcp vcp k VDD}]
+            dict set cell MD12 [list nfet 5 $nl $line_units {vcp vbn VSS VSS}]
+            dict set cell RKP [serpentine $folder $spec $ptat_line_ohm {VDD k VSS}]
+            foreach index {1 2 3 4} nets {{p2 sw e2 VDD} {p3 sw e3 VDD} {p2 swb e3 VDD} {p3 swb e2 VDD}} {
+                dict set cell [dict get $names swap$index] [list pfet $pw $psl 1 $nets]
+            }
             dict set cell [dict get $names pass_switch] [list nfet $nw $nsl 1 {a phi1 s VSS}]
             dict set cell [dict get $names switched] [list mim $small $small $ptat_switched {s VSS}]
             dict set cell [dict get $names smoothing] [list mim $small $small $smoothing_p {a VSS}]
         } else {
             dict set cell MD6 [list pfet 5 [lindex $mc6 2] $follower_units {x h3 a c2}]
-            dict set cell MD9 [list nfet 5 $nl $bias_units {x vbn VSS VSS}]
-            dict set cell MD7 [list pfet 5 $pfet_l $mirror_units {a x VDD VDD}]
-            dict set cell MD8 [list pfet 5 $pfet_l $mirror_units {ramp x VDD VDD}]
-            dict set cell MD10 [list nfet 5 $nl $bias_units {ramp vbn VSS VSS}]
+            dict set cell MD9 [list nfet 5 $nl $bias_units {p9 vbn VSS VSS}]
+            dict set cell MD7 [list pfet 5 $pfet_l $mirror_units {p7 x VDD VDD}]
+            dict set cell MD8 [list pfet 5 $pfet_l $mirror_units {p8 x VDD VDD}]
+            dict set cell MD10 [list nfet 5 $nl $bias_units {p10 vbn VSS VSS}]
+            dict set cell MD13 [list pfet 5 $cascode_pl $held_units {ramp vcc y VDD}]
+            dict set cell MD14 [list nfet 5 $cascode_nl $bias_units {x vcn n9 VSS}]
+            dict set cell MD15 [list nfet 5 $cascode_nl $bias_units {y vcn n10 VSS}]
+            dict set cell MD16 [list nfet 5 $cascode_nl $line_units {vcn vcn k VSS}]
+            dict set cell MD17 [list pfet 5 $pl $line_units {vcn vbp VDD VDD}]
+            dict set cell RKC [serpentine $folder $spec $ctat_line_ohm {k VSS VSS}]
+            dict set cell MD18 [list pfet 5 [lindex $mc6 2] $replica_units {VSS h3 r c2}]
+            dict set cell MD19 [list pfet 5 $pl $line_units {r vbp VDD VDD}]
+            dict set cell MD20 [list pfet 5 $cascode_pl 1 {vcc vcc r VDD}]
+            dict set cell MD21 [list nfet 5 $nl 1 {vcc vbn VSS VSS}]
+            foreach index {1 2 3 4} nets {{p7 sw a VDD} {p8 sw y VDD} {p7 swb y VDD} {p8 swb a VDD}} {
+                dict set cell [dict get $names swap$index] [list pfet $pw $psl 1 $nets]
+            }
+            foreach index {5 6 7 8} nets {{p9 swb n9 VSS} {p10 swb n10 VSS} {p9 sw n10 VSS} {p10 sw n9 VSS}} {
+                dict set cell [dict get $names swap$index] [list nfet $nw $nsl 1 $nets]
+            }
             dict set cell [dict get $names pass_switch] [list pfet $pw $psl 1 {a phi1b s VDD}]
             dict set cell [dict get $names phase_high] [list pfet $pw $psl 1 {phi1b phi1 VDD VDD}]
             dict set cell [dict get $names phase_low] [list nfet $nw $nsl 1 {phi1b phi1 VSS VSS}]
@@ -626,7 +716,101 @@ proc delay::design_switched {spec folder sizes} {
 
     set sizes [compensate $spec $folder $sizes]
     set sizes [trim $spec $folder $sizes $typical $design_temp $vdd]
+    set sizes [hold_node $spec $folder $sizes $typical $design_temp $vdd]
+    set sizes [centre_lines $spec $folder $sizes]
     return [list $sizes {}]
+}
+
+# xhigh_po serpentine of a resistance at tt and the middle of the range
+proc delay::serpentine {folder spec ohms nets} {
+    set resistors [solve::table $folder xhigh_po "" [size::typical $spec]]
+    set mid [size::mid_temp $spec]
+    set sheet [solve::resistance $resistors $mid $size::resistor_w 1.0]
+    set head [solve::resistance $resistors $mid $size::resistor_w 0.0]
+    set length [expr {($ohms - $head) / ($sheet - $head)}]
+    if {$length <= 0} {
+        fail [format "a resistor of %.3g ohm is shorter than the xhigh_po head" $ohms]
+    }
+    set segments [expr {max(1, int(ceil(($length + $solve::bend_um) / ($size::segment_max + $solve::bend_um))))}]
+    set segment [expr {($length - ($segments - 1) * $solve::bend_um) / $segments}]
+    return [list xhigh_po $size::resistor_w [format %.2f $segment] $segments $nets]
+}
+
+# MD18's units that put MD8's drain, over the ramp, nearest node A where
+# the swap comes, at tt and design_c; more units lower r and MD8's drain
+proc delay::hold_node {spec folder sizes corner temp vdd} {
+    set point [size::point $sizes $folder $corner $temp $vdd]
+    set best ""
+    set units [lindex [dict get $sizes tsense_delay_c MD18] 3]
+    set tried {}
+    for {set step 0} {$step < 40} {incr step} {
+        if {[dict exists $tried $units]} {
+            break
+        }
+        dict set sizes tsense_delay_c MD18 [lreplace [dict get $sizes tsense_delay_c MD18] 3 3 $units]
+        set figures [path $spec [dict get $spec delay] $sizes $folder $corner $temp $vdd $point c extracted]
+        set gap [expr {0.5 * ([dict get $figures source_start] + [dict get $figures source_end]) - [dict get $figures swap_node]}]
+        dict set tried $units $gap
+        if {$best eq "" || abs($gap) < abs([lindex $best 1])} {
+            set best [list $units $gap]
+        }
+        set units [expr {$gap > 0 ? $units + 1 : max(1, $units - 1)}]
+    }
+    dict set sizes tsense_delay_c MD18 [lreplace [dict get $sizes tsense_delay_c MD18] 3 3 [lindex $best 0]]
+    return $sizes
+}
+
+# Each cascode line's resistor, so that the least headroom of the devices
+# under its cascodes equals that of the cascodes themselves over the
+# corners, bench temperatures and supplies. Both margins are straight in
+# the drop I R, so two trials give the resistance where they meet.
+proc delay::centre_lines {spec folder sizes} {
+    set settings [dict get $spec delay]
+    set points {}
+    foreach corner [dict keys [dict get $spec corners]] {
+        foreach vdd [size::supplies $spec] {
+            foreach temp [size::bench $spec] {
+                lappend points [list $corner $temp $vdd [size::point $sizes $folder $corner $temp $vdd]]
+            }
+        }
+    }
+    foreach path {p c} resistor {RKP RKC} nets {{VDD k VSS} {k VSS VSS}} \
+            under {{MD2 MD3} {MD9 MD10}} over {{MD4 MD5} {MD14 MD15}} {
+        set cell tsense_delay_$path
+        set size [dict get $sizes $cell $resistor]
+        set ohms [converter::resistor_value $folder [size::typical $spec] [size::mid_temp $spec] $size]
+        set trials {}
+        foreach scale {1.0 1.25} {
+            set trial [expr {$ohms * $scale}]
+            dict set sizes $cell $resistor [serpentine $folder $spec $trial $nets]
+            set trial [converter::resistor_value $folder [size::typical $spec] [size::mid_temp $spec] [dict get $sizes $cell $resistor]]
+            set low ""
+            set high ""
+            foreach item $points {
+                lassign $item corner temp vdd point
+                set floor [expr {[size::vt_floor $temp] + $size::margin}]
+                set vds [dict get [path $spec $settings $sizes $folder $corner $temp $vdd $point $path extracted] vds]
+                foreach name $under {
+                    set low [expr {$low eq "" ? [dict get $vds $name] - $floor : min($low, [dict get $vds $name] - $floor)}]
+                }
+                foreach name $over {
+                    set high [expr {$high eq "" ? [dict get $vds $name] - $floor : min($high, [dict get $vds $name] - $floor)}]
+                }
+            }
+            lappend trials [list $trial $low $high]
+        }
+        lassign $trials first second
+        lassign $first r1 low1 high1
+        lassign $second r2 low2 high2
+        set slope [expr {(($low2 - $high2) - ($low1 - $high1)) / ($r2 - $r1)}]
+        if {$slope <= 0} {
+            fail "$cell $resistor: the headroom under its cascodes does not grow with the line's drop ([format %.1f [expr {$low1 * 1e3}]] and [format %.1f [expr {$low2 * 1e3}]] mV over the floor)"
+        }
+        set best [expr {$r1 - ($low1 - $high1) / $slope}]
+        set best [expr {min(max($best, 0.25 * $r1), 4.0 * $r1)}]
+        dict set sizes $cell $resistor [serpentine $folder $spec $best $nets]
+    }
+    return $sizes
 }
 
 proc delay::switch_size {spec type} {
@@ -808,9 +992,24 @@ proc delay::evaluate {spec sizes folder corner rows set} {
     set windows {}
     set points {}
     set cores {}
+    set others {}
+    set bench [size::bench $spec]
     foreach row $rows {
         lassign $row supply temp point
+        # under the range no invariant reads the delays, and at -40 C the
+        # CTAT node A falls under what the pfet pass switch's table holds
+        if {$temp < $low - 1e-9} {
+            continue
+        }
         if {abs($supply - $vdd) > 1e-9} {
+            # the switched paths' headroom and pairs at the other supplies
+            if {[dict get $settings converter] eq "switched" && [lsearch -exact -real $bench $temp] >= 0} {
+                set both [both $spec $sizes $folder $corner $temp $supply $point $set]
+                foreach path {p c} {
+                    dict set others [key $temp] [format %g $supply] $path \
+                        [dict create vds [dict get $both $path vds] gaps [dict get $both $path gaps]]
+                }
+            }
             continue
         }
         set both [both $spec $sizes $folder $corner $temp $vdd $point $set]
@@ -819,11 +1018,20 @@ proc delay::evaluate {spec sizes folder corner rows set} {
         dict set points [key $temp] $both
         dict set cores [key $temp] $point
     }
+    dict for {temp supplies} $others {
+        if {[dict exists $points $temp]} {
+            dict set points $temp supplies $supplies
+        }
+    }
     set result [dict create temps $temps windows $windows points $points]
     dict set result tx [tx $spec $sizes $folder $corner $vdd $set $temps $windows]
 
+    # tp and tc at the design temperature
+    set design [dict get $spec size design_c]
+    set at [both $spec $sizes $folder $corner $design $vdd [size::point $sizes $folder $corner $design $vdd] $set]
+    dict set result design [dict create temp $design tp [dict get $at p delay] tc [dict get $at c delay]]
+
     # codes and the least gain at the bench temperatures
-    set bench [size::bench $spec]
     set codes {}
     set bench_windows {}
     foreach temp $bench {
@@ -883,7 +1091,8 @@ proc delay::evaluate {spec sizes folder corner rows set} {
             }
             lassign [cycle_charge $vdd $period $precharge $steady $paths [dict get $settings buffer_input]] cycle charge
         } else {
-            set steady [expr {$steady + [dict get $item p current] + [dict get $item c total]}]
+            set steady [expr {$steady + [dict get $item p current] + [dict get $item c total] + \
+                [dict get $item p lines] + [dict get $item c lines]}]
             foreach path {p c} {
                 set law [dict get $item $path ramp]
                 set sink [expr {[llength [dict get $law sink]] ? [sink_draw $folder $corner $temp $law [dict get $item $path threshold]] : 0.0}]
@@ -1049,6 +1258,9 @@ proc delay::check {spec results} {
                 [expr {$sum * 1e6}] $chain [size::where $corner [dict get $item startup_temp]] [dict get $settings startup_us]]]
         }
     }
+    if {[dict get $settings converter] eq "switched"} {
+        set found [check_skew $spec $results $found]
+    }
     set failures {}
     dict for {key item} $found {
         lassign $item badness text count
@@ -1065,17 +1277,47 @@ proc delay::check {spec results} {
 # threshold), every switch its gate drive over threshold by as much, and
 # the flipped follower its phase margin
 proc delay::check_switched {spec item corner found} {
+    variable pair_gap
     set settings [dict get $spec delay]
+    set nominal [dict get $spec supply_v]
     foreach temp [size::bench $spec] {
         set floor [expr {[size::vt_floor $temp] + $size::margin}]
-        foreach path {p c} {
-            set figures [dict get [point $item $temp] $path]
-            dict for {name vds} [dict get $figures vds] {
-                if {$vds < $floor} {
-                    set found [note $found "$name vds $corner" [expr {$floor - $vds}] [format "%s: Vds %.0f mV under 4 VT and the 50 mV design margin (%.0f mV) at %s" \
-                        $name [expr {$vds * 1e3}] [expr {$floor * 1e3}] [size::where $corner $temp]]]
+        set at [point $item $temp]
+        set supplies [list [format %g $nominal] [dict create p [dict get $at p] c [dict get $at c]]]
+        if {![dict exists $at supplies] || [dict size [dict get $at supplies]] != [llength [size::supplies $spec]] - 1} {
+            fail "the switched paths have no figures at the other supplies at $corner [key $temp] C"
+        }
+        lappend supplies {*}[dict get $at supplies]
+        foreach {vdd paths} $supplies {
+            foreach path {p c} {
+                set figures [dict get $paths $path]
+                foreach key {vds gaps} {
+                    if {![dict exists $figures $key]} {
+                        fail "the switched path $path has no $key at $corner [key $temp] C and $vdd V"
+                    }
+                }
+                dict for {name vds} [dict get $figures vds] {
+                    if {![string is double -strict $vds]} {
+                        fail "$name: Vds '$vds' is not a number at $corner [key $temp] C and $vdd V"
+                    }
+                    if {$vds < $floor} {
+                        set found [note $found "$name vds $corner" [expr {$floor - $vds}] [format "%s: Vds %.0f mV under 4 VT and the 50 mV design margin (%.0f mV) at %s" \
+                            $name [expr {$vds * 1e3}] [expr {$floor * 1e3}] [size::where $corner $temp $vdd $nominal]]]
+                    }
+                }
+                dict for {pair gap} [dict get $figures gaps] {
+                    if {![string is double -strict $gap]} {
+                        fail "$pair: drain gap '$gap' is not a number at $corner [key $temp] C and $vdd V"
+                    }
+                    if {abs($gap) > $pair_gap} {
+                        set found [note $found "$pair gap $corner" [expr {abs($gap) - $pair_gap}] [format "%s: the swapped pair's drains %.1f mV apart at %s, over %.0f mV" \
+                            $pair [expr {$gap * 1e3}] [size::where $corner $temp $vdd $nominal] [expr {$pair_gap * 1e3}]]]
+                    }
                 }
             }
+        }
+        foreach path {p c} {
+            set figures [dict get $at $path]
             dict for {name drive} [dict get $figures headroom] {
                 if {$drive < $floor} {
                     set found [note $found "$name drive $corner" [expr {$floor - $drive}] [format "%s: gate drive %.0f mV over threshold when on, under 4 VT and the 50 mV design margin (%.0f mV) at %s" \
@@ -1089,6 +1331,37 @@ proc delay::check_switched {spec item corner found} {
             set found [note $found "margin $corner" [expr {$limit - $margin}] [format "MD7: the flipped follower's phase margin is %.1f degrees at %s, under %g" \
                 $margin [size::where $corner $temp] $limit]]
         }
+    }
+    return $found
+}
+
+# tp/tc at the sf and at the fs corner at the design temperature: the
+# buffer threshold moves most between them, and a delay path whose ramp
+# currents depend on neither the ramp nor the threshold scales both
+# delays alike. A spec without both corners has nothing to compare.
+proc delay::check_skew {spec results found} {
+    variable skew_limit
+    if {![dict exists $results sf] || ![dict exists $results fs]} {
+        return $found
+    }
+    set ratios {}
+    foreach corner {sf fs} {
+        set item [dict get $results $corner extracted]
+        if {![dict exists $item design tp] || ![dict exists $item design tc]} {
+            fail "no tp and tc at the design temperature at $corner"
+        }
+        set tp [dict get $item design tp]
+        set tc [dict get $item design tc]
+        if {![string is double -strict $tp] || ![string is double -strict $tc] || $tc <= 0} {
+            fail "tp '$tp' and tc '$tc' at the design temperature at $corner are not two positive delays"
+        }
+        dict set ratios $corner [expr {$tp / $tc}]
+    }
+    set skew [expr {[dict get $ratios sf] / [dict get $ratios fs] - 1.0}]
+    if {abs($skew) > $skew_limit} {
+        set found [note $found skew [expr {abs($skew)}] [format "tp/tc: %.4f at sf and %.4f at fs at %g C, %.2f percent apart, over %.1f" \
+            [dict get $ratios sf] [dict get $ratios fs] [dict get [dict get $results sf extracted] design temp] \
+            [expr {$skew * 100}] [expr {$skew_limit * 100}]]]
     }
     return $found
 }
@@ -1209,7 +1482,8 @@ proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
     variable settle_constants
     set settings [dict get $spec delay]
     set vt [solve::thermal_voltage $temp]
-    set wanted {vbn vbp tsense_bias/vc tsense_delay_p/gate tsense_delay_c/gate tsense_delay_p/d tsense_delay_c/x}
+    set wanted {vbn vbp tsense_bias/vc tsense_delay_p/gate tsense_delay_c/gate tsense_delay_p/d tsense_delay_c/x
+        tsense_delay_p/vcp tsense_delay_c/vcn tsense_delay_c/vcc}
     foreach cell {tsense_ptat tsense_ctat} prefix {g h} {
         if {[dict exists $sizes $cell]} {
             for {set stage 1} {$stage <= [solve::stage_count $sizes $cell]} {incr stage} {
@@ -1300,7 +1574,17 @@ proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
                 set eta [lindex [solve::operating $diode_table $temp 0.0 [dict get $figures current] [solve::effective $diode]] 1]
                 dict set nodes tsense_delay_p/d [list [dict get $lines tsense_delay_p/d] [dict get $figures drain] \
                     [expr {[solve::effective $diode] * [drive $diode_table $temp 1 $vdd]}] [dict get $figures current] $eta 1.0]
-                dict set chains "ptat converter" [concat $members $node tsense_delay_p/d]
+                # the cascode line: MD12, kicked from vbn, pulls vcp down
+                # from VDD, then the line settles on the diode MD11
+                set guard [dict get $figures guard_line]
+                set sink [dict get $devices [dict get $names line_sink]]
+                set sink_table [solve::table $folder nfet [lindex $sink 2] $corner]
+                set line_diode [dict get $devices [dict get $names line_diode]]
+                set line_table [solve::table $folder pfet [lindex $line_diode 2] $corner]
+                set eta [lindex [solve::operating $line_table $temp 0.0 [dict get $guard current] [solve::effective $line_diode]] 1]
+                dict set nodes tsense_delay_p/vcp [list [dict get $lines tsense_delay_p/vcp] [expr {$vdd - [dict get $guard gate]}] \
+                    [drive $sink_table $temp [solve::effective $sink] $vdd] [dict get $guard current] $eta 1.0]
+                dict set chains "ptat converter" [concat $members $node tsense_delay_p/d tsense_delay_p/vcp]
             } else {
                 # the start-up holds the gate line low, so MD7 charges node
                 # A hard; the line then climbs to its operating point at
@@ -1311,7 +1595,26 @@ proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
                 dict set nodes $node [list $smoothing [dict get $figures node] \
                     [drive $table $temp [solve::effective $pass] $vdd] 1 1 1 [dict get $figures settle]]
                 dict set slews "ctat converter" [expr {[dict get $figures line_capacitance] * [dict get $figures line] / [dict get $figures bias]}]
-                dict set chains "ctat converter" [concat $members $node]
+                # the NMOS cascode line, charged by MD17 from vbp, settles on
+                # MD16; the line of MD8's drain is pulled down by MD21 from
+                # vbn and settles on MD20
+                set guard [dict get $figures guard_line]
+                set feed [dict get $devices [dict get $names line_feed]]
+                set feed_table [solve::table $folder pfet [lindex $feed 2] $corner]
+                set line_diode [dict get $devices [dict get $names line_diode]]
+                set line_table [solve::table $folder nfet [lindex $line_diode 2] $corner]
+                set eta [lindex [solve::operating $line_table $temp 0.0 [dict get $guard current] [solve::effective $line_diode]] 1]
+                dict set nodes tsense_delay_c/vcn [list [dict get $lines tsense_delay_c/vcn] [dict get $guard gate] \
+                    [drive $feed_table $temp [solve::effective $feed] $vdd] [dict get $guard current] $eta 1.0]
+                set replica [dict get $figures replica]
+                set sink [dict get $devices [dict get $names replica_sink]]
+                set sink_table [solve::table $folder nfet [lindex $sink 2] $corner]
+                set held_diode [dict get $devices [dict get $names replica_diode]]
+                set held_table [solve::table $folder pfet [lindex $held_diode 2] $corner]
+                set eta [lindex [solve::operating $held_table $temp 0.0 [dict get $replica sink] [solve::effective $held_diode]] 1]
+                dict set nodes tsense_delay_c/vcc [list [dict get $lines tsense_delay_c/vcc] [expr {$vdd - [dict get $figures held]}] \
+                    [drive $sink_table $temp [solve::effective $sink] $vdd] [dict get $replica sink] $eta 1.0]
+                dict set chains "ctat converter" [concat $members $node tsense_delay_c/vcn tsense_delay_c/vcc]
             }
         } elseif {[dict exists $sizes tsense_delay_$path]} {
             set names [converter::names $path]

@@ -226,6 +226,12 @@ proc device_table::drain_tables {folder device length corner voltages} {
 # above the reference. Piecewise linear in Vds between the tables and
 # carried on along the end segments outside them.
 proc device_table::drain_shift {tables temp ic vds} {
+    return [along [drain_line $tables $temp $ic] $vds]
+}
+
+# The drain-source voltages of the tables and the shift at each, for the
+# current of IC ic at the reference
+proc device_table::drain_line {tables temp ic} {
     if {[llength $tables] < 4} {
         fail "a drain shift needs tables at two drain-source voltages or more"
     }
@@ -241,6 +247,13 @@ proc device_table::drain_shift {tables temp ic vds} {
         lappend voltages $drain
         lappend shifts [expr {[gate_at $table $temp 0 $id] - $base}]
     }
+    return [list $voltages $shifts]
+}
+
+# A drain line at vds, straight between its points and along the end
+# segments outside them
+proc device_table::along {line vds} {
+    lassign $line voltages shifts
     set index [lsearch -sorted -real -bisect $voltages $vds]
     set index [expr {min(max($index, 0), [llength $voltages] - 2)}]
     set v0 [lindex $voltages $index]

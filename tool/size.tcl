@@ -28,8 +28,8 @@ namespace eval size {
     variable ratio_groups {
         {PTAT core}         {} {^MP\d+$}
         {CTAT core}         {} {^MC\d+$}
-        {NMOS mirror}       nfet {^(MbN1|MbN2|MN\d+|MCS\d+|MK[PC]|MS[PC]|MD9|MD10)$}
-        {PMOS mirror}       pfet {^(MbP1|MbP2|MPS\d+|MCL\d+|MG[PC]|MS[PC])$}
+        {NMOS mirror}       nfet {^(MbN1|MbN2|MN\d+|MCS\d+|MK[PC]|MS[PC]|MD9|MD10|MD12|MD21)$}
+        {PMOS mirror}       pfet {^(MbP1|MbP2|MPS\d+|MCL\d+|MG[PC]|MS[PC]|MD17|MD19)$}
         {2-T element}       {} {^M[12]$}
         {converter follower} {} {^M[FR][PC]$}
         {converter mirror}  pfet {^MD[2378]$}
@@ -37,7 +37,7 @@ namespace eval size {
 
     # switches, inverters and buffer stages of the delay cells are not unit
     # devices
-    variable switch_devices {^M[WQIOH][PC][0-9]*$}
+    variable switch_devices {^M[WQIOHX][PC][0-9]*$}
 
     # start-up devices are switches, outside the invariants
     variable startup {^MS\d+$}
@@ -79,8 +79,8 @@ namespace eval size {
         tsense_delay_c {VDD VSS st vctat vbp vbn outc}
     }
     variable switched_ports {
-        tsense_delay_p {VDD VSS st phi1 phi2 g2 vbp vbn outp}
-        tsense_delay_c {VDD VSS st phi1 phi2 h3 c2 vbp vbn outc}
+        tsense_delay_p {VDD VSS st phi1 phi2 sw g2 vbp vbn outp}
+        tsense_delay_c {VDD VSS st phi1 phi2 sw h3 c2 vbp vbn outc}
     }
 }
 
@@ -1361,6 +1361,74 @@ proc size::switched_summary {spec sizes results} {
         $middle [join [lmap temp $bench {format %g $temp}] ", "]]
     lappend lines "" "delay path, switched converters (no resistor sets a converter current, so both resistor sets are the same)" \
         {*}[window_rows $results extracted] [window_legend $middle $bench]
+    set txs {}
+    dict for {corner sets} $results {
+        set tx [dict get $sets extracted tx]
+        if {$tx ne ""} {
+            lappend txs [list $tx $corner]
+        }
+    }
+    if {[llength $txs] == [dict size $results]} {
+        set txs [lsort -real -index 0 $txs]
+        lappend lines [format "Tx %s, span %.2f K from %s to %s" \
+            [join [lmap item $txs {format "%s %.2f C" [lindex $item 1] [lindex $item 0]}] ", "] \
+            [expr {[lindex $txs end 0] - [lindex $txs 0 0]}] [lindex $txs 0 1] [lindex $txs end 1]]
+    }
+    if {[dict exists $results sf] && [dict exists $results fs]} {
+        set ratios {}
+        foreach corner {sf fs} {
+            set design [dict get $results $corner extracted design]
+            lappend ratios [expr {[dict get $design tp] / [dict get $design tc]}]
+        }
+        lassign $ratios sf fs
+        lappend lines [format "tp/tc at %g C: %.4f at sf, %.4f at fs, %.3f percent apart (limit %.1f)" \
+            [dict get $results sf extracted design temp] $sf $fs [expr {($sf / $fs - 1) * 100}] [expr {$delay::skew_limit * 100}]]
+    }
+    lappend lines {*}[cascode_summary $spec $results]
+    return $lines
+}
+
+# The cascodes at the middle of the range and nominal supply, and each
+# swapped pair's largest drain gap over the bench temperatures and supplies
+proc size::cascode_summary {spec results} {
+    set middle [mid_temp $spec]
+    set lines [list "" [format "%-6s %8s %8s %8s %8s %8s %8s %8s %9s %9s %9s %9s %9s" corner "vcp V" "drop p" \
+        "vcn V" "drop c" "n9 V" "y V" "A V" "MD2/MD3" "MD7/MD8" "MD9/MD10" "swap p %" "swap c %"]]
+    dict for {corner sets} $results {
+        set item [dict get $sets extracted]
+        set worst {}
+        foreach temp [bench $spec] {
+            set at [delay::point $item $temp]
+            set all [list [dict create p [dict get $at p] c [dict get $at c]]]
+            if {[dict exists $at supplies]} {
+                lappend all {*}[dict values [dict get $at supplies]]
+            }
+            foreach paths $all {
+                foreach path {p c} {
+                    dict for {pair gap} [dict get $paths $path gaps] {
+                        if {![dict exists $worst $pair] || abs($gap) > abs([dict get $worst $pair])} {
+                            dict set worst $pair $gap
+                        }
+                    }
+                }
+            }
+        }
+        set at [delay::point $item $middle]
+        set p [dict get $at p]
+        set c [dict get $at c]
+        set vdd [dict get $spec supply_v]
+        set shares {}
+        foreach figures [list $p $c] {
+            lappend shares [expr {100.0 * [dict get $figures swap_current] / [dict get $figures ramp_end]}]
+        }
+        lappend lines [format "%-6s %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %6.1f mV %6.1f mV %6.1f mV %9.4f %9.4f" $corner \
+            [dict get $p guard_line gate] [expr {$vdd - [dict get $p upper]}] \
+            [dict get $c guard_line gate] [dict get $c guard_line top] [dict get $c lower] \
+            [expr {0.5 * ([dict get $c source_start] + [dict get $c source_end])}] [dict get $c swap_node] \
+            [expr {[dict get $worst MD2/MD3] * 1e3}] [expr {[dict get $worst MD7/MD8] * 1e3}] \
+            [expr {[dict get $worst MD9/MD10] * 1e3}] {*}$shares]
+    }
+    lappend lines [format "cascode lines at %g C and the nominal supply: vcp and the drop under VDD of MD2's and MD3's drains, vcn and MD9's drain n9, MD8's drain y over the ramp and node A where the swap comes; each pair's largest drain gap over the bench temperatures and supplies; the swap charge as a share of each ramp current at mid-ramp" $middle]
     return $lines
 }
 

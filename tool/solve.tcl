@@ -157,7 +157,13 @@ proc solve::drain_shift {folder type l corner temp ic vds} {
     set tables [dict get $drains $key]
     set ics [dict get [lindex $tables 1] ics]
     set ic [expr {min(max($ic, [lindex $ics 0]), [lindex $ics end])}]
-    return [device_table::drain_shift $tables $temp $ic $vds]
+    # the line through the tables at one temperature and IC (to four
+    # figures) is kept, so that iterations on a device reuse it
+    set line_key [list $key $temp [format %.4g $ic]]
+    if {![dict exists $drains $line_key]} {
+        dict set drains $line_key [device_table::drain_line $tables $temp $ic]
+    }
+    return [device_table::along [dict get $drains $line_key] $vds]
 }
 
 # Current of a device at drain-source voltage vds against the same device

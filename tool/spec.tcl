@@ -39,7 +39,7 @@ namespace eval spec {
         switched {
             clock_division ptat_na ctat_na ptat_density ctat_density
             bias_units mirror_l_um mirror_units smoothing_pf switched_unit_um
-            starve_units mirror_swap
+            starve_units mirror_swap cascode_l_um line_units
         }
         xhigh_po {replica_units follower_ratio}
     }
@@ -397,6 +397,12 @@ proc spec::check {spec} {
             if {[lsearch -exact -real $grid $length] < 0} {
                 fail "delay switched mirror_l_um" "$length um is not one of the extracted pfet unit lengths $grid (unit pfet l_um)"
             }
+            dict for {type length} [dict get $spec delay switched cascode_l_um] {
+                set grid [dict get $spec unit $type l_um]
+                if {[lsearch -exact -real $grid $length] < 0} {
+                    fail "delay switched cascode_l_um $type" "$length um is not one of the extracted $type unit lengths $grid (unit $type l_um)"
+                }
+            }
         }
         if {$design < $from || $design > $to} {
             fail "size design_c" "$design C is not inside the extraction temperatures $from to $to C (extract temp_c)"
@@ -564,9 +570,15 @@ proc spec::delay_block {value} {
             foreach item {ptat_na ctat_na ptat_density ctat_density} {
                 positive "$key $item" [dict get $knobs $item]
             }
-            foreach item {bias_units mirror_units starve_units} {
+            foreach item {bias_units mirror_units starve_units line_units} {
                 count "$key $item" [dict get $knobs $item]
             }
+            set cascode [pairs "$key cascode_l_um" [dict get $knobs cascode_l_um]]
+            exactly "$key cascode_l_um" $cascode {nfet pfet}
+            dict for {type length} $cascode {
+                at_least "$key cascode_l_um $type" $length [dict get $device_floor unit l_um]
+            }
+            dict set knobs cascode_l_um $cascode
             if {[dict get $knobs mirror_swap] ni {0 1}} {
                 fail "$key mirror_swap" "'[dict get $knobs mirror_swap]' is neither 0 nor 1"
             }

@@ -52,7 +52,7 @@ proc switch_table::load {path} {
 
 # Charge in C that one switch cycle draws at node voltage v, linear in V and
 # in temperature between the table's points
-proc switch_table::charge {table device temp v} {
+proc switch_table::charge {table device temp v {reach 0.0}} {
     set path [dict get $table path]
     if {![dict exists $table devices $device]} {
         fail "$path: no $device switch"
@@ -75,7 +75,7 @@ proc switch_table::charge {table device temp v} {
             continue
         }
         lassign [dict get $by_temp $grid] volts charges
-        if {$v < [lindex $volts 0] - 1e-9 || $v > [lindex $volts end] + 1e-9} {
+        if {$v < [lindex $volts 0] - $reach - 1e-9 || $v > [lindex $volts end] + $reach + 1e-9} {
             fail "$path: $v V is outside what the $device switch passes at $grid C ([lindex $volts 0] to [lindex $volts end] V)"
         }
         set index [lsearch -sorted -real -bisect $volts $v]
