@@ -51,8 +51,8 @@ proc converter::names {path} {
 }
 
 # Device names of the switched converter of a path. PTAT: the copy MD1, the
-# mirror MD2 (diode) and MD3, their cascodes MD4 and MD5, and the cascode
-# line: the diode MD11 under the resistor RKP, the sink MD12. CTAT: the copy
+# mirror MD2 (diode) and MD3, their cascodes MD4 and MD5 on the CTAT cell's
+# line vcc. CTAT: the copy
 # MD6, its bias MD9, the pass MD7, the mirror copy MD8 and the sink MD10
 # that takes MD6's bias back out of the ramp; MD13 the cascode of MD8,
 # MD14 and MD15 those of MD9 and MD10; the NMOS cascode line (feed MD17,
@@ -81,9 +81,6 @@ proc converter::switched_names {path} {
         dict set names mirror MD3
         dict set names diode_cascode MD4
         dict set names mirror_cascode MD5
-        dict set names line_diode MD11
-        dict set names line_sink MD12
-        dict set names line_resistor RKP
     } else {
         dict set names copy MD6
         dict set names bias MD9
@@ -356,26 +353,6 @@ proc converter::fixed_point {command} {
 # Resistance of an xhigh_po size at a corner and temperature (ohm)
 proc converter::resistor_value {folder corner temp size} {
     return [solve::resistance [solve::table $folder xhigh_po "" $corner] $temp [lindex $size 1] [resistor_length $size]]
-}
-
-# Cascode line of a PMOS pair: the sink on vbn draws the line current
-# through the resistor from VDD to k and the diode from k to the line, so
-# a cascode at the diode's current density has its source I R under VDD
-proc converter::pmos_line {folder corner temp vdd bias diode sink resistor} {
-    set resistance [resistor_value $folder $corner $temp $resistor]
-    set gate [expr {$vdd - 1.2}]
-    for {set pass 0} {$pass < 30} {incr pass} {
-        set current [sink_current $folder [lindex $sink 0] [lindex $sink 2] $corner $temp [dict get $bias nunit] \
-            [solve::effective $sink] $gate [dict get $bias vbn]]
-        set top [expr {$vdd - $current * $resistance}]
-        set next [diode_gate $folder [lindex $diode 0] [lindex $diode 2] $corner $temp $top $current [solve::effective $diode] $vdd]
-        set moved [expr {abs($next - $gate)}]
-        set gate $next
-        if {$moved < 1e-7} {
-            break
-        }
-    }
-    return [dict create gate $gate current $current top $top resistance $resistance]
 }
 
 # Cascode line of an NMOS pair: the feed on vbp drives the line current
@@ -825,15 +802,16 @@ proc converter::copy_path {context} {
     set reference_ic [expr {$reference / ($reference_units * [lindex [solve::points $table $temp $vptat] 0 5])}]
     set reference_shift [solve::drain_shift $folder nfet $l $corner $temp $reference_ic [expr {$vdd - $vptat}]]
     set reference_eta [lindex [solve::operating $table $temp $vptat $reference $reference_units] 1]
-    # MD2 works through its cascode MD4 and MD3 through MD5, both on vcp,
-    # so both drains sit I R under VDD; MD1 sinks from MD2's gate line d
+    # MD2 works through its cascode MD4 and MD3 through MD5, both on the
+    # CTAT cell's line vcc, so both drains sit near the CTAT node A; MD1
+    # sinks from MD2's gate line d
     set diode_cascode [device $devices [dict get $names diode_cascode] "diode cascode"]
     set mirror_cascode [device $devices [dict get $names mirror_cascode] "mirror cascode"]
-    set line_diode [device $devices [dict get $names line_diode] "cascode line diode"]
-    set guard_line [pmos_line $folder $corner $temp $vdd $bias $line_diode \
-        [device $devices [dict get $names line_sink] "cascode line sink"] \
-        [device $devices [dict get $names line_resistor] "cascode line resistor"]]
-    set vcp [dict get $guard_line gate]
+    if {![dict exists $sizes tsense_delay_c]} {
+        fail "the PTAT path's cascodes sit on the line vcc of tsense_delay_c, which the sizes lack"
+    }
+    set hold [hold_line $context]
+    set held [dict get $hold held]
     set upper [expr {$vdd - 0.2}]
     set node $vptat
     set current [expr {$frequency * [charge $folder $corner $pass_type $temp $node $switched]}]
@@ -842,7 +820,7 @@ proc converter::copy_path {context} {
             $current [solve::effective $diode] [expr {$vdd - $upper}]] vgs]
         set drain [expr {$vdd - $diode_vgs}]
         set next_upper [cascode_source $folder [lindex $diode_cascode 0] [lindex $diode_cascode 2] $corner $temp \
-            $vcp $current [solve::effective $diode_cascode] $vdd $drain]
+            $held $current [solve::effective $diode_cascode] $vdd $drain]
         set shift [expr {[solve::drain_shift $folder nfet $l $corner $temp $reference_ic [expr {$drain - $node}]] - $reference_shift}]
         set start [expr {$reference * $units / $reference_units * exp(-$shift / ($reference_eta * $vt))}]
         set next_node [expr {$vptat + [move $table $temp $vptat $start $units $current]}]
@@ -863,6 +841,10 @@ proc converter::copy_path {context} {
     set current [expr {$frequency * [charge $folder $corner $pass_type $temp $sampled $switched]}]
 
     set figures [small_signal $folder nfet $l $corner $temp $mean $current $units [expr {$drain - $mean}]]
+
+    # the trim sink: a stack of vbn units in series from e3, whose current
+    # goes with the bias as MD1's node A does
+    set trim [trim_current $folder $corner $temp $devices $bias $upper]
     set swap {}
     if {[dict get $settings mirror_swap]} {
         set swap [dict create frequency $frequency position $upper capacitance [swap_capacitance $folder $corner $diode \
@@ -871,15 +853,108 @@ proc converter::copy_path {context} {
     return [dict create kind switched vin $vptat gate $gate current $current node $mean \
         sampled $sampled ripple [expr {$start - $low}] high $start drain $drain \
         frequency $frequency switched $switched smoothing $smoothing node_capacitance $node_capacitance ic [dict get $figures ic] \
-        transconductance [dict get $figures gs] upper $upper guard_line $guard_line lines [dict get $guard_line current] \
+        transconductance [dict get $figures gs] upper $upper held $held lines 0.0 \
         vds [dict create [dict get $names copy] [expr {$drain - $start}] [dict get $names diode] [expr {$vdd - $upper}] \
-            [dict get $names diode_cascode] [expr {$upper - $drain}] [dict get $names line_sink] $vcp] \
+            [dict get $names diode_cascode] [expr {$upper - $drain}]] \
         ramp [dict create type [lindex $mirror 0] l [lindex $mirror 2] current $current \
             units [solve::effective $diode] ratio [expr {double([lindex $mirror 3]) / [lindex $diode 3]}] \
             reference [expr {$vdd - $upper}] \
             cascode [dict create type [lindex $mirror_cascode 0] l [lindex $mirror_cascode 2] \
-                units [solve::effective $mirror_cascode] gate $vcp bulk $vdd] \
-            swap $swap sink {}]]
+                units [solve::effective $mirror_cascode] gate $held bulk $vdd] \
+            swap $swap sink {} trim $trim]]
+}
+
+# Current of the PTAT path's trim stack MDT1 to MDTn, vbn units in series
+# from e3 to VSS: in weak inversion a series stack carries a unit's current
+# over the sum of its devices' inverse units, its top at e3 taking the
+# drain shift. 0 without a stack.
+proc converter::trim_current {folder corner temp devices bias top} {
+    set inverse 0.0
+    set l ""
+    foreach name [lsort -dictionary [dict keys $devices MDT*]] {
+        set size [dict get $devices $name]
+        if {[lindex $size 0] ne "nfet"} {
+            fail "$name: the trim stack is of nfet units, not [lindex $size 0]"
+        }
+        if {$l ne "" && [lindex $size 2] != $l} {
+            fail "$name: L [lindex $size 2] um in a trim stack of L $l um units"
+        }
+        set l [lindex $size 2]
+        set inverse [expr {$inverse + 1.0 / [solve::effective $size]}]
+    }
+    if {$inverse == 0} {
+        return 0.0
+    }
+    return [sink_current $folder nfet $l $corner $temp [dict get $bias nunit] [expr {1.0 / $inverse}] $top [dict get $bias vbn]]
+}
+
+# The line vcc that holds MD8's drain at node A: MD18, a copy of MD6 on h3
+# in a well on c2 with its drain on VSS, is fed by MD19 less what MD21 sinks
+# through the diode MD20, so its source r sits where node A does; a cascode
+# at MD20's density on vcc has its source there too. MD18's units are set so
+# that it meets node A at tt and design_c, which takes up MD6's drain shift.
+proc converter::hold_line {context} {
+    variable cascode_tolerance
+    dict with context {}
+    set names [switched_names c]
+    set devices [dict get $sizes tsense_delay_c]
+    set chain [dict get $point ctat]
+    set bias [dict get $point bias]
+    set stages [solve::stage_count $sizes tsense_ctat]
+    lassign [lindex [solve::chain_names ctat $stages] end] - follower
+    set mc6 [dict get $sizes tsense_ctat $follower]
+    set vctat [dict get $chain output]
+    set well [expr {$vdd - [lindex [dict get $chain nodes] end-1 1]}]
+    set reference [lindex [dict get $chain currents] end 1]
+    set reference_units [solve::effective $mc6]
+    set l [lindex $mc6 2]
+    set table [solve::table $folder pfet $l $corner]
+    set vsb [expr {$well - $vctat}]
+    set vt [solve::thermal_voltage $temp]
+    set nunit [dict get $bias nunit]
+    set vbn [dict get $bias vbn]
+    set reference_ic [expr {$reference / ($reference_units * [lindex [solve::points $table $temp $vsb] 0 5])}]
+    set reference_shift [solve::drain_shift $folder pfet $l $corner $temp $reference_ic $vctat]
+    set eta [lindex [solve::operating $table $temp $vsb $reference $reference_units] 1]
+
+    set replica [device $devices [dict get $names replica] "node A replica"]
+    set replica_feed [device $devices [dict get $names replica_feed] "replica feed"]
+    set replica_diode [device $devices [dict get $names replica_diode] "replica diode"]
+    set replica_sink [device $devices [dict get $names replica_sink] "replica sink"]
+    if {[lindex $replica 2] != [lindex $mc6 2] || [lindex $replica 0] ne [lindex $mc6 0]} {
+        fail "[dict get $names replica]: [lindex $replica 0] of L [lindex $replica 2] um is not a copy of $follower ([lindex $mc6 0] of L [lindex $mc6 2] um)"
+    }
+    set replica_units [solve::effective $replica]
+    set copy_of_a [expr {$vctat + 0.1}]
+    set held [expr {$copy_of_a - 0.9}]
+    for {set pass_count 0} {$pass_count < 40} {incr pass_count} {
+        set feed_current [sink_current $folder pfet [lindex $replica_feed 2] $corner $temp [dict get $bias punit] \
+            [solve::effective $replica_feed] [expr {$vdd - $copy_of_a}] [expr {$vdd - [dict get $bias vbp]}]]
+        set held_current [sink_current $folder nfet [lindex $replica_sink 2] $corner $temp $nunit \
+            [solve::effective $replica_sink] $held $vbn]
+        set replica_current [expr {$feed_current - $held_current}]
+        if {$replica_current <= 0} {
+            fail [format "%s: its feed %s (%.3g A) does not cover the sink %s (%.3g A) at %s %g C" [dict get $names replica] \
+                [dict get $names replica_feed] $feed_current [dict get $names replica_sink] $held_current $corner $temp]
+        }
+        set shift [expr {[solve::drain_shift $folder pfet $l $corner $temp $reference_ic $copy_of_a] - $reference_shift}]
+        set replica_start [expr {$reference * $replica_units / $reference_units * exp(-$shift / ($eta * $vt))}]
+        set next_copy [expr {$vctat - [move $table $temp $vsb $replica_start $replica_units $replica_current]}]
+        if {$well - $next_copy < 1e-4} {
+            fail [format "%s: its source at %.4f V would sit at or above its well c2 (%.4f V) at %s %g C" \
+                [dict get $names replica] $next_copy $well $corner $temp]
+        }
+        set next_held [diode_gate $folder [lindex $replica_diode 0] [lindex $replica_diode 2] $corner $temp \
+            $next_copy $held_current [solve::effective $replica_diode] $vdd]
+        set converged [expr {abs($next_copy - $copy_of_a) < $cascode_tolerance && abs($next_held - $held) < $cascode_tolerance}]
+        set copy_of_a $next_copy
+        set held $next_held
+        if {$converged} {
+            break
+        }
+    }
+    return [dict create copy_of_a $copy_of_a held $held replica_current $replica_current \
+        feed_current $feed_current held_current $held_current]
 }
 
 # Flipped follower of the CTAT path. MD6 is MC6's unit on h3 in a well on
@@ -1016,45 +1091,8 @@ proc converter::follower_path {context} {
     }
     set total [expr {$current + $bias_current}]
 
-    # MD18, a copy of MD6 on h3 in a well on c2 with its drain on VSS, fed
-    # by MD19 less what MD21 sinks through the diode MD20: its source r sits
-    # where node A does, and MD13 at MD20's density holds MD8's drain there
-    set replica [device $devices [dict get $names replica] "node A replica"]
-    set replica_feed [device $devices [dict get $names replica_feed] "replica feed"]
-    set replica_diode [device $devices [dict get $names replica_diode] "replica diode"]
-    set replica_sink [device $devices [dict get $names replica_sink] "replica sink"]
-    if {[lindex $replica 2] != [lindex $mc6 2] || [lindex $replica 0] ne [lindex $mc6 0]} {
-        fail "[dict get $names replica]: [lindex $replica 0] of L [lindex $replica 2] um is not a copy of $follower ([lindex $mc6 0] of L [lindex $mc6 2] um)"
-    }
-    set replica_units [solve::effective $replica]
-    set copy_of_a $node
-    set held [expr {$node - 0.9}]
-    for {set pass_count 0} {$pass_count < 40} {incr pass_count} {
-        set feed_current [sink_current $folder pfet [lindex $replica_feed 2] $corner $temp [dict get $bias punit] \
-            [solve::effective $replica_feed] [expr {$vdd - $copy_of_a}] [expr {$vdd - [dict get $bias vbp]}]]
-        set held_current [sink_current $folder nfet [lindex $replica_sink 2] $corner $temp $nunit \
-            [solve::effective $replica_sink] $held $vbn]
-        set replica_current [expr {$feed_current - $held_current}]
-        if {$replica_current <= 0} {
-            fail [format "%s: its feed %s (%.3g A) does not cover the sink %s (%.3g A) at %s %g C" [dict get $names replica] \
-                [dict get $names replica_feed] $feed_current [dict get $names replica_sink] $held_current $corner $temp]
-        }
-        set shift [expr {[solve::drain_shift $folder pfet $l $corner $temp $reference_ic $copy_of_a] - $reference_shift}]
-        set replica_start [expr {$reference * $replica_units / $reference_units * exp(-$shift / ($eta * $vt))}]
-        set next_copy [expr {$vctat - [move $table $temp $vsb $replica_start $replica_units $replica_current]}]
-        if {$well - $next_copy < 1e-4} {
-            fail [format "%s: its source at %.4f V would sit at or above its well c2 (%.4f V) at %s %g C" \
-                [dict get $names replica] $next_copy $well $corner $temp]
-        }
-        set next_held [diode_gate $folder [lindex $replica_diode 0] [lindex $replica_diode 2] $corner $temp \
-            $next_copy $held_current [solve::effective $replica_diode] $vdd]
-        set converged [expr {abs($next_copy - $copy_of_a) < $cascode_tolerance && abs($next_held - $held) < $cascode_tolerance}]
-        set copy_of_a $next_copy
-        set held $next_held
-        if {$converged} {
-            break
-        }
-    }
+    set hold [hold_line $context]
+    dict with hold {}
 
     # node A where the swap comes, in the gap before phase 2
     set swap_time [expr {$phase + 0.5 * $period / [dict get $settings clock_division]}]
@@ -1123,6 +1161,9 @@ proc converter::ramp_point {law folder corner temp vdd v} {
         set out [mirrored $folder $type $l $corner $temp $current $units $ratio [expr {$vdd - $source}] $reference]
         if {[llength $swap]} {
             set out [expr {$out + 2.0 * [dict get $swap capacitance] * [dict get $swap frequency] * ([dict get $swap position] - $source)}]
+        }
+        if {[dict exists $law trim]} {
+            set out [expr {$out - [dict get $law trim]}]
         }
         if {[llength $sink]} {
             set guard [dict get $sink cascode]

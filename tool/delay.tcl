@@ -17,7 +17,8 @@ namespace eval delay {
     variable settle_constants 4.6
 
     # gate lines that the delay cells share with the core through a port
-    variable ports {tsense_delay_p/g2 tsense_ptat/g2 tsense_delay_c/h3 tsense_ctat/h3}
+    variable ports {tsense_delay_p/g2 tsense_ptat/g2 tsense_delay_c/h3 tsense_ctat/h3
+        tsense_delay_p/vcc tsense_delay_c/vcc}
 
     # Simpson intervals of the ramp from VSS to the threshold
     variable ramp_steps 16
@@ -631,9 +632,10 @@ proc delay::design_switched {spec folder sizes} {
     set smoothing_p [expr {max(1, round([dict get $knobs smoothing_pf ptat] * 1e-12 / $unit_small))}]
     set smoothing_c [expr {max(1, round([dict get $knobs smoothing_pf ctat] * 1e-12 / $unit_small))}]
 
-    # cascodes and their lines: each line's diode at its cascodes' current
-    # density, its resistor for the first guess of the drop (refined by
-    # centre_lines); MD18 starts at MD6's density, MD13 at MD20's
+    # cascodes and their lines: the NMOS line's diode at its cascodes'
+    # current density, its resistor for the first guess of the drop
+    # (refined by centre_lines); MD18 starts at MD6's density, MD4, MD5 and
+    # MD13 at MD20's
     set cascode_pl [dict get $knobs cascode_l_um pfet]
     set cascode_nl [dict get $knobs cascode_l_um nfet]
     set pl [dict get $mirror_l pfet]
@@ -641,13 +643,11 @@ proc delay::design_switched {spec folder sizes} {
     if {$line_units < 2} {
         fail "delay switched line_units: $line_units, but the line that holds MD8's drain feeds MD18 from line_units vbp units less one vbn unit, so it needs 2 or more"
     }
-    set line_current [expr {$line_units * [dict get $bias nunit]}]
-    set line_diode_units [expr {max(1, round($mirror_units * $line_current / $ptat_current))}]
-    set ptat_line_ohm [expr {$first_drop / $line_current}]
     set ctat_line_ohm [expr {$first_drop / ($line_units * [dict get $bias punit])}]
     set replica_current [expr {($line_units - 1) * [dict get $bias punit]}]
     set replica_units [expr {max(1, round($follower_units * $replica_current / $bias_current))}]
     set held_units [expr {max(1, round($ctat_current / [dict get $bias nunit]))}]
+    set ptat_cascode_units [expr {max(1, round($ptat_current / [dict get $bias nunit]))}]
 
     foreach path {p c} {
         set names [converter::switched_names $path]
@@ -669,11 +669,15 @@ proc delay::design_switched {spec folder sizes} {
             dict set cell MD1 [list nfet 5 [lindex $mp4 2] $copy_units {d g2 a VSS}]
             dict set cell MD2 [list pfet 5 $pfet_l $mirror_units {p2 d VDD VDD}]
             dict set cell MD3 [list pfet 5 $pfet_l $mirror_units {p3 d VDD VDD}]
-            dict set cell MD4 [list pfet 5 $cascode_pl $mirror_units {d vcp e2 VDD}]
-            dict set cell MD5 [list pfet 5 $cascode_pl $mirror_units {ramp vcp e3 VDD}]
-            dict set cell MD11 [list pfet 5 $cascode_pl $line_diode_units {vcp vcp k VDD}]
-            dict set cell MD12 [list nfet 5 $nl $line_units {vcp vbn VSS VSS}]
-            dict set cell RKP [serpentine $folder $spec $ptat_line_ohm {VDD k VSS}]
+            # the trim stack from e3: its units in series
+            set stack [dict get $knobs trim_units]
+            for {set index 1} {$index <= $stack} {incr index} {
+                set upper_net [expr {$index == 1 ? "e3" : "t[expr {$index - 1}]"}]
+                set lower_net [expr {$index == $stack ? "VSS" : "t$index"}]
+                dict set cell MDT$index [list nfet 5 $nl 1 [list $upper_net vbn $lower_net VSS]]
+            }
+            dict set cell MD4 [list pfet 5 $cascode_pl $ptat_cascode_units {d vcc e2 VDD}]
+            dict set cell MD5 [list pfet 5 $cascode_pl $ptat_cascode_units {ramp vcc e3 VDD}]
             foreach index {1 2 3 4} nets {{p2 sw e2 VDD} {p3 sw e3 VDD} {p2 swb e3 VDD} {p3 swb e2 VDD}} {
                 dict set cell [dict get $names swap$index] [list pfet $pw $psl 1 $nets]
             }
@@ -714,10 +718,14 @@ proc delay::design_switched {spec folder sizes} {
         dict set sizes tsense_delay_$path $cell
     }
 
+    # the lines move MD9's bias and MD8's copy, so Tx is trimmed again
+    # after them, and MD18 follows the new MD6
     set sizes [compensate $spec $folder $sizes]
     set sizes [trim $spec $folder $sizes $typical $design_temp $vdd]
-    set sizes [hold_node $spec $folder $sizes $typical $design_temp $vdd]
+    set sizes [hold_node $spec $folder $sizes]
     set sizes [centre_lines $spec $folder $sizes]
+    set sizes [trim $spec $folder $sizes $typical $design_temp $vdd]
+    set sizes [hold_node $spec $folder $sizes]
     return [list $sizes {}]
 }
 
@@ -736,10 +744,19 @@ proc delay::serpentine {folder spec ohms nets} {
     return [list xhigh_po $size::resistor_w [format %.2f $segment] $segments $nets]
 }
 
-# MD18's units that put MD8's drain, over the ramp, nearest node A where
-# the swap comes, at tt and design_c; more units lower r and MD8's drain
-proc delay::hold_node {spec folder sizes corner temp vdd} {
-    set point [size::point $sizes $folder $corner $temp $vdd]
+# MD18's units that centre MD8's drain on node A where the swap comes: the
+# gap's greatest and least over the corners, the range's ends and the
+# supplies lie equally far either side. More units lower r and MD8's drain.
+proc delay::hold_node {spec folder sizes} {
+    set points {}
+    lassign [dict get $spec range_c] low high
+    foreach corner [dict keys [dict get $spec corners]] {
+        foreach vdd [size::supplies $spec] {
+            foreach temp [list $low $high] {
+                lappend points [list $corner $temp $vdd [size::point $sizes $folder $corner $temp $vdd]]
+            }
+        }
+    }
     set best ""
     set units [lindex [dict get $sizes tsense_delay_c MD18] 3]
     set tried {}
@@ -748,21 +765,28 @@ proc delay::hold_node {spec folder sizes corner temp vdd} {
             break
         }
         dict set sizes tsense_delay_c MD18 [lreplace [dict get $sizes tsense_delay_c MD18] 3 3 $units]
-        set figures [path $spec [dict get $spec delay] $sizes $folder $corner $temp $vdd $point c extracted]
-        set gap [expr {0.5 * ([dict get $figures source_start] + [dict get $figures source_end]) - [dict get $figures swap_node]}]
-        dict set tried $units $gap
-        if {$best eq "" || abs($gap) < abs([lindex $best 1])} {
-            set best [list $units $gap]
+        set gaps {}
+        foreach item $points {
+            lassign $item corner temp vdd point
+            set figures [path $spec [dict get $spec delay] $sizes $folder $corner $temp $vdd $point c extracted]
+            lappend gaps [dict get $figures gaps MD7/MD8]
         }
-        set units [expr {$gap > 0 ? $units + 1 : max(1, $units - 1)}]
+        set middle [expr {0.5 * ([::tcl::mathfunc::max {*}$gaps] + [::tcl::mathfunc::min {*}$gaps])}]
+        dict set tried $units $middle
+        if {$best eq "" || abs($middle) < abs([lindex $best 1])} {
+            set best [list $units $middle]
+        }
+        # the gap is node A less MD8's drain, so a positive middle asks for a
+        # higher drain, fewer units
+        set units [expr {$middle < 0 ? $units + 1 : max(1, $units - 1)}]
     }
     dict set sizes tsense_delay_c MD18 [lreplace [dict get $sizes tsense_delay_c MD18] 3 3 [lindex $best 0]]
     return $sizes
 }
 
-# Each cascode line's resistor, so that the least headroom of the devices
-# under its cascodes equals that of the cascodes themselves over the
-# corners, bench temperatures and supplies. Both margins are straight in
+# The NMOS cascode line's resistor, so that the least headroom of MD9 and
+# MD10 equals that of their cascodes over the corners, bench temperatures
+# and supplies. Both margins are straight in
 # the drop I R, so two trials give the resistance where they meet.
 proc delay::centre_lines {spec folder sizes} {
     set settings [dict get $spec delay]
@@ -774,8 +798,7 @@ proc delay::centre_lines {spec folder sizes} {
             }
         }
     }
-    foreach path {p c} resistor {RKP RKC} nets {{VDD k VSS} {k VSS VSS}} \
-            under {{MD2 MD3} {MD9 MD10}} over {{MD4 MD5} {MD14 MD15}} {
+    foreach path {c} resistor {RKC} nets {{k VSS VSS}} under {{MD9 MD10}} over {{MD14 MD15}} {
         set cell tsense_delay_$path
         set size [dict get $sizes $cell $resistor]
         set ohms [converter::resistor_value $folder [size::typical $spec] [size::mid_temp $spec] $size]
@@ -1172,6 +1195,30 @@ proc delay::predict {spec sizes folder predictions} {
 # Failing invariants, one line per invariant, device and corner at its
 # worst point, with the figure, the corner and the temperature
 proc delay::check {spec results} {
+    set failures {}
+    foreach {invariant line} [findings $spec $results] {
+        lappend failures $line
+    }
+    return $failures
+}
+
+# {stopping listed}: the failed lines, split by the delay block's listed
+# misses (curvature is the two-point residual, startup the start-up sum)
+proc delay::split_listed {spec results} {
+    set stopping {}
+    set listed {}
+    foreach {invariant line} [findings $spec $results] {
+        if {$invariant in [dict get $spec delay listed_misses]} {
+            lappend listed $line
+        } else {
+            lappend stopping $line
+        }
+    }
+    return [list $stopping $listed]
+}
+
+# {invariant line} pairs of the failing invariants
+proc delay::findings {spec results} {
     set settings [dict get $spec delay]
     set vdd [dict get $spec supply_v]
     set period [expr {1e-6 / [dict get $spec clock_mhz]}]
@@ -1267,7 +1314,8 @@ proc delay::check {spec results} {
         if {$count > 1} {
             append text " (worst of $count points)"
         }
-        lappend failures $text
+        set invariant [lindex $key 0]
+        lappend failures [expr {$invariant eq "residual" ? "curvature" : $invariant}] $text
     }
     return $failures
 }
@@ -1483,7 +1531,7 @@ proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
     set settings [dict get $spec delay]
     set vt [solve::thermal_voltage $temp]
     set wanted {vbn vbp tsense_bias/vc tsense_delay_p/gate tsense_delay_c/gate tsense_delay_p/d tsense_delay_c/x
-        tsense_delay_p/vcp tsense_delay_c/vcn tsense_delay_c/vcc}
+        tsense_delay_c/vcn tsense_delay_c/vcc}
     foreach cell {tsense_ptat tsense_ctat} prefix {g h} {
         if {[dict exists $sizes $cell]} {
             for {set stage 1} {$stage <= [solve::stage_count $sizes $cell]} {incr stage} {
@@ -1574,17 +1622,7 @@ proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
                 set eta [lindex [solve::operating $diode_table $temp 0.0 [dict get $figures current] [solve::effective $diode]] 1]
                 dict set nodes tsense_delay_p/d [list [dict get $lines tsense_delay_p/d] [dict get $figures drain] \
                     [expr {[solve::effective $diode] * [drive $diode_table $temp 1 $vdd]}] [dict get $figures current] $eta 1.0]
-                # the cascode line: MD12, kicked from vbn, pulls vcp down
-                # from VDD, then the line settles on the diode MD11
-                set guard [dict get $figures guard_line]
-                set sink [dict get $devices [dict get $names line_sink]]
-                set sink_table [solve::table $folder nfet [lindex $sink 2] $corner]
-                set line_diode [dict get $devices [dict get $names line_diode]]
-                set line_table [solve::table $folder pfet [lindex $line_diode 2] $corner]
-                set eta [lindex [solve::operating $line_table $temp 0.0 [dict get $guard current] [solve::effective $line_diode]] 1]
-                dict set nodes tsense_delay_p/vcp [list [dict get $lines tsense_delay_p/vcp] [expr {$vdd - [dict get $guard gate]}] \
-                    [drive $sink_table $temp [solve::effective $sink] $vdd] [dict get $guard current] $eta 1.0]
-                dict set chains "ptat converter" [concat $members $node tsense_delay_p/d tsense_delay_p/vcp]
+                dict set chains "ptat converter" [concat $members $node tsense_delay_p/d]
             } else {
                 # the start-up holds the gate line low, so MD7 charges node
                 # A hard; the line then climbs to its operating point at
@@ -1596,8 +1634,9 @@ proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
                     [drive $table $temp [solve::effective $pass] $vdd] 1 1 1 [dict get $figures settle]]
                 dict set slews "ctat converter" [expr {[dict get $figures line_capacitance] * [dict get $figures line] / [dict get $figures bias]}]
                 # the NMOS cascode line, charged by MD17 from vbp, settles on
-                # MD16; the line of MD8's drain is pulled down by MD21 from
-                # vbn and settles on MD20
+                # MD16 after the bias lines; vcc, which holds the mirror
+                # drains of both paths, is pulled down by MD21 from vbn and
+                # settles on MD20 once h3 has set r
                 set guard [dict get $figures guard_line]
                 set feed [dict get $devices [dict get $names line_feed]]
                 set feed_table [solve::table $folder pfet [lindex $feed 2] $corner]
@@ -1614,7 +1653,9 @@ proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
                 set eta [lindex [solve::operating $held_table $temp 0.0 [dict get $replica sink] [solve::effective $held_diode]] 1]
                 dict set nodes tsense_delay_c/vcc [list [dict get $lines tsense_delay_c/vcc] [expr {$vdd - [dict get $figures held]}] \
                     [drive $sink_table $temp [solve::effective $sink] $vdd] [dict get $replica sink] $eta 1.0]
-                dict set chains "ctat converter" [concat $members $node tsense_delay_c/vcn tsense_delay_c/vcc]
+                dict set chains "ctat converter" [concat $members $node]
+                dict set chains "ctat cascode" {vbn vbp vc tsense_delay_c/vcn}
+                dict set chains "cascode hold" [concat $members tsense_delay_c/vcc]
             }
         } elseif {[dict exists $sizes tsense_delay_$path]} {
             set names [converter::names $path]

@@ -123,7 +123,8 @@ proc map::evaluate {spec folder} {
         [expr {ceil([::tcl::mathfunc::max {*}$txs] / $band_step) * $band_step}]]
     dict set spec delay tx_band_c $band
     dict set result band $band
-    dict set result failures [delay::check $spec $results]
+    lassign [delay::split_listed $spec $results] stopping delay_listed
+    dict set result failures $stopping
 
     set corners {}
     dict for {corner sets} $results {
@@ -145,7 +146,7 @@ proc map::evaluate {spec folder} {
             set figures [mismatch::predict $spec $sizes $folder $results]
             lassign [mismatch::split_listed $spec [mismatch::check $spec $results $figures]] stopping listed
             dict lappend result failures {*}$stopping
-            dict set result listed $listed
+            dict set result listed [concat $delay_listed $listed]
             set sigma [dict get $figures total tx]
             set codes [mismatch::codes $spec $results $sigma]
             dict set result mismatch [dict create tx_3sigma [expr {3 * $sigma}] \

@@ -16,6 +16,7 @@ namespace eval mismatch {
         ptat_copy      {tsense_delay_p/MD1}
         ctat_copy      {tsense_delay_c/MD6 tsense_delay_c/MD9 tsense_delay_c/MD10}
         ptat_mirror    {tsense_delay_p/MD2 tsense_delay_p/MD3}
+        ptat_trim      {tsense_delay_p/MDT*}
         ctat_mirror    {tsense_delay_c/MD7 tsense_delay_c/MD8}
         switched_caps  {tsense_delay_p/CWP tsense_delay_c/CWC}
         ramp_caps      {tsense_delay_p/Cp tsense_delay_c/Cc}
@@ -99,7 +100,11 @@ proc mismatch::current {sizes folder corner temp point both cell name} {
             switch -- $name {
                 MD1 - MD2 {return [dict get $figures current]}
                 MD3 {return [expr {[dict get $figures current] * [dict get $figures ramp ratio]}]}
+                MD4 - MD5 {return [dict get $figures current]}
                 MSP {return [dict get $figures starve]}
+            }
+            if {[string match MDT* $name]} {
+                return [dict get $figures ramp trim]
             }
         }
         tsense_delay_c {
@@ -192,6 +197,25 @@ proc mismatch::shift {spec sizes coefficients folder corner temp vdd point both 
     return [dict replace $result sigma $sigma]
 }
 
+# A group's members, a pattern standing for every device of the cell it
+# matches (none is a group of no devices)
+proc mismatch::members {sizes members} {
+    set result {}
+    foreach member $members {
+        lassign [split $member /] cell name
+        if {[string match *\** $name]} {
+            if {[dict exists $sizes $cell]} {
+                foreach match [lsort -dictionary [dict keys [dict get $sizes $cell] $name]] {
+                    lappend result $cell/$match
+                }
+            }
+        } else {
+            lappend result $member
+        }
+    }
+    return $result
+}
+
 proc mismatch::swapped {settings name} {
     variable swapped
     return [expr {[dict get $settings converter] eq "switched" && \
@@ -209,7 +233,7 @@ proc mismatch::shifts {spec sizes coefficients folder corner temps} {
         dict set result nominal [delay::key $temp] [dict create p [dict get $both p delay] c [dict get $both c delay] \
             vptat [dict get $point ptat output] vctat [dict get $point ctat output]]
         foreach {group members} $groups {
-            foreach member $members {
+            foreach member [members $sizes $members] {
                 lassign [split $member /] cell name
                 if {![dict exists $sizes $cell $name]} {
                     fail "mismatch group $group: the sizes hold no $cell $name"
@@ -324,6 +348,7 @@ proc mismatch::predict {spec sizes folder results} {
     set table {}
     set all {}
     foreach {group members} $groups {
+        set members [members $sizes $members]
         lappend all {*}$members
         lappend table $group [group_figures $shifts $members $tx_temp $slope $bench $inner $nominal_windows $low $high $middle]
     }

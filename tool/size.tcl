@@ -28,7 +28,7 @@ namespace eval size {
     variable ratio_groups {
         {PTAT core}         {} {^MP\d+$}
         {CTAT core}         {} {^MC\d+$}
-        {NMOS mirror}       nfet {^(MbN1|MbN2|MN\d+|MCS\d+|MK[PC]|MS[PC]|MD9|MD10|MD12|MD21)$}
+        {NMOS mirror}       nfet {^(MbN1|MbN2|MN\d+|MCS\d+|MK[PC]|MS[PC]|MD9|MD10|MD21|MDT\d+)$}
         {PMOS mirror}       pfet {^(MbP1|MbP2|MPS\d+|MCL\d+|MG[PC]|MS[PC]|MD17|MD19)$}
         {2-T element}       {} {^M[12]$}
         {converter follower} {} {^M[FR][PC]$}
@@ -79,7 +79,7 @@ namespace eval size {
         tsense_delay_c {VDD VSS st vctat vbp vbn outc}
     }
     variable switched_ports {
-        tsense_delay_p {VDD VSS st phi1 phi2 sw g2 vbp vbn outp}
+        tsense_delay_p {VDD VSS st phi1 phi2 sw g2 vcc vbp vbn outp}
         tsense_delay_c {VDD VSS st phi1 phi2 sw h3 c2 vbp vbn outc}
     }
 }
@@ -1385,6 +1385,9 @@ proc size::switched_summary {spec sizes results} {
             [dict get $results sf extracted design temp] $sf $fs [expr {($sf / $fs - 1) * 100}] [expr {$delay::skew_limit * 100}]]
     }
     lappend lines {*}[cascode_summary $spec $results]
+    foreach line [lindex [delay::split_listed $spec $results] 1] {
+        lappend lines "listed miss: $line"
+    }
     return $lines
 }
 
@@ -1392,7 +1395,7 @@ proc size::switched_summary {spec sizes results} {
 # swapped pair's largest drain gap over the bench temperatures and supplies
 proc size::cascode_summary {spec results} {
     set middle [mid_temp $spec]
-    set lines [list "" [format "%-6s %8s %8s %8s %8s %8s %8s %8s %9s %9s %9s %9s %9s" corner "vcp V" "drop p" \
+    set lines [list "" [format "%-6s %8s %8s %8s %8s %8s %8s %8s %9s %9s %9s %9s %9s" corner "vcc V" "drop p" \
         "vcn V" "drop c" "n9 V" "y V" "A V" "MD2/MD3" "MD7/MD8" "MD9/MD10" "swap p %" "swap c %"]]
     dict for {corner sets} $results {
         set item [dict get $sets extracted]
@@ -1422,13 +1425,13 @@ proc size::cascode_summary {spec results} {
             lappend shares [expr {100.0 * [dict get $figures swap_current] / [dict get $figures ramp_end]}]
         }
         lappend lines [format "%-6s %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %6.1f mV %6.1f mV %6.1f mV %9.4f %9.4f" $corner \
-            [dict get $p guard_line gate] [expr {$vdd - [dict get $p upper]}] \
+            [dict get $p held] [expr {$vdd - [dict get $p upper]}] \
             [dict get $c guard_line gate] [dict get $c guard_line top] [dict get $c lower] \
             [expr {0.5 * ([dict get $c source_start] + [dict get $c source_end])}] [dict get $c swap_node] \
             [expr {[dict get $worst MD2/MD3] * 1e3}] [expr {[dict get $worst MD7/MD8] * 1e3}] \
             [expr {[dict get $worst MD9/MD10] * 1e3}] {*}$shares]
     }
-    lappend lines [format "cascode lines at %g C and the nominal supply: vcp and the drop under VDD of MD2's and MD3's drains, vcn and MD9's drain n9, MD8's drain y over the ramp and node A where the swap comes; each pair's largest drain gap over the bench temperatures and supplies; the swap charge as a share of each ramp current at mid-ramp" $middle]
+    lappend lines [format "cascode lines at %g C and the nominal supply: vcc and the drop under VDD of MD2's and MD3's drains, vcn and MD9's drain n9, MD8's drain y over the ramp and node A where the swap comes; each pair's largest drain gap over the bench temperatures and supplies; the swap charge as a share of each ramp current at mid-ramp" $middle]
     return $lines
 }
 
@@ -1545,7 +1548,7 @@ proc size::parts {spec parts} {
 # figures and stops, so the cause is on the screen and nothing is written
 proc size::delay_stop {spec sizes predictions folder summary} {
     set results [delay::predict $spec $sizes $folder $predictions]
-    set failures [delay::check $spec $results]
+    lassign [delay::split_listed $spec $results] failures
     if {[llength $failures]} {
         puts [join [concat [list $summary] [delay_summary $spec $sizes $results]] \n]
         fail "the delay path misses [llength $failures] invariant[expr {[llength $failures] > 1 ? "s" : ""}]:\n  [join $failures "\n  "]"

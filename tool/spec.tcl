@@ -28,8 +28,9 @@ namespace eval spec {
     variable delay_keys {
         converter buffer_input delay_us cap_unit_um tx_band_c gain_codes_k
         curvature_c counter_bits timeout_periods precharge_periods startup_us
-        ramp_us phase_margin_deg mismatch
+        ramp_us phase_margin_deg mismatch listed_misses
     }
+    variable delay_invariants {curvature startup}
     variable mismatch_keys {samples bad_pct code_range residual_c listed_misses}
     variable mismatch_invariants {code_range bad_runs residual}
     variable converters {switched xhigh_po}
@@ -39,7 +40,7 @@ namespace eval spec {
         switched {
             clock_division ptat_na ctat_na ptat_density ctat_density
             bias_units mirror_l_um mirror_units smoothing_pf switched_unit_um
-            starve_units mirror_swap cascode_l_um line_units
+            starve_units mirror_swap cascode_l_um line_units trim_units
         }
         xhigh_po {replica_units follower_ratio}
     }
@@ -483,6 +484,7 @@ proc spec::size_block {value supply} {
 # Knobs and limits of the delay path
 proc spec::delay_block {value} {
     variable delay_keys
+    variable delay_invariants
     variable mismatch_keys
     variable mismatch_invariants
     variable converters
@@ -525,6 +527,15 @@ proc spec::delay_block {value} {
     range "delay tx_band_c" [dict get $delay tx_band_c]
     if {[dict get $delay counter_bits] > 24} {
         fail "delay counter_bits" "[dict get $delay counter_bits] bits is more than 24"
+    }
+
+    if {[catch {llength [dict get $delay listed_misses]}]} {
+        fail "delay listed_misses" "not a list"
+    }
+    foreach name [dict get $delay listed_misses] {
+        if {$name ni $delay_invariants} {
+            fail "delay listed_misses" "unknown invariant '$name' (known: $delay_invariants)"
+        }
     }
 
     set mismatch [pairs "delay mismatch" [dict get $delay mismatch]]
@@ -572,6 +583,10 @@ proc spec::delay_block {value} {
             }
             foreach item {bias_units mirror_units starve_units line_units} {
                 count "$key $item" [dict get $knobs $item]
+            }
+            set trim [dict get $knobs trim_units]
+            if {[llength $trim] != 1 || ![string is entier -strict $trim] || $trim < 0} {
+                fail "$key trim_units" "'$trim' is not a whole number of 0 or more"
             }
             set cascode [pairs "$key cascode_l_um" [dict get $knobs cascode_l_um]]
             exactly "$key cascode_l_um" $cascode {nfet pfet}

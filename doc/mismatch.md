@@ -73,7 +73,7 @@ A sample is bad when its window at 20 C is under one clock period or at -10 C ov
 
 Without the swap the delay path's mirrors dominate. `bin/multat check` on spec/tsense.spec with mirror_swap 0 on the sizes of commit 1638f03 gives a 3 sigma of Tx of 116 K, with 99 K from MD7 and MD8, 49 K from MD9 and MD10 and 34 K from MD2 and MD3, and every run of 40 samples holds a bad one. Each mirror is one 5/8 um pfet unit in weak to moderate inversion, 1.9 mV of Vth each, or about 3.8 percent of current per device. The CTAT ramp gets MD8's copy of the converter current and of MD9's 28.7 nA of bias less MD10's sink, so an error of MD7 against MD8 reaches the ramp about 3.4 times over on its 12 nA. Sizing cannot close this. MD7 has only VDD - V_A (0.37 V) across it, so it cannot run in strong inversion, and in weak inversion a pair at 0.3 percent needs about 12800 um2 per device, whose gates would hold about 29 pF (45.7 fF per 5/8 um unit in the gate table at tt) on the line x that MD6's bias slews (R24). The plan's long strong-inversion mirror (near 800 um2 per device) fits the PTAT path but not MD7.
 
-The mirrors therefore swap. Every converter period each pair (MD2 and MD3, MD7 and MD8, MD9 and MD10) exchanges its diode and its output, so the ramp sees the pair's error with one sign for half the time and the other sign for the other half. Over a ramp of t the two roles differ by at most one converter period T, so a ramp keeps at most T / t of the error (12.8 us of about 700 us, 1.8 percent), which is how multat counts these six devices when mirror_swap is 1. The mean current of a swapped pair is that of the pair without the swap, so no other prediction changes. The swap adds four switches per pair and needs a swap phase at half the converter rate from the digital part. Both are for the delay cells, which are not drawn yet. The switches' charge injection at each swap is not modelled, and the delay bench must measure it.
+The mirrors therefore swap. Every converter period each pair (MD2 and MD3, MD7 and MD8, MD9 and MD10) exchanges its diode and its output, so the ramp sees the pair's error with one sign for half the time and the other sign for the other half. Over a ramp of t the two roles differ by at most one converter period T, so a ramp keeps at most T / t of the error (12.8 us of about 700 us, 1.8 percent), which is how multat counts these six devices when mirror_swap is 1. The swap switches (MXP1 to MXP4, MXC1 to MXC8) sit between each pair and its cascodes, and sw toggles once per converter period, so the digital part must give a square wave at half the converter rate. Each pair's two drains are held within 20 mV of each other, and the charge that a swap still moves, twice the drain capacitance times the gap at the swap rate, counts in the ramp currents (Cascodes and the swap, Swap charge in doc/solver.md). The cascodes and their lines carry the pairs' currents and set no ratio, so their mismatch does not count. The switches' own channel charge is not in the model, and the swap checks of tests/tool/delay_ngspice.test measure it with the rest.
 
 ## Code range
 
@@ -108,7 +108,7 @@ Thirty samples give the sigma within about 13 percent (one standard error), so t
 - The prediction is first order in each device and takes every device as independent.
 - Tx's sigma is taken at tt and applied at every corner.
 - The buffer's input device is counted as a shift of vm alone, without its effect on the lag.
-- A swapped pair is counted at its worst imbalance of one converter period. Its switches and their charge are not in the model.
+- A swapped pair is counted at its worst imbalance of one converter period. Its switches' channel charge is not in the model, only the drain charge that each swap moves between the pair's two nodes.
 
 ## CPU time
 

@@ -88,16 +88,24 @@ Each converter forces a voltage across a switched capacitor and hands its curren
 | Device (PTAT path) | Type | Nets (D G S B) | Role |
 |---|---|---|---|
 | MD1 | nfet, MP4's unit and length | d g2 a VSS | copy of MP4 on its gate line g2; its source is node A |
-| MD2, MD3 | pfet, mirror unit | d d VDD VDD; ramp d VDD VDD | diode on MD1's drain, and its copy onto the ramp |
+| MD2, MD3 | pfet, mirror unit | p2 d VDD VDD; p3 d VDD VDD | diode on MD1's drain, and its copy onto the ramp |
+| MD4, MD5 | pfet, cascode unit | d vcc e2 VDD; ramp vcc e3 VDD | cascodes on the CTAT cell's line vcc: MD2's drain reaches d and MD3's the ramp through them |
+| MXP1 to MXP4, MXP5/MXP6 | pfet switch, inverter | p2 sw e2; p3 sw e3; p2 swb e3; p3 swb e2 | swap switches between the pair and its cascodes, and swb from sw |
 | MWP1, MWP2 | nfet switch | a phi1 s VSS; s phi2 VSS VSS | pass and ground switch of the switched node s |
 | CWP, CAP | MIM, switched_unit_um squares | s VSS; a VSS | Csc and the smoothing capacitor |
 
 | Device (CTAT path) | Type | Nets (D G S B) | Role |
 |---|---|---|---|
 | MD6 | pfet, MC6's unit and length | x h3 a c2 | copy of MC6 on h3 in a well on MC6's well net c2; the flipped follower's input |
-| MD9 | nfet, vbn mirror unit | x vbn VSS VSS | MD6's bias, bias_units units |
-| MD7, MD8 | pfet, mirror unit | a x VDD VDD; ramp x VDD VDD | pass device feeding node A, and its copy onto the ramp |
-| MD10 | nfet, vbn mirror unit | ramp vbn VSS VSS | takes MD9's copy back out of the ramp |
+| MD9 | nfet, vbn mirror unit | p9 vbn VSS VSS | MD6's bias, bias_units units |
+| MD7, MD8 | pfet, mirror unit | p7 x VDD VDD; p8 x VDD VDD | pass device feeding node A, and its copy towards the ramp |
+| MD10 | nfet, vbn mirror unit | p10 vbn VSS VSS | takes MD9's copy back out at node y |
+| MD13 | pfet, cascode unit | ramp vcc y VDD | MD8's cascode; its source y is held at node A |
+| MD14, MD15 | nfet, cascode unit | x vcn n9 VSS; y vcn n10 VSS | cascodes of MD9 and MD10 on the line vcn |
+| MD16, MD17, RKC | nfet diode, vbp unit, xhigh_po | vcn vcn k VSS; vcn vbp VDD VDD; k VSS VSS | line vcn: the diode at the cascodes' current density over the resistor, fed from vbp, so n9 and n10 sit I R over VSS |
+| MD18, MD19, MD20, MD21 | pfet MC6 unit, vbp unit, pfet cascode unit, vbn unit | VSS h3 r c2; r vbp VDD VDD; vcc vcc r VDD; vcc vbn VSS VSS | line vcc: MD18, a copy of MD6 on h3 in the c2 well, puts r where node A sits; MD20 hangs from r at the cascodes' density |
+| MXC1 to MXC4 | pfet switch | p7 sw a; p8 sw y; p7 swb y; p8 swb a | swap switches of MD7 and MD8 |
+| MXC5 to MXC8, MXC9/MXC10 | nfet switch, inverter | p9 swb n9; p10 swb n10; p9 sw n10; p10 sw n9 | swap switches of MD9 and MD10, and swb from sw |
 | MWC1, MWC2 | pfet and nfet switch | a phi1b s VDD; s phi2 VSS VSS | pass and ground switch; node A sits near 1.4 V, so the pass switch is a PMOS |
 | MIC3, MIC4 | switch-size inverter | phi1b phi1 | phase 1's complement for MWC1 |
 | CWC, CAC | MIM, switched_unit_um squares | s VSS; a VSS | Csc and the smoothing capacitor |
@@ -111,7 +119,7 @@ Each converter forces a voltage across a switched capacitor and hands its curren
 | MBP, MSP; MBC, MSC | pfet 5/1; nfet on vbn | first ramp VDD VDD; first vbn VSS VSS | starved first stage with the pfet input on the ramp |
 | MOP1, MOP2; MOC1, MOC2 | inverter | out first | second stage (outp, outc) |
 
-The ports are VDD, VSS, st, phi1, phi2, g2 (h3 and c2 for the CTAT path), vbp, vbn and outp (outc). g2, h3 and c2 are inner lines of tsense_ptat and tsense_ctat that become ports when the delay cells are drawn.
+The ports are VDD, VSS, st, phi1, phi2, sw, g2 and vcc (h3 and c2 for the CTAT path), vbp, vbn and outp (outc). g2, h3 and c2 are inner lines of tsense_ptat and tsense_ctat that become ports when the delay cells are drawn, and vcc runs from tsense_delay_c to tsense_delay_p. sw toggles once per converter period in the clock period between phase 1 and phase 2, and with sw low MD2, MD7 and MD9 take the diode side.
 
 #### Charge per cycle
 
@@ -143,6 +151,28 @@ A mirror output works at another Vds than its diode, and the tables at one Vds c
 
 A vbn sink below a few VT of drain voltage also carries the factor 1 - exp(-Vds / VT). MD10 starts the ramp near 0 V, so the CTAT ramp current is largest at the start and settles to the mirror's difference above about 0.1 V.
 
+#### Cascodes and the swap
+
+Both mirror outputs reach their ramps through PMOS cascodes (MD5, MD13), and MD10 sinks at MD13's source y instead of on the ramp, so no copy or sink sees the ramp voltage (R28). The buffer threshold then scales both delays alike, and tp/tc moves by under 0.2 percent between the sf and fs thresholds, against 2.75 percent before.
+
+The pairs swap every converter period (Swapped mirrors in doc/mismatch.md), so both devices of a pair must work at one drain voltage. Otherwise each swap lifts a drain capacitance across the gap and takes that charge from the ramp (R29). The swap switches therefore sit between each pair and its cascodes, and each pair's two nodes are held together:
+
+| Pair | Diode side | Output side | How the two are held together |
+|---|---|---|---|
+| MD2, MD3 | e2, MD4's source | e3, MD5's source | equal cascodes on vcc at equal currents; only the cascodes' own drain shift parts them (MD4's drain on d, MD5's on the ramp) |
+| MD7, MD8 | node A | y, MD13's source | the line vcc puts y at node A (below) |
+| MD9, MD10 | n9, MD14's source | n10, MD15's source | equal NMOS cascodes on vcn at equal currents |
+
+The line vcc copies node A. MD18 is a copy of MD6 on h3 in a well on c2 with its drain on VSS, and it carries the vbp feed MD19 less the vbn sink MD21, so its source r sits where node A does at its current density. MD20 hangs from r as a diode carrying MD21's current, and MD13 on vcc, at MD20's current density, has its source at r as well. The solver sets MD18's units so that the gap between node A (where the swap comes, in the clock period before phase 2) and y is centred between its extremes over the corners, the range's ends and the three supplies, which also takes up MD6's drain shift against MD18's. The PTAT cascodes MD4 and MD5 sit on the same line, which holds MD2's and MD3's drains near node A, VDD - VCTAT less MD6's offset under the rail. Cascoding MD7 and MD8 alike instead would split VDD - V_A, 0.32 V at -10 C, between two devices of 4 VT and 50 mV each.
+
+The line vcn sets n9 and n10. The gate line x can sit at 0.44 V (sf, -10 C, 0.9 times the supply), which leaves 0.15 to 0.29 V for n9 between MD9's floor and MD14's. In weak inversion a density ratio gives only n VT ln of itself, about 150 mV for a ratio of 100, and an nfet of 0.5 um against one of 8 um moves by 60 mV between sf and fs. The level therefore comes from a resistor: the line's diode MD16 at the cascodes' current density stands on RKC, whose current comes from vbp, so n9 and n10 sit I R over VSS. I R is vr R / Rb times the line's units, PTAT like the 4 VT floor it protects and free of the resistor corner. The solver sets RKC so that the least headroom of MD9 and MD10 equals that of MD14 and MD15 over the corners, the bench temperatures and the supplies.
+
+Each cascode's source is solved at its own current with the body effect at that source and the drain shift at its own Vds (converter::cascode_source), and at every ramp voltage of the delay integral the tool solves the output current, the cascode's source and, on the CTAT path, MD10's current through MD15 together.
+
+#### Swap charge
+
+At each swap a device's drain capacitance C (its own drain and the diffusion of its two switches, from the gate table) moves between the diode side at V_d and the output side at V_o. The output side gains C (V_d - V_o), and the diode side gives as much, which the diode's device then draws from its mirror line, so its copy hands it on as well. The ramp current therefore moves by 2 C f (V_d - V_o) per pair, with f the converter frequency, and the tool adds this at every ramp voltage. For MD9 and MD10 the same holds with the sink's sign: a higher n9 draws more through MD14 from x, which the follower passes on through MD7, while n10 draws less from y.
+
 #### Ramp, buffer and delay
 
 The precharge switch holds the ramp node at VSS while st is low, so the ramp capacitor (hung from VDD) is charged to VDD. After st rises the mirror's current charges the ramp node up, and the pfet-input first stage switches when the ramp reaches its threshold vm measured from VSS. The delay is
@@ -161,7 +191,9 @@ with C_first from the gate table. It is about 16 us at the spec point, 2 percent
 
 Over a repeated cycle (st rise to done, then the precharge) the supply pays the core, both converters (the CTAT path's bias included) and the starving currents all the time. While the ramp rises, the mirror's current returns to VDD through the capacitor hung from it, so only MD10's share is drawn from the supply; at the precharge the capacitor draws C V_end from VDD and the mirror's current flows to VSS.
 
-The start-up sum has two new chains. "ptat converter" runs along the PTAT chain to node A (C_A over gs + G_A) and the mirror line d. "ctat converter" runs along the CTAT chain to node A with the loop's slowest time constant, plus the slew of the gate line x, C_x V_x / I_bias, which MHC starts from VSS. Node A and the lines are taken on their means over one converter period (R27).
+The start-up sum has four chains of the delay path. "ptat converter" runs along the PTAT chain to node A (C_A over gs + G_A) and the mirror line d. "ctat converter" runs along the CTAT chain to node A with the loop's slowest time constant, plus the slew of the gate line x, C_x V_x / I_bias, which MHC starts from VSS. "ctat cascode" runs from the bias lines to vcn, which MD17 charges from vbp, and "cascode hold" along the CTAT chain to vcc, which needs h3 before MD18 can set r. Node A and the lines are taken on their means over one converter period (R27).
+
+The analog current counts both cascode lines: the feed of vcn and the feed of r, which also carries MD21's current.
 
 ### Sizing
 
