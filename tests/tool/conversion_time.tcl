@@ -98,8 +98,8 @@ proc read_log {place} {
 # The stretch alone, then the stretch and the conversion: the difference
 # is the conversion's CPU time
 set stop [expr {$start + 1.15 * $late}]
-lassign [timed $work stretch [switched::conversion $spec $sizes $predicted $temp $vdd "" 0 $start $start {}]] cpu_stretch
-lassign [timed $work conversion [switched::conversion $spec $sizes $predicted $temp $vdd "" 0 $start $stop $control]] cpu_whole output
+lassign [timed $work stretch [switched::conversion $spec $sizes $predicted tt $temp $vdd "" 0 $start $start {}]] cpu_stretch
+lassign [timed $work conversion [switched::conversion $spec $sizes $predicted tt $temp $vdd "" 0 $start $stop $control]] cpu_whole output
 
 foreach path {p c} {
     set delay($path) [expr {[switched::value $output edge_$path] - $start}]
