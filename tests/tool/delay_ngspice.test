@@ -141,7 +141,7 @@ proc flat_deck {} {
     global spec sizes temp vdd clock
     lassign [flat_plan] levels steps times
     set stair [switched::staircase $levels $steps]
-    switched::held_ramps $spec $sizes tt $temp $vdd [dict create p $stair c $stair] [switched::swap $spec $vdd] \
+    switched::held_ramps $spec [switched::paths $sizes] tt $temp $vdd [dict create p $stair c $stair] [switched::swap $spec $vdd] \
         [switched::initial [predicted tt $temp] 0.0] [expr {[lindex $times end] + 0.1 * $clock}] [switched::reads $times]
 }
 
@@ -155,7 +155,7 @@ proc swap_deck {held} {
     global spec sizes temp vdd clock swap_times
     set figures [predicted tt $temp]
     set ramps [dict create p [expr {0.5 * [dict get $figures p threshold]}] c [expr {0.5 * [dict get $figures c threshold]}]]
-    switched::held_ramps $spec $sizes tt $temp $vdd $ramps [switched::swap $spec $vdd $held] \
+    switched::held_ramps $spec [switched::paths $sizes] tt $temp $vdd $ramps [switched::swap $spec $vdd $held] \
         [switched::initial $figures [dict get $ramps p]] [expr {[lindex $swap_times end] + 0.1 * $clock}] [switched::reads $swap_times]
 }
 
@@ -390,11 +390,12 @@ foreach corner {sf fs} {
     }
 }
 
-# Window tp - tc at tt at the range's ends and its slope. The slope is
-# held to 2 percent, a sixth of the 7.5 K gain step's worth of code at
-# the range's ends; each window to 2 percent of the predicted span
-# W(cold) - W(hot), about 0.6 K of Tx, which a 1 percent error of either
-# ramp current at one end already exceeds.
+# Window tp - tc at tt at the range's ends and its slope. Each window is
+# held to 2 percent of the predicted span W(cold) - W(hot), about 0.6 K of
+# Tx; the delays are some nine times the span, so a quarter percent error
+# in either ramp current exceeds it. The slope is held to 2 percent, which
+# an error of either ramp current that changes by a quarter percent from
+# one end of the range to the other exceeds.
 proc windows {} {
     global cold hot
     set figures {}
@@ -436,8 +437,8 @@ test delay-ngspice-slope-1 "window slope at tt over [format %g $cold] to [format
 # Each ramp's current on the staircase at tt and 5 C, level by level
 # against the mean over the levels. 1 percent catches a ramp-side cascode
 # that has lost its headroom at the top of the ramp, or a mirror output
-# without one, whose drain shift moves its current by several percent
-# over the ramp.
+# without one: the PTAT mirror of commit 6066796 moves 7 percent over the
+# staircase (make delay-uncascoded).
 proc flat {path} {
     global temp
     lassign [flat_plan] levels steps times

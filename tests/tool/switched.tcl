@@ -410,17 +410,24 @@ proc switched::conversion {spec sizes predicted corner temp vdd hold release sta
     return [deck $spec $corner "switched converters: one conversion at $corner" $temp $lines $stop $control]
 }
 
-# Both delay cells and the core with the ramps held by sources, st high,
-# the phases running, sw from swap_line and the given .ic line. ramps gives
+# The core and both delay cells laid flat
+proc switched::paths {sizes} {
+    return [concat [core $sizes] [cell $sizes p] [cell $sizes c]]
+}
+
+# The lines of a circuit, the core and both delay cells, with the ramps
+# held by sources, st high, the phases running, sw from swap_line and the
+# given .ic line. ramps gives
 # each path's source value (a level or a pwl). Each ramp source's current
 # charges a 1 pF meter, so that the charge between two instants holds
-# every spike of the phase and swap edges; the meters start wherever the
-# operating point leaves them, so only differences count.
-proc switched::held_ramps {spec sizes corner temp vdd ramps swap_line ic stop control} {
-    set lines [concat [core $sizes] [cell $sizes p] [cell $sizes c] [phases $spec $vdd] \
-        [list $swap_line "vst st 0 $vdd" "vdd vdd 0 $vdd"]]
+# every spike of the phase and swap edges. The meter's source is off at
+# the operating point, where it would charge the meter to I 1e15 ohm and
+# leave too few of meas's seven digits for the charge.
+proc switched::held_ramps {spec circuit corner temp vdd ramps swap_line ic stop control} {
+    set lines [concat $circuit [phases $spec $vdd] [list $swap_line "vst st 0 $vdd" "vdd vdd 0 $vdd"]]
     foreach path {p c} {
-        lappend lines "vramp_$path ramp_$path 0 [dict get $ramps $path]" "fmeter_$path 0 meter_$path vramp_$path 1" \
+        lappend lines "vramp_$path ramp_$path 0 [dict get $ramps $path]" \
+            "bmeter_$path 0 meter_$path i = time > 0 ? i(vramp_$path) : 0" \
             "cmeter_$path meter_$path 0 1p" "rmeter_$path meter_$path 0 1e15"
     }
     lappend lines $ic
