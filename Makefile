@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := tsense_bias tsense_ptat tsense_ctat tsense_2t
 
-.PHONY: all sensor sizes netlists layout benches tool-test extract extract-test conversion-time crossings map digital digital-test mismatch-test test clean
+.PHONY: all sensor sizes netlists layout benches tool-test extract extract-test conversion-time delay-uncascoded crossings map digital digital-test mismatch-test test clean
 
 all: sensor
 
@@ -51,6 +51,11 @@ extract-test: extract
 conversion-time: $(TABLES)
 	tclsh tests/tool/conversion_time.tcl -step 1 -work build/conversion/step1
 	tclsh tests/tool/conversion_time.tcl -step 0.25 -work build/conversion/step0p25
+
+# ramp flatness and swap charge in ngspice on the delay path of commit
+# 6066796, without cascodes and with swap switches added, outside CI
+delay-uncascoded: $(TABLES)
+	tclsh tests/tool/uncascoded.tcl -work build/uncascoded
 
 # the blocks' benches and rows at every crossing of the specification's
 # ranges, outside CI; doc/crossings.md gives the figures
