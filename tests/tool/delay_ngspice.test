@@ -593,8 +593,9 @@ test delay-ngspice-startup-1 {the PTAT chain's start-up sum bounds the simulated
 
 # The composed corners read as the library's own sections: the fets as
 # the section of their process, the resistor and MIM as the section of
-# their res and cap levels. The same model cards give the same figures to
-# the printed digits, and a wrong parameter file moves them by percent.
+# their res and cap levels. The same model cards agree within a part in a
+# million (the resistor reads a few parts in 1e8 apart), and a parameter
+# file of the wrong level moves a figure by percent.
 test delay-ngspice-models-1 {corners of other res and cap levels: fets, resistor and MIM as the library's sections} -body {
     if {![llength $composed]} {
         error "the spec has no corner of other res or cap levels to compose"
