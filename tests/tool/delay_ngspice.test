@@ -256,14 +256,8 @@ dict for {corner setting} [dict get $spec corners] {
     }
 }
 
-# the longest runs first, so that the short ones fill the gaps at the end
-set order {}
-foreach name [concat [lsearch -all -inline [dict keys $jobs] conversion*] flat [lsearch -all -inline [dict keys $jobs] swap_*]] {
-    if {[dict exists $jobs $name]} {
-        dict set order $name [dict get $jobs $name]
-    }
-}
-set jobs [dict merge $order $jobs]
+# the jobs stand longest first, so that the short ones fill the gaps at
+# the end
 set results [switched::run_jobs $folder $jobs 3]
 
 # Figures
