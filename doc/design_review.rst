@@ -9,8 +9,9 @@ reading of the plan added R13 to R16, the first runs of the extractor against
 the kit added R17, a recomputation of the budgets after R17 added R18 to
 R21, and the review of the switched-capacitor delay generators that replaced
 the first converter added R22 to R27, and a check of the 2-T element's
-listed miss with single-device ngspice runs added R34 (R28 to R33 come with
-the delay path's later work). The plan was changed for each finding below. Equation numbers refer to
+listed miss with single-device ngspice runs added R34. R28 and R29 came from
+the mismatch map and its review, R35 from the ngspice checks of their fix
+(R30 to R33 come with the delay path's later work). The plan was changed for each finding below. Equation numbers refer to
 the reference paper ("A 0.5 V, 112 nW CMOS Temperature Sensor for RFID Food
 Monitoring Application", section II) unless the 2-T reference ("Temperature
 Sensors and Interface For Ultra-Low Power Microsystems") is named. The
@@ -451,6 +452,60 @@ last column says which cover exists now and which part brings the rest.
        (69 mV PTAT, 287 mV CTAT at tt and 5 C; 73 and 293 mV in ngspice,
        commit 0812c8b). The startup bench and its
        short test with a rippling node come with tsense_top.
+   * - R28
+     - No point of the map meets the code range with mismatch, and Tx spans
+       32.25 C (fs) to 38.9 C (sf) although Ip and Ic agree within 0.1
+       percent between sf, tt and fs: the buffer threshold moves from 0.86 to
+       1.04 V, and both ramp currents depend on the ramp voltage (MD10 sinks
+       on the ramp, and each mirror output has the ramp on its drain).
+     - high
+     - Each mirror output reaches its ramp through a PMOS cascode (MD5,
+       MD13), and MD10 sinks at MD13's source y. multat holds tp/tc at the
+       sf and fs corners within 0.3 percent at the design temperature and
+       every cascode's headroom at 0.9, 1 and 1.1 times the supply.
+     - Covered in the tool: tp/tc 0.17 percent apart between sf and fs
+       against 2.75 before, Tx within 0.45 K between sf, tt and fs (multat
+       size, Cascodes and the swap in doc/solver.md). ngspice holds the PTAT
+       ramp flat within 0.02 percent from 0 V to the highest threshold, and
+       tp and tc at sf and fs within 3 percent (delay_ngspice.test). Without
+       the cascodes the same checks read 7.0 and 137 percent. The CTAT ramp
+       is flat in ngspice too, but MD13 does not hold y between the
+       follower's phase-1 bursts (R35 below). The code range stays a listed
+       miss for the matching knobs of R30 to R32.
+   * - R29
+     - A mirror swap moves charge between the unlike drain voltages of a
+       pair and takes it from the ramp: 8.3 percent of the CTAT ramp current
+       in a review run, about 17 K of Tx.
+     - high
+     - Both devices of every swapped pair work at one drain voltage: the
+       swap switches sit between the devices and their cascodes, MD2 and MD3
+       on equal cascodes on vcc, MD9 and MD10 on equal NMOS cascodes on vcn
+       (its level I R over VSS from a resistor fed from vbp), and MD8's
+       drain held at node A by the line vcc (MD18, a copy of MD6 on h3).
+       multat holds each pair's drains within 20 mV and counts 2 C f times
+       the gap in the ramp currents.
+     - Covered in the tool by the pair-gap invariant and the swap charge, and
+       in ngspice for the PTAT pair (0.4 pA running against frozen, limit
+       3.2 pA) and the NMOS pair (n9 and n10 0.5 mV apart). Without the
+       cascodes a swap moves 151 pA on the PTAT ramp and 917 pA on the CTAT
+       ramp (make delay-uncascoded). The MD7 and MD8 pair misses in ngspice
+       (R35).
+   * - R35
+     - MD13 does not hold MD8's drain y at node A. The flipped follower
+       replaces the charge of phase 1 in a burst of about a microsecond, so
+       MD8's copy is a burst over MD10's constant sink, and between bursts
+       MD13 turns off and y swings from 1.04 to 1.54 V (tt, 5 C, ngspice).
+       The CTAT ramp reads 2.6 percent high with the swap frozen and another
+       74 pA swapping, the window at -10 and 20 C misses by 19 and 24
+       percent of its span, and its slope by 5.7 percent.
+     - high
+     - Open. y needs a hold that works with a pulsed current: a capacitor on
+       y of a few pF, a follower current spread over the converter period,
+       or the subtraction of MD9's copy ahead of the cascode. The tool's
+       static model of y, and so its MD7/MD8 gap, stands until one is
+       chosen.
+     - Listed misses of delay_ngspice.test (ramp-c, swap-c, window-1,
+       window-2, slope-1) with their figures; the next delay-path issue.
    * - R34
      - The same-type 2-T element cannot work on nfet_g5v0d10v5. M1 has its
        gate on VSS, so at 25 units against one of 5/4 um the pair carries

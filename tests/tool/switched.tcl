@@ -10,7 +10,7 @@ namespace eval switched {
 
     # nets the delay cells share with the core and the sources; every other
     # net of a cell takes the path as a suffix
-    variable shared {VDD vdd VSS 0 vbp vbp vbn vbn g2 g2 h3 h3 c2 c2 phi1 phi1 phi2 phi2 st st sw sw outp outp outc outc}
+    variable shared {VDD vdd VSS 0 vbp vbp vbn vbn g2 g2 h3 h3 c2 c2 vcc vcc phi1 phi1 phi2 phi2 st st sw sw outp outp outc outc}
 
     # the switches and the inverters that drive them
     variable switch_roles {pass_switch ground_switch precharge st_high st_low
@@ -250,20 +250,19 @@ proc switched::source_at {figures level} {
 
 # Starting voltages of a path's converter nodes from the prediction, with
 # the ramp at level: node A as it stands before phase 1, the mirror line d
-# or the gate line x, the cascode line and its resistor's top k, the
-# cascodes' sources and the line that holds MD8's drain
+# or the gate line x, the NMOS cascode line and its resistor's top k, the
+# cascodes' sources and the line vcc that holds the mirror drains
 proc switched::start_values {predicted path {level 0.0}} {
     set figures [dict get $predicted $path]
-    set guard [dict get $figures guard_line]
     if {$path eq "p"} {
         return [dict create a_p [dict get $figures high] d_p [dict get $figures drain] s_p 0 \
-            e2_p [dict get $figures upper] e3_p [source_at $figures $level] \
-            vcp_p [dict get $guard gate] k_p [dict get $guard top]]
+            e2_p [dict get $figures upper] e3_p [source_at $figures $level]]
     }
+    set guard [dict get $figures guard_line]
     return [dict create a_c [dict get $figures high] x_c [dict get $figures line] z_c [dict get $figures line] s_c 0 \
         y_c [source_at $figures $level] n9_c [dict get $figures lower] n10_c [dict get $figures lower] \
         vcn_c [dict get $guard gate] k_c [dict get $guard top] \
-        r_c [dict get $figures copy_of_a] vcc_c [dict get $figures held]]
+        r_c [dict get $figures copy_of_a] vcc [dict get $figures held]]
 }
 
 # .ic line of start values

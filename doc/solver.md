@@ -173,6 +173,12 @@ Each cascode's source is solved at its own current with the body effect at that 
 
 At each swap a device's drain capacitance C (its own drain and the diffusion of its two switches, from the gate table) moves between the diode side at V_d and the output side at V_o. The output side gains C (V_d - V_o), and the diode side gives as much, which the diode's device then draws from its mirror line, so its copy hands it on as well. The ramp current therefore moves by 2 C f (V_d - V_o) per pair, with f the converter frequency, and the tool adds this at every ramp voltage. For MD9 and MD10 the same holds with the sink's sign: a higher n9 draws more through MD14 from x, which the follower passes on through MD7, while n10 draws less from y.
 
+#### Trim stack
+
+With both ramp currents free of the ramp, the PTAT copy converter is left as the one part that reads the bias current against the MIM. MD1 carries f Csc V_A at a gate set by MP4's current, so its source moves by m VT ln of the ratio of the two, which the resistor and capacitor corners move together (ss puts Rb 15 percent and the MIM 11.5 percent high, a ratio of 1.28) and the current source's mismatch moves too. That lengthens tp by about m VT / V_A, 0.13 per unit of ln ratio, and put Tx at 44.4 C at ss and 26.7 C at ff with Tx at 35.5 C at tt. Before the cascodes MD8 copied MD7 at the ramp's drain voltage, a few percent over MD7, and that excess of MD9's copy cancelled most of it by chance, at the cost of the threshold skew of R28.
+
+A sink of a bias current b from e3 cancels it, because tp then goes as 1 / (I - b) and b falls where the ratio rises: b / I near 0.11 takes it out. b is a fraction of a vbn unit, so it is a stack of trim_units vbn units in series from e3 to VSS (MDT1 to MDTn). In weak inversion a series stack of like units carries a unit's current over the sum of their inverse unit counts, and each device keeps the unit's own short-channel behaviour, so the stack tracks vbn over the corners. The stack's top sits at e3, never on the ramp. Its mismatch counts as the group ptat_trim.
+
 #### Ramp, buffer and delay
 
 The precharge switch holds the ramp node at VSS while st is low, so the ramp capacitor (hung from VDD) is charged to VDD. After st rises the mirror's current charges the ramp node up, and the pfet-input first stage switches when the ramp reaches its threshold vm measured from VSS. The delay is
@@ -219,6 +225,10 @@ Knobs and limits are in the spec's delay block and its switched sub-block.
 | switched switched_unit_um | side of the MIM square of Csc, the smoothing and the lead capacitors |
 | switched starve_units | vbn units of MSP and MSC |
 | switched mirror_swap | 1 when each mirror pair swaps its diode and output every converter period (doc/mismatch.md) |
+| switched cascode_l_um | unit length of the cascodes and of the lines' diodes, per type |
+| switched line_units | vbp units of each feed of the lines vcn and vcc (2 or more, since MD18 gets the vcc feed less one vbn unit) |
+| switched trim_units | vbn units in series in the PTAT path's trim stack (0 for none) |
+| listed_misses | invariants of the delay path that stand as listed misses (curvature, startup) |
 | mismatch samples, bad_pct | samples of the mismatch row, and the share of such runs that may hold a closed or overflowing window |
 | mismatch code_range, residual_c | least and greatest code with Tx at the band's edges and 3 sigma; residual with mismatch and 2 LSB |
 | mismatch listed_misses | invariants of the mismatch that stand as listed misses |
@@ -237,13 +247,16 @@ MD1 gets the mirror units of MP4 that carry ptat_na at ptat_density, and CWP the
 | analog current within current_budget_na | each corner and bench temperature | current |
 | start-up sum within startup_us | each corner and bench temperature | sum and chain |
 | Vds of MD1, MD2, MD3, MD6, MD7, MD8 and MD9 above 4 VT plus 50 mV, the mirror outputs until the ramp reaches vm | each corner and bench temperature | device, Vds, limit |
+| Vds of every cascode (MD4, MD5, MD13, MD14, MD15) and of the device under it above 4 VT plus 50 mV until the ramp reaches vm, and of the lines' feeds and sinks | each corner and bench temperature, at 0.9, 1 and 1.1 times the supply | device, Vds, limit, supply |
+| the two drains of every swapped pair within 20 mV, over the ramp and where the swap comes | the same | pair, gap, supply |
+| tp/tc at sf and at fs within 0.3 percent of each other | design_c | both ratios |
 | gate drive of every switch over its threshold above 4 VT plus 50 mV | the same | switch, drive, limit |
 | the flipped follower's phase margin of phase_margin_deg or more, with and without Csc on node A | the same | margin |
 | runs of mismatch samples at tt with a closed or overflowing window under bad_pct | tt, over mismatch (doc/mismatch.md) | share of runs |
 | two-point residual, its 3 sigma over mismatch and 2 LSB within residual_c | tt | the three parts |
 | code at -10 C with Tx at the band's top plus 3 sigma, and at 20 C with Tx at its bottom less 3 sigma, within code_range | each corner | code, corner and moved Tx |
 
-An invariant named in the mismatch block's listed_misses is printed as a listed miss on every run and does not stop the tool (the code range, doc/mismatch.md). Every delay-path invariant is evaluated before the tool stops, and the stop lists each failed one at its worst point. With switched converters no resistor sets a current, so the extracted and the card's resistor sets give the same figures and the card set is printed once.
+An invariant named in the mismatch block's listed_misses is printed as a listed miss on every run and does not stop the tool (the code range, doc/mismatch.md), and so is one named in the delay block's own listed_misses (curvature for the two-point residual, startup for the start-up sum). Every delay-path invariant is evaluated before the tool stops, and the stop lists each failed one at its worst point. With switched converters no resistor sets a current, so the extracted and the card's resistor sets give the same figures and the card set is printed once.
 
 ### The xhigh_po converter
 
