@@ -463,15 +463,18 @@ last column says which cover exists now and which part brings the rest.
        MD13), and MD10 sinks at MD13's source y. multat holds tp/tc at the
        sf and fs corners within 0.3 percent at the design temperature and
        every cascode's headroom at 0.9, 1 and 1.1 times the supply.
-     - Covered in the tool: tp/tc 0.17 percent apart between sf and fs
-       against 2.75 before, Tx within 0.45 K between sf, tt and fs (multat
-       size, Cascodes and the swap in doc/solver.md). ngspice holds the PTAT
-       ramp flat within 0.02 percent from 0 V to the highest threshold, and
-       tp and tc at sf and fs within 3 percent (delay_ngspice.test). Without
-       the cascodes the same checks read 7.0 and 137 percent. The CTAT ramp
-       is flat in ngspice too, but MD13 does not hold y between the
-       follower's phase-1 bursts (R35 below). The code range stays a listed
-       miss for the matching knobs of R30 to R32.
+     - Covered in the tool: tp/tc 0.16 percent apart between sf and fs
+       against 2.75 before, Tx within 0.44 K between sf, tt and fs (multat
+       size at commit 61844ee, Cascodes and the swap in doc/solver.md).
+       ngspice holds both ramps flat within 0.05 percent from 0 V to the
+       highest threshold, and tp and tc at sf and fs within 2.3 percent,
+       0.23 percent apart in tp/tc (delay_ngspice.test at the same commit).
+       Without the cascodes the flatness reads 7.0 and 137 percent (make
+       delay-uncascoded). MD13 does not hold y between the follower's
+       phase-1 bursts (R35 below). The resistor and capacitor corners, which
+       the old ramp-voltage dependence had cancelled by chance, are taken
+       out by a trim stack (Tx within 4.23 K over the corners). The code
+       range stays a listed miss for the matching knobs of R30 to R32.
    * - R29
      - A mirror swap moves charge between the unlike drain voltages of a
        pair and takes it from the ramp: 8.3 percent of the CTAT ramp current
@@ -485,19 +488,20 @@ last column says which cover exists now and which part brings the rest.
        multat holds each pair's drains within 20 mV and counts 2 C f times
        the gap in the ramp currents.
      - Covered in the tool by the pair-gap invariant and the swap charge, and
-       in ngspice for the PTAT pair (0.4 pA running against frozen, limit
-       3.2 pA) and the NMOS pair (n9 and n10 0.5 mV apart). Without the
-       cascodes a swap moves 151 pA on the PTAT ramp and 917 pA on the CTAT
-       ramp (make delay-uncascoded). The MD7 and MD8 pair misses in ngspice
-       (R35).
+       in ngspice for the PTAT ramp (2.84 pA running against sw held low,
+       1.70 pA predicted, resolution 3.18 pA, delay_ngspice.test at commit
+       61844ee). Without the cascodes a swap moves 151 pA on the PTAT ramp
+       and 917 pA on the CTAT ramp (make delay-uncascoded at commit
+       823d4b8). The CTAT ramp misses in ngspice (R35).
    * - R35
      - MD13 does not hold MD8's drain y at node A. The flipped follower
        replaces the charge of phase 1 in a burst of about a microsecond, so
        MD8's copy is a burst over MD10's constant sink, and between bursts
-       MD13 turns off and y swings from 1.04 to 1.54 V (tt, 5 C, ngspice).
-       The CTAT ramp reads 2.6 percent high with the swap frozen and another
-       74 pA swapping, the window at -10 and 20 C misses by 19 and 24
-       percent of its span, and its slope by 5.7 percent.
+       MD13 turns off and y swings from 1.04 to 1.54 V (tt, 5 C, ngspice, at
+       the draft point of commit a8e2a1e). At commit 61844ee the CTAT ramp
+       reads 3.1 percent high, the swap moves 74 pA against -2.4 pA
+       predicted, the window at -10 and 20 C misses by 28.5 and 38.8 percent
+       of its span, and its slope by 10.2 percent.
      - high
      - Open. y needs a hold that works with a pulsed current: a capacitor on
        y of a few pF, a follower current spread over the converter period,

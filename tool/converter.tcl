@@ -888,6 +888,13 @@ proc converter::trim_current {folder corner temp devices bias top} {
     return [sink_current $folder nfet $l $corner $temp [dict get $bias nunit] [expr {1.0 / $inverse}] $top [dict get $bias vbn]]
 }
 
+# The CTAT generator's last B device (MC6) and its name
+proc converter::last_follower {sizes} {
+    set stages [solve::stage_count $sizes tsense_ctat]
+    lassign [lindex [solve::chain_names ctat $stages] end] - follower
+    return [list $follower [dict get $sizes tsense_ctat $follower]]
+}
+
 # The line vcc that holds MD8's drain at node A: MD18, a copy of MD6 on h3
 # in a well on c2 with its drain on VSS, is fed by MD19 less what MD21 sinks
 # through the diode MD20, so its source r sits where node A does; a cascode
@@ -900,9 +907,7 @@ proc converter::hold_line {context} {
     set devices [dict get $sizes tsense_delay_c]
     set chain [dict get $point ctat]
     set bias [dict get $point bias]
-    set stages [solve::stage_count $sizes tsense_ctat]
-    lassign [lindex [solve::chain_names ctat $stages] end] - follower
-    set mc6 [dict get $sizes tsense_ctat $follower]
+    lassign [last_follower $sizes] follower mc6
     set vctat [dict get $chain output]
     set well [expr {$vdd - [lindex [dict get $chain nodes] end-1 1]}]
     set reference [lindex [dict get $chain currents] end 1]
@@ -969,9 +974,7 @@ proc converter::follower_path {context} {
     set names [switched_names c]
     set chain [dict get $point ctat]
     set bias [dict get $point bias]
-    set stages [solve::stage_count $sizes tsense_ctat]
-    lassign [lindex [solve::chain_names ctat $stages] end] - follower
-    set mc6 [dict get $sizes tsense_ctat $follower]
+    lassign [last_follower $sizes] follower mc6
     set copy [device $devices [dict get $names copy] copy]
     set bias_device [device $devices [dict get $names bias] bias]
     set feed [device $devices [dict get $names pass] "pass device"]

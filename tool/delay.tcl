@@ -1638,21 +1638,12 @@ proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
                 # drains of both paths, is pulled down by MD21 from vbn and
                 # settles on MD20 once h3 has set r
                 set guard [dict get $figures guard_line]
-                set feed [dict get $devices [dict get $names line_feed]]
-                set feed_table [solve::table $folder pfet [lindex $feed 2] $corner]
-                set line_diode [dict get $devices [dict get $names line_diode]]
-                set line_table [solve::table $folder nfet [lindex $line_diode 2] $corner]
-                set eta [lindex [solve::operating $line_table $temp 0.0 [dict get $guard current] [solve::effective $line_diode]] 1]
-                dict set nodes tsense_delay_c/vcn [list [dict get $lines tsense_delay_c/vcn] [dict get $guard gate] \
-                    [drive $feed_table $temp [solve::effective $feed] $vdd] [dict get $guard current] $eta 1.0]
-                set replica [dict get $figures replica]
-                set sink [dict get $devices [dict get $names replica_sink]]
-                set sink_table [solve::table $folder nfet [lindex $sink 2] $corner]
-                set held_diode [dict get $devices [dict get $names replica_diode]]
-                set held_table [solve::table $folder pfet [lindex $held_diode 2] $corner]
-                set eta [lindex [solve::operating $held_table $temp 0.0 [dict get $replica sink] [solve::effective $held_diode]] 1]
-                dict set nodes tsense_delay_c/vcc [list [dict get $lines tsense_delay_c/vcc] [expr {$vdd - [dict get $figures held]}] \
-                    [drive $sink_table $temp [solve::effective $sink] $vdd] [dict get $replica sink] $eta 1.0]
+                dict set nodes tsense_delay_c/vcn [line_node $folder $corner $temp $vdd [dict get $lines tsense_delay_c/vcn] \
+                    [dict get $guard gate] [dict get $devices [dict get $names line_feed]] \
+                    [dict get $devices [dict get $names line_diode]] [dict get $guard current]]
+                dict set nodes tsense_delay_c/vcc [line_node $folder $corner $temp $vdd [dict get $lines tsense_delay_c/vcc] \
+                    [expr {$vdd - [dict get $figures held]}] [dict get $devices [dict get $names replica_sink]] \
+                    [dict get $devices [dict get $names replica_diode]] [dict get $figures replica sink]]
                 dict set chains "ctat converter" [concat $members $node]
                 dict set chains "ctat cascode" {vbn vbp vc tsense_delay_c/vcn}
                 dict set chains "cascode hold" [concat $members tsense_delay_c/vcc]
@@ -1694,6 +1685,16 @@ proc delay::startup {spec sizes folder corner temp vdd point {paths {}}} {
         lappend sums [list [expr {$ramp + $kick + $slew + [settle $constants]}] $name]
     }
     return [list [largest $sums] $sums $nodes]
+}
+
+# A cascode line for the start-up sum: charged over its swing by the
+# kicked device that feeds or sinks it, then settling on its diode at the
+# line's current
+proc delay::line_node {folder corner temp vdd capacitance swing kicked diode current} {
+    set kick_table [solve::table $folder [lindex $kicked 0] [lindex $kicked 2] $corner]
+    set diode_table [solve::table $folder [lindex $diode 0] [lindex $diode 2] $corner]
+    set eta [lindex [solve::operating $diode_table $temp 0.0 $current [solve::effective $diode]] 1]
+    return [list $capacitance $swing [drive $kick_table $temp [solve::effective $kicked] $vdd] $current $eta 1.0]
 }
 
 # 1 percent settling of lines in cascade: the sum of their time constants

@@ -187,7 +187,7 @@ proc map::areas {sizes} {
         dict for {name size} $devices {
             lassign $size type w l units
             switch -- $type {
-                nfet - pfet {set mos [expr {$mos + $w * $l * $units}]}
+                nfet - pfet - nvt {set mos [expr {$mos + $w * $l * $units}]}
                 mim {set mim [expr {$mim + $w * $l * $units}]}
                 xhigh_po {set mos [expr {$mos + $w * ($l * $units + ($units - 1) * $solve::bend_um)}]}
                 default {fail "$cell $name: unknown device type '$type' for its area"}

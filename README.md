@@ -11,6 +11,7 @@ tsense is a delay-line temperature sensor for passive UHF cold-chain tags (-10 t
 | `make tool-test` | the tool's tests on the committed small extraction, without ngspice |
 | `make extract-test` | the extraction, then the checks that run ngspice (`tclsh tests/all.tcl -ngspice`) |
 | `make conversion-time` | outside CI: one conversion of both switched paths with the core in ngspice at tt and 5 C, from the prediction's node voltages, at a largest step of one clock period and of a quarter, printed as `name = number` lines (CPU seconds per microsecond, settling before st, projected CI time of the transfer bench) |
+| `make delay-uncascoded` | outside CI: the ramp-flatness and swap-charge checks of tests/tool/delay_ngspice.test once on the delay path of commit 6066796, without cascodes and with swap switches added (tests/tool/uncascoded.tcl), printed as `name = number` lines |
 | `make map` | outside CI: `bin/multat map spec/tsense.spec`, every point of the spec's map block sized in its own process, then doc/feasibility.md |
 | `make mismatch-test` | after the layouts: the predicted sigma of VPTAT and VCTAT against 30 samples of `signoff sim` on the extracted cells (tests/tool/mismatch_signoff.tcl) |
 | `make digital-test` | builds the digital part's d_cosim library (`make digital`, build/digital) and runs its RTL in Icarus and its XSPICE models in ngspice on the same windows (tests/digital/digital.test) |

@@ -1,6 +1,6 @@
 # Mismatch
 
-A tt sample of the sensor differs from the tt prediction by the Vth of every device and the value of every MIM capacitor, each drawn once per instance. The two-point trim takes out the offset and the gain this gives, so mismatch costs accuracy only through the residual's curvature. It costs the code range directly. A sample whose Tx moves up overflows the counter at -10 C, and one whose Tx moves down closes or flips the window at 20 C. Such a sample reads err 30 on the transfer bench. multat predicts the spread of Tx, of the window at the range's ends and of the two-point error, and holds the code range with it. Figures below come from `bin/multat size spec/tsense.spec` at commit 1638f03 unless another run is named.
+A tt sample of the sensor differs from the tt prediction by the Vth of every device and the value of every MIM capacitor, each drawn once per instance. The two-point trim takes out the offset and the gain this gives, so mismatch costs accuracy only through the residual's curvature. It costs the code range directly. A sample whose Tx moves up overflows the counter at -10 C, and one whose Tx moves down closes or flips the window at 20 C. Such a sample reads err 30 on the transfer bench. multat predicts the spread of Tx, of the window at the range's ends and of the two-point error, and holds the code range with it. Figures below come from `bin/multat size spec/tsense.spec` at commit 61844ee, the cascoded point of doc/solver.md, unless another run is named.
 
 ## Coefficients
 
@@ -20,7 +20,7 @@ For each device of a group the solver raises its Vth by one sigma and solves aga
 
 | Figure | From the shifts |
 |---|---|
-| sigma of Tx | sigma of ln(tp / tc) at Tx over p + s, the slope of ln(tp / tc) there (0.406 percent per kelvin) |
+| sigma of Tx | sigma of ln(tp / tc) at Tx over p + s, the slope of ln(tp / tc) there (0.357 percent per kelvin) |
 | sigma of the window at -10 and 20 C | sigma of tp - tc |
 | sigma of the two-point error | the window trimmed at -10 and 20 C, at -2.5, 5 and 12.5 C, the largest |
 | sigma of VPTAT and VCTAT | at 5 C, for the second simulation |
@@ -35,39 +35,43 @@ For each device of a group the solver raises its Vth by one sigma and solves aga
 | ptat_copy | MD1 (against MP4) |
 | ctat_copy | MD6 (against MC6), MD9, MD10 |
 | ptat_mirror | MD2, MD3 |
+| ptat_trim | MDT1 to MDTn, the trim stack (against the vbn line) |
 | ctat_mirror | MD7, MD8 |
 | switched_caps | CWP, CWC |
 | ramp_caps | Cp, Cc |
 | buffers | MBP, MSP, MBC, MSC |
 
-The switches, inverters, smoothing capacitors and the lead network set no ratio and are left out. MP4, MN5, MC6 and MCL3 come out at zero, as they should: MD1 and MD6 copy the gate lines g2 and h3, which the last follower does not set.
+The switches, inverters, smoothing capacitors, the lead network, the cascodes and their lines set no ratio and are left out. MP4, MN5, MC6 and MCL3 come out at zero, as they should: MD1 and MD6 copy the gate lines g2 and h3, which the last follower does not set.
 
 ## Invariants
 
 | Invariant | Limit (spec delay mismatch) | Figure at the spec point |
 |---|---|---|
-| runs of 40 tt samples that hold a closed or overflowing window | under 1 percent | 0.134 percent (one sample in 2.98e4) |
-| two-point residual at tt, its 3 sigma and 2 LSB together | 0.75 C | 0.139 + 0.086 + 0.257 = 0.482 C |
-| code at -10 C with Tx at the band's top plus 3 sigma, at every corner | 505 or less | 429 (sf) to 533 (fs), listed miss |
-| code at 20 C with Tx at the band's bottom less 3 sigma, at every corner | 1 or more | 3 (tt, ss, ff, sf) and 4 (fs) |
+| runs of 40 tt samples that hold a closed or overflowing window | under 1 percent | 5.15 percent (one sample in 758), listed miss |
+| two-point residual at tt, its 3 sigma and 2 LSB together | 0.75 C | 0.186 + 0.042 + 0.250 = 0.478 C |
+| code at -10 C with Tx at the band's top plus 3 sigma, at every corner | 505 or less | 473 (sf) to 573 (fs), listed miss |
+| code at 20 C with Tx at the band's bottom less 3 sigma, at every corner | 1 or more | -1 (tt, ss, ff, sf) and 0 (fs), listed miss |
 
 A sample is bad when its window at 20 C is under one clock period or at -10 C over 511 periods, from the sigma of the window at each end. The code range moves Tx to the band's edge and 3 sigma by scaling the PTAT delay up or the CTAT delay down, whichever reads further out, and counts the code as the counter does. A window flipped at 20 C reads a negative code.
 
-| Group | 3 sigma of Tx (K) |
-|---|---|
-| current_source | 3.31 |
-| ptat_sources | 5.22 |
-| ptat_stages | 3.63 |
-| ctat_sources | 2.76 |
-| ctat_stages | 5.53 |
-| ptat_copy | 0.73 |
-| ctat_copy | 0.91 |
-| ptat_mirror | 0.58 |
-| ctat_mirror | 1.68 |
-| switched_caps | 0.47 |
-| ramp_caps | 0.07 |
-| buffers | 6.60 |
-| total | 11.74 |
+| Group | 3 sigma of Tx (K) | before the cascodes (commit 1638f03) |
+|---|---|---|
+| current_source | 7.37 | 3.31 |
+| ptat_sources | 6.87 | 5.22 |
+| ptat_stages | 4.77 | 3.63 |
+| ctat_sources | 2.75 | 2.76 |
+| ctat_stages | 5.50 | 5.53 |
+| ptat_copy | 0.95 | 0.73 |
+| ctat_copy | 1.17 | 0.91 |
+| ptat_mirror | 0.99 | 0.58 |
+| ptat_trim | 2.34 | - |
+| ctat_mirror | 3.04 | 1.68 |
+| switched_caps | 0.62 | 0.47 |
+| ramp_caps | 0.09 | 0.07 |
+| buffers | 6.81 | 6.60 |
+| total | 15.06 | 11.74 |
+
+The cascodes took away a cancellation that the old point had by chance. There MD8 copied MD7 at the ramp's drain voltage, a few percent over MD7, and that excess of MD9's copy of the bias moved tc with the bias current as MD1's node A moves tp, so the current source's error and the resistor corner largely cancelled in Tx. The trim stack restores the cancellation for the corners (Tx within 4.23 K), but not for the current source's mismatch: it sinks a vbn current, while MP4's current comes from vbp, and a mismatch between the two lines moves only tp. The slope p + s also fell from 0.406 to 0.357 percent per kelvin, which spreads every group's share by 14 percent. The 5/4 um mirrors hold half the gate area of the 5/8 um ones and count twice as much, though they swap.
 
 ## Swapped mirrors
 
@@ -77,7 +81,9 @@ The mirrors therefore swap. Every converter period each pair (MD2 and MD3, MD7 a
 
 ## Code range
 
-No point of the map meets the code range with mismatch (doc/feasibility.md, which `bin/multat map spec/tsense.spec` writes). The constraint is the width of the band that the corners and the mismatch need. Tx spans 32.25 C (fs) to 38.9 C (sf) at the spec point, because the buffer threshold moves the two delays by different amounts at the skewed corners, and 3 sigma adds 11.74 K on either side. The band's bottom less 3 sigma must keep the 20 C window one code open, which puts the bottom at 32.2 C. fs has the greatest gain and sf the least. With the least gain held at 6.7 codes/K at sf, fs then reads about 8.8 codes/K over -10 C to its moved Tx, and the band's top plus 3 sigma gives 533 codes at -10 C against 505. Moving the delay, the band, the converter currents, k, d, the starving units, the bias units, the mirror units, the bias mirrors' length and the CTAT A devices trades one limit against another (doc/feasibility.md).
+The code range with mismatch is still out of reach. At the cascoded point the corners need a band of 35 to 40 C (4.23 K, against 6.65 K before), but 3 sigma of Tx grew from 11.74 to 15.06 K, so the band's top plus 3 sigma gives 573 codes at fs and -10 C against 505, and its bottom less 3 sigma closes the 20 C window (code -1). The runs of 40 tt samples with a bad one went from 0.13 to 5.15 percent for the same reason. Both stand as listed misses (code_range and bad_runs in the spec's delay mismatch listed_misses, miss:mismatch-code-range and miss:mismatch-bad-runs in signoff/pending), and multat prints them on every run. The matching knobs of R30 to R32 (larger buffer inputs, the units of each matched group under the area limit and the start-up sum) and a trim against the vbp line as well as the vbn line are the changes that would close them.
+
+The rounds below are those of the point before the cascodes (commit 1638f03), where Tx spanned 32.25 C (fs) to 38.9 C (sf), because the buffer threshold moved the two delays by different amounts at the skewed corners.
 
 The sweep of doc/feasibility.md is the last of four. The three before it ran `bin/multat map` with other map blocks on the working tree before commit 2c7a6f4, the first two with the band rounded out to 0.5 C.
 
@@ -90,7 +96,7 @@ The sweep of doc/feasibility.md is the last of four. The three before it ran `bi
 
 In the last sweep 650 us holds the code range (501, 2), but its least gain is 6.59 codes/K at sf and its residual 0.208 C at ss.
 
-The miss is listed (delay mismatch listed_misses in the spec, miss:mismatch-code-range in signoff/pending), and multat prints it on every run. The cold end needs about 28 codes, 3.3 K of band and 3 sigma. The changes that would close it are larger buffer input devices, whose 6.6 K is the largest group (a 5/4 um input instead of 5/1 halves it, about 1.2 K off each side), and a smaller threshold skew between sf and fs.
+There the cold end needed about 28 codes, 3.3 K of band and 3 sigma.
 
 ## Second simulation
 

@@ -233,7 +233,7 @@ Knobs and limits are in the spec's delay block and its switched sub-block.
 | mismatch code_range, residual_c | least and greatest code with Tx at the band's edges and 3 sigma; residual with mismatch and 2 LSB |
 | mismatch listed_misses | invariants of the mismatch that stand as listed misses |
 
-MD1 gets the mirror units of MP4 that carry ptat_na at ptat_density, and CWP the squares that pass ptat_na at VPTAT less the switch charge. MD6 gets MC6's units at d times under MC6's density at MD9's bias, and CWC the squares for ctat_na at the node A that gives. Cp and Cc start equal, for delay_us at the mean current. The lead network is chosen next (above). Then Tx is trimmed onto design_c at tt: Cc is set in whole squares to the ratio of the two delays, and MD6's unit count is bisected, since more units lower node A and lengthen the CTAT delay. The switches, the precharge device and the inverters take the spec's switch sizes (exempt from the 5 um unit width); the table of switch charge must hold the pass switches at their drawn size, or the tool stops.
+MD1 gets the mirror units of MP4 that carry ptat_na at ptat_density, and CWP the squares that pass ptat_na at VPTAT less the switch charge. MD6 gets MC6's units at d times under MC6's density at MD9's bias, and CWC the squares for ctat_na at the node A that gives. Cp and Cc start equal, for delay_us at the mean current. The lead network is chosen next (above). Then Tx is trimmed onto design_c at tt: Cc is set in whole squares to the ratio of the two delays, and MD6's unit count is bisected, since more units lower node A and lengthen the CTAT delay. The switches, the precharge device and the inverters take the spec's switch sizes (exempt from the 5 um unit width); the table of switch charge must hold the pass switches at their drawn size, or the tool stops. The cascodes follow their lines' diodes: MD4, MD5 and MD13 take the units that put them at MD20's current density (one vbn unit), MD14 and MD15 bias_units (MD16 at line_units carries line_units vbp units), and MD18 starts at MD6's density. With MD6 trimmed, MD18's units are set to centre the MD7/MD8 gap over the corners, the range's ends and the supplies, RKC to balance MD9's and MD10's headroom against their cascodes' (two trials, the margins being straight in I R), and Tx is trimmed again, since both move MD9's bias and MD8's copy, and MD18 follows the new MD6.
 
 ### Invariants
 
@@ -276,6 +276,32 @@ From `bin/multat size spec/tsense.spec` at commit b7d3380, on the tables of `bin
 The CTAT generator cannot reach the spec's 0.65 V. VDD - VCTAT of 1.15 V asks for ln of the stage ratios near 32 with body effect (m about 1.4, VT 25.8 mV at 26 C), about 4400 per stage, while 48 units and the current budget give 96 and 48. The solver keeps the nearest sizes and says so; the feasibility map (the next issue) chooses the CTAT point, the stage count and the unit limit. The native pair's body effect holds the 2-T output near 58 mV at 48 units, so its target is 50 mV. The CTAT and 2-T cells are drawn and proved on their own benches (CTAT generator and 2-T element).
 
 ## The delay path at the spec point
+
+The cascoded point of R28 and R29 is 660 us at Tx 35.5 C, the band 35 to 40 C, mirrors of one 5/4 um unit, cascodes of 1 um, lines of two vbp units and a trim stack of five vbn units, smoothing of 1.1 and 0.35 pF. The figures below are from `bin/multat size spec/tsense.spec` at commit 61844ee (229 CPU s) on the tables of `bin/multat extract -jobs 6 spec/tsense.spec` at commit 6066796, which this issue did not change. Every invariant holds there but four listed misses: the code range and the bad runs of the mismatch (doc/mismatch.md), the two-point residual at ff and fs, and the start-up sum at ss (below).
+
+| Corner | Tx (C) | least gain (codes/K) | codes at -10 to 20 C | two-point residual (C) | late edge (us) | current (nA) | start-up (us) | vm (V) | least headroom over 4 VT + 50 mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 35.50 | 8.01 | 366 304 243 181 121 | 0.186 | 895.4 | 225.4 | 55.5, ctat converter | 0.950 | 110 mV, MD9 at -10 C |
+| ss | 35.98 | 7.59 | 351 292 234 176 119 | 0.165 | 845.3 | 206.1 | 63.2, ctat converter | 0.911 | 108 mV, MD9 at -10 C |
+| ff | 39.49 | 8.41 | 417 352 287 222 159 | 0.212 | 960.2 | 253.8 | 48.5, ptat converter | 0.988 | 109 mV, MD6 at 20 C |
+| sf | 35.70 | 7.26 | 333 277 221 167 112 | 0.127 | 810.2 | 226.5 | 54.4, ptat converter | 0.860 | 85 mV, MWC1 at 20 C |
+| fs | 35.26 | 8.76 | 399 330 262 196 131 | 0.235 | 980.3 | 224.2 | 56.9, ctat converter | 1.040 | 68 mV, MD6 at 20 C |
+
+Tx spans 4.23 K (35.26 C at fs to 39.49 C at ff), against 6.65 K at the point before, and tp/tc at 35.5 C is 1.0007 at sf and 0.9991 at fs, 0.16 percent apart (limit 0.3, 2.75 percent before). The cascodes' lines and gaps at 5 C and the nominal supply:
+
+| Corner | vcc (V) | MD2/MD3 drains under VDD (V) | vcn (V) | n9 (V) | y (V) | node A at the swap (V) | largest gap MD2/MD3, MD7/MD8, MD9/MD10 (mV) | swap charge of the ramp, p and c (percent) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.4642 | 0.3701 | 0.9418 | 0.2667 | 1.4350 | 1.4340 | 9.3, -8.0, -1.6 | 0.020, -0.021 |
+| ss | 0.4322 | 0.3564 | 0.9663 | 0.2643 | 1.4501 | 1.4392 | 7.8, -17.2, -1.6 | 0.013, -0.040 |
+| ff | 0.4943 | 0.3856 | 0.9182 | 0.2690 | 1.4182 | 1.4285 | 11.3, 18.7, -1.5 | 0.030, 0.011 |
+| sf | 0.3759 | 0.3698 | 0.8661 | 0.2674 | 1.4355 | 1.4337 | 8.9, -8.6, -1.7 | 0.020, -0.025 |
+| fs | 0.5525 | 0.3705 | 1.0175 | 0.2660 | 1.4345 | 1.4343 | 9.7, 7.7, -1.4 | 0.020, -0.016 |
+
+The gaps are the worst over the bench temperatures and the three supplies. MD7/MD8's gap moves most between ss and ff, because MD13 carries the converter current and MD20 a vbn unit, and their ratio moves with the resistor and capacitor corners. These are the tool's static figures. In ngspice the follower's current comes in bursts and MD13 does not hold y between them (R35, Against ngspice below).
+
+The two-point residual at fs and ff and the start-up sum at ss trade against each other through MD6's units. At the trimmed Cc the residual at fs falls from 0.239 to 0.196 C as MD6 grows from 48 to 210 units, and the start-up sum rises from 61.0 to 93.4 us at ss (the knobs of this point with 8 um mirrors and no trim stack). Neither knob of the plan's 1 - r = phi T moves the fs residual far enough: ctat_density from 0.12 to 0.4 moves it from 0.254 to 0.227 C, and a second starving unit raises it to 0.256 C. Both stand as listed misses (curvature and startup in the delay block's listed_misses). The start-up sum is a bound, about twice the simulated settling (startup-1 of delay_ngspice.test reads 25.1 us against a sum of 48.8 us at tt), and tsense:spec:startup is measured on the top cell.
+
+### The point before the cascodes
 
 At commit 1638f03 the spec point moved for the code range with mismatch: Tx at 35.5 C, 680 us, the band 32.2 to 39 C and swapped mirrors. `bin/multat size spec/tsense.spec` meets every invariant there but the listed code range, and doc/feasibility.md (`bin/multat map spec/tsense.spec`) gives its figures at every corner. The figures below are the earlier point (Tx at 26 C, 650 us), from that command at commit b7d3380 (`make sizes`), on the tables `bin/multat extract -jobs 6 spec/tsense.spec` writes at the same commit, where every invariant of the core and of the delay path held.
 
@@ -325,7 +351,9 @@ Node A of the PTAT path sits 57 mV under VPTAT, as ptat_density asks (m VT ln 6 
 
 ### Tx between corners
 
-Between tt, ss and ff, Tx moves between 26.0 C at tt and 27.3 C at ss. Two effects nearly cancel here. The PTAT copy converter's current is f Csc V_A and the ramp capacitor is of the same MIM, so the MIM's corner cancels in the delay except through V_A: MD1 must carry the extra current at a fixed gate, and its source falls by m VT ln of the current ratio, as it does when MP4's bias falls at ss. That moves the PTAT node by -9 mV at ss and +10 mV at ff, about 3.3 percent of the PTAT delay, which alone moves Tx by 2.5 to 3.5 K (with 3 bias units, Tx ran from 23.5 C at ff to 29.5 C at ss). On the CTAT side the ramp gets MD8's copy of the converter current and of MD9's bias, less MD10's sink, and the bias units move Tx at ss and ff in the opposite sense (Knob sweep: 2 units give 22.4 to 30.5 C, 5 units 26.8 to 27.0 C). With 5 bias units the two come within 1.5 K. The cancellation ties the MIM's corner to the MOS corner, as the tool's corners do, and in silicon they move independently, so the Tx band keeps the 23 to 30 C of the 3 bias unit point, widened to 22 C at its bottom for fs (above). A flipped follower on the PTAT side too would remove the first effect. At this point the codes leave 206 codes of room under 505 at the top (ff, -10 C) and 24 over the least code of 1 at the bottom (fs, 20 C), so the map will move the band up.
+With the cascodes the threshold no longer moves Tx between sf, tt and fs (35.26 to 35.70 C), and what moved it between ss and ff before is left bare: MD1's node A reads the converter current against MP4's, and the resistor and capacitor corners move that ratio by 1.28. Without the trim stack the cascoded point put Tx at 44.4 C at ss and 26.7 C at ff (tt at 35.5 C). The trim stack (Trim stack, above) takes out most of it: with 3, 4, 5, 6 and 8 units in series Tx spans 24.1, 10.5, 4.2, 2.3 and 5.9 K. Five units leave ff 4 K over tt and keep the MD7/MD8 gap within 20 mV at ss, -10 C and 0.9 times the supply, which six units miss by 0.8 mV.
+
+At the point before the cascodes, between tt, ss and ff, Tx moved between 26.0 C at tt and 27.3 C at ss. Two effects nearly cancel here. The PTAT copy converter's current is f Csc V_A and the ramp capacitor is of the same MIM, so the MIM's corner cancels in the delay except through V_A: MD1 must carry the extra current at a fixed gate, and its source falls by m VT ln of the current ratio, as it does when MP4's bias falls at ss. That moves the PTAT node by -9 mV at ss and +10 mV at ff, about 3.3 percent of the PTAT delay, which alone moves Tx by 2.5 to 3.5 K (with 3 bias units, Tx ran from 23.5 C at ff to 29.5 C at ss). On the CTAT side the ramp gets MD8's copy of the converter current and of MD9's bias, less MD10's sink, and the bias units move Tx at ss and ff in the opposite sense (Knob sweep: 2 units give 22.4 to 30.5 C, 5 units 26.8 to 27.0 C). With 5 bias units the two come within 1.5 K. The cancellation ties the MIM's corner to the MOS corner, as the tool's corners do, and in silicon they move independently, so the Tx band keeps the 23 to 30 C of the 3 bias unit point, widened to 22 C at its bottom for fs (above). A flipped follower on the PTAT side too would remove the first effect. At this point the codes leave 206 codes of room under 505 at the top (ff, -10 C) and 24 over the least code of 1 at the bottom (fs, 20 C), so the map will move the band up.
 
 ### Knob sweep
 
@@ -396,6 +424,27 @@ The fourth step put the drain and source capacitance of every unit into the tabl
 ctat_density 0.15 is the committed point. More MD6 units lower the residual and slow the CTAT converter's start-up, fewer do the opposite, and 0.15 sits where both hold. The densities 0.25 and 0.2 trim to the same MD6 count. ctat_density 0.1 with 6 bias units stops the tool, because node A would reach MD6's well.
 
 The mirrors are in weak to moderate inversion (IC 0.1 to 0.3 for 5/8 um units at 10 to 45 nA), not the strong inversion that the plan asks for their matching. At 10 nA a 5 um wide pfet needs W/L under about 0.008 for IC 10, which is a length near 600 um and about 3100 um2 per device, and its gate would hold about 10 pF on the gate line of MD7 and MD8, which the follower's bias could not slew inside the start-up limit. The mirrors' matching against the area is for the mismatch prediction of the feasibility map.
+
+### Knob sweep with the cascodes
+
+The cascoded point was reached in one more step. Each row is `multat size` on a copy of spec/tsense.spec with the knobs named, on the working tree between commits a8e2a1e and 61844ee, with the Tx band opened to 20 to 50 C so that the corners' Tx can be read, and the curvature listed from the fourth row on. Rows 1 to 3 have 8 um mirrors and smoothing of 1.1 and 0.45 pF unless named.
+
+| Point | Tx over the corners (C) | residual at fs (C) | start-up at ss (us) | what else failed |
+|---|---|---|---|---|
+| cascodes, ctat_density 0.15 | 26.71 (ff) to 44.44 (ss) | 0.239 | 61.0 | residual at ff |
+| ctat_density 0.25 | | 0.233 | 62.5 | residual at ff |
+| ctat_density 0.12 | | 0.247 | | residual at tt and ff, MD7/MD8 gap -24.5 mV |
+| 4 um mirrors | 26.42 to 44.52 | 0.237 | 60.3 | |
+| 4 um mirrors, smoothing 0.35 pF (CTAT) | 26.23 to 44.72 | 0.238 | 59.6 | bad runs 5.19 percent (3 sigma of Tx 14.87 K) |
+| the same, trim stack of 3 | 28.82 (ss) to 52.90 (ff) | | 61.8 | Tx, code and late edge at ff, tp/tc 0.42 percent |
+| trim stack of 4 | 33.50 to 44.04 | | 62.1 | |
+| trim stack of 5 | 35.33 (fs) to 39.55 (ff) | 0.230 | 63.9 | bad runs 7.09 percent |
+| trim stack of 6 | 34.95 (fs) to 37.26 (ss) | 0.233 | 64.7 | MD7/MD8 gap -20.8 mV at ss, -10 C, 1.62 V |
+| trim stack of 8 | 33.20 (ff) to 39.05 (ss) | | 66.0 | MD7/MD8 gap -21.6 mV |
+| trim stack of 6 with 6 bias units, or smoothing 0.3 pF, or ctat_density 0.13 | 2.25 to 2.31 K | | 64.7 to 65.8 | MD7/MD8 gap, MD6's Vds at fs, 20 C and 1.98 V with 0.3 pF |
+| trim stack of 5, 660 us (committed) | 35.26 (fs) to 39.49 (ff) | 0.235 | 63.2 | bad runs 5.15 percent |
+
+The trim stack lengthens the CTAT chain's start-up because it shortens the PTAT ramp's current, so the trim at design_c asks for more MD6 units. Six units give the narrowest span but put the MD7/MD8 gap 0.8 mV over its limit, and five units are committed.
 
 ### Loop margin against ngspice
 
@@ -481,26 +530,39 @@ tests/tool/size_ngspice.test (run by `make extract-test`) renders the committed 
 
 The feed's tolerance is wide because the solver takes two units in series as half of one, which is a weak-inversion rule; the height's is tight because it is three table lookups. A diode count off by one moves the height by about 0.6 V and a feed of one unit instead of two doubles the current.
 
-tests/tool/delay_ngspice.test does the same for the switched delay path at tt and 5 C, on the committed sizes with the kit's devices, switches and MIM capacitors, n units as n instances. Its conversion deck holds the core cells and both delay cells, starts from the prediction's node voltages (.ic without uic), holds both ramps at vm through ideal switches for six converter periods and averages the sixth, then precharges and releases st. The charge balance holds node A at the predicted end of phase 1 by a source and counts the switched node's charge on a meter capacitor, because a mean of the source's current misses the 10 ns spikes of each phase edge by several percent. The step deck holds phase 1 with the switched capacitor's mean draw as a resistor and steps a current of 5 percent of MD7's into node A. The loop deck breaks the loop at x (Loop margin against ngspice). At commit 0812c8b:
+tests/tool/delay_ngspice.test does the same for the switched delay path, on the committed sizes with the kit's devices, switches, resistors and MIM capacitors, n units as n instances, and with the swap running. Each deck loads its own corner's models: tt, sf and fs as sections of the combined library, ss and ff composed from the library's own files with the resistor and capacitor parameters that the spec's corners name (models-1 holds the composed decks against the library's sections). The conversion deck holds the core cells and both delay cells, starts from the prediction's node voltages (.ic without uic), holds both ramps at vm through ideal switches for six converter periods and averages the sixth, then precharges and releases st. The flatness deck holds each ramp on a staircase of six levels from 0 V to the highest threshold of the corners (1.04 V at fs) and averages each level over a swap cycle. The swap decks hold each ramp at half its threshold and compare whole swap cycles with sw running and sw held low, and sw held low with sw held high for the resolution. The charge balance holds node A at the predicted end of phase 1 by a source and counts the switched node's charge on a meter capacitor. The step deck holds phase 1 with the switched capacitor's mean draw as a resistor and steps a current of 5 percent of MD7's into node A. The loop deck breaks the loop at x (Loop margin against ngspice). At commit 61844ee, at tt and 5 C unless named:
 
 | Test | Figure | Solver | ngspice | Limit | Result |
 |---|---|---|---|---|---|
-| node-p | PTAT node A, mean over a period | 292.3 mV | 291.4 mV | 3 mV | met |
-| current-p | MD1's mean current | 9.722 nA | 9.579 nA | 2 percent | met (1.5 percent) |
-| node-c | CTAT node A, mean over a period | 1408.8 mV | 1413.7 mV | 5 mV | met |
-| current-c | MD7 less MD9, mean | 11.917 nA | 11.912 nA | 2.5 percent | met |
-| charge-p | f (Csc V + q) at a held PTAT node | 9.722 nA | 9.729 nA | 0.7 percent | met |
-| charge-c | the same at the CTAT node | 11.917 nA | 11.943 nA | 0.7 percent | met |
-| ramp-p | PTAT ramp current at vm | 9.606 nA | 9.569 nA | 3 percent | met |
-| ramp-c | CTAT ramp current at vm | 13.090 nA | 12.952 nA | 3 percent | met |
-| delay-p | st rise to outp | 762.1 us | 766.7 us | 3 percent | met |
-| delay-c | st rise to outc | 695.6 us | 702.6 us | 3 percent | met |
-| step-1 | overshoot of MD7's current | 4.60 percent | 9.11 percent | what a pole pair at 66.6 degrees gives (3.53 percent) | listed miss |
-| margin-1 | phase margin, loop broken at x | | 62.7 degrees | 60 degrees | met |
-| margin-2 | the same against the model | 66.6 degrees | 62.7 degrees | 3 degrees | listed miss |
-| startup-1 | PTAT chain's start-up | 47.0 us | 26.2 us | the sum at or above the simulation, at most twice it | met |
+| node-p | PTAT node A, mean over a period | 294.32 mV | 293.42 mV | 3 mV | met |
+| current-p | MD1's mean current | 9.7957 nA | 9.6414 nA | 2 percent | met (1.6 percent) |
+| node-c | CTAT node A, mean over a period | 1418.1 mV | 1422.8 mV | 5 mV | met (4.7 mV) |
+| current-c | MD7 less MD9, mean | 11.973 nA | 12.056 nA | 2.5 percent | met |
+| charge-p | f (Csc V + q) at a held PTAT node | 9.7957 nA | 9.8047 nA | 0.7 percent | met |
+| charge-c | the same at the CTAT node | 11.973 nA | 12.002 nA | 0.7 percent | met |
+| ramp-p | PTAT ramp current at vm, the trim stack's taken out | 8.6024 nA | 8.4477 nA | 3 percent | met (1.8 percent) |
+| ramp-c | CTAT ramp current at vm | 11.963 nA | 12.336 nA | 3 percent | listed miss (3.1 percent, R35) |
+| flat-p | PTAT ramp current from 0 to 1.04 V, worst against its mean | | 0.033 percent | 1 percent | met |
+| flat-c | the same, CTAT | | 0.049 percent | 1 percent | met |
+| swap-p | PTAT ramp, swap running less sw held low | 1.698 pA | 2.844 pA | the tool's figure within 3.18 pA | met |
+| swap-c | the same, CTAT | -2.441 pA | 73.701 pA | 3.18 pA | listed miss (R35) |
+| delay-p, delay-c | st rise to outp and outc | 882.48, 785.47 us | 900.26, 770.42 us | 3 percent | met |
+| delay-p-sf, delay-c-sf | the same at sf | 801.54, 712.90 us | 819.88, 703.14 us | 3 percent | met |
+| delay-p-fs, delay-c-fs | the same at fs | 963.16, 858.03 us | 980.29, 838.80 us | 3 percent | met |
+| window-1, window-2 | tp - tc at -10 and 20 C | 146.55, 48.69 us | 174.45, 86.60 us | 2 percent of the 97.86 us span | listed misses (R35) |
+| slope-1 | the window's slope over -10 to 20 C | 3.2620 us/K | 2.9283 us/K | 2 percent | listed miss (-10.2 percent, R35) |
+| step-1 | overshoot of MD7's current | 3.79 percent | 7.22 percent | what a pole pair at 66.3 degrees gives (3.78 percent) | listed miss |
+| margin-1 | phase margin, loop broken at x | | 66.5 degrees at 229.9 kHz | 60 degrees | met |
+| margin-2 | the same against the model | 66.3 degrees at 309.7 kHz | 66.5 degrees | 3 degrees | met |
+| startup-1 | PTAT chain's start-up | 49.3 us | 25.1 us | the sum at or above the simulation, at most twice it | met |
 
-At commit b7d3380, with the start-up of doc/bias_ptat.md and MD6 of 45 units, the same tests pass but for the same listed misses. step-1 reads 8.84 percent in ngspice against 3.98 percent predicted (2.93 percent for a pole pair at 67.5 degrees), margin-2 62.9 degrees at 165 kHz against 67.5 degrees at 205 kHz, and startup-1 a sum of 47.4 us against 25.1 us simulated.
+The swap resolution of 3.18 pA is half the smallest fault worth catching, a pair of 2 fF of drain (its own and two switches') 20 mV apart at 78.125 kHz, and sw held low against sw held high read 0.000 pA. The flatness limit of 1 percent is under what a mirror without its cascode shows, and the window's 2 percent of its span is about 0.6 K of Tx. The delays at sf and fs hold within 2.3 percent, so ngspice confirms that the threshold no longer skews tp/tc between them: tp/tc reads 1.1660 at sf and 1.1687 at fs in ngspice (0.23 percent apart) against 1.1243 and 1.1225 predicted (0.16 percent), against 2.76 percent apart in a held-out run of the point before the cascodes.
+
+The CTAT ramp reads 3.1 percent high, and its swap moves 74 pA, because MD13 does not hold y at node A (R35). The flipped follower replaces phase 1's charge in a burst of about a microsecond, so MD8's copy is a burst over MD10's constant sink, and between bursts MD13 turns off and y swings between about 1.04 and 1.54 V. MD8 then copies MD7 at about 0.2 V more Vds on average. The tool holds y at its static value, so its MD7/MD8 gap and swap charge stand only for the static case, and the window misses by 28.5 and 38.8 percent of its span at -10 and 20 C and its slope by 10.2 percent. At the committed point the least gain at sf (7.26 codes/K predicted) would read near 6.5 with that slope, under 6.7. The model is not mended here: y needs a hold that works with a pulsed current first (R35).
+
+`make delay-uncascoded` runs the flatness and swap checks once on the point of commit 6066796, without cascodes and with swap switches (transmission gates) added between each pair and its nodes (tests/tool/uncascoded.tcl). There the PTAT ramp current falls from 10.82 to 9.42 nA over the ramp (6.98 percent of its mean) and the CTAT one from 48.0 to 12.4 nA (136.8 percent, MD10 without Vds at 0 V), and the swap moves 150.9 pA on the PTAT ramp and 917.2 pA on the CTAT one (2 C f times the gap estimates 120.6 and 765.8 pA), so both checks fail there (`make delay-uncascoded` at commit 823d4b8, 67.5 CPU s).
+
+Before the cascodes, at commit 0812c8b the conversion checks read node-c 1413.7 mV against 1408.8, ramp-c 12.952 against 13.090 nA and delay-c 702.6 against 695.6 us, all met. At commit b7d3380, with the start-up of doc/bias_ptat.md and MD6 of 45 units, the same tests passed but for the same listed misses. step-1 reads 8.84 percent in ngspice against 3.98 percent predicted (2.93 percent for a pole pair at 67.5 degrees), margin-2 62.9 degrees at 165 kHz against 67.5 degrees at 205 kHz, and startup-1 a sum of 47.4 us against 25.1 us simulated.
 
 The tolerances sit under the faults each figure must show, as measured at the first switched point (commit f43c743): twice or half CWP moves the PTAT node by about 20 mV, twice CWC or MD9 the CTAT node by 10 to 19 mV, the mirror's drain shift moves the ramp current by 8 percent and a missing MD10 by 2.3 times, and at the committed point the CTAT switches carry 0.74 percent of CWC's charge, which the charge balance holds to 0.7 percent with 0.2 percent of error. The PTAT switches carry only 0.11 percent, under any tolerance here. Before MD1's source capacitance was in node A (commit 7086a67) the PTAT current missed by 2.3 percent and the CTAT node's mean by 9.1 mV; both now hold. The step and the margin misses come from the bias at which the tables take the drain and source capacitance (Loop margin against ngspice), and the step also from a second-order view of a third-order loop.
 
@@ -515,7 +577,10 @@ The hand calculations sit in tests/tool/delay.test: the code against a count of 
 - The start-up sum is a bound, 1.9 times the simulated settling of the PTAT chain at tt (47.4 against 25.1 us at commit b7d3380). In transients of the two cells after a rail ramp the kick drives every line past its operating point as soon as the rail is up, and the lines then settle together with the current source's tail rather than one after another. The sum was compared at tt only, because the combined library's ss and ff sections carry nominal resistors and capacitors while the tool's ss and ff corners do not. The converter chains' settling is for the delay generators' bench.
 - The flipped follower's loop takes the drain and source capacitance of its devices from the gate table, at IC 0.01 and vsb 0, so its margin reads 4.6 degrees over ngspice's at tt and 5 C and its step overshoots less than half as much as ngspice's (4.0 against 8.8 percent, commit b7d3380). The 5 degree design margin covers the margin's error. A table at each device's own bias would close it.
 - The PTAT copy converter's orbit assumes a constant node capacitance and one slope factor over the period. At 22 percent ripple its current lands 1.5 percent over ngspice's.
-- The Tx spread between corners rests on two effects of opposite sense (Tx between corners). The tool's corners move the MIM with the MOS devices; in silicon they move apart.
+- The Tx spread between ss and ff rests on the trim stack against MD1's node A, which both read the bias current against the MIM (Trim stack). The tool's corners move the MIM and the resistor with the MOS devices; in silicon they move apart, which the stack follows because it answers their product, but not a mismatch of the vbp line against the vbn line.
+- MD8's drain y is held at its static value. In ngspice MD13 lets go of y between the follower's phase-1 bursts (R35), so the tool's MD7/MD8 gap, the CTAT swap charge and the CTAT ramp current stand only for a y that holds.
+- The delay path is evaluated from the range's low end up, and at the other supplies the switch table, measured with phases of 1.8 V, is read up to 0.1 V past its ends along its end segments. Under the range the CTAT node A at sf and -40 C falls under what the pfet pass switch's table holds, and no invariant reads the delays there. The pfet pass switch MWC1's drive at 0.9 times the supply is not checked, only at the nominal supply.
+- A series stack is taken as one device of its inverse units' sum, which is the weak-inversion rule; each device's own drain and body are not solved.
 - The xhigh_po comparison converter is solved without its follower's drain shift (delay-ngspice-converter-1 and -2).
 - The ramp node's junction and wiring capacitance (the precharge switch adds under 0.1 percent of Cp) and the second buffer stage's own delay are not in the delay. The second stage and the digital part are not in the current.
 
@@ -528,11 +593,13 @@ CPU seconds (user and system, children included) from `/usr/bin/time` on this ma
 | `bin/multat extract -jobs 5 spec/tsense.spec` (commit 4ed3d94) | 273 | 82 |
 | `bin/multat size spec/tsense.spec` | 84.4 | 84.5 |
 | `bin/multat size spec/tsense.spec` with the mismatch (commit 1638f03) | 150.6 | 150.6 |
+| the same with the cascodes, their lines and the other supplies (commit 61844ee, beside other runs) | 229.1 | 229.2 |
 | `bin/multat size -parts core spec/tsense.spec` | 41.9 | 42.0 |
 | `bin/multat check spec/tsense.spec` | 65.7 | 65.7 |
 | `tclsh tests/tool/delay.test` | 12.7 | 12.8 |
 | `tclsh tests/tool/size.test` | 24.1 | 24.1 |
 | `tclsh tests/tool/delay_ngspice.test` (five ngspice decks) | 67.0 | 67.0 |
+| the same with the corners, the swap, the flatness and the window (commit 61844ee, three runs at a time, beside other runs) | 352.0 | 120.5 |
 | `tclsh tests/tool/xhigh_po_ngspice.test` | 9.5 | 9.5 |
 | `tclsh tests/all.tcl -ngspice` (every ngspice check, whole sizing included) | 351 | 254 |
 | `.ci/run` on a fresh clone of 6c160b3 with an empty HOME, whole | 865 | 519 |
