@@ -51,43 +51,76 @@ set sizes {
         MSP   {nfet 5 2 1 {first vbn VSS VSS}}
         MOP1  {pfet 5 1 1 {outp first VDD VDD}}
         MOP2  {nfet 5 1 1 {outp first VSS VSS}}
-        Cp    {mim 10 10 39 {ramp VDD}}
+        Cp    {mim 10 10 38 {ramp VDD}}
         MQP   {nfet 0.42 0.5 1 {ramp stb VSS VSS}}
         MIP1  {pfet 0.42 0.5 1 {stb st VDD VDD}}
         MIP2  {nfet 0.42 0.5 1 {stb st VSS VSS}}
         MWP2  {nfet 0.42 0.5 1 {s phi2 VSS VSS}}
+        MXP5  {pfet 0.42 0.5 1 {swb sw VDD VDD}}
+        MXP6  {nfet 0.42 0.5 1 {swb sw VSS VSS}}
         MD1   {nfet 5 4 11 {d g2 a VSS}}
-        MD2   {pfet 5 8 1 {d d VDD VDD}}
-        MD3   {pfet 5 8 1 {ramp d VDD VDD}}
+        MD2   {pfet 5 4 1 {p2 d VDD VDD}}
+        MD3   {pfet 5 4 1 {p3 d VDD VDD}}
+        MDT1  {nfet 5 2 1 {e3 vbn t1 VSS}}
+        MDT2  {nfet 5 2 1 {t1 vbn t2 VSS}}
+        MDT3  {nfet 5 2 1 {t2 vbn t3 VSS}}
+        MDT4  {nfet 5 2 1 {t3 vbn t4 VSS}}
+        MDT5  {nfet 5 2 1 {t4 vbn VSS VSS}}
+        MD4   {pfet 5 1 2 {d vcc e2 VDD}}
+        MD5   {pfet 5 1 2 {ramp vcc e3 VDD}}
+        MXP1  {pfet 0.42 0.5 1 {p2 sw e2 VDD}}
+        MXP2  {pfet 0.42 0.5 1 {p3 sw e3 VDD}}
+        MXP3  {pfet 0.42 0.5 1 {p2 swb e3 VDD}}
+        MXP4  {pfet 0.42 0.5 1 {p3 swb e2 VDD}}
         MWP1  {nfet 0.42 0.5 1 {a phi1 s VSS}}
         CWP   {mim 5 5 8 {s VSS}}
-        CAP   {mim 5 5 23 {a VSS}}
+        CAP   {mim 5 5 21 {a VSS}}
     }
     tsense_delay_c {
         MBC   {pfet 5 1 1 {first ramp VDD VDD}}
         MSC   {nfet 5 2 1 {first vbn VSS VSS}}
         MOC1  {pfet 5 1 1 {outc first VDD VDD}}
         MOC2  {nfet 5 1 1 {outc first VSS VSS}}
-        Cc    {mim 10 10 51 {ramp VDD}}
+        Cc    {mim 10 10 47 {ramp VDD}}
         MQC   {nfet 0.42 0.5 1 {ramp stb VSS VSS}}
         MIC1  {pfet 0.42 0.5 1 {stb st VDD VDD}}
         MIC2  {nfet 0.42 0.5 1 {stb st VSS VSS}}
         MWC2  {nfet 0.42 0.5 1 {s phi2 VSS VSS}}
-        MD6   {pfet 5 0.5 56 {x h3 a c2}}
-        MD9   {nfet 5 2 5 {x vbn VSS VSS}}
-        MD7   {pfet 5 8 1 {a x VDD VDD}}
-        MD8   {pfet 5 8 1 {ramp x VDD VDD}}
-        MD10  {nfet 5 2 5 {ramp vbn VSS VSS}}
+        MXC9  {pfet 0.42 0.5 1 {swb sw VDD VDD}}
+        MXC10 {nfet 0.42 0.5 1 {swb sw VSS VSS}}
+        MD6   {pfet 5 0.5 39 {x h3 a c2}}
+        MD9   {nfet 5 2 5 {p9 vbn VSS VSS}}
+        MD7   {pfet 5 4 1 {p7 x VDD VDD}}
+        MD8   {pfet 5 4 1 {p8 x VDD VDD}}
+        MD10  {nfet 5 2 5 {p10 vbn VSS VSS}}
+        MD13  {pfet 5 1 2 {ramp vcc y VDD}}
+        MD14  {nfet 5 1 5 {x vcn n9 VSS}}
+        MD15  {nfet 5 1 5 {y vcn n10 VSS}}
+        MD16  {nfet 5 1 2 {vcn vcn k VSS}}
+        MD17  {pfet 5 4 2 {vcn vbp VDD VDD}}
+        RKC   {xhigh_po 0.35 96.93 31 {k VSS VSS}}
+        MD18  {pfet 5 0.5 4 {VSS h3 r c2}}
+        MD19  {pfet 5 4 2 {r vbp VDD VDD}}
+        MD20  {pfet 5 1 1 {vcc vcc r VDD}}
+        MD21  {nfet 5 2 1 {vcc vbn VSS VSS}}
+        MXC1  {pfet 0.42 0.5 1 {p7 sw a VDD}}
+        MXC2  {pfet 0.42 0.5 1 {p8 sw y VDD}}
+        MXC3  {pfet 0.42 0.5 1 {p7 swb y VDD}}
+        MXC4  {pfet 0.42 0.5 1 {p8 swb a VDD}}
+        MXC5  {nfet 0.42 0.5 1 {p9 swb n9 VSS}}
+        MXC6  {nfet 0.42 0.5 1 {p10 swb n10 VSS}}
+        MXC7  {nfet 0.42 0.5 1 {p9 sw n10 VSS}}
+        MXC8  {nfet 0.42 0.5 1 {p10 sw n9 VSS}}
         MWC1  {pfet 0.42 0.5 1 {a phi1b s VDD}}
         MIC3  {pfet 0.42 0.5 1 {phi1b phi1 VDD VDD}}
         MIC4  {nfet 0.42 0.5 1 {phi1b phi1 VSS VSS}}
         CWC   {mim 5 5 2 {s VSS}}
-        CAC   {mim 5 5 8 {a VSS}}
+        CAC   {mim 5 5 7 {a VSS}}
         MHC   {nfet 0.42 0.5 1 {x hold VSS VSS}}
         MHC1  {pfet 0.42 0.5 1 {hold a VDD VDD}}
         MHC2  {nfet 0.42 0.5 1 {hold a VSS VSS}}
-        RZC   {xhigh_po 0.35 90.04 3 {x z VSS}}
-        CZC   {mim 5 5 5 {z VDD}}
+        RZC   {xhigh_po 0.35 80.93 5 {x z VSS}}
+        CZC   {mim 5 5 4 {z VDD}}
     }
 }
 
@@ -97,8 +130,8 @@ set ports {
     tsense_ptat  {VDD VSS vbp vbn vptat}
     tsense_ctat  {VDD VSS vbp vbn vctat h3 c2}
     tsense_2t    {VDD VSS vout}
-    tsense_delay_p {VDD VSS st phi1 phi2 g2 vbp vbn outp}
-    tsense_delay_c {VDD VSS st phi1 phi2 h3 c2 vbp vbn outc}
+    tsense_delay_p {VDD VSS st phi1 phi2 sw g2 vcc vbp vbn outp}
+    tsense_delay_c {VDD VSS st phi1 phi2 sw h3 c2 vbp vbn outc}
 }
 
 # layout rows, left to right, with the row's well net where it is not the
