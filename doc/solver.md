@@ -159,11 +159,11 @@ The pairs swap every converter period (Swapped mirrors in doc/mismatch.md), so b
 
 | Pair | Diode side | Output side | How the two are held together |
 |---|---|---|---|
-| MD2, MD3 | e2, MD4's source | e3, MD5's source | equal cascodes on vcc at equal currents; only the cascodes' own drain shift parts them (MD4's drain on d, MD5's on the ramp) |
+| MD2, MD3 | e2, MD4's source | e3, MD5's source | equal cascodes on vcc; MD5 carries MD3's current less the trim stack's (below), which parts them by n VT ln of the ratio, and the cascodes' own drain shift adds a little (MD4's drain on d, MD5's on the ramp) |
 | MD7, MD8 | node A | y, MD13's source | the line vcc puts y at node A (below) |
 | MD9, MD10 | n9, MD14's source | n10, MD15's source | equal NMOS cascodes on vcn at equal currents |
 
-The line vcc copies node A. MD18 is a copy of MD6 on h3 in a well on c2 with its drain on VSS, and it carries the vbp feed MD19 less the vbn sink MD21, so its source r sits where node A does at its current density. MD20 hangs from r as a diode carrying MD21's current, and MD13 on vcc, at MD20's current density, has its source at r as well. The solver sets MD18's units so that the gap between node A (where the swap comes, in the clock period before phase 2) and y is centred between its extremes over the corners, the range's ends and the three supplies, which also takes up MD6's drain shift against MD18's. The PTAT cascodes MD4 and MD5 sit on the same line, which holds MD2's and MD3's drains near node A, VDD - VCTAT less MD6's offset under the rail. Cascoding MD7 and MD8 alike instead would split VDD - V_A, 0.32 V at -10 C, between two devices of 4 VT and 50 mV each.
+The line vcc copies node A. MD18 is a copy of MD6 on h3 in a well on c2 with its drain on VSS, and it carries the vbp feed MD19 less the vbn sink MD21, so its source r sits where node A does at its current density. MD20 hangs from r as a diode carrying MD21's current, and MD13 on vcc, at MD20's current density, has its source at r as well. The solver sets MD18's units so that the gap between node A (where the swap comes, in the clock period before phase 2) and y is centred between its extremes over the corners, the range's ends and the three supplies, which also takes up MD6's drain shift against MD18's. The PTAT cascodes MD4 and MD5 sit on the same line, which holds MD2's and MD3's drains near node A, VDD - VCTAT less MD6's offset under the rail. Cascoding MD7 and MD8 alike instead would split VDD - V_A, 0.32 V at -10 C, between two devices of 4 VT and 50 mV each. This holds y only while MD13 conducts. In ngspice the follower's current comes in bursts, and between them MD13 turns off and y drifts (R35, Checks against a second simulation).
 
 The line vcn sets n9 and n10. The gate line x can sit at 0.44 V (sf, -10 C, 0.9 times the supply), which leaves 0.15 to 0.29 V for n9 between MD9's floor and MD14's. In weak inversion a density ratio gives only n VT ln of itself, about 150 mV for a ratio of 100, and an nfet of 0.5 um against one of 8 um moves by 60 mV between sf and fs. The level therefore comes from a resistor: the line's diode MD16 at the cascodes' current density stands on RKC, whose current comes from vbp, so n9 and n10 sit I R over VSS. I R is vr R / Rb times the line's units, PTAT like the 4 VT floor it protects and free of the resistor corner. The solver sets RKC so that the least headroom of MD9 and MD10 equals that of MD14 and MD15 over the corners, the bench temperatures and the supplies.
 
