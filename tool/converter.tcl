@@ -318,7 +318,7 @@ proc converter::cascode_source {folder type l corner temp gate current units bul
         set vsb [expr {max(0.0, $sign * ($bulk - $source))}]
         set vds [expr {$sign * ($source - $drain)}]
         return [dict get [converter::small_signal $folder $type $l $corner $temp $vsb $current $units $vds] vgs]
-    }} $folder $type $l $corner $temp $gate $current $units $bulk $drain $sign]]
+    }} $folder $type $l $corner $temp $gate $current $units $bulk $drain $sign] "a $type cascode of L $l um at $corner $temp C"]
     return [expr {$gate + $sign * $vgs}]
 }
 
@@ -328,13 +328,13 @@ proc converter::diode_gate {folder type l corner temp source current units bulk}
     set vsb [expr {$type eq "pfet" ? max(0.0, $bulk - $source) : max(0.0, $source - $bulk)}]
     set vgs [fixed_point [list apply {{folder type l corner temp vsb current units vgs} {
         return [dict get [converter::small_signal $folder $type $l $corner $temp $vsb $current $units $vgs] vgs]
-    }} $folder $type $l $corner $temp $vsb $current $units]]
+    }} $folder $type $l $corner $temp $vsb $current $units] "a $type diode of L $l um at $corner $temp C"]
     return [expr {$type eq "pfet" ? $source - $vgs : $source + $vgs}]
 }
 
 # x = F(x) by the secant method on F(x) - x from 0.8 V, for the
-# gate-source voltages above
-proc converter::fixed_point {command} {
+# gate-source voltages above; what names the device in a failure
+proc converter::fixed_point {command what} {
     variable cascode_tolerance
     set x0 0.8
     set f0 [expr {[{*}$command $x0] - $x0}]
@@ -347,7 +347,7 @@ proc converter::fixed_point {command} {
         set x2 [expr {$f1 == $f0 ? $x1 + $f1 : $x1 - $f1 * ($x1 - $x0) / ($f1 - $f0)}]
         lassign [list $x1 $f1 $x2] x0 f0 x1
     }
-    fail [format "a gate-source voltage did not settle (%.4g V left)" $f1]
+    fail [format "%s: its gate-source voltage did not settle (%.4g V left)" $what $f1]
 }
 
 # Resistance of an xhigh_po size at a corner and temperature (ohm)

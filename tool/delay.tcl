@@ -640,9 +640,6 @@ proc delay::design_switched {spec folder sizes} {
     set cascode_nl [dict get $knobs cascode_l_um nfet]
     set pl [dict get $mirror_l pfet]
     set line_units [dict get $knobs line_units]
-    if {$line_units < 2} {
-        fail "delay switched line_units: $line_units, but the line that holds MD8's drain feeds MD18 from line_units vbp units less one vbn unit, so it needs 2 or more"
-    }
     set ctat_line_ohm [expr {$first_drop / ($line_units * [dict get $bias punit])}]
     set replica_current [expr {($line_units - 1) * [dict get $bias punit]}]
     set replica_units [expr {max(1, round($follower_units * $replica_current / $bias_current))}]
@@ -895,15 +892,7 @@ proc delay::compensate {spec folder sizes} {
         return $sizes
     }
     lassign $best units mohm
-    set typical [size::typical $spec]
-    set resistors [solve::table $folder xhigh_po "" $typical]
-    set mid [size::mid_temp $spec]
-    set sheet [solve::resistance $resistors $mid $size::resistor_w 1.0]
-    set head [solve::resistance $resistors $mid $size::resistor_w 0.0]
-    set length [expr {($mohm * 1e6 - $head) / ($sheet - $head)}]
-    set segments [expr {max(1, int(ceil(($length + $solve::bend_um) / ($size::segment_max + $solve::bend_um))))}]
-    set segment [expr {($length - ($segments - 1) * $solve::bend_um) / $segments}]
-    dict set sizes tsense_delay_c RZC [list xhigh_po $size::resistor_w [format %.2f $segment] $segments {x z VSS}]
+    dict set sizes tsense_delay_c RZC [serpentine $folder $spec [expr {$mohm * 1e6}] {x z VSS}]
     dict set sizes tsense_delay_c CZC [list mim $small $small $units {z VDD}]
     return $sizes
 }

@@ -584,6 +584,9 @@ proc spec::delay_block {value} {
             foreach item {bias_units mirror_units starve_units line_units} {
                 count "$key $item" [dict get $knobs $item]
             }
+            if {[dict get $knobs line_units] < 2} {
+                fail "$key line_units" "[dict get $knobs line_units] is below 2: MD18 gets the vcc line's feed less one vbn unit"
+            }
             set trim [dict get $knobs trim_units]
             if {[llength $trim] != 1 || ![string is entier -strict $trim] || $trim < 0} {
                 fail "$key trim_units" "'$trim' is not a whole number of 0 or more"
