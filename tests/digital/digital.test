@@ -16,6 +16,8 @@ file mkdir $work
 set period 400e-9
 set release 1e-6
 set vdd 1.8
+set conversions 2
+set precharge 8
 
 proc read_file {path} {
     set channel [open $path]
@@ -30,8 +32,8 @@ proc write_file {path text} {
     close $channel
 }
 
-# Windows: name -> {first second p_first code overflow done}; a second edge
-# of -1 never comes
+# Windows: name -> {first second p_first rising code overflow done}; a
+# second edge of -1 never comes
 proc windows {path} {
     set result {}
     set number 0
@@ -41,10 +43,10 @@ proc windows {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 7} {
-            error "$path line $number: [llength $words] fields, expected 7"
+        if {[llength $words] != 8} {
+            error "$path line $number: [llength $words] fields, expected 8"
         }
-        lassign $words name first second output code overflow done
+        lassign $words name first second output sense code overflow done
         if {$second eq "-"} {
             set second -1
         }
@@ -56,10 +58,13 @@ proc windows {path} {
         if {$output ni {p c}} {
             error "$path line $number: first output '$output' is not p or c"
         }
+        if {$sense ni {rise fall}} {
+            error "$path line $number: sense '$sense' is not rise or fall"
+        }
         if {[dict exists $result $name]} {
             error "$path line $number: window $name twice"
         }
-        dict set result $name [list $first $second [expr {$output eq "p"}] $code $overflow $done]
+        dict set result $name [list $first $second [expr {$output eq "p"}] [expr {$sense eq "rise"}] $code $overflow $done]
     }
     if {![dict size $result]} {
         error "$path: no window"
@@ -67,16 +72,31 @@ proc windows {path} {
     return $result
 }
 
-# Figures "name code = N overflow = N done = N" of a run's output, per window
+# Figures "name K code = N overflow = N done = N" of a run's output: per
+# window the conversions in order, or the error of a window without them
 proc results {output names what} {
     set result {}
     foreach name $names {
-        if {![regexp -line "^$name code = (\\d+) overflow = (\\d+) done = (\\d+)\$" $output - code overflow done]} {
-            error "$what printed no result for window $name"
+        set figures {}
+        for {set conversion 1} {$conversion <= $::conversions} {incr conversion} {
+            if {![regexp -line "^$name $conversion code = (\\d+) overflow = (\\d+) done = (\\d+)\$" $output - code overflow done]} {
+                set figures "$what printed no result for conversion $conversion of window $name"
+                break
+            }
+            lappend figures $code $overflow $done
         }
-        dict set result $name [list $code $overflow $done]
+        dict set result $name $figures
     }
     return $result
+}
+
+# A window's figures from results, or its error
+proc figures {results name} {
+    set figures [dict get $results $name]
+    if {![string is list $figures] || ![string is integer -strict [lindex $figures 0]]} {
+        error $figures
+    }
+    return $figures
 }
 
 # Icarus: one testbench run over every window
@@ -84,8 +104,8 @@ proc icarus {windows} {
     global root work
     set calls {}
     dict for {name window} $windows {
-        lassign $window first second p_first
-        lappend calls [format {run_window("%s", %.6f, %.6f, %d);} $name $first $second $p_first]
+        lassign $window first second p_first rising
+        lappend calls [format {run_window("%s", %.6f, %.6f, %d, %d);} $name $first $second $p_first $rising]
     }
     write_file [file join $work windows.vh] "[join $calls \n]\n"
     set sources [lsort [glob [file join $root digital *.v]]]
@@ -141,65 +161,140 @@ proc st_time {} {
     return [expr {(ceil($release / $period) + 255) * $period}]
 }
 
-# XSPICE: one deck per window, the buffer edges at their times after st;
-# the code is read a quarter period after done rises, as a bench reads it
-proc xspice {windows} {
+# A buffer output that follows st as a delay generator does: a 1 pF ramp
+# held at VSS while st is low and charged after st rises by a current that
+# brings it to half the supply at the edge, read directly (rise) or from
+# the supply down (fall). An edge that never comes has no current.
+proc generator {net edge rising} {
     global period vdd
+    set lines [list "c$net ramp_$net 0 1p" "s$net ramp_$net 0 0 st generator_reset"]
+    if {$edge >= 0} {
+        lappend lines [format "i$net vdd ramp_$net %.9g" [expr {1e-12 * $vdd / 2 / ($edge * $period)}]]
+    }
+    if {$rising} {
+        lappend lines "b$net $net 0 v = min(v(ramp_$net), $vdd)"
+    } else {
+        lappend lines "b$net $net 0 v = $vdd - min(v(ramp_$net), $vdd)"
+    }
+    return $lines
+}
+
+# The supply and the reset switch of generator, closed while st is under
+# half the supply
+proc generator_head {} {
+    global vdd
+    return [list "vdd vdd 0 $vdd" [format ".model generator_reset sw(vt=%g vh=0.01 ron=10 roff=1e15)" [expr {-$vdd / 2}]]]
+}
+
+# XSPICE: one deck per window, two conversions in a row with the outputs
+# from generator; the code is read a quarter period after done rises, as a
+# bench reads it. Returns per window the figures of results, or the error
+# of a deck that failed.
+proc xspice {windows} {
     set result {}
-    set start [st_time]
     dict for {name window} $windows {
-        lassign $window first second p_first - - done
-        set edges [list [expr {$start + $first * $period}] [expr {$second < 0 ? 1.0 : $start + $second * $period}]]
-        if {!$p_first} {
-            set edges [lreverse $edges]
+        if {[catch {xspice_window $name $window} figures]} {
+            set figures "XSPICE window $name: $figures"
         }
-        set lines [deck_head "digital part on window $name"]
-        foreach net {outp outc} edge $edges {
-            lappend lines [format "v$net $net 0 pwl(0 %g %.9g %g %.9g 0)" $vdd $edge $vdd [expr {$edge + 1e-9}]]
-        }
-        set stop [expr {$start + ($done + 4) * $period}]
-        lappend lines ".control" [format "tran 20n %.6g" $stop] \
-            "let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6) + 128*v(code7) + 256*v(code8)) / $vdd" \
-            "meas tran t_st when v(st)=[expr {$vdd / 2}] rise=1" \
-            "meas tran t_done when v(done)=[expr {$vdd / 2}] rise=1" \
-            "let t_read = t_done + [expr {$period / 4}]" \
-            "meas tran code_done find code at=\$&t_read" \
-            "meas tran overflow_done find v(overflow) at=\$&t_read" \
-            ".endc" ".end"
-        set output [ngspice_run window_$name $lines]
-        set t_st [value $output t_st]
-        if {abs($t_st - $start) > 0.05 * $period} {
-            error "window $name: st rose at [format %.4g $t_st] s, not at [format %.4g $start] s"
-        }
-        set code [expr {round([value $output code_done])}]
-        set overflow [expr {round([value $output overflow_done] / $vdd)}]
-        set periods [expr {round(([value $output t_done] - $t_st) / $period)}]
-        dict set result $name [list $code $overflow $periods]
+        dict set result $name $figures
     }
     return $result
+}
+
+proc xspice_window {name window} {
+    global period vdd conversions precharge
+    set start [st_time]
+    lassign $window first second p_first rising - - done
+    set edges [list $first $second]
+    if {!$p_first} {
+        set edges [lreverse $edges]
+    }
+    set lines [concat [deck_head "digital part on window $name"] [generator_head]]
+    foreach net {outp outc} edge $edges {
+        lappend lines {*}[generator $net $edge $rising]
+    }
+    set stop [expr {$start + ($conversions * ($done + $precharge) + 4) * $period}]
+    lappend lines ".control" [format "tran 10n %.6g 0 10n" $stop] \
+        "let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6) + 128*v(code7) + 256*v(code8)) / $vdd"
+    for {set conversion 1} {$conversion <= $conversions} {incr conversion} {
+        lappend lines \
+            "meas tran t_st$conversion when v(st)=[expr {$vdd / 2}] rise=$conversion" \
+            "meas tran t_done$conversion when v(done)=[expr {$vdd / 2}] rise=$conversion" \
+            "let t_read = t_done$conversion + [expr {$period / 4}]" \
+            "meas tran code_done$conversion find code at=\$&t_read" \
+            "meas tran overflow_done$conversion find v(overflow) at=\$&t_read"
+    }
+    lappend lines ".endc" ".end"
+    set output [ngspice_run window_$name $lines]
+    set t_st [value $output t_st1]
+    if {abs($t_st - $start) > 0.05 * $period} {
+        error "st rose at [format %.4g $t_st] s, not at [format %.4g $start] s"
+    }
+    set figures {}
+    for {set conversion 1} {$conversion <= $conversions} {incr conversion} {
+        set t_st [value $output t_st$conversion]
+        lappend figures [expr {round([value $output code_done$conversion])}] \
+            [expr {round([value $output overflow_done$conversion] / $vdd)}] \
+            [expr {round(([value $output t_done$conversion] - $t_st) / $period)}]
+    }
+    return $figures
 }
 
 set all [windows [file join $cases windows.txt]]
 set icarus_run [catch {icarus $all} icarus_results]
 set xspice_run [catch {xspice $all} xspice_results]
 
+# The bench's generator alone: st from a source, each output's edge after
+# st's rise as the digital part's input bridge sees it, through a bridge of
+# the same threshold and back
+set generator_edges {p 100.1 c 150.9}
+set generator_run [catch {
+    set rise 2e-6
+    set lines [concat [list "* digital tests: the bench's generator alone" \
+        [format "vst st 0 pwl(0 0 %.9g 0 %.9g %g)" $rise [expr {$rise + 1e-9}] $vdd]] [generator_head]]
+    foreach {path edge} $generator_edges {
+        lappend lines {*}[generator out$path $edge 1] \
+            "ain$path \[out$path\] \[d$path\] bridge_in" "aout$path \[d$path\] \[seen$path\] bridge_out"
+    }
+    lappend lines [format ".model bridge_in adc_bridge(in_low=%g in_high=%g)" [expr {$vdd / 2}] [expr {$vdd / 2}]] \
+        [format ".model bridge_out dac_bridge(out_low=0 out_high=%g)" $vdd] \
+        ".control" [format "tran 10n %.6g 0 10n" [expr {$rise + 160 * $period}]]
+    foreach {path edge} $generator_edges {
+        lappend lines "meas tran edge_$path when v(seen$path)=[expr {$vdd / 2}] rise=1"
+    }
+    lappend lines ".endc" ".end"
+    set output [ngspice_run generator $lines]
+    set late {}
+    foreach {path edge} $generator_edges {
+        dict set late $path [expr {([value $output edge_$path] - $rise) / $period - $edge}]
+    }
+    set late
+} generator]
+
+# the hand figures, the same for every conversion
 proc expected {name} {
-    lrange [dict get $::all $name] 3 5
+    lrepeat $::conversions {*}[lrange [dict get $::all $name] 4 6]
 }
 
 # The window file
 
-test digital-windows-1 {a line of six fields is named} -body {
-    write_file [file join $work short.txt] "one 100.1 101.1 p 1 0\n"
+test digital-windows-1 {a line of seven fields is named} -body {
+    write_file [file join $work short.txt] "one 100.1 101.1 p rise 1 0\n"
     catch {windows [file join $work short.txt]} message
     set message
-} -match glob -result {*short.txt line 1: 6 fields, expected 7}
+} -match glob -result {*short.txt line 1: 7 fields, expected 8}
 
 test digital-windows-2 {a garbled number is named} -body {
-    write_file [file join $work garbled.txt] "# comment\none 100.1 1o1.1 p 1 0 102\n"
+    write_file [file join $work garbled.txt] "# comment\none 100.1 1o1.1 p rise 1 0 102\n"
     catch {windows [file join $work garbled.txt]} message
     set message
 } -match glob -result {*garbled.txt line 2: second '1o1.1' is not a number}
+
+test digital-windows-4 {a sense other than rise or fall is named} -body {
+    write_file [file join $work sense.txt] "one 100.1 101.1 p up 1 0 102\n"
+    catch {windows [file join $work sense.txt]} message
+    set message
+} -match glob -result {*sense.txt line 1: sense 'up' is not rise or fall}
 
 test digital-windows-3 {an empty file fails} -body {
     write_file [file join $work empty.txt] "# nothing\n"
@@ -214,14 +309,14 @@ foreach name [dict keys $all] {
         if {$icarus_run} {
             error $icarus_results
         }
-        dict get $icarus_results $name
+        figures $icarus_results $name
     } -result [expected $name]
 
     test digital-xspice-$name "XSPICE models on window $name" -body {
         if {$xspice_run} {
             error $xspice_results
         }
-        dict get $xspice_results $name
+        figures $xspice_results $name
     } -result [expected $name]
 }
 
@@ -231,11 +326,25 @@ test digital-agree-1 {Icarus and XSPICE give the same code on every window} -bod
     }
     set differ {}
     foreach name [dict keys $all] {
-        if {[dict get $icarus_results $name] ne [dict get $xspice_results $name]} {
+        if {[catch {expr {[figures $icarus_results $name] ne [figures $xspice_results $name]}} differs] || $differs} {
             lappend differ $name
         }
     }
     set differ
+} -result {}
+
+# the window file's edges keep 0.1 periods from the clock edges
+test digital-generator-1 {the bench's generator switches within 0.05 periods of its edge} -body {
+    if {$generator_run} {
+        error $generator
+    }
+    set far {}
+    dict for {path late} $generator {
+        if {abs($late) > 0.05} {
+            lappend far $path [format %.4f $late]
+        }
+    }
+    set far
 } -result {}
 
 # Power-up hold and converter phases in ngspice, over 60 converter periods
