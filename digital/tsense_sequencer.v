@@ -1,6 +1,6 @@
 // st/done sequencer: st low for 256 clock periods after the power-on reset,
 // then conversions of 8 precharge periods each; done when both buffer
-// outputs have fallen, or 4096 periods after st rose (timeout, code 0).
+// outputs have risen, or 4096 periods after st rose (timeout, code 0).
 module tsense_sequencer (
     input  wire clk,
     input  wire por,
@@ -39,7 +39,7 @@ module tsense_sequencer (
                     end
                 end
                 default: begin
-                    if (!outp && !outc) begin
+                    if (outp && outc) begin
                         state   <= PRECHARGE;
                         periods <= 13'd0;
                         st      <= 1'b0;
