@@ -333,19 +333,33 @@ test digital-agree-1 {Icarus and XSPICE give the same code on every window} -bod
     set differ
 } -result {}
 
+# Edges of the generator (path -> periods late) more than tolerance off;
 # the window file's edges keep 0.1 periods from the clock edges
+proc far_edges {late tolerance} {
+    set far {}
+    dict for {path periods} $late {
+        if {abs($periods) > $tolerance} {
+            lappend far $path [format %.4f $periods]
+        }
+    }
+    return $far
+}
+
 test digital-generator-1 {the bench's generator switches within 0.05 periods of its edge} -body {
     if {$generator_run} {
         error $generator
     }
-    set far {}
-    dict for {path late} $generator {
-        if {abs($late) > 0.05} {
-            lappend far $path [format %.4f $late]
-        }
-    }
-    set far
+    far_edges $generator 0.05
 } -result {}
+
+test digital-generator-2 {0.049 periods early or late passes, 0.051 fails either way} -body {
+    list [far_edges {p 0.049 c -0.049} 0.05] [far_edges {p 0.051 c -0.051} 0.05]
+} -result {{} {p 0.0510 c -0.0510}}
+
+test digital-results-1 {a window without its second conversion, or with a garbled code, fails by name} -body {
+    set printed [results "one 1 code = 1 overflow = 0 done = 102\ntwo 1 code = 2 overflow = 0 done = 103\ntwo 2 code = x overflow = 0 done = 103\n" {one two} Icarus]
+    list [catch {figures $printed one} message] $message [catch {figures $printed two} message] $message
+} -result {1 {Icarus printed no result for conversion 2 of window one} 1 {Icarus printed no result for conversion 2 of window two}}
 
 # Power-up hold and converter phases in ngspice, over 60 converter periods
 
