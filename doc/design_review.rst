@@ -526,3 +526,10 @@ last column says which cover exists now and which part brings the rest.
        ngspice at tt and 5 C, commit 7d60bdc). proof_sense2t and
        sense2t_headroom hold the drawn, extracted tsense_2t at tt, ss_cold
        and ff_hot (CTAT generator and 2-T element).
+   * - R36
+     - The sequencer waited for both outputs low; the delay generators hold
+       them low until their edges, so every conversion ended one period
+       after st, code 0.
+     - high
+     - It waits for both high.
+     - digital.test rise rows, loop.test.
