@@ -82,8 +82,9 @@ build/digital/tsense_digital.so: $(DIGITAL)
 digital: build/digital/tsense_digital.so
 
 # the RTL in Icarus and the XSPICE models in ngspice on the same windows,
-# then the digital part in the loop with the sized output stages
-digital-test: digital
+# then the digital part in the loop with the sized output stages, whose
+# hand figure reads the tables
+digital-test: digital $(TABLES)
 	status=0; tclsh tests/digital/digital.test || status=1; tclsh tests/digital/loop.test || status=1; exit $$status
 
 # the mismatch prediction's VPTAT and VCTAT sigma against 30 fixed-seed
