@@ -61,7 +61,7 @@ module tb_digital;
                     end
                 join
                 if (!ended) begin
-                    $display("%0s %0d no done in %0d periods", name, conversion, $rtoi(WATCHDOG));
+                    $display("%0s %0d no done %0d periods after the last edge", name, conversion, $rtoi(WATCHDOG));
                     $finish;
                 end
                 periods = $rtoi(($realtime - start) / PERIOD + 0.5);
