@@ -82,7 +82,7 @@ tests/digital/loop.test runs tsense_digital in ngspice with the sized output sta
 
 The hand figure is the ramp's capacitance (the MIM, the input device's gate and the precharge switch's drain, from the tables at tt) times the starved threshold over the fixed current, plus the buffer's lag at that ramp rate (Solver, Ramp, buffer and delay), with the starving current from the committed bias. Each rule of the table is a procedure with its own cases on made-up conversions, just inside and just past its limit, in both edge orders, with a missing edge and a garbled figure.
 
-All 55 tests of digital.test and the 15 of loop.test pass at commit d51bea4 (`make digital-test`). The decks did not change from commit 7f1b851, where their CPU seconds were taken, each an ngspice run of its own with `/usr/bin/time`:
+All 55 tests of digital.test and the 17 of loop.test pass at commit 55a90db (`make digital-test`). The decks did not change from commit 7f1b851, where their CPU seconds were taken, each an ngspice run of its own with `/usr/bin/time`:
 
 | Run | CPU s | Wall s |
 |---|---|---|
